@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Plots for the datasheet, drawn from the run folders that signoff leaves (the PNGs are generated)."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+
+def lock(folder, output, label):
+    """vctrl and the reference-to-feedback offset of one closed-loop run."""
+    wave = measure.read_wrdata(folder / "loop.data", ["v(xcore.vctrl)"])
+    offsets = np.loadtxt(folder / "offsets.csv", delimiter=",", ndmin=2)
+    start = offsets[0, 0]
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
+    top.plot((wave["time"] - start) * 1e6, wave["v(xcore.vctrl)"] * 1e3, linewidth=0.6)
+    top.set_ylabel("vctrl (mV)")
+    bottom.plot((offsets[:, 0] - start) * 1e6, offsets[:, 1] * 1e12, ".-", markersize=2, linewidth=0.6)
+    bottom.axhline(0, color="grey", linewidth=0.5)
+    bottom.set_ylabel("feedback lag (ps)")
+    bottom.set_xlabel("time from the first compared edge (us)")
+    bottom.set_ylim(-200, 1100)
+    top.set_title(label, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def tuning(table, output, label):
+    """Each band's frequency against vctrl, from a CSV of band, vctrl, frequency."""
+    data = np.loadtxt(table, delimiter=",", ndmin=2)
+    figure, axes = plt.subplots(figsize=(6.4, 4.8), dpi=100)
+    for band in np.unique(data[:, 0]):
+        rows = data[data[:, 0] == band]
+        axes.plot(rows[:, 1], rows[:, 2] / 1e6, linewidth=0.8)
+        axes.annotate(f"{int(band)}", (rows[-1, 1], rows[-1, 2] / 1e6), fontsize=6)
+    for limit in (400, 750):
+        axes.axhline(limit, color="grey", linewidth=0.5, linestyle="--")
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title(label, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["lock", "tuning"])
+    parser.add_argument("source", type=Path, help="the loop run's folder, or the tuning CSV")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--label", required=True, help="the run that made the data, printed as the title")
+    arguments = parser.parse_args()
+    (lock if arguments.kind == "lock" else tuning)(arguments.source, arguments.output, arguments.label)
+
+
+if __name__ == "__main__":
+    main()
