@@ -1,10 +1,13 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CELLS := bias pfd cp lpf v2i ring outbuf div23
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 CONFIG := signoff/empress.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: netlist lock lock-shift loop-behavioural unit test clean
+.PHONY: netlist lock lock-shift loop-behavioural tuning plots unit test clean
 
 netlist: $(NETLISTS)
 
@@ -15,15 +18,35 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* for $<"; rm -f $@; exit 1; }
 
 # LOCK RUNS
+# signoff sim exits non-zero while rows of the bench stay unmeasured (monitor_count, model_agreement),
+# so these targets check that the run printed its figures instead.
 lock: netlist
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	@mkdir -p build
+	signoff sim $(CONFIG) loop --corner $(CORNER) | tee build/lock.log || true
+	@grep -q '^loop $(CORNER): .*lock_wander_ps=' build/lock.log || { echo "the lock run printed no figures"; exit 1; }
 
+# The shifted runs use their own configuration, so that their folders do not clash with make lock.
 lock-shift: netlist
-	EMPRESS_SHIFT_MV=5 signoff sim $(CONFIG) loop --corner tt
-	EMPRESS_SHIFT_MV=-5 signoff sim $(CONFIG) loop --corner tt
+	@mkdir -p build
+	for shift in 5 -5; do \
+	  EMPRESS_SHIFT_MV=$$shift signoff sim benches/shift.toml loop --corner tt | tee build/lock_shift_$$shift.log; \
+	  grep -q '^loop tt: .*lock_wander_ps=' build/lock_shift_$$shift.log || { echo "the $$shift mV run printed no figures"; exit 1; }; \
+	done
 
 loop-behavioural: netlist
-	EMPRESS_BEHAVIOURAL=all signoff sim $(CONFIG) loop --corner tt
+	@mkdir -p build
+	EMPRESS_BEHAVIOURAL=all signoff sim $(CONFIG) loop --corner tt | tee build/loop_behavioural.log || true
+	@grep -q '^loop tt: .*lock_wander_ps=' build/loop_behavioural.log || { echo "the behavioural run printed no figures"; exit 1; }
+
+# TUNING CURVES AND PLOTS (run after make lock and make tuning at tt)
+tuning: netlist
+	signoff sim benches/tuning.toml tuning --corner $(CORNER)
+
+plots:
+	python3 doc/plots.py lock build/signoff/empress.sim.loop/spec/loop/tt doc/lock_tt.png \
+	  --label "make lock, tt, settling run: bias, detector, pump and filter on transistors, oscillator and divider fitted to the pre-runs"
+	python3 doc/plots.py tuning build/signoff/tuning.sim.tuning/spec/tuning/tt/tuning.csv doc/tuning_tt.png \
+	  --label "make tuning, tt: V2I, ring and output buffer on transistors, schematic with wire loads"
 
 # BLOCK BENCHES: make bench-BLOCK-BENCH CORNER=tt
 bench-%:

@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,11 +26,15 @@ RATIO = 30
 TARGET = FREF * RATIO
 STEPS_PER_CYCLE = 50
 PRESET_CODE = 8
-PRESET_RUN = 0.3e-6
-CHECK_RUN = 0.2e-6
+PRESET_RUN = 0.1e-6
+PRESET_WINDOW = 40e-9
+CHECK_RUN = 0.11e-6
+FIRST_COMPARED = 60e-9
 PHASE_ERROR = 1e-9
+TEST_STEP = 20e-12
 TAIL_LIMIT = 5e-12
 CYCLES_JUDGED = 10
+SETTLE_STEP = 1e-9
 
 
 class RunError(RuntimeError):
@@ -61,40 +66,52 @@ class Corner:
                 raise RunError(f"{path} is missing")
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-        self.cpu = 0.0
+        self.started = os.times()
         defined = set(re.findall(r"^\.subckt\s+(\S+)", self.netlist.read_text(), re.M | re.I))
         self.drivers = "\n".join(kit_cell(name) for name in ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
                                  if name not in {one.lower() for one in defined})
 
-    def cells(self):
-        """Leaf netlists, the MMD and the core, with the chosen blocks swapped for their bench models."""
+    def cells(self, oscillator=None):
+        """Leaf netlists, the MMD and the core, with the chosen blocks swapped for their bench models.
+
+        With oscillator (the fitted parameters), the V2I, ring, output buffer and MMD give way to the
+        behavioural oscillator and divider of the settling run.
+        """
         core = (ROOT / "spice/pll_core.sp").read_text()
         models = []
+        if oscillator is not None:
+            core = re.sub(r"^x(v2i|ring|out|mmd) .*\n(\+.*\n)*", "", core, flags=re.M)
+            params = " ".join(f"{name}={value:.9g}" for name, value in oscillator.items())
+            core = core.replace(".ends pll_core", f"xosc vdd vss vctrl ib_v2i fb clk_out mon oscillator_beh {params}\n.ends pll_core")
+            models.append(f".include {ROOT}/benches/models/oscillator_beh.sp")
         for block in self.behavioural:
             core = re.sub(rf"^(x\S+ .*) {block}$", rf"\1 {block}_beh", core, flags=re.M)
             models.append(f".include {ROOT}/benches/models/{block}_beh.sp")
         lines = [f".include {self.header}", f".include {self.netlist}", self.drivers, *models]
-        if "mmd" not in self.behavioural:
+        if oscillator is None and "mmd" not in self.behavioural:
             lines.append(f".include {ROOT}/spice/mmd.sp")
-        else:
+        elif oscillator is None:
             core = core.replace(" mmd_beh\n", f" mmd_beh n={RATIO}\n")
         lines.append(core)
         return "\n".join(lines)
+
+    @property
+    def cpu(self):
+        """CPU seconds of every simulation so far."""
+        now = os.times()
+        return (now.children_user - self.started.children_user) + (now.children_system - self.started.children_system)
 
     def block(self, name):
         """The subcircuit that stands for a block in this run."""
         return f"{name}_beh" if name in self.behavioural else name
 
-    def run(self, name, body):
+    def run(self, name, body, oscillator=None):
         """Write and simulate one deck; return the path of its wrdata output."""
         deck = self.folder / f"{name}.sp"
         data = self.folder / f"{name}.data"
         data.unlink(missing_ok=True)
-        deck.write_text(f"* empress-tick {name}\n{self.cells()}\n{body.replace('{data}', str(data))}\n.end\n")
-        before = os.times()
+        deck.write_text(f"* empress-tick {name}\n{self.cells(oscillator)}\n{body.replace('{data}', str(data))}\n.end\n")
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        after = os.times()
-        self.cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
         (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
         failed = [line for line in (result.stdout + result.stderr).splitlines()
                   if re.search(r"\berror\b|singular|timestep too small|aborted", line, re.I)]
@@ -113,9 +130,8 @@ def codes(prefix, value, width=4):
     return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {'{vdd}' if value >> bit & 1 else 0}" for bit in range(width))
 
 
-def stimulus(band, icp, plev, preset, pfd_on, ref_delay, stop, save):
+def stimulus(band, icp, plev, preset, pfd_on, ref_delay, stop, save, step=1 / (TARGET * STEPS_PER_CYCLE)):
     """The bench around pll_core: supply, reference through 50 Ohm and a kit buffer, logic levels, loads."""
-    step = 1 / (TARGET * STEPS_PER_CYCLE)
     enable = f"pwl(0 0 {pfd_on - 50e-12:.6e} 0 {pfd_on + 50e-12:.6e} {{vdd}})" if pfd_on is not None else "dc 0"
     return f"""
 * SUPPLIES
@@ -155,8 +171,9 @@ xlateload late 0 0 vtb vtb late_load sky130_fd_sc_hd__inv_1
 set wr_vecnames
 set wr_singlescale
 option numdgt=12
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
+tran {min(step, 50e-12):.4e} {stop:.6e} 0 {step:.4e}
 wrdata {{data}} {' '.join(save)}
+rusage all
 quit
 .endc
 """
@@ -189,6 +206,7 @@ option numdgt=12
 tran 20p 60n 0 20p
 let diff = v(p3) - v(n3)
 wrdata {{data}} diff
+rusage all
 quit
 .endc
 """
@@ -201,53 +219,65 @@ quit
 # LOOP
 
 def prerun(corner, band, icp, plev):
-    """Open loop with the preset driver holding vctrl at one code: (vctrl, f) over the second half."""
+    """Open loop with the preset driver holding vctrl at one code: (vctrl, f) over the run's end."""
     save = ["v(xcore.vctrl)", "v(xcore.p3)", "v(xcore.n3)"]
+    level = 0.45 + 0.05 * plev
     body = stimulus(band, icp, plev, True, None, 0.0, PRESET_RUN, save).replace(
-        "xcore vdd", start_conditions(0.45 + 0.05 * plev) + "xcore vdd").replace(
+        "xcore vdd", start_conditions({"vctrl": level, "vcp": level, "a": level}) + "xcore vdd").replace(
         "wrdata {data} " + " ".join(save), "let diff = v(xcore.p3) - v(xcore.n3)\nwrdata {data} v(xcore.vctrl) diff")
     wave = measure.read_wrdata(corner.run(f"preset{plev}", body), ["v(xcore.vctrl)", "diff"])
     edges = measure.crossings(wave["time"], wave["diff"], 0.0)
-    start = PRESET_RUN / 2
-    return (measure.mean_over(wave["time"], wave["v(xcore.vctrl)"], start, PRESET_RUN),
-            measure.frequency(edges, start, PRESET_RUN))
+    return (measure.mean_over(wave["time"], wave["v(xcore.vctrl)"], PRESET_WINDOW, PRESET_RUN),
+            measure.frequency(edges, PRESET_WINDOW, PRESET_RUN))
 
 
-def start_conditions(vctrl):
-    """Filter nodes at the start vctrl; node B and the rest from the operating point."""
-    return (f".ic v(xcore.vctrl)={vctrl:.5f} v(xcore.vcp)={vctrl:.5f} v(xcore.xlpf.a)={vctrl:.5f}"
-            f" v(xcore.p0)={{vdd - 0.1}} v(xcore.n0)={{vdd - 0.6}}\n")
+def start_conditions(state, ring=True):
+    """Filter nodes from the given state; node B and the rest from the operating point."""
+    text = (f".ic v(xcore.vctrl)={state['vctrl']:.6f} v(xcore.vcp)={state['vcp']:.6f}"
+            f" v(xcore.xlpf.a)={state['a']:.6f}")
+    if ring:
+        text += " v(xcore.p0)={vdd - 0.1} v(xcore.n0)={vdd - 0.6}"
+    return text + "\n"
 
 
-def check_run(corner, band, icp, vctrl):
-    """Open loop from the start vctrl with the detector held off: f and the feedback edges."""
-    save = ["v(ref)", "v(xcore.fb)", "v(xcore.p3)", "v(xcore.n3)"]
-    body = stimulus(band, icp, PRESET_CODE, False, None, 0.0, CHECK_RUN, save)
-    body = body.replace("xcore vdd", start_conditions(vctrl) + "xcore vdd").replace(
-        "wrdata {data} " + " ".join(save), "let diff = v(xcore.p3) - v(xcore.n3)\nwrdata {data} v(ref) v(xcore.fb) diff")
-    wave = measure.read_wrdata(corner.run("check", body), ["v(ref)", "v(xcore.fb)", "diff"])
-    edges = measure.crossings(wave["time"], wave["diff"], 0.0)
+def check_run(corner, name, band, icp, state, oscillator=None):
+    """Open loop from the start state with the detector held off: the feedback and first reference edges."""
+    save = ["v(ref)", "v(xcore.fb)"]
+    step = SETTLE_STEP if oscillator else 1 / (TARGET * STEPS_PER_CYCLE)
+    body = stimulus(band, icp, PRESET_CODE, False, None, 0.0, CHECK_RUN, save, step)
+    body = body.replace("xcore vdd", start_conditions(state, oscillator is None) + "xcore vdd")
+    wave = measure.read_wrdata(corner.run(name, body, oscillator), save)
     feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
     reference = measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2)
     if reference.size == 0:
-        raise RunError("the check run gave no reference edge")
-    return measure.frequency(edges, CHECK_RUN / 2, CHECK_RUN), feedback, reference[0]
+        raise RunError(f"the {name} run gave no reference edge")
+    feedback = feedback[feedback > FIRST_COMPARED]
+    if feedback.size == 0:
+        raise RunError(f"the {name} run gave no feedback edge after {FIRST_COMPARED * 1e9:.0f} ns")
+    return feedback[0], reference[0]
 
 
-def closed_loop(corner, band, icp, vctrl, feedback, latency, length):
-    """The loop closed at the first feedback edge after 100 ns, which lags its reference edge by 1 ns."""
-    first = feedback[feedback > 100e-9]
-    if first.size == 0:
-        raise RunError("the check run gave no feedback edge after 100 ns")
-    reference_edge = first[0] - PHASE_ERROR
-    enable = reference_edge - 5e-9
+def closed_loop(corner, name, band, icp, state, edges, error, length, oscillator=None, extra=()):
+    """The loop closed at the first compared feedback edge, which lags its reference edge by error."""
+    feedback, latency = edges
+    reference_edge = feedback - error
     ref_delay = (reference_edge - latency) % (1 / FREF)
     stop = reference_edge + length
-    save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "i(vsupply)"]
-    body = stimulus(band, icp, PRESET_CODE, False, enable, ref_delay, stop, save)
-    body = body.replace("xcore vdd", start_conditions(vctrl) + "xcore vdd")
-    wave = measure.read_wrdata(corner.run("loop", body), ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "i(vsupply)"])
-    return wave, reference_edge, stop
+    save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.vcp)", "v(xcore.xlpf.a)", "i(vsupply)", *extra]
+    step = SETTLE_STEP if oscillator else 1 / (TARGET * STEPS_PER_CYCLE)
+    body = stimulus(band, icp, PRESET_CODE, False, reference_edge - 5e-9, ref_delay, stop, save, step)
+    body = body.replace("xcore vdd", start_conditions(state, oscillator is None) + "xcore vdd")
+    wave = measure.read_wrdata(corner.run(name, body, oscillator), save)
+    reference = measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2)
+    reference = reference[(reference > reference_edge - 1e-9) & (reference < stop - 2e-9)]
+    feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
+    return wave, reference, measure.phase_offsets(reference, feedback, 1 / FREF)
+
+
+def state_at(wave, time):
+    """The filter nodes that a later run starts from."""
+    index = int(np.searchsorted(wave["time"], time))
+    return {"vctrl": wave["v(xcore.vctrl)"][index], "vcp": wave["v(xcore.vcp)"][index], "a": wave["v(xcore.xlpf.a)"][index]}
 
 
 def run_length(icp, gain):
@@ -259,7 +289,7 @@ def run_length(icp, gain):
 
 
 def loop(corner, shift):
-    """Band, pump code, pre-run, check, closed loop; prints the loop figures."""
+    """Band, pump code, pre-runs, the settling run and ten transistor cycles; the loop figures."""
     # BAND AS THE SEARCH KEEPS IT
     preset = 0.45 + 0.05 * PRESET_CODE
     found = {}
@@ -279,41 +309,67 @@ def loop(corner, shift):
     icp = measure.icp_code(gain)
     guess = measure.lock_vctrl((preset, found[band]), (preset + 0.05, upper), TARGET)
 
-    # PRE-RUN WITH THE PRESET DRIVER
+    # PRE-RUNS WITH THE PRESET DRIVER
     first, second = (prerun(corner, band, icp, code) for code in measure.preset_codes(guess))
     vctrl = measure.lock_vctrl(first, second, TARGET) + shift
-    check, feedback, latency = check_run(corner, band, icp, vctrl)
+    start = {"vctrl": vctrl, "vcp": vctrl, "a": vctrl}
 
-    # CLOSED LOOP, AS LONG AS THE LINEAR MODEL NEEDS FOR THE TAIL
+    # SETTLING RUN: OSCILLATOR AND DIVIDER FITTED TO THE PRE-RUNS
+    fit = {"v1": first[0], "f1": first[1], "v2": second[0], "f2": second[1], "n": RATIO}
+    edges = check_run(corner, "settle_check", band, icp, start, fit)
     length = run_length(icp, gain)
-    wave, start, stop = closed_loop(corner, band, icp, vctrl, feedback, latency, length)
-    reference = measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2)
-    feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
-    reference = reference[(reference >= start) & (reference <= stop - 2e-9)]
-    offsets = measure.phase_offsets(reference, feedback, 1 / FREF)
+    wave, reference, offsets = closed_loop(corner, "settle", band, icp, start, edges, PHASE_ERROR, length, fit)
     wander, mean = measure.lock_figures(offsets, CYCLES_JUDGED)
     window = (reference[-CYCLES_JUDGED - 1], reference[-1])
     final = measure.mean_over(wave["time"], wave["v(xcore.vctrl)"], *window)
-    supply = measure.mean_over(wave["time"], wave["i(vsupply)"], *window)
-
+    settled = state_at(wave, reference[-1] - 2e-9)
+    (corner.folder / "offsets.csv").write_text("".join(f"{t:.6e},{o:.6e}\n" for t, o in zip(reference, offsets)))
     figures = {
         "band": band, "icp_code": icp, "kvco_per_v": gain,
         "pre1_vctrl_mv": first[0] * 1e3, "pre1_f_mhz": first[1] / 1e6,
         "pre2_vctrl_mv": second[0] * 1e3, "pre2_f_mhz": second[1] / 1e6,
-        "start_vctrl_mv": vctrl * 1e3, "check_f_mhz": check / 1e6,
-        "first_error_ps": offsets[0] * 1e12,
+        "start_vctrl_mv": vctrl * 1e3, "first_error_ps": offsets[0] * 1e12,
         "lock_vctrl_mv": final * 1e3, "start_offset_mv": (vctrl - final) * 1e3,
         "lock_wander_ps": wander * 1e12, "phase_error_ps": mean * 1e12,
-        "power_mw": -supply * corner.vdd * 1e3,
-        "run_us": length * 1e6, "cycles": offsets.size, "cpu_s": corner.cpu,
+        "settle_us": length * 1e6, "settle_cycles": offsets.size,
     }
-    (corner.folder / "offsets.csv").write_text("".join(f"{t:.6e},{o:.6e}\n" for t, o in zip(reference, offsets)))
+
+    # TEN CYCLES ON TRANSISTORS, IN LOCK WITH A SMALL TEST STEP
+    edges = check_run(corner, "check", band, icp, settled)
+    wave, reference, offsets = closed_loop(corner, "cycles", band, icp, settled, edges, mean + TEST_STEP,
+                                           (CYCLES_JUDGED + 0.5) / FREF, extra=["v(xcore.clk)"])
+    feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
+    feedback = feedback[(feedback > reference[0] - 1e-9) & (feedback < reference[-1] + 5e-9)]
+    counts = measure.cycle_counts(measure.crossings(wave["time"], wave["v(xcore.clk)"], corner.vdd / 2), feedback)
+    supply = measure.mean_over(wave["time"], wave["i(vsupply)"], reference[0], reference[-1])
+    (corner.folder / "cycles.csv").write_text("".join(f"{t:.6e},{o:.6e}\n" for t, o in zip(reference, offsets)))
+    change = measure.mean_over(wave["time"], wave["v(xcore.vctrl)"], reference[-2], reference[-1]) - settled["vctrl"]
+    figures.update({
+        "cycles_step_ps": (offsets[0] - mean) * 1e12, "cycles_last_error_ps": offsets[-1] * 1e12,
+        "cycles_vctrl_change_mv": change * 1e3,
+        "correction_sign": measure.correction_sign(offsets, mean, change, gain),
+        "count_min": counts.min(), "count_max": counts.max(),
+        "power_mw": -supply * corner.vdd * 1e3,
+        "cpu_s": corner.cpu,
+    })
     return figures
+
+
+# TUNING CURVES
+
+def tuning(corner, jobs):
+    """Every band's frequency at five control voltages across the window, into tuning.csv."""
+    points = [(band, vctrl) for band in range(16) for vctrl in (0.5, 0.675, 0.85, 1.025, 1.2)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        found = list(pool.map(lambda point: ring_frequency(corner, *point, f"tune{point[0]}_{point[1] * 1e3:.0f}"), points))
+    (corner.folder / "tuning.csv").write_text("".join(f"{band},{vctrl:.3f},{f:.6e}\n" for (band, vctrl), f in zip(points, found)))
+    return {"fmin_mhz": min(found) / 1e6, "fmax_mhz": max(found) / 1e6, "points": len(found), "cpu_s": corner.cpu}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("job", choices=["loop"])
+    parser.add_argument("job", choices=["loop", "tuning"])
+    parser.add_argument("--jobs", type=int, default=1, help="simulations at once, for the tuning curves")
     parser.add_argument("--shift-mv", type=float, default=float(os.environ.get("EMPRESS_SHIFT_MV", "0")),
                         help="move the start vctrl from the pre-run's value (or EMPRESS_SHIFT_MV)")
     parser.add_argument("--behavioural", default=os.environ.get("EMPRESS_BEHAVIOURAL", ""),
@@ -329,7 +385,10 @@ def main():
         parser.error(f"{missing.args[0]} is not set: run this through signoff, which sets it")
     try:
         corner = Corner(environment["header"], environment["netlist"], environment["dir"], float(environment["vdd"]), behavioural)
-        figures = loop(corner, arguments.shift_mv * 1e-3)
+        if arguments.job == "loop":
+            figures = loop(corner, arguments.shift_mv * 1e-3)
+        else:
+            figures = tuning(corner, arguments.jobs)
     except (RunError, measure.MeasureError) as error:
         print(f"loop failed: {error}", file=sys.stderr)
         return 1

@@ -64,6 +64,28 @@ def frequency(edges, start, stop):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
+def cycle_counts(clock, feedback):
+    """Clock edges in each interval between consecutive feedback edges (the divider's count)."""
+    clock = np.asarray(clock, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if feedback.size < 2:
+        raise MeasureError("fewer than two feedback edges")
+    if clock.size == 0 or clock[0] > feedback[0] or clock[-1] < feedback[-1]:
+        raise MeasureError("the clock edges do not span the feedback edges")
+    return np.diff(np.searchsorted(clock, feedback))
+
+
+def correction_sign(offsets, settled, vctrl_change, gain):
+    """+1 when vctrl moved the way that shrinks the mean lag left after a step, -1 when the other way.
+
+    A lagging feedback must raise vctrl when the oscillator's gain is positive.
+    """
+    lag = float(np.mean(np.asarray(offsets, dtype=float) - settled))
+    if lag == 0 or vctrl_change == 0 or gain == 0:
+        raise MeasureError("no lag, no vctrl change or no gain: the correction has no sign")
+    return 1 if lag * vctrl_change * gain > 0 else -1
+
+
 def phase_offsets(reference, feedback, period):
     """For each reference edge, the nearest feedback edge less the reference edge.
 

@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -16,8 +17,8 @@ import measure  # noqa: E402
 
 
 def lock(folder, output, label):
-    """vctrl and the reference-to-feedback offset of one closed-loop run."""
-    wave = measure.read_wrdata(folder / "loop.data", ["v(xcore.vctrl)"])
+    """vctrl and the reference-to-feedback offset of the settling run."""
+    wave = measure.read_wrdata(folder / "settle.data", ["v(xcore.vctrl)"])
     offsets = np.loadtxt(folder / "offsets.csv", delimiter=",", ndmin=2)
     start = offsets[0, 0]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
@@ -28,7 +29,7 @@ def lock(folder, output, label):
     bottom.set_ylabel("feedback lag (ps)")
     bottom.set_xlabel("time from the first compared edge (us)")
     bottom.set_ylim(-200, 1100)
-    top.set_title(label, fontsize=9)
+    top.set_title(textwrap.fill(label, 90), fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -45,7 +46,7 @@ def tuning(table, output, label):
         axes.axhline(limit, color="grey", linewidth=0.5, linestyle="--")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title(label, fontsize=9)
+    axes.set_title(textwrap.fill(label, 90), fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -56,3 +56,9 @@ class Loop:
             trace_t.append(t)
             trace_e.append(phase / (2 * np.pi * FREF))
         return np.interp(times, trace_t, trace_e)
+
+
+if __name__ == "__main__":
+    bandwidth, peaking = Loop().bandwidth_peaking()
+    print(f"bw_mhz = {bandwidth / 1e6:.4g}")
+    print(f"peaking_db = {peaking:.3g}")

@@ -203,3 +203,36 @@ class LinearLoop(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Counts(unittest.TestCase):
+    def test_thirty_clocks_a_cycle(self):
+        clock = np.arange(0, 200e-9, PERIOD / 30) + 10e-12
+        feedback = np.array([40e-9, 80e-9, 120e-9]) + 50e-12
+        self.assertEqual(list(measure.cycle_counts(clock, feedback)), [30, 30])
+
+    def test_a_missing_clock_shows(self):
+        clock = np.delete(np.arange(0, 200e-9, PERIOD / 30) + 10e-12, 40)
+        feedback = np.array([40e-9, 80e-9, 120e-9]) + 50e-12
+        self.assertEqual(list(measure.cycle_counts(clock, feedback)), [29, 30])
+
+    def test_refuses_short_clock(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.cycle_counts(np.arange(0, 60e-9, 1e-9), np.array([40e-9, 80e-9]))
+        with self.assertRaises(measure.MeasureError):
+            measure.cycle_counts(np.arange(0, 200e-9, 1e-9), np.array([40e-9]))
+
+
+class Correction(unittest.TestCase):
+    def test_lag_raising_vctrl_is_right(self):
+        self.assertEqual(measure.correction_sign([20e-12, 15e-12, 10e-12], 0.0, 1e-4, 0.34), 1)
+
+    def test_lag_lowering_vctrl_is_wrong(self):
+        self.assertEqual(measure.correction_sign([20e-12, 15e-12, 10e-12], 0.0, -1e-4, 0.34), -1)
+
+    def test_lead_is_measured_from_the_settled_error(self):
+        self.assertEqual(measure.correction_sign([-5e-12, -8e-12], 2e-12, -1e-4, 0.34), 1)
+
+    def test_no_change_has_no_sign(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.correction_sign([20e-12], 0.0, 0.0, 0.34)

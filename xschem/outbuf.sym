@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -60 100 -60 {}
+L 4 -100 40 100 40 {}
+L 4 -100 -60 -100 40 {}
+L 4 100 -60 100 40 {}
+L 7 -120 -40 -100 -40 {}
+L 7 -120 -20 -100 -20 {}
+L 7 -120 0 -100 0 {}
+L 7 -120 20 -100 20 {}
+L 7 100 -40 120 -40 {}
+L 7 100 -20 120 -20 {}
+L 7 100 0 120 0 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=vdd dir=inout}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=vss dir=inout}
+B 5 -122.5 -2.5 -117.5 2.5 {name=p dir=in}
+B 5 -122.5 17.5 -117.5 22.5 {name=n dir=in}
+B 5 117.5 -42.5 122.5 -37.5 {name=clk_out dir=out}
+B 5 117.5 -22.5 122.5 -17.5 {name=clk dir=out}
+B 5 117.5 -2.5 122.5 2.5 {name=mon dir=out}
+T {vdd} -95 -44 0 0 0.2 0.2 {}
+T {vss} -95 -24 0 0 0.2 0.2 {}
+T {p} -95 -4 0 0 0.2 0.2 {}
+T {n} -95 16 0 0 0.2 0.2 {}
+T {clk_out} 95 -44 0 1 0.2 0.2 {}
+T {clk} 95 -24 0 1 0.2 0.2 {}
+T {mon} 95 -4 0 1 0.2 0.2 {}
+T {@symname} -40 45 0 0 0.3 0.3 {}
+T {@name} -40 -85 0 0 0.2 0.2 {}

@@ -1,0 +1,298 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 -700 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -300 -670 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -300 -640 0 0 {name=p3 lab=vctrl}
+C {devices/ipin.sym} -300 -610 0 0 {name=p4 lab=ib}
+C {devices/ipin.sym} -300 -580 0 0 {name=p5 lab=preset}
+C {devices/opin.sym} -300 -550 0 0 {name=p6 lab=itail}
+T {BIAS INPUT AND FILTER} 0 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -640 0 0 {name=MB
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -670 0 1 {name=l1 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 120 -610 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 -640 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 -640 0 0 {name=l4 sig_type=std_logic lab=ib}
+T {W 4 L 2: ib diode, 0.76 V at 10 uA} 140 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -460 0 0 {name=RF
+L=700
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 100 -490 0 1 {name=l5 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 100 -430 0 1 {name=l6 sig_type=std_logic lab=ibf}
+C {devices/lab_pin.sym} 80 -460 0 0 {name=l7 sig_type=std_logic lab=vss}
+T {4.7 MOhm: with MK an 8 kHz corner} 140 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -280 0 0 {name=MK
+L=20
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -310 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 -250 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 -280 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 -280 0 0 {name=l11 sig_type=std_logic lab=ibf}
+T {gate cap 24 x 20: about 3.6 pF} 140 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -120 0 0 {name=MS
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -150 0 1 {name=l12 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 120 -90 0 1 {name=l13 sig_type=std_logic lab=ibf}
+C {devices/lab_pin.sym} 120 -120 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 -120 0 0 {name=l15 sig_type=std_logic lab=preset}
+T {shorts RF while preset is high: settles in 0.1 us} 140 -140 0 0 0.2 0.2 {}
+T {I_fix bias noise reaches the ring outside the loop, so every gate on ibf sits behind RF. The filter is bypassed only in calibration.} 0 -40 0 0 0.2 0.2 {}
+T {SENSE LOOP} 700 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -640 0 0 {name=MNB
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -670 0 1 {name=l16 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 820 -610 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 -640 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 -640 0 0 {name=l19 sig_type=std_logic lab=ibf}
+T {copy of MB: 10 uA} 840 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -480 0 0 {name=PB
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -510 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 -450 0 1 {name=l21 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 820 -480 0 1 {name=l22 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 -480 0 0 {name=l23 sig_type=std_logic lab=pbias}
+T {W 2 L 2: dense, Vsg 1.05 V} 840 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -320 0 0 {name=PCG
+L=1
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -350 0 1 {name=l24 sig_type=std_logic lab=tune_top}
+C {devices/lab_pin.sym} 820 -290 0 1 {name=l25 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 820 -320 0 1 {name=l26 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 -320 0 0 {name=l27 sig_type=std_logic lab=pbias}
+T {holds tune_top about 0.3 V under vdd} 840 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -160 0 0 {name=MFX
+L=2
+W=2.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -190 0 1 {name=l28 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 820 -130 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 -160 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 -160 0 0 {name=l31 sig_type=std_logic lab=ibf}
+T {lvt W 2.8 L 2: the part of I_fix that is nearly flat from -40 to 125 C} 840 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MFR
+L=2
+W=2.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l32 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l35 sig_type=std_logic lab=ibf}
+T {W 2.8 L 2: the part of I_fix that follows ib, sized with MFX for a held band within about 3 % over temperature} 840 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 160 0 0 {name=MPU
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 130 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 190 0 1 {name=l37 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 820 160 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 160 0 0 {name=l39 sig_type=std_logic lab=ibf}
+T {off while ib flows, turns PS and PO off without it} 840 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -640 0 0 {name=PS
+L=1
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -670 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 -610 0 1 {name=l41 sig_type=std_logic lab=tune_top}
+C {devices/lab_pin.sym} 1420 -640 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 -640 0 0 {name=l43 sig_type=std_logic lab=sense}
+T {carries tuning plus fixed current} 1440 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -480 0 0 {name=PO
+L=1
+W=88.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -510 0 1 {name=l44 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 -450 0 1 {name=l45 sig_type=std_logic lab=itail}
+C {devices/lab_pin.sym} 1420 -480 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 -480 0 0 {name=l47 sig_type=std_logic lab=sense}
+T {2.2 x PS: itail sourced into the ring} 1440 -500 0 0 0.2 0.2 {}
+T {TUNING} 1400 -360 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1400 -240 0 0 {name=MT
+L=0.6
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -270 0 1 {name=l48 sig_type=std_logic lab=tune_top}
+C {devices/lab_pin.sym} 1420 -210 0 1 {name=l49 sig_type=std_logic lab=tune_src}
+C {devices/lab_pin.sym} 1420 -240 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 -240 0 0 {name=l51 sig_type=std_logic lab=vctrl}
+T {native: conducts at 0.5 V at every corner, drain held high by the sense loop} 1440 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -240 0 0 {name=MCP
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -270 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 -210 0 1 {name=l53 sig_type=std_logic lab=tune_src}
+C {devices/lab_pin.sym} 1820 -240 0 1 {name=l54 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 -240 0 0 {name=l55 sig_type=std_logic lab=vdd}
+T {off in use: keeps tune_src under vdd + 0.6 V} 1840 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1400 -80 0 0 {name=RV
+L=9
+model=res_xhigh_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 -110 0 1 {name=l56 sig_type=std_logic lab=tune_src}
+C {devices/lab_pin.sym} 1400 -50 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 -80 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {R_v2i 13 kOhm, the filter R poly: with MT it sets Kvco/f} 1440 -100 0 0 0.2 0.2 {}
+T {MCP is there for the solver. The xhigh_po model turns negative above about 60 V, and without MCP an operating point can settle with tune_src at kilovolts and itail at zero.} 1300 60 0 0 0.2 0.2 {}
+T {No separate clamp: MT leaves saturation as vctrl nears vdd, where the tuning current is 1.5 times its value at 1.2 V.} 1300 20 0 0 0.2 0.2 {}
+T {WIRE LOADS} 2000 -760 0 0 0.4 0.4 {}
+T {cw: 1 fF per gate driven plus 0.5 fF per um of route} 2000 -720 0 0 0.25 0.25 {}
+C {devices/capa.sym} 2000 -620 0 0 {name=cw_ibf m=1 value=3f}
+C {devices/lab_pin.sym} 2000 -650 0 1 {name=l59 sig_type=std_logic lab=ibf}
+C {devices/lab_pin.sym} 2000 -590 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2120 -620 0 0 {name=cw_sense m=1 value=6f}
+C {devices/lab_pin.sym} 2120 -650 0 1 {name=l61 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 2120 -590 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2240 -620 0 0 {name=cw_top m=1 value=4f}
+C {devices/lab_pin.sym} 2240 -650 0 1 {name=l63 sig_type=std_logic lab=tune_top}
+C {devices/lab_pin.sym} 2240 -590 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2360 -620 0 0 {name=cw_itail m=1 value=50f}
+C {devices/lab_pin.sym} 2360 -650 0 1 {name=l65 sig_type=std_logic lab=itail}
+C {devices/lab_pin.sym} 2360 -590 0 1 {name=l66 sig_type=std_logic lab=vss}
+T {itail: 100 um to the ring} 2300 -560 0 0 0.2 0.2 {}

@@ -1,0 +1,14 @@
+# loop: the whole transistor run does not fit its CPU budget
+
+The loop run has 22 CPU-minutes a corner. With every block on transistors (about 560 devices with the kit cells of the detector and the divider, 50 time steps an oscillator cycle) ngspice spends about 1000 s of CPU for each microsecond simulated at tt: the 0.3 us pre-run took 299 s and a 0.2 us open-loop check 208 s (`python3 benches/characterise.py loop` at tt, ngspice rusage in each run's log). The run needs about 4.3 Newton iterations a time point, and the steps are held at 26.7 ps by the maximum step. The plan's estimate of 190 s a microsecond came from a smaller probe. A run from a 1 ns phase error until the tail falls under 5 ps lasts 5.44 us at tt, about 90 CPU-minutes.
+
+Attempts at tt, on the open-loop check run:
+
+| change | result |
+|---|---|
+| `.options bypass=1` | the ring stops oscillating; rejected, because a run that changes the circuit's answer is no speed-up |
+| KLU against the default sparse solver | no measurable gain |
+| the distribution's ngspice build against the installed one | the same speed |
+| 35 and 25 steps an oscillator cycle instead of 50 (0.11 us check run, from the same start) | 81 and 86 s against 104 s, but the second feedback edge moved by 117 and 325 ps; rejected |
+
+The device count cannot come down by a factor of four without dropping blocks. The specification allows two runs in place of one where the whole run would take over 30 minutes a corner, and the loop bench now does that: the settling run keeps bias, detector, pump and filter on transistors and puts a behavioural oscillator and divider in place of the V2I, ring, output buffer and MMD (`benches/models/oscillator_beh.sp`, a straight line through the two pre-runs' points at that corner), and ten reference cycles run on transistors alone, started from the settled filter state.
