@@ -75,15 +75,22 @@ def cycle_counts(clock, feedback):
     return np.diff(np.searchsorted(clock, feedback))
 
 
-def correction_sign(offsets, settled, vctrl_change, gain):
-    """+1 when vctrl moved the way that shrinks the mean lag left after a step, -1 when the other way.
+def correction_sign(offsets, kicks, gain):
+    """+1 when the pump moves vctrl the way that corrects the phase, -1 when the other way.
 
-    A lagging feedback must raise vctrl when the oscillator's gain is positive.
+    kicks are the changes of vctrl across each compared edge. A later feedback must give a larger kick
+    when the oscillator's gain is positive, so the slope of kick against offset has the gain's sign.
     """
-    lag = float(np.mean(np.asarray(offsets, dtype=float) - settled))
-    if lag == 0 or vctrl_change == 0 or gain == 0:
-        raise MeasureError("no lag, no vctrl change or no gain: the correction has no sign")
-    return 1 if lag * vctrl_change * gain > 0 else -1
+    offsets = np.asarray(offsets, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if offsets.size != kicks.size or offsets.size < 3:
+        raise MeasureError("three or more cycles with one kick each are needed")
+    if np.ptp(offsets) == 0 or gain == 0:
+        raise MeasureError("the offsets do not vary, or there is no gain: the correction has no sign")
+    slope = np.polyfit(offsets, kicks, 1)[0]
+    if slope == 0:
+        raise MeasureError("the kicks do not follow the offsets: the correction has no sign")
+    return 1 if slope * gain > 0 else -1
 
 
 def phase_offsets(reference, feedback, period):
@@ -141,13 +148,16 @@ def mean_over(time, value, start, stop):
 # CODES AND OPERATING POINTS
 
 def lock_vctrl(first, second, target):
-    """Control voltage for the target frequency, by the secant through two (vctrl, f) points."""
+    """Control voltage for the target frequency, with ln f taken as a straight line through two (vctrl, f) points.
+
+    A ring's Kvco/f changes little across the window, so ln f is nearer a straight line than f.
+    """
     (v1, f1), (v2, f2) = first, second
     if v1 == v2 or f1 == f2:
         raise MeasureError("two distinct points with distinct frequencies are needed")
-    if (f2 - f1) / (v2 - v1) <= 0:
+    if (f2 - f1) / (v2 - v1) <= 0 or f1 <= 0 or f2 <= 0:
         raise MeasureError("the oscillator's gain is not positive between the two points")
-    return v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+    return v1 + math.log(target / f1) * (v2 - v1) / math.log(f2 / f1)
 
 
 def nearest_band(frequencies, target):
@@ -163,6 +173,22 @@ def icp_code(gain_per_volt, nominal_gain=0.31, nominal_code=7, lowest=4):
         raise MeasureError(f"Kvco/f of {gain_per_volt} /V is not positive")
     wanted = (8 + nominal_code) * nominal_gain / gain_per_volt - 8
     return int(min(15, max(lowest, round(wanted))))
+
+
+def second_preset_code(code, level, estimate, step=0.045, lowest=1, highest=15):
+    """The nearest code whose level should lie beyond the estimated lock vctrl, seen from the first code.
+
+    The first pre-run measured level at code. The levels move by 44 to 59 mV a code over the corners, so
+    the smallest step is taken, and the two codes bracket the lock point.
+    """
+    if not lowest <= code <= highest:
+        raise MeasureError(f"preset code {code} is outside {lowest} to {highest}")
+    move = max(math.ceil(abs(estimate - level) / step), 1)
+    second = code + move if estimate >= level else code - move
+    second = min(max(second, lowest), highest)
+    if second == code:
+        second = code - 1 if code == highest else code + 1
+    return second
 
 
 def preset_codes(vctrl, step=0.05, base=0.45, lowest=1, highest=15):

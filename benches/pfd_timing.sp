@@ -1,41 +1,45 @@
-pfd timing: overlap, pulse widths against phase offset, output alignment, late flag, enable
+pfd timing bench
 
 * SUPPLY AND ENABLE
+* en comes from a flop of the logic on ref_clk, so it rises just after a reference edge.
 vdd vdd 0 {vdd}
 vpor por 0 pwl(0 0 2n 0 2.1n {vdd})
 ven ens 0 pwl(0 0 65n 0 65.1n {vdd})
-* en comes from a flop of the logic on ref_clk, so it rises just after a reference edge
 xen refl ens por 0 0 vdd vdd en sky130_fd_sc_hd__dfrtp_1
 
 * CLOCKS, 50 OHM INTO A KIT BUFFER EACH
-* fb edges at ref + offset, cycle by cycle (ns): 1, -1, 0, 0, 0, 0.1, -0.1, 1, -1, 0.03, -0.03, 3, 0, -3, 0, 1, 0, -1, 0, -5, -5, -5, -5, -5
+* fb is high for 1.3 ns, one VCO period at the top of the range, as the divider's retimed output.
+* A width of 1.33 ns stopped ngspice at 105 ns with timestep too small under tran 20p.
+* fb edges sit at ref plus, cycle by cycle (ns): 1, -1, 0, 0, 0, 0.1, -0.1, 1, -1, 0.03, -0.03,
+* 3, 0.5, -3, 0, 1, 0.5, -1, 0, then -5 five times. The 0.5 ns lags keep the lag sample until
+* the logic flop has taken it.
 vref refs 0 pulse(0 {vdd} 5n 100p 100p 19.9n 40n)
 rref refs refr 50
 xbref refr 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
-vfb fbs 0 pwl(0 0 6n 0 6.1n {vdd} 24n {vdd} 24.1n 0 44n 0 44.1n {vdd} 62n {vdd} 62.1n 0 85n 0
-+ 85.1n {vdd} 103n {vdd} 103.1n 0 125n 0 125.1n {vdd} 143n {vdd} 143.1n 0 165n 0 165.1n {vdd}
-+ 183n {vdd} 183.1n 0 205.1n 0 205.2n {vdd} 223.1n {vdd} 223.2n 0 244.9n 0 245n {vdd} 262.9n
-+ {vdd} 263n 0 286n 0 286.1n {vdd} 304n {vdd} 304.1n 0 324n 0 324.1n {vdd} 342n {vdd} 342.1n 0
-+ 365.03n 0 365.13n {vdd} 383.03n {vdd} 383.13n 0 404.97n 0 405.07n {vdd} 422.97n {vdd} 423.07n
-+ 0 448n 0 448.1n {vdd} 466n {vdd} 466.1n 0 485n 0 485.1n {vdd} 503n {vdd} 503.1n 0 522n 0
-+ 522.1n {vdd} 540n {vdd} 540.1n 0 565n 0 565.1n {vdd} 583n {vdd} 583.1n 0 606n 0 606.1n {vdd}
-+ 624n {vdd} 624.1n 0 645n 0 645.1n {vdd} 663n {vdd} 663.1n 0 684n 0 684.1n {vdd} 702n {vdd}
-+ 702.1n 0 725n 0 725.1n {vdd} 743n {vdd} 743.1n 0 760n 0 760.1n {vdd} 778n {vdd} 778.1n 0 800n
-+ 0 800.1n {vdd} 818n {vdd} 818.1n 0 840n 0 840.1n {vdd} 858n {vdd} 858.1n 0 880n 0 880.1n {vdd}
-+ 898n {vdd} 898.1n 0 920n 0 920.1n {vdd} 938n {vdd} 938.1n 0)
+vfb fbs 0 pwl(0 0 6n 0 6.1n {vdd} 7.4n {vdd} 7.5n 0 44n 0 44.1n {vdd} 45.4n {vdd} 45.5n 0 85n 0
++ 85.1n {vdd} 86.4n {vdd} 86.5n 0 125n 0 125.1n {vdd} 126.4n {vdd} 126.5n 0 165n 0 165.1n {vdd}
++ 166.4n {vdd} 166.5n 0 205.1n 0 205.2n {vdd} 206.5n {vdd} 206.6n 0 244.9n 0 245n {vdd}
++ 246.3n {vdd} 246.4n 0 286n 0 286.1n {vdd} 287.4n {vdd} 287.5n 0 324n 0 324.1n {vdd}
++ 325.4n {vdd} 325.5n 0 365.03n 0 365.13n {vdd} 366.43n {vdd} 366.53n 0 404.97n 0 405.07n {vdd}
++ 406.37n {vdd} 406.47n 0 448n 0 448.1n {vdd} 449.4n {vdd} 449.5n 0 485.5n 0 485.6n {vdd}
++ 486.9n {vdd} 487n 0 522n 0 522.1n {vdd} 523.4n {vdd} 523.5n 0 565n 0 565.1n {vdd}
++ 566.4n {vdd} 566.5n 0 606n 0 606.1n {vdd} 607.4n {vdd} 607.5n 0 645.5n 0 645.6n {vdd}
++ 646.9n {vdd} 647n 0 684n 0 684.1n {vdd} 685.4n {vdd} 685.5n 0 725n 0 725.1n {vdd}
++ 726.4n {vdd} 726.5n 0 760n 0 760.1n {vdd} 761.4n {vdd} 761.5n 0 800n 0 800.1n {vdd}
++ 801.4n {vdd} 801.5n 0 840n 0 840.1n {vdd} 841.4n {vdd} 841.5n 0 880n 0 880.1n {vdd}
++ 881.4n {vdd} 881.5n 0 920n 0 920.1n {vdd} 921.4n {vdd} 921.5n 0)
 rfb fbs fbr 50
 xbfb fbr 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 
 * DETECTOR
 xpfd vdd 0 ref fb en up upb dn dnb late pfd
 
-* LOADS
-* The pump is not built yet: its switch gates are taken as 15 fF on each output.
-cup up 0 15f
-cupb upb 0 15f
-cdn dn 0 15f
-cdnb dnb 0 15f
-* the logic's flop for late, on its own ref_clk buffer
+* PUMP AS LOAD
+iib vdd ib 10u
+vcp vcp 0 0.85
+xcp vdd 0 up upb dn dnb 0 vdd 0 0 ib vcp cp
+
+* LOGIC FLOP FOR LATE
 xbrefl refr 0 0 vdd vdd refl sky130_fd_sc_hd__buf_2
 xlog refl late 0 0 vdd vdd lateq sky130_fd_sc_hd__dfxtp_1
 
@@ -46,7 +50,7 @@ let h = v(vdd)[0]/2
 * measures print to /dev/null, so only the echo lines at the end are figures
 
 * NO PULSE WITH EN LOW
-* The window ends just before the third reference edge, so it also holds the edge on which en rises.
+* The window ends just before the first compared edge at 125 ns, so it holds the edge on which en rises.
 meas tran upmax max v(up) from=0 to=124n > /dev/null
 meas tran dnmax max v(dn) from=0 to=124n > /dev/null
 let en_low_up_max_mv = upmax*1e3
@@ -79,8 +83,8 @@ meas tran wlag100u trig v(up) val=$&h rise=1 td=204n targ v(up) val=$&h fall=1 t
 meas tran wlag100d trig v(dn) val=$&h rise=1 td=204n targ v(dn) val=$&h fall=1 td=204n > /dev/null
 let up_lag100_ps = wlag100u*1e12
 let dn_lag100_ps = wlag100d*1e12
-meas tran wlead100u trig v(up) val=$&h rise=1 td=243.9n targ v(up) val=$&h fall=1 td=243.9n > /dev/null
-meas tran wlead100d trig v(dn) val=$&h rise=1 td=243.9n targ v(dn) val=$&h fall=1 td=243.9n > /dev/null
+meas tran wlead100u trig v(up) val=$&h rise=1 td=243.5n targ v(up) val=$&h fall=1 td=243.5n > /dev/null
+meas tran wlead100d trig v(dn) val=$&h rise=1 td=243.5n targ v(dn) val=$&h fall=1 td=243.5n > /dev/null
 let up_lead100_ps = wlead100u*1e12
 let dn_lead100_ps = wlead100d*1e12
 meas tran wlag1000u trig v(up) val=$&h rise=1 td=284n targ v(up) val=$&h fall=1 td=284n > /dev/null
@@ -95,25 +99,12 @@ meas tran wlag30u trig v(up) val=$&h rise=1 td=364n targ v(up) val=$&h fall=1 td
 meas tran wlag30d trig v(dn) val=$&h rise=1 td=364n targ v(dn) val=$&h fall=1 td=364n > /dev/null
 let up_lag30_ps = wlag30u*1e12
 let dn_lag30_ps = wlag30d*1e12
-meas tran wlead30u trig v(up) val=$&h rise=1 td=403.97n targ v(up) val=$&h fall=1 td=403.97n > /dev/null
-meas tran wlead30d trig v(dn) val=$&h rise=1 td=403.97n targ v(dn) val=$&h fall=1 td=403.97n > /dev/null
+meas tran wlead30u trig v(up) val=$&h rise=1 td=403.5n targ v(up) val=$&h fall=1 td=403.5n > /dev/null
+meas tran wlead30d trig v(dn) val=$&h rise=1 td=403.5n targ v(dn) val=$&h fall=1 td=403.5n > /dev/null
 let up_lead30_ps = wlead30u*1e12
 let dn_lead30_ps = wlead30d*1e12
 
-* LATE THRESHOLDS
-* The lag at which up ends on the lag sample clock, from the 1 ns lag cycle; the lead side likewise.
-meas tran t1r when v(ref)=$&h rise=1 td=284n > /dev/null
-meas tran t1f when v(fb)=$&h rise=1 td=284n > /dev/null
-meas tran t1c when v(xpfd.cku)=$&h fall=1 td=284n > /dev/null
-meas tran t1u when v(up)=$&h fall=1 td=284n > /dev/null
-let late_lag_threshold_ns = ((t1c - t1r) - (t1u - t1f))*1e9
-meas tran t2r when v(ref)=$&h rise=1 td=323n > /dev/null
-meas tran t2f when v(fb)=$&h rise=1 td=323n > /dev/null
-meas tran t2c when v(xpfd.ckd)=$&h fall=1 td=323n > /dev/null
-meas tran t2d when v(dn)=$&h fall=1 td=323n > /dev/null
-let late_lead_threshold_ns = ((t2c - t2f) - (t2d - t2r))*1e9
-
-* LATE AS THE LOGIC'S FLOP HOLDS IT AFTER THE NEXT REFERENCE EDGE
+* LATE AS THE LOGIC FLOP HOLDS IT AFTER THE NEXT REFERENCE EDGE
 meas tran q1 find v(lateq) at=486.5n > /dev/null
 meas tran q2 find v(lateq) at=566.5n > /dev/null
 meas tran q3 find v(lateq) at=646.5n > /dev/null
@@ -128,13 +119,13 @@ let late_lag1 = q3 gt h
 let late_lead1 = q4 gt h
 let late_lead5 = (q5 gt h) and (q6 gt h) and (q7 gt h) and (q8 gt h)
 
-* WHEN LATE CHANGES, FROM THE REFERENCE EDGE
+* WHEN LATE RISES, FROM THE REFERENCE EDGE
 meas tran t3r when v(ref)=$&h rise=1 td=444n > /dev/null
 meas tran t3l when v(late)=$&h rise=1 td=444n > /dev/null
-let late_lag3_settle_ns = (t3l - t3r)*1e9
+let late_lag3_rise_ns = (t3l - t3r)*1e9
 meas tran t4r when v(ref)=$&h rise=1 td=521n > /dev/null
 meas tran t4l when v(late)=$&h rise=1 td=521n > /dev/null
-let late_lead3_settle_ns = (t4l - t4r)*1e9
+let late_lead3_rise_ns = (t4l - t4r)*1e9
 
 echo "reset_ps = $&reset_ps"
 echo "up_0_ps = $&up_0_ps"
@@ -160,10 +151,8 @@ echo "late_lead3 = $&late_lead3"
 echo "late_lag1 = $&late_lag1"
 echo "late_lead1 = $&late_lead1"
 echo "late_lead5 = $&late_lead5"
-echo "late_lag_threshold_ns = $&late_lag_threshold_ns"
-echo "late_lead_threshold_ns = $&late_lead_threshold_ns"
-echo "late_lag3_settle_ns = $&late_lag3_settle_ns"
-echo "late_lead3_settle_ns = $&late_lead3_settle_ns"
+echo "late_lag3_rise_ns = $&late_lag3_rise_ns"
+echo "late_lead3_rise_ns = $&late_lead3_rise_ns"
 echo "en_low_up_max_mv = $&en_low_up_max_mv"
 echo "en_low_dn_max_mv = $&en_low_dn_max_mv"
 echo "en_first_up_ns = $&en_first_up_ns"

@@ -122,11 +122,13 @@ that shows it.
      - serious
      - ``pfd`` has a second kit flip-flop that samples dn about 2 ns after the feedback edge. Its sample is ORed
        with the sample of up taken after the reference edge to form late.
-     - ``make bench-pfd-timing`` prints late for a 3 ns lag and a 3 ns lead and for a constant 5 ns lead (exists).
+     - Rows late_lead, late_constant_lead, late_lag, late_quiet_lag and late_quiet_lead of
+       ``signoff/empress.toml``, through the detector's timing bench at every corner (exist).
    * - 14
      - Nothing turns the pump off during the band search, so reference edges drive up and the preset voltage
        moves by up to 0.3 V.
      - serious
      - ``pfd`` has the input en, which holds both of its flip-flops in reset while it is low. The logic must raise
        en before it releases the divider's reset on the next reference edge.
-     - ``make bench-pfd-timing`` prints the largest up and dn levels with en low (exists).
+     - Rows pump_off_up and pump_off_dn of ``signoff/empress.toml``, the highest up and dn levels with en low,
+       at every corner (exist).

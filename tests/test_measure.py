@@ -116,10 +116,11 @@ class Windows(unittest.TestCase):
 
 class Codes(unittest.TestCase):
     def test_lock_vctrl(self):
-        first, second = (0.80, 740e6), (0.85, 760e6)
-        self.assertAlmostEqual(measure.lock_vctrl(first, second, 750e6), 0.825, delta=1e-12)
-        self.assertAlmostEqual(measure.lock_vctrl(second, first, 750e6), 0.825, delta=1e-12)
-        self.assertAlmostEqual(measure.lock_vctrl(first, second, 770e6), 0.875, delta=1e-12)
+        # f = 750 MHz x exp(0.34 (v - 0.9)): the straight line in ln f finds 0.9 V from either side
+        first, second = (0.80, 750e6 * math.exp(-0.034)), (0.95, 750e6 * math.exp(0.017))
+        self.assertAlmostEqual(measure.lock_vctrl(first, second, 750e6), 0.9, delta=1e-12)
+        self.assertAlmostEqual(measure.lock_vctrl(second, first, 750e6), 0.9, delta=1e-12)
+        self.assertAlmostEqual(measure.lock_vctrl(first, second, 750e6 * math.exp(0.034)), 1.0, delta=1e-12)
 
     def test_lock_vctrl_refuses(self):
         with self.assertRaises(measure.MeasureError):
@@ -224,15 +225,41 @@ class Counts(unittest.TestCase):
 
 
 class Correction(unittest.TestCase):
-    def test_lag_raising_vctrl_is_right(self):
-        self.assertEqual(measure.correction_sign([20e-12, 15e-12, 10e-12], 0.0, 1e-4, 0.34), 1)
+    def test_later_feedback_larger_kick_is_right(self):
+        offsets = [20e-12, 15e-12, 10e-12, 5e-12]
+        kicks = [2.1e-4, 1.6e-4, 1.1e-4, 0.6e-4]
+        self.assertEqual(measure.correction_sign(offsets, kicks, 0.34), 1)
 
-    def test_lag_lowering_vctrl_is_wrong(self):
-        self.assertEqual(measure.correction_sign([20e-12, 15e-12, 10e-12], 0.0, -1e-4, 0.34), -1)
+    def test_swapped_pump_is_wrong(self):
+        offsets = [20e-12, 15e-12, 10e-12, 5e-12]
+        kicks = [-2.1e-4, -1.6e-4, -1.1e-4, -0.6e-4]
+        self.assertEqual(measure.correction_sign(offsets, kicks, 0.34), -1)
 
-    def test_lead_is_measured_from_the_settled_error(self):
-        self.assertEqual(measure.correction_sign([-5e-12, -8e-12], 2e-12, -1e-4, 0.34), 1)
+    def test_an_offset_in_the_kicks_does_not_matter(self):
+        offsets = [-300e-12, -200e-12, -100e-12, 0.0]
+        kicks = [-5e-3, -4e-3, -3e-3, -2e-3]
+        self.assertEqual(measure.correction_sign(offsets, kicks, 0.34), 1)
 
-    def test_no_change_has_no_sign(self):
+    def test_refuses_what_has_no_sign(self):
         with self.assertRaises(measure.MeasureError):
-            measure.correction_sign([20e-12], 0.0, 0.0, 0.34)
+            measure.correction_sign([1e-12, 1e-12, 1e-12], [1e-4, 2e-4, 3e-4], 0.34)
+        with self.assertRaises(measure.MeasureError):
+            measure.correction_sign([1e-12, 2e-12], [1e-4, 2e-4], 0.34)
+
+
+class SecondPresetCode(unittest.TestCase):
+    def test_brackets_the_estimate(self):
+        self.assertEqual(measure.second_preset_code(5, 0.722, 0.664), 3)
+        self.assertEqual(measure.second_preset_code(5, 0.715, 0.824), 8)
+
+    def test_at_least_one_code_away(self):
+        self.assertEqual(measure.second_preset_code(8, 0.850, 0.851), 9)
+        self.assertEqual(measure.second_preset_code(8, 0.850, 0.849), 7)
+
+    def test_stays_inside_the_codes(self):
+        self.assertEqual(measure.second_preset_code(15, 1.20, 1.40), 14)
+        self.assertEqual(measure.second_preset_code(1, 0.50, 0.20), 2)
+
+    def test_refuses_a_code_outside(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.second_preset_code(16, 1.2, 1.2)

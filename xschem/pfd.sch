@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 1320 -950 0 1 {name=l53 lab=rstb}
 C {devices/lab_pin.sym} 1280 -920 0 0 {name=l54 lab=b}
 C {devices/lab_pin.sym} 1320 -890 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1320 -920 0 1 {name=l56 lab=vss}
-T {W 3.8: drives rstb and is the ramp load} 1340 -980 0 0 0.2 0.2 {}
+T {W 3.2: drives rstb and is the ramp load} 1340 -980 0 0 0.2 0.2 {}
 T {UP DRIVERS} 0 -600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 -400 0 0 {name=M13 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 60 -430 0 1 {name=l57 lab=qub}
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 940 -430 0 1 {name=l97 lab=upb}
 C {devices/lab_pin.sym} 900 -400 0 0 {name=l98 lab=vdd}
 C {devices/lab_pin.sym} 940 -370 0 1 {name=l99 lab=nu}
 C {devices/lab_pin.sym} 940 -400 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -510 0 0 {name=M24 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -510 0 0 {name=M24 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -540 0 1 {name=l101 lab=nu}
 C {devices/lab_pin.sym} 900 -510 0 0 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 940 -480 0 1 {name=l103 lab=upb}
@@ -211,110 +211,85 @@ C {devices/lab_pin.sym} 940 -10 0 1 {name=l145 lab=dnb}
 C {devices/lab_pin.sym} 900 20 0 0 {name=l146 lab=vdd}
 C {devices/lab_pin.sym} 940 50 0 1 {name=l147 lab=nd}
 C {devices/lab_pin.sym} 940 20 0 1 {name=l148 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -90 0 0 {name=M36 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -90 0 0 {name=M36 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -120 0 1 {name=l149 lab=nd}
 C {devices/lab_pin.sym} 900 -90 0 0 {name=l150 lab=vss}
 C {devices/lab_pin.sym} 940 -60 0 1 {name=l151 lab=dnb}
 C {devices/lab_pin.sym} 940 -90 0 1 {name=l152 lab=vdd}
-T {L 0.5: slow rise of the set path,} 80 -330 0 0 0.2 0.2 {}
-T {cancels the spread of the reset path} 80 -315 0 0 0.2 0.2 {}
-T {W 5 / 4: nu settles before the reset,} 420 -310 0 0 0.2 0.2 {}
+T {L 0.5: slows the set path, which} 80 -330 0 0 0.2 0.2 {}
+T {cancels the corner spread of the reset} 80 -315 0 0 0.2 0.2 {}
+T {W 7 / 6: nu settles before the reset,} 420 -310 0 0 0.2 0.2 {}
 T {so the gain stays linear through zero} 420 -295 0 0 0.2 0.2 {}
 T {pass gate matches the inverter:} 760 -310 0 0 0.2 0.2 {}
-T {up and upb cross within 8 ps} 760 -295 0 0 0.2 0.2 {}
+T {up and upb cross within 9 ps} 760 -295 0 0 0.2 0.2 {}
 T {LATE FLAG} 1500 -600 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 -400 0 0 {name=M37 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 -430 0 1 {name=l153 lab=rfb}
-C {devices/lab_pin.sym} 1520 -400 0 0 {name=l154 lab=ref}
-C {devices/lab_pin.sym} 1560 -370 0 1 {name=l155 lab=vss}
-C {devices/lab_pin.sym} 1560 -400 0 1 {name=l156 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 -510 0 0 {name=M38 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 -540 0 1 {name=l157 lab=vdd}
-C {devices/lab_pin.sym} 1520 -510 0 0 {name=l158 lab=ref}
-C {devices/lab_pin.sym} 1560 -480 0 1 {name=l159 lab=rfb}
-C {devices/lab_pin.sym} 1560 -510 0 1 {name=l160 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 -400 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1740 -430 0 1 {name=l161 lab=ru}
-C {devices/lab_pin.sym} 1700 -400 0 0 {name=l162 lab=rfb}
-C {devices/lab_pin.sym} 1740 -370 0 1 {name=l163 lab=vss}
-C {devices/lab_pin.sym} 1740 -400 0 1 {name=l164 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 -510 0 0 {name=M40 L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1740 -540 0 1 {name=l165 lab=vdd}
-C {devices/lab_pin.sym} 1700 -510 0 0 {name=l166 lab=rfb}
-C {devices/lab_pin.sym} 1740 -480 0 1 {name=l167 lab=ru}
-C {devices/lab_pin.sym} 1740 -510 0 1 {name=l168 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -460 0 0 {name=M41 L=3.5 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -490 0 1 {name=l169 lab=vdd}
-C {devices/lab_pin.sym} 1880 -460 0 0 {name=l170 lab=ru}
-C {devices/lab_pin.sym} 1920 -430 0 1 {name=l171 lab=vdd}
-C {devices/lab_pin.sym} 1920 -460 0 1 {name=l172 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 -400 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -430 0 1 {name=l173 lab=cku}
-C {devices/lab_pin.sym} 2060 -400 0 0 {name=l174 lab=ru}
-C {devices/lab_pin.sym} 2100 -370 0 1 {name=l175 lab=vss}
-C {devices/lab_pin.sym} 2100 -400 0 1 {name=l176 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 -510 0 0 {name=M43 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -540 0 1 {name=l177 lab=vdd}
-C {devices/lab_pin.sym} 2060 -510 0 0 {name=l178 lab=ru}
-C {devices/lab_pin.sym} 2100 -480 0 1 {name=l179 lab=cku}
-C {devices/lab_pin.sym} 2100 -510 0 1 {name=l180 lab=vdd}
-C {sky130_stdcells/dfrtn_1.sym} 2340 -460 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2250 -480 0 0 {name=l181 lab=cku}
-C {devices/lab_pin.sym} 2250 -460 0 0 {name=l182 lab=up}
-C {devices/lab_pin.sym} 2250 -440 0 0 {name=l183 lab=en}
-C {devices/lab_pin.sym} 2430 -480 0 1 {name=l184 lab=lu}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 20 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 -10 0 1 {name=l185 lab=ffb}
-C {devices/lab_pin.sym} 1520 20 0 0 {name=l186 lab=fb}
-C {devices/lab_pin.sym} 1560 50 0 1 {name=l187 lab=vss}
-C {devices/lab_pin.sym} 1560 20 0 1 {name=l188 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 -90 0 0 {name=M45 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 -120 0 1 {name=l189 lab=vdd}
-C {devices/lab_pin.sym} 1520 -90 0 0 {name=l190 lab=fb}
-C {devices/lab_pin.sym} 1560 -60 0 1 {name=l191 lab=ffb}
-C {devices/lab_pin.sym} 1560 -90 0 1 {name=l192 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 20 0 0 {name=M46 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1740 -10 0 1 {name=l193 lab=rd}
-C {devices/lab_pin.sym} 1700 20 0 0 {name=l194 lab=ffb}
-C {devices/lab_pin.sym} 1740 50 0 1 {name=l195 lab=vss}
-C {devices/lab_pin.sym} 1740 20 0 1 {name=l196 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 -90 0 0 {name=M47 L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1740 -120 0 1 {name=l197 lab=vdd}
-C {devices/lab_pin.sym} 1700 -90 0 0 {name=l198 lab=ffb}
-C {devices/lab_pin.sym} 1740 -60 0 1 {name=l199 lab=rd}
-C {devices/lab_pin.sym} 1740 -90 0 1 {name=l200 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -40 0 0 {name=M48 L=3.5 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -70 0 1 {name=l201 lab=vdd}
-C {devices/lab_pin.sym} 1880 -40 0 0 {name=l202 lab=rd}
-C {devices/lab_pin.sym} 1920 -10 0 1 {name=l203 lab=vdd}
-C {devices/lab_pin.sym} 1920 -40 0 1 {name=l204 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 20 0 0 {name=M49 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -10 0 1 {name=l205 lab=ckd}
-C {devices/lab_pin.sym} 2060 20 0 0 {name=l206 lab=rd}
-C {devices/lab_pin.sym} 2100 50 0 1 {name=l207 lab=vss}
-C {devices/lab_pin.sym} 2100 20 0 1 {name=l208 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 -90 0 0 {name=M50 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -120 0 1 {name=l209 lab=vdd}
-C {devices/lab_pin.sym} 2060 -90 0 0 {name=l210 lab=rd}
-C {devices/lab_pin.sym} 2100 -60 0 1 {name=l211 lab=ckd}
-C {devices/lab_pin.sym} 2100 -90 0 1 {name=l212 lab=vdd}
-C {sky130_stdcells/dfrtn_1.sym} 2340 -40 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2250 -60 0 0 {name=l213 lab=ckd}
-C {devices/lab_pin.sym} 2250 -40 0 0 {name=l214 lab=dn}
-C {devices/lab_pin.sym} 2250 -20 0 0 {name=l215 lab=en}
-C {devices/lab_pin.sym} 2430 -60 0 1 {name=l216 lab=ld}
-T {L 0.25: same ramp as the reset} 1700 -330 0 0 0.2 0.2 {}
-T {gate of W 5 / L 3.5 as the ramp capacitor:} 1880 -520 0 0 0.2 0.2 {}
-T {2.6 ns, and 15 % less spread than a MIM} 1880 -505 0 0 0.2 0.2 {}
-T {samples up about 2.6 ns after ref} 2280 -530 0 0 0.2 0.2 {}
-T {samples dn about 2.6 ns after fb} 2280 -110 0 0 0.2 0.2 {}
-C {sky130_stdcells/or2_1.sym} 2700 -200 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2640 -220 0 0 {name=l217 lab=lu}
-C {devices/lab_pin.sym} 2640 -180 0 0 {name=l218 lab=ld}
-C {devices/lab_pin.sym} 2760 -200 0 1 {name=l219 lab=late}
-T {each sample is held until the next of its own flop} 2620 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 -510 0 0 {name=M37 L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -540 0 1 {name=l301 lab=vdd}
+C {devices/lab_pin.sym} 1520 -510 0 0 {name=l302 lab=nu}
+C {devices/lab_pin.sym} 1560 -480 0 1 {name=l303 lab=ul}
+C {devices/lab_pin.sym} 1560 -510 0 1 {name=l304 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 -400 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -430 0 1 {name=l305 lab=ul}
+C {devices/lab_pin.sym} 1520 -400 0 0 {name=l306 lab=nu}
+C {devices/lab_pin.sym} 1560 -370 0 1 {name=l307 lab=vss}
+C {devices/lab_pin.sym} 1560 -400 0 1 {name=l308 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -460 0 0 {name=M39 L=3.5 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 -490 0 1 {name=l309 lab=vdd}
+C {devices/lab_pin.sym} 1700 -460 0 0 {name=l310 lab=ul}
+C {devices/lab_pin.sym} 1740 -430 0 1 {name=l311 lab=vdd}
+C {devices/lab_pin.sym} 1740 -460 0 1 {name=l312 lab=vdd}
+C {sky130_stdcells/dfrtp_1.sym} 2000 -460 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1910 -480 0 0 {name=l313 lab=fb}
+C {devices/lab_pin.sym} 1910 -460 0 0 {name=l314 lab=ul}
+C {devices/lab_pin.sym} 1910 -440 0 0 {name=l315 lab=en}
+C {devices/lab_pin.sym} 2090 -480 0 1 {name=l316 lab=lu}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 -90 0 0 {name=M40 L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -120 0 1 {name=l317 lab=vdd}
+C {devices/lab_pin.sym} 1520 -90 0 0 {name=l318 lab=nd}
+C {devices/lab_pin.sym} 1560 -60 0 1 {name=l319 lab=dl}
+C {devices/lab_pin.sym} 1560 -90 0 1 {name=l320 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 20 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -10 0 1 {name=l321 lab=dl}
+C {devices/lab_pin.sym} 1520 20 0 0 {name=l322 lab=nd}
+C {devices/lab_pin.sym} 1560 50 0 1 {name=l323 lab=vss}
+C {devices/lab_pin.sym} 1560 20 0 1 {name=l324 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -40 0 0 {name=M42 L=3.5 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 -70 0 1 {name=l325 lab=vdd}
+C {devices/lab_pin.sym} 1700 -40 0 0 {name=l326 lab=dl}
+C {devices/lab_pin.sym} 1740 -10 0 1 {name=l327 lab=vdd}
+C {devices/lab_pin.sym} 1740 -40 0 1 {name=l328 lab=vdd}
+C {sky130_stdcells/dfrtp_1.sym} 2000 -40 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1910 -60 0 0 {name=l329 lab=ref}
+C {devices/lab_pin.sym} 1910 -40 0 0 {name=l330 lab=dl}
+C {devices/lab_pin.sym} 1910 -20 0 0 {name=l331 lab=en}
+C {devices/lab_pin.sym} 2090 -60 0 1 {name=l332 lab=ld}
+T {L 0.25: flattest current over corners, as M9} 1400 -570 0 0 0.2 0.2 {}
+T {gate of W 2.4 / L 3.5 as ramp capacitor:} 1660 -540 0 0 0.2 0.2 {}
+T {the flag trips at 1.7 to 2.5 ns} 1660 -525 0 0 0.2 0.2 {}
+T {of phase error (fast to slow corner)} 1660 -510 0 0 0.2 0.2 {}
+T {lag: up had been high that long} 1930 -530 0 0 0.2 0.2 {}
+T {when fb rose} 1930 -515 0 0 0.2 0.2 {}
+T {M40 to M42 as M37 to M39} 1400 -150 0 0 0.2 0.2 {}
+T {lead: dn had been high that long} 1930 -110 0 0 0.2 0.2 {}
+T {when ref rose} 1930 -95 0 0 0.2 0.2 {}
+T {D takes the ramp itself: the input inverter} 1930 40 0 0 0.2 0.2 {}
+T {of the flop squares it} 1930 55 0 0 0.2 0.2 {}
+C {sky130_stdcells/or2_1.sym} 2400 -260 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2340 -280 0 0 {name=l333 lab=lu}
+C {devices/lab_pin.sym} 2340 -240 0 0 {name=l334 lab=ld}
+C {devices/lab_pin.sym} 2460 -260 0 1 {name=l335 lab=late}
+T {late is the OR of the last lag sample (taken at each fb edge)} 2300 -200 0 0 0.2 0.2 {}
+T {and the last lead sample (taken at each ref edge). The lead sample} 2300 -185 0 0 0.2 0.2 {}
+T {changes 0.25 to 0.5 ns after a ref edge, the lag sample as long after} 2300 -170 0 0 0.2 0.2 {}
+T {an fb edge. With the phase moving by less than 0.5 ns a cycle, the lag} 2300 -155 0 0 0.2 0.2 {}
+T {sample changes only where fb lags ref by 1.2 to 3 ns, so late is valid} 2300 -140 0 0 0.2 0.2 {}
+T {from 3.5 ns after a ref edge to 0.25 ns after the next. Register it on} 2300 -125 0 0 0.2 0.2 {}
+T {the falling edge of ref_clk, or on the rising edge if that clock lags} 2300 -110 0 0 0.2 0.2 {}
+T {ref here by less than 0.25 ns.} 2300 -95 0 0 0.2 0.2 {}
+T {fb is high for one VCO period only, too short to start a 2 ns delay,} 2300 -70 0 0 0.2 0.2 {}
+T {so each delay runs from the pulse it measures.} 2300 -55 0 0 0.2 0.2 {}
 T {WIRE LOADS} 0 300 0 0 0.4 0.4 {}
-T {cw: 1 fF per net plus 0.5 fF per gate input driven; up, upb, dn, dnb add 5 fF of route to the pump, late adds 10 fF of route to the logic} 0 340 0 0 0.25 0.25 {}
+T {cw: 1 fF per net plus 0.5 fF per gate input driven. up, upb, dn and dnb add 5 fF of route to the pump, and late adds 10 fF of route to the logic.} 0 340 0 0 0.25 0.25 {}
 C {devices/capa.sym} 40 460 0 0 {name=cw_ref m=1 value=2f}
 C {devices/lab_pin.sym} 40 430 0 1 {name=l220 lab=ref}
 C {devices/lab_pin.sym} 40 490 0 1 {name=l221 lab=vss}
@@ -351,42 +326,24 @@ C {devices/lab_pin.sym} 1140 490 0 1 {name=l241 lab=vss}
 C {devices/capa.sym} 1250 460 0 0 {name=cw_qdd m=1 value=1.5f}
 C {devices/lab_pin.sym} 1250 430 0 1 {name=l242 lab=qdd}
 C {devices/lab_pin.sym} 1250 490 0 1 {name=l243 lab=vss}
-C {devices/capa.sym} 1360 460 0 0 {name=cw_nu m=1 value=2f}
+C {devices/capa.sym} 1360 460 0 0 {name=cw_nu m=1 value=2.5f}
 C {devices/lab_pin.sym} 1360 430 0 1 {name=l244 lab=nu}
 C {devices/lab_pin.sym} 1360 490 0 1 {name=l245 lab=vss}
-C {devices/capa.sym} 1470 460 0 0 {name=cw_nd m=1 value=2f}
+C {devices/capa.sym} 1470 460 0 0 {name=cw_nd m=1 value=2.5f}
 C {devices/lab_pin.sym} 1470 430 0 1 {name=l246 lab=nd}
 C {devices/lab_pin.sym} 1470 490 0 1 {name=l247 lab=vss}
-C {devices/capa.sym} 40 600 0 0 {name=cw_up m=1 value=7f}
+C {devices/capa.sym} 40 600 0 0 {name=cw_up m=1 value=6.5f}
 C {devices/lab_pin.sym} 40 570 0 1 {name=l248 lab=up}
 C {devices/lab_pin.sym} 40 630 0 1 {name=l249 lab=vss}
 C {devices/capa.sym} 150 600 0 0 {name=cw_upb m=1 value=6.5f}
 C {devices/lab_pin.sym} 150 570 0 1 {name=l250 lab=upb}
 C {devices/lab_pin.sym} 150 630 0 1 {name=l251 lab=vss}
-C {devices/capa.sym} 260 600 0 0 {name=cw_dn m=1 value=7f}
+C {devices/capa.sym} 260 600 0 0 {name=cw_dn m=1 value=6.5f}
 C {devices/lab_pin.sym} 260 570 0 1 {name=l252 lab=dn}
 C {devices/lab_pin.sym} 260 630 0 1 {name=l253 lab=vss}
 C {devices/capa.sym} 370 600 0 0 {name=cw_dnb m=1 value=6.5f}
 C {devices/lab_pin.sym} 370 570 0 1 {name=l254 lab=dnb}
 C {devices/lab_pin.sym} 370 630 0 1 {name=l255 lab=vss}
-C {devices/capa.sym} 480 600 0 0 {name=cw_rfb m=1 value=1.5f}
-C {devices/lab_pin.sym} 480 570 0 1 {name=l256 lab=rfb}
-C {devices/lab_pin.sym} 480 630 0 1 {name=l257 lab=vss}
-C {devices/capa.sym} 590 600 0 0 {name=cw_ffb m=1 value=1.5f}
-C {devices/lab_pin.sym} 590 570 0 1 {name=l258 lab=ffb}
-C {devices/lab_pin.sym} 590 630 0 1 {name=l259 lab=vss}
-C {devices/capa.sym} 700 600 0 0 {name=cw_ru m=1 value=1.5f}
-C {devices/lab_pin.sym} 700 570 0 1 {name=l260 lab=ru}
-C {devices/lab_pin.sym} 700 630 0 1 {name=l261 lab=vss}
-C {devices/capa.sym} 810 600 0 0 {name=cw_rd m=1 value=1.5f}
-C {devices/lab_pin.sym} 810 570 0 1 {name=l262 lab=rd}
-C {devices/lab_pin.sym} 810 630 0 1 {name=l263 lab=vss}
-C {devices/capa.sym} 920 600 0 0 {name=cw_cku m=1 value=1.5f}
-C {devices/lab_pin.sym} 920 570 0 1 {name=l264 lab=cku}
-C {devices/lab_pin.sym} 920 630 0 1 {name=l265 lab=vss}
-C {devices/capa.sym} 1030 600 0 0 {name=cw_ckd m=1 value=1.5f}
-C {devices/lab_pin.sym} 1030 570 0 1 {name=l266 lab=ckd}
-C {devices/lab_pin.sym} 1030 630 0 1 {name=l267 lab=vss}
 C {devices/capa.sym} 1140 600 0 0 {name=cw_lu m=1 value=1.5f}
 C {devices/lab_pin.sym} 1140 570 0 1 {name=l268 lab=lu}
 C {devices/lab_pin.sym} 1140 630 0 1 {name=l269 lab=vss}
@@ -396,3 +353,9 @@ C {devices/lab_pin.sym} 1250 630 0 1 {name=l271 lab=vss}
 C {devices/capa.sym} 1360 600 0 0 {name=cw_late m=1 value=11.5f}
 C {devices/lab_pin.sym} 1360 570 0 1 {name=l272 lab=late}
 C {devices/lab_pin.sym} 1360 630 0 1 {name=l273 lab=vss}
+C {devices/capa.sym} 480 600 0 0 {name=cw_ul m=1 value=1.5f}
+C {devices/lab_pin.sym} 480 570 0 1 {name=l336 lab=ul}
+C {devices/lab_pin.sym} 480 630 0 1 {name=l337 lab=vss}
+C {devices/capa.sym} 590 600 0 0 {name=cw_dl m=1 value=1.5f}
+C {devices/lab_pin.sym} 590 570 0 1 {name=l338 lab=dl}
+C {devices/lab_pin.sym} 590 630 0 1 {name=l339 lab=vss}

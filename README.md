@@ -20,14 +20,14 @@ Figures from the schematic (transistors with estimated wire loads, no layout) un
 
 | figure | value | limit | run | kind |
 |---|---|---|---|---|
-| lowest frequency, band 0 (fmin) | RESULT | under 400 MHz | `make bench-ring-bands` at tt, slow, fast | schematic |
-| highest frequency, band 15 (fmax) | RESULT | over 750 MHz | same | schematic |
-| least band overlap | RESULT | at least 5 % | same | schematic |
-| lock wander, last 10 cycles (lock_wander_ps) | RESULT | at most 30 ps | `make lock`, tt, settling run | schematic and fitted oscillator |
-| static phase error (phase_error_ps) | RESULT | within ±150 ps | `make lock`, tt, settling run | schematic and fitted oscillator |
-| feedback count per reference cycle | RESULT | N = 30 | `make lock`, tt, ten transistor cycles | schematic |
-| correction sign | RESULT | +1 | `make lock`, tt, ten transistor cycles | schematic |
-| supply power at 750 MHz (power_mw) | RESULT | under 28 mW | `make lock`, tt, ten transistor cycles | schematic |
+| lowest frequency, band 0 (fmin) | 265.4 / 201.1 / 383.8 MHz at tt / slow / fast | under 400 MHz | `make bench-ring-bands` at tt, slow, fast | schematic |
+| highest frequency, band 15 (fmax) | 1270.1 / 990.2 / 1688.0 MHz | over 750 MHz | same | schematic |
+| least band overlap | 12.81 / 7.59 / 14.26 % | at least 5 % | same | schematic |
+| lock wander, last 10 cycles (lock_wander_ps) | 2.52 ps | at most 30 ps | `make lock`, tt, settling run | schematic and fitted oscillator |
+| static phase error (phase_error_ps) | 0.04 ps | within ±150 ps | `make lock`, tt, settling run | schematic and fitted oscillator |
+| oscillator cycles per feedback cycle (count_min, count_max) | 30, 30 | N = 30 | `make lock`, tt, ten transistor cycles | schematic |
+| correction of a 16.8 ps test step (correction_sign) | +1, the lag fell to 4.4 ps in ten cycles | +1 | `make lock`, tt, ten transistor cycles | schematic |
+| supply power at 750 MHz (power_mw) | 7.32 mW | under 28 mW | `make lock`, tt, ten transistor cycles | schematic |
 | loop bandwidth and peaking at the plan's values | 1.015 MHz, 0.84 dB | 0.7 to 1.4 MHz, under 2 dB | `python3 model/loop.py` | model (linear, not yet fitted) |
 
 Every other row of the specification is open and listed, with its reason, in `signoff/pending`.
