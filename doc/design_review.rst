@@ -46,8 +46,10 @@ First review of the plan
      - The loop run holds vctrl with the preset driver at two codes that bracket the lock point, steps to the
        secant's vctrl, checks it open loop, and starts there with node A set and node B from the operating point.
        It prints the start offset.
-     - ``loop`` in ``signoff/empress.toml`` at every corner, and ``make lock-shift`` with the start moved by ±5 mV
-       (exists).
+     - ``loop`` in ``signoff/empress.toml`` at every corner prints the start offset, 0.015 mV at tt (``make lock``).
+       ``make lock-shift`` moves the start by +5 and -5 mV: lock wander 6.1 and 3.4 ps and phase error -11.9 and
+       +13.0 ps after the settling run, against 3.2 and -0.4 ps unshifted, so the tail of a 5 mV start error is
+       still 12 ps at 5.4 µs.
    * - 5
      - The class-A multiplier absorbs only (M+1)·Ib in one direction, far less than the pump current, so C1
        collapses to the bare MIM during acquisition and preset.
@@ -128,7 +130,8 @@ that shows it.
      - Nothing turns the pump off during the band search, so reference edges drive up and the preset voltage
        moves by up to 0.3 V.
      - serious
-     - ``pfd`` has the input en, which holds both of its flip-flops in reset while it is low. The logic must raise
-       en before it releases the divider's reset on the next reference edge.
+     - ``pfd`` has the input en, which holds all four of its flip-flops in reset while it is low. Its reset releases
+       0.6 to 1.4 ns after en rises, so the detector ignores the reference edge that raises en. The logic must
+       raise en on the same reference edge that releases the divider's reset.
      - Rows pump_off_up and pump_off_dn of ``signoff/empress.toml``, the highest up and dn levels with en low,
        at every corner (exist).

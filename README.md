@@ -23,11 +23,14 @@ Figures from the schematic (transistors with estimated wire loads, no layout) un
 | lowest frequency, band 0 (fmin) | 265.4 / 201.1 / 383.8 MHz at tt / slow / fast | under 400 MHz | `make bench-ring-bands` at tt, slow, fast | schematic |
 | highest frequency, band 15 (fmax) | 1270.1 / 990.2 / 1688.0 MHz | over 750 MHz | same | schematic |
 | least band overlap | 12.81 / 7.59 / 14.26 % | at least 5 % | same | schematic |
-| lock wander, last 10 cycles (lock_wander_ps) | 2.52 ps | at most 30 ps | `make lock`, tt, settling run | schematic and fitted oscillator |
-| static phase error (phase_error_ps) | 0.04 ps | within ±150 ps | `make lock`, tt, settling run | schematic and fitted oscillator |
+| lock wander, last 10 cycles (lock_wander_ps) | 3.16 ps | at most 30 ps | `make lock`, tt, settling run | schematic and fitted oscillator |
+| static phase error (phase_error_ps) | -0.44 ps | within ±150 ps | `make lock`, tt, settling run | schematic and fitted oscillator |
 | oscillator cycles per feedback cycle (count_min, count_max) | 30, 30 | N = 30 | `make lock`, tt, ten transistor cycles | schematic |
-| correction of a 16.8 ps test step (correction_sign) | +1, the lag fell to 4.4 ps in ten cycles | +1 | `make lock`, tt, ten transistor cycles | schematic |
-| supply power at 750 MHz (power_mw) | 7.32 mW | under 28 mW | `make lock`, tt, ten transistor cycles | schematic |
+| correction of a 17.1 ps test step (correction_sign) | +1, the lag fell to -0.8 ps in ten cycles | +1 | `make lock`, tt, ten transistor cycles | schematic |
+| supply power at 750 MHz (power_mw) | 7.31 mW | under 28 mW | `make lock`, tt, ten transistor cycles | schematic |
+| detector reset overlap (reset_ps) | 307 / 334 / 282 ps at tt / slow / fast | 250 to 400 ps | `make bench-pfd-timing` at tt, slow, fast | schematic |
+| late flag for a 3 ns lag, a 3 ns lead, a 5 ns lead; for a 1 ns lag or lead | 1, 1, 1; 0 at every corner | 1; 0 | same | schematic |
+| up and dn with en low (en_low_up_max_mv, en_low_dn_max_mv) | under 0.06 mV at every corner | under 50 mV | same | schematic |
 | loop bandwidth and peaking at the plan's values | 1.015 MHz, 0.84 dB | 0.7 to 1.4 MHz, under 2 dB | `python3 model/loop.py` | model (linear, not yet fitted) |
 
 Every other row of the specification is open and listed, with its reason, in `signoff/pending`.
@@ -40,6 +43,8 @@ The loop bench (`benches/characterise.py loop`) works at one corner. It finds th
 - ten reference cycles on transistors alone start from the settled filter state with a 20 ps test step, and give the count of oscillator cycles per feedback cycle, the sign of the correction and the power.
 
 The reference reaches the core through 50 Ω and a kit buffer, every block is loaded by its next stage, and clk_out drives 100 fF.
+
+The bench took 1280 CPU-seconds at tt (`make lock`, with five other simulations sharing the machine; the same run with fewer took 986 s), and 872 and 1103 at slow and fast (the same bench through `signoff sim` at those corners, unshifted), against 22 CPU-minutes (1320 s) a corner. At slow and fast the ten transistor cycles do not start in lock: the transistor oscillator runs 0.19 % fast and 0.07 % slow against the fit, and the feedback moves by up to 325 and 128 ps before the loop turns it. That item is open in `signoff/pending`.
 
 ## Commands
 
