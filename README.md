@@ -44,7 +44,7 @@ The loop bench (`benches/characterise.py loop`) works at one corner. It finds th
 
 The reference reaches the core through 50 Ω and a kit buffer, every block is loaded by its next stage, and clk_out drives 100 fF.
 
-The bench took 1280 CPU-seconds at tt (`make lock`, with five other simulations sharing the machine; the same run with fewer took 986 s), and 872 and 1103 at slow and fast (the same bench through `signoff sim` at those corners, unshifted), against 22 CPU-minutes (1320 s) a corner. At slow and fast the ten transistor cycles do not start in lock: the transistor oscillator runs 0.19 % fast and 0.07 % slow against the fit, and the feedback moves by up to 325 and 128 ps before the loop turns it. That item is open in `signoff/pending`.
+The bench took 1280 CPU-seconds at tt (`make lock`, with five other simulations sharing the machine; the same run with fewer took 986 s), and 872 and 1103 at slow and fast (the same bench through `signoff sim` at those corners, unshifted), against 22 CPU-minutes (1320 s) a corner. In `make test`, with the three corners at once, it took 1286, 1193 and 1424 s, so the fast corner is over its budget, and that item is open in `signoff/pending`. At slow and fast the ten transistor cycles do not start in lock: the transistor oscillator runs 0.19 % fast and 0.07 % slow against the fit, and the feedback moves by up to 325 and 128 ps before the loop turns it. That item is open in `signoff/pending`.
 
 ## Commands
 

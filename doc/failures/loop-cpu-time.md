@@ -12,3 +12,5 @@ Attempts at tt, on the open-loop check run:
 | 35 and 25 steps an oscillator cycle instead of 50 (0.11 us check run, from the same start) | 81 and 86 s against 104 s, but the second feedback edge moved by 117 and 325 ps; rejected |
 
 The device count cannot come down by a factor of four without dropping blocks. The specification allows two runs in place of one where the whole run would take over 30 minutes a corner, and the loop bench now does that: the settling run keeps bias, detector, pump and filter on transistors and puts a behavioural oscillator and divider in place of the V2I, ring, output buffer and MMD (`benches/models/oscillator_beh.sp`, a straight line through the two pre-runs' points at that corner), and ten reference cycles run on transistors alone, started from the settled filter state.
+
+With the two runs, the bench took 986 CPU-seconds at tt with the machine lightly loaded (`make lock`), and 1286, 1193 and 1424 s at tt, slow and fast in `make test`, where signoff runs the three corners at once. The fast corner is still over its 1320 s. What is left to shorten is the pre-runs (about 110 s each) and the lead-in of the transistor cycles before the first compared edge (60 to 100 ns of their 0.5 us).
