@@ -37,7 +37,7 @@ Every other row of the specification is open and listed, with its reason, in `si
 
 ## The lock run
 
-The loop bench (`benches/characterise.py loop`) works at one corner. It finds the band as the band search will keep it, from short runs of the V2I, ring and output buffer at the preset (0.85 V), measures the gain there and picks the pump code. Two open-loop pre-runs of the whole core hold vctrl with the preset driver at the two level codes that bracket the lock point, and the secant through their (vctrl, frequency) points gives the start vctrl. A whole transistor run from a 1 ns phase error until the tail falls under 5 ps would take about 90 CPU-minutes a corner (see `doc/failures/loop-cpu-time.md`), so two runs serve in its place, as the specification allows:
+The loop bench (`benches/characterise.py loop`) works at one corner. It finds the band as the band search will keep it, from short runs of the V2I, ring and output buffer at the preset (0.85 V), measures the gain there and picks the pump code. Two open-loop pre-runs of the whole core hold vctrl with the preset driver at the two level codes that bracket the lock point, and the straight line through their (vctrl, ln f) points gives the start vctrl. A whole transistor run from a 1 ns phase error until the tail falls under 5 ps would take about 90 CPU-minutes a corner (see `doc/failures/loop-cpu-time.md`), so two runs serve in its place, as the specification allows:
 
 - the settling run, with bias, detector, pump and filter on transistors and the oscillator and divider as a behavioural model fitted to the two pre-runs at that corner, starts at N = 30 from the start vctrl with the feedback 1 ns late and runs until the linear model's tail is under 5 ps; it gives lock_wander_ps, phase_error_ps and the start offset;
 - ten reference cycles on transistors alone start from the settled filter state with a 20 ps test step, and give the count of oscillator cycles per feedback cycle, the sign of the correction and the power.
@@ -56,7 +56,7 @@ The tests, as `.ci/run` calls them (the measurement scripts' unit tests, then `s
 
     make test
 
-Other targets: `make netlist` (netlists from the schematics into build/), `make bench-BLOCK-BENCH CORNER=tt` for the block benches listed in `benches/BLOCK.toml`, `make lock-shift` (the lock run with the start vctrl moved by +5 and -5 mV), `make loop-behavioural` (the same bench on the behavioural block models), `make tuning` and `make plots` (the tuning curves and the two PNGs in doc/).
+Other targets: `make netlist` (netlists from the schematics into build/), `make bench-BLOCK-BENCH CORNER=tt` for the block benches listed in `benches/BLOCK.toml`, `make lock-shift` (the lock run with the start vctrl moved by +5 and -5 mV), `make loop-behavioural` (the same bench on the behavioural block models), `make tuning` and `make plots` (the tuning curves, and the two PNGs in doc/, which `doc/plots.py` generates from the runs that their titles name).
 
 ## Sign-off
 
