@@ -47,6 +47,8 @@ First review of the plan
        secant's vctrl, checks it open loop, and starts there with node A set and node B from the operating point.
        It prints the start offset.
      - ``loop`` in ``signoff/empress.toml`` at every corner prints the start offset, 0.015 mV at tt (``make lock``).
+       The settling run's oscillator is fitted to the same pre-runs, so that figure is near zero by construction.
+       The transistor cycles' vctrl change, 0.04 mV at tt, is the check against the transistors.
        ``make lock-shift`` moves the start by +5 and -5 mV: lock wander 6.1 and 3.4 ps and phase error -11.9 and
        +13.0 ps after the settling run, against 3.2 and -0.4 ps unshifted, so the tail of a 5 mV start error is
        still 12 ps at 5.4 µs.

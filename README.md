@@ -39,8 +39,8 @@ Every other row of the specification is open and listed, with its reason, in `si
 
 The loop bench (`benches/characterise.py loop`) works at one corner. It finds the band as the band search will keep it, from short runs of the V2I, ring and output buffer at the preset (0.85 V), measures the gain there and picks the pump code. Two open-loop pre-runs of the whole core hold vctrl with the preset driver at the two level codes that bracket the lock point, and the straight line through their (vctrl, ln f) points gives the start vctrl. A whole transistor run from a 1 ns phase error until the tail falls under 5 ps would take about 90 CPU-minutes a corner (see `doc/failures/loop-cpu-time.md`), so two runs serve in its place, as the specification allows:
 
-- the settling run, with bias, detector, pump and filter on transistors and the oscillator and divider as a behavioural model fitted to the two pre-runs at that corner, starts at N = 30 from the start vctrl with the feedback 1 ns late and runs until the linear model's tail is under 5 ps; it gives lock_wander_ps, phase_error_ps and the start offset;
-- ten reference cycles on transistors alone start from the settled filter state with a 20 ps test step, and give the count of oscillator cycles per feedback cycle, the sign of the correction and the power.
+- the settling run, with bias, detector, pump and filter on transistors and the oscillator and divider as a behavioural model fitted to the two pre-runs at that corner, starts at N = 30 from the start vctrl with the feedback 1 ns late and runs until the linear model's tail is under 5 ps; it gives lock_wander_ps, phase_error_ps and the start offset (near zero by construction, because the oscillator is fitted to the same pre-runs);
+- ten reference cycles on transistors alone start from the settled filter state with a 20 ps test step, and give the count of oscillator cycles per feedback cycle, the sign of the correction (the slope of each cycle's vctrl kick against its phase offset), the power, and the change of vctrl, which shows how far the transistors' lock point lies from the fit.
 
 The reference reaches the core through 50 Ω and a kit buffer, every block is loaded by its next stage, and clk_out drives 100 fF.
 
