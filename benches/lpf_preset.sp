@@ -1,4 +1,4 @@
-lpf preset levels per code, driver strength, and its leakage when off
+lpf preset levels from the tap string, driver strength, and the idle driver and string
 
 * SUPPLY AND CONTROLS
 vsupply vdd 0 {vdd}
@@ -28,7 +28,7 @@ xbias2 vdd 0 en cp2 ib2 v2i2 bias
 xdut2 vdd 0 vcp2 ib2 preset low plev3 plev2 plev1 plev0 vctrl2 lpf
 vforce vctrl2 0 0.85
 
-* LEAKAGE
+* IDLE
 * Preset is low, and vctrl and vcp are forced to one voltage.
 xbias3 vdd 0 en cp3 ib3 v2i3 bias
 xdut3 vdd 0 vcp3 ib3 low low plev3 plev2 plev1 plev0 vctrl3 lpf
@@ -58,7 +58,7 @@ op
 let vsup = v(vdd)
 set vsup = $&vsup
 
-* level at each code
+* level at each code, and its error against the code map (0.45 V + 50 mV a code at 1.8 V, scaled with vdd)
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let b3 = floor($code/8)*$vsup
   let b2 = (floor($code/4) - 2*floor($code/8))*$vsup
@@ -70,24 +70,26 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vp0 dc = $&b0
   op
   let level = v(vctrl1)*1e3
-  set vpre_$code = $&level
+  set level_$code = $&level
 end
+let string = abs(@m.xdut1.xmst.msky130_fd_pr__pfet_01v8[id])*1e6
+set string = $&string
 
 * driver at code 8, forced 0.6 V below and above its level and 10 mV either side
 alter vp3 dc = $vsup
 alter vp2 dc = 0
 alter vp1 dc = 0
 alter vp0 dc = 0
-op
-let lev = v(vctrl1)
+let lev = $level_8/1e3
 let below = lev - 0.6
 let above = lev + 0.6
 let near_below = lev - 0.01
 let near_above = lev + 0.01
+set below = $&below
 set above = $&above
 set near_below = $&near_below
 set near_above = $&near_above
-alter vforce dc = $&below
+alter vforce dc = $below
 op
 let isrc = i(vforce)*1e6
 set isrc = $&isrc
@@ -104,7 +106,7 @@ op
 let rout = 0.02/($ilow - i(vforce))
 set rout = $&rout
 
-* leakage of the idle driver across the window
+* idle driver's leakage into vctrl across the window, and the idle string's current
 foreach vl 0.5 0.85 1.2
   alter vleak dc = $vl
   alter vleak_cp dc = $vl
@@ -112,41 +114,68 @@ foreach vl 0.5 0.85 1.2
   let leak = abs(i(vleak))*1e9
   set leak_$vl = $&leak
 end
+let string_off = abs(@m.xdut3.xmst.msky130_fd_pr__pfet_01v8[id])*1e9
+set string_off = $&string_off
 
-let steps = vector(14)
-let steps[0] = $vpre_2 - $vpre_1
-let steps[1] = $vpre_3 - $vpre_2
-let steps[2] = $vpre_4 - $vpre_3
-let steps[3] = $vpre_5 - $vpre_4
-let steps[4] = $vpre_6 - $vpre_5
-let steps[5] = $vpre_7 - $vpre_6
-let steps[6] = $vpre_8 - $vpre_7
-let steps[7] = $vpre_9 - $vpre_8
-let steps[8] = $vpre_10 - $vpre_9
-let steps[9] = $vpre_11 - $vpre_10
-let steps[10] = $vpre_12 - $vpre_11
-let steps[11] = $vpre_13 - $vpre_12
-let steps[12] = $vpre_14 - $vpre_13
-let steps[13] = $vpre_15 - $vpre_14
+* FIGURES
+compose levels values $level_0 $level_1 $level_2 $level_3 $level_4 $level_5 $level_6 $level_7
++ $level_8 $level_9 $level_10 $level_11 $level_12 $level_13 $level_14 $level_15
+let errors = levels[0,14] - (450 + 50*vector(15))*$vsup/1.8
+let plev0_mv = levels[0]
+let plev1_mv = levels[1]
+let plev2_mv = levels[2]
+let plev3_mv = levels[3]
+let plev4_mv = levels[4]
+let plev5_mv = levels[5]
+let plev6_mv = levels[6]
+let plev7_mv = levels[7]
+let plev8_mv = levels[8]
+let plev9_mv = levels[9]
+let plev10_mv = levels[10]
+let plev11_mv = levels[11]
+let plev12_mv = levels[12]
+let plev13_mv = levels[13]
+let plev14_mv = levels[14]
+let plev15_mv = levels[15]
+let code8_error_mv = errors[8]
+let worst = vecmax(abs(errors))
+let code_error_max_mv = vecmax(errors*(abs(errors) eq worst))
+let code_error_max_mv = code_error_max_mv + vecmin(errors*(abs(errors) eq worst))
+let steps = levels[1,14] - levels[0,13]
 let step_min_mv = vecmin(steps)
 let step_max_mv = vecmax(steps)
-let vpre_01_mv = $vpre_1
-let vpre_08_mv = $vpre_8
-let vpre_15_mv = $vpre_15
 let isrc_ua = $isrc
 let isnk_ua = $isnk
 let rout_ohm = $rout
+let string_ua = $string
+let string_off_na = $string_off
 let ileak_na = max($leak_0.5, max($leak_0.85, $leak_1.2))
-echo "vpre_01_mv = $&vpre_01_mv"
-echo "vpre_08_mv = $&vpre_08_mv"
-echo "vpre_15_mv = $&vpre_15_mv"
+echo "plev0_mv = $&plev0_mv"
+echo "plev1_mv = $&plev1_mv"
+echo "plev2_mv = $&plev2_mv"
+echo "plev3_mv = $&plev3_mv"
+echo "plev4_mv = $&plev4_mv"
+echo "plev5_mv = $&plev5_mv"
+echo "plev6_mv = $&plev6_mv"
+echo "plev7_mv = $&plev7_mv"
+echo "plev8_mv = $&plev8_mv"
+echo "plev9_mv = $&plev9_mv"
+echo "plev10_mv = $&plev10_mv"
+echo "plev11_mv = $&plev11_mv"
+echo "plev12_mv = $&plev12_mv"
+echo "plev13_mv = $&plev13_mv"
+echo "plev14_mv = $&plev14_mv"
+echo "plev15_mv = $&plev15_mv"
+echo "code8_error_mv = $&code8_error_mv"
+echo "code_error_max_mv = $&code_error_max_mv"
 echo "step_min_mv = $&step_min_mv"
 echo "step_max_mv = $&step_max_mv"
 echo "isrc_ua = $&isrc_ua"
 echo "isnk_ua = $&isnk_ua"
 echo "rout_ohm = $&rout_ohm"
+echo "string_ua = $&string_ua"
+echo "string_off_na = $&string_off_na"
 echo "ileak_na = $&ileak_na"
-echo "levels in mV, codes 0 to 15: $vpre_0 $vpre_1 $vpre_2 $vpre_3 $vpre_4 $vpre_5 $vpre_6 $vpre_7 $vpre_8 $vpre_9 $vpre_10 $vpre_11 $vpre_12 $vpre_13 $vpre_14 $vpre_15"
 .endc
 
 .end
