@@ -18,22 +18,27 @@ rp1 p1_src plev1 1k
 rp0 p0_src plev0 1k
 
 * LEVELS
-* Preset is high and vctrl is free.
+* Preset is high and vctrl is free. No DC current flows in R3, so vcp is tied to vctrl
+* and no xhigh_po resistor has a free end.
 xbias1 vdd 0 en cp1 ib1 v2i1 bias
 xdut1 vdd 0 vcp1 ib1 preset low plev3 plev2 plev1 plev0 vctrl1 lpf
+vtie_cp1 vcp1 vctrl1 0
 
 * STRENGTH
-* Preset is high at the same code, and the bench forces vctrl.
+* Preset is high at the same code, and the bench forces vctrl, with vcp tied to it.
 xbias2 vdd 0 en cp2 ib2 v2i2 bias
 xdut2 vdd 0 vcp2 ib2 preset low plev3 plev2 plev1 plev0 vctrl2 lpf
 vforce vctrl2 0 0.85
+vtie_cp2 vcp2 vctrl2 0
 
 * IDLE
-* Preset is low, and vctrl and vcp are forced to one voltage.
+* Preset is low, and vctrl, vcp and node A are forced to one voltage. Node A is held
+* because the multiplier's output is two current sources, which leave it on R alone.
 xbias3 vdd 0 en cp3 ib3 v2i3 bias
 xdut3 vdd 0 vcp3 ib3 low low plev3 plev2 plev1 plev0 vctrl3 lpf
 vleak vctrl3 0 0.85
 vleak_cp vcp3 0 0.85
+vleak_a xdut3.a 0 0.85
 
 * LOADS
 * The unused bias outputs feed diodes like their consumers' inputs.
@@ -110,6 +115,7 @@ set rout = $&rout
 foreach vl 0.5 0.85 1.2
   alter vleak dc = $vl
   alter vleak_cp dc = $vl
+  alter vleak_a dc = $vl
   op
   let leak = abs(i(vleak))*1e9
   set leak_$vl = $&leak
@@ -121,6 +127,16 @@ set string_off = $&string_off
 compose levels values $level_0 $level_1 $level_2 $level_3 $level_4 $level_5 $level_6 $level_7
 + $level_8 $level_9 $level_10 $level_11 $level_12 $level_13 $level_14 $level_15
 let errors = levels[0,14] - (450 + 50*vector(15))*$vsup/1.8
+
+* A level outside the rails or an idle current of microamps is a false DC solution, and the
+* reference to a missing vector then voids the run.
+let lowest = vecmin(levels)
+let highest = vecmax(levels)
+let idle = max($leak_0.5, max($leak_0.85, $leak_1.2))
+if (lowest < 0) | (highest > 1000*$vsup) | (idle > 1000)
+  echo "false operating point: levels $&lowest to $&highest mV, idle current $&idle nA"
+  let void = false_operating_point
+end
 let plev0_mv = levels[0]
 let plev1_mv = levels[1]
 let plev2_mv = levels[2]

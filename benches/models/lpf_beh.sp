@@ -11,7 +11,9 @@ r3 vcp vctrl 6k
 c3 vctrl vss 2.2p
 
 * PRESET
-bvpre vpre vss v = 0.45 + 0.05 * (8 * (v(plev3, vss) > 0.9) + 4 * (v(plev2, vss) > 0.9) + 2 * (v(plev1, vss) > 0.9) + (v(plev0, vss) > 0.9))
+* Taps of a string across vdd: 0.45 V + 50 mV a code at 1.8 V, and code 15 at 1.2875 V.
+bcode code vss v = 8 * (v(plev3, vss) > 0.9) + 4 * (v(plev2, vss) > 0.9) + 2 * (v(plev1, vss) > 0.9) + (v(plev0, vss) > 0.9)
+bvpre vpre vss v = v(vdd, vss) / 1.8 * (v(code, vss) > 14.5 ? 1.2875 : 0.45 + 0.05 * v(code, vss))
 spre vpre a preset vss lpf_switch
 spreb b vss preset vss lpf_switch
 .model lpf_switch sw(vt = 0.9 vh = 0.05 ron = 2k roff = 1e12)
