@@ -51,6 +51,8 @@ The 16 RSH units add 68 fF at vctrl, so each C3 unit is 22.93 um instead of 23.3
 | string current out of preset (string_off_na) | 1.1e-6 | 0.008 | 4.9e-11 | 8.8e-12 | 0.022 | |
 | idle leakage into vctrl (ileak_na) | 0.021 | 1.68 | 0.023 | 0.020 | 1.77 | |
 
+The two other crossings in benches/corners.toml give code 8 errors of -2.30 mV at slow_lowrc and -2.11 mV at fast_highrc, and code 15 at 1219.2 mV at slow_lowrc, where vdd is 1.71 V (same bench).
+
 The errors are negative at every code because the string's top switch drops 0.13 % of vdd and the replica runs a little below the driver. For comparison, the code-current generator that this replaces gave 850.9, 1097.4, 729.1, 566.5 and 1333.7 mV at code 8 at the same five corners (the preset bench as it stood at commit 382c435, schematic), and the idle leakage at slow and fast_hot was 1.68 and 1.77 nA then too.
 
 Over mismatch, 40 samples at tt (`signoff sim benches/lpf.toml preset --samples 40 -j 2`, schematic) give a sigma of 6.11 mV at code 8 (from -13.9 to +8.3 mV) and 7.33 mV at code 15. The ratio between the driver and its replica sets most of it; see the failure note on the preset's mismatch. Three sigma at code 15 is 22 mV, more than the 15.8 mV by which code 15 clears 1.2 V at fast_hot, so a part at that corner can preset the window's high end a few millivolts low.
