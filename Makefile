@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIG := signoff/empress.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: netlist lock lock-shift loop-behavioural tuning plots unit test clean
+.PHONY: netlist lock lock-shift loop-behavioural tuning plots synth rtl-check unit test clean
 
 netlist: $(NETLISTS)
 
@@ -53,6 +53,23 @@ bench-%:
 	@block=$(word 1,$(subst -, ,$*)); bench=$(word 2,$(subst -, ,$*)); \
 	$(MAKE) --no-print-directory $$(sed -n 's/^cells = \[\(.*\)\]/\1/p' benches/$$block.toml | tr -d '",' | sed 's|\([a-z0-9_]*\)|build/netlist/\1.spice|g') && \
 	signoff sim benches/$$block.toml $$bench --corner $(CORNER)
+
+# LOGIC
+RTL := rtl/pll_ctrl_pkg.sv rtl/pll_monitor.sv rtl/pll_ctrl.sv
+
+synth: $(RTL) rtl/synth.ys
+	@mkdir -p build/synth
+	@rm -f build/synth/latches.log
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -s rtl/synth.ys
+	@latches=$$(sed -n 's/^\([0-9][0-9]*\) objects\.$$/\1/p' build/synth/latches.log); \
+	[ -n "$$latches" ] || { echo "no latch count in build/synth/latches.log"; exit 1; }; \
+	echo "latches = $$latches"; [ "$$latches" -eq 0 ]
+
+rtl-check: $(RTL) rtl/pll_monitor_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/pll_monitor_tb.vvp rtl/pll_monitor.sv rtl/pll_monitor_tb.sv
+	vvp -n build/rtl/pll_monitor_tb.vvp | tee build/rtl/pll_monitor_tb.log
+	@grep -q '^pll_monitor_tb: 0 failures$$' build/rtl/pll_monitor_tb.log
 
 # TESTS
 unit:
