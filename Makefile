@@ -65,11 +65,15 @@ synth: $(RTL) rtl/synth.ys
 	[ -n "$$latches" ] || { echo "no latch count in build/synth/latches.log"; exit 1; }; \
 	echo "latches = $$latches"; [ "$$latches" -eq 0 ]
 
-rtl-check: $(RTL) rtl/pll_monitor_tb.sv
+# pll_monitor is compiled alone, as the transistor loop run's d_cosim compiles it.
+rtl-check: $(RTL) rtl/pll_monitor_tb.sv rtl/pll_ctrl_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/pll_monitor_tb.vvp rtl/pll_monitor.sv rtl/pll_monitor_tb.sv
 	vvp -n build/rtl/pll_monitor_tb.vvp | tee build/rtl/pll_monitor_tb.log
 	@grep -q '^pll_monitor_tb: 0 failures$$' build/rtl/pll_monitor_tb.log
+	iverilog -g2012 -Wall -o build/rtl/pll_ctrl_tb.vvp $(RTL) rtl/pll_ctrl_tb.sv
+	vvp -n build/rtl/pll_ctrl_tb.vvp | tee build/rtl/pll_ctrl_tb.log
+	@grep -q '^pll_ctrl_tb: 0 failures$$' build/rtl/pll_ctrl_tb.log
 
 # TESTS
 unit:
