@@ -299,7 +299,9 @@ module pll_ctrl (
                   end else begin
                     first_band  <= band;
                     first_count <= cal_count;
-                    if (!cal_above && band == 4'd15) begin
+                    if (band == 4'd15 && cal_count == target)
+                      state <= TABLE;
+                    else if (band == 4'd15 && !cal_above) begin
                       state <= PRESET;
                       timer <= 6'(PRESET_CYCLES - 1);
                       step  <= RECOUNT;

@@ -68,7 +68,8 @@ package pll_ctrl_pkg;
 
   // PUMP CODE PER BAND
   // The codes hold the loop gain constant from band to band, and these are placeholders until the codes
-  // measured on the transistor blocks replace them. Band b sits in bits 4b+3:4b, so band 15 is listed first.
+  // measured on the transistor blocks replace them. Icarus 13 takes no array parameter, so the table is
+  // one vector with band b in bits 4b+3:4b, and band 15 is listed first.
   localparam logic [63:0] ICP_TABLE = {4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7};
 
   localparam logic [3:0] ICP_RESET = ICP_TABLE[4*BAND_RESET +: 4];

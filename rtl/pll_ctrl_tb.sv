@@ -185,6 +185,12 @@ module pll_ctrl_tb;
     check(cal_error && !locked && band == 0 && saw_low_preset,
           $sformatf("target beyond band 0: cal_error after %.2f us", took));
 
+    // Band 15 reads exactly 4N at the preset.
+    fresh_reset(750.0 / (300.0 * $pow(1.12, 15)));
+    write_reg(ADDR_CTRL, ctrl_word(30, 1'b0, 1'b0));
+    wait_outcome(80.0, took);
+    check(locked && !cal_error && band == 15 && !saw_high_preset, "band 15 on target keeps band 15 without a recount");
+
     fresh_reset(0.30);
     write_reg(ADDR_CTRL, ctrl_word(30, 1'b0, 1'b0));
     wait_outcome(80.0, took);

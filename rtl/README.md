@@ -1,0 +1,61 @@
+# Logic
+
+pll_ctrl runs on ref_clk (25 MHz). It sequences the core from power-up to lock, searches the band, sets the pump code, watches lock and runs the self-test monitor. Both counting jobs use pll_monitor, which counts rising edges of mon in a free-running Gray-code counter on mon (up to 200 MHz), brings the count into ref_clk through two flops, and takes the difference of the samples at the two ends of a window. A count is therefore within one of the true count. The field positions below are localparams in `pll_ctrl_pkg.sv`, which a testbench should import rather than copy.
+
+## Registers
+
+Every register is read and written on ref_clk with sel high. A write takes effect on the edge where sel and we are high. rdata is registered: it holds the register addressed in the previous cycle with sel high and we low, and keeps its value otherwise.
+
+| addr | register | bits | reset |
+|---|---|---|---|
+| 0 | CTRL | 0 enable, 5:1 N (16 to 30), 6 restart (reads 0), 7 relock_en, 8 band override, 9 pump override | N = 16, all else 0 |
+| 1 | MON_WINDOW | 8:0 window in reference cycles (32 to 256) | 32 |
+| 2 | MON_MIN | 11:0 | 0 |
+| 3 | MON_MAX | 11:0 | 4095 |
+| 4 | STATUS | 0 locked, 1 lost_lock, 2 cal_error, 3 cfg_error, 4 mon_fail, 5 cal_done, 11:8 band, 15:12 icp | band 8, icp 7 |
+| 5 | MON_COUNT | 11:0 last self-test count | 0 |
+| 6 | RELOCKS | 7:0 relocks, saturating at 255; any write clears it | 0 |
+| 7 | OVERRIDE | 3:0 band, 7:4 pump code | band 8, icp 7 |
+
+- lost_lock, cfg_error and mon_fail are sticky and are cleared by writing 1 to their bit in STATUS. If a flag is set in the same cycle, the set wins.
+- A CTRL write with N outside 16 to 30, or a MON_WINDOW write outside 32 to 256 (the whole wdata), is refused: it sets cfg_error and changes nothing else. To disable the part, CTRL must still be written with a valid N.
+- Setting enable starts a cold calibration. While enabled, a CTRL write starts a new calibration only if it sets restart or changes N. A write that keeps N (for example to set relock_en) leaves the loop alone.
+- The override values are taken when a calibration reaches the band search (band) and the table (pump code), so a change takes effect at the next restart. A band override skips the search and its errors.
+
+## Sequencer
+
+Lengths are in reference cycles.
+
+| state | what the core sees | length |
+|---|---|---|
+| IDLE | bias_en low, div_rst high, pfd_en low | until enable |
+| BIAS | bias_en high | 32, or 1 when the bias is already on |
+| PRESET | preset and boost high, plev 8, band 8 (or the override) | 32 |
+| SETTLE | the band under test | 2 |
+| COUNT | one 32-cycle window of cal_monitor | 33 |
+| TABLE | icp from the table (or the override) | 1 |
+| RELEASE | on its closing edge div_rst falls, pfd_en rises, preset falls and the first window starts | 1 |
+| ACQUIRE | boost high, back-to-back windows of 33 cycles (32 counted) | until a window reads 4N ± 1 |
+| CHECK | boost low | until two windows in a row read 4N ± 1 with no late sample |
+| LOCKED | locked high | until a loss |
+
+The search is four binary steps from band 8, each SETTLE then COUNT, where a count above 4N clears the bit under test. The last trial's neighbour (one band down if the trial was above 4N, one up otherwise) is then counted, and the band whose count lies nearer 4N is kept. A tie keeps the trial. A cold start therefore releases 241 cycles (9.6 µs) after the enabling write, and an ideal loop that settles within the first window locks 99 cycles later, 340 cycles (13.6 µs) in all.
+
+When the kept band is 0 and its count is above 4N, or the last trial is band 15 and its count is below 4N, the band is counted again after a further PRESET at plev 1 or plev 15 (67 cycles more). cal_error is raised if that count is still more than one count beyond 4N on the same side. The loop is released either way, from the level of the last count.
+
+## Lock, loss and relock
+
+- late is sampled on the falling edge of ref_clk, and only while pfd_en is high.
+- Lock is lost on a window outside 4N ± 1 or on four late samples in a row, and only from LOCKED. A loss sets lost_lock, drops locked and returns to CHECK, so lock can be declared again.
+- With relock_en set, a loss instead restarts calibration from BIAS (one cycle) and counts one relock in RELOCKS. The third relock within 1024 spans of 32 reference cycles (1.31 ms) still runs, but raises cal_error, and no later loss starts another.
+- If no lock is declared within 32 windows of release, cal_error is raised, boost is dropped and the lock detector keeps watching.
+- cal_error stops calibration, never the loop. It is cleared when a write starts a calibration (enable, restart or a new N). locked is low from the start of every calibration until lock is declared again.
+
+## Self-test
+
+While enabled, self_monitor counts back-to-back windows of MON_WINDOW cycles (one cycle between windows), and every count goes to MON_COUNT. A new MON_WINDOW applies from the next window. mon_fail is set when a window that was locked from its start to its end counts below MON_MIN or above MON_MAX, because counts taken during calibration are expected to be anywhere.
+
+## Checks
+
+- `make synth` reads the RTL with read_slang, synthesises pll_ctrl in Yosys and prints `latches = N`. It fails on any Yosys error, on a problem found by `check -assert` (a combinational loop among them), or on a latch.
+- `make rtl-check` runs two directed Icarus benches: pll_monitor against clean clocks (4N ± 1 over 32 cycles for N = 16, 23 and 30, and 256-cycle windows up to 200 MHz), and pll_ctrl around an idealised oscillator and loop. Neither replaces the self-checking bench around the fitted models.
