@@ -56,8 +56,7 @@ package pll_ctrl_pkg;
   localparam int LOCK_WINDOWS    = 2;     // good windows in a row
   localparam int LATE_LIMIT      = 4;     // late samples in a row that lose lock
   localparam int TIMEOUT_WINDOWS = 32;    // windows from release to lock
-  localparam int RELOCK_LIMIT    = 3;     // relocks within RELOCK_SPAN
-  localparam int RELOCK_SPAN     = 1024;  // in spans of COUNT_CYCLES reference cycles
+  localparam int RELOCK_SPAN     = 1024;  // spans of 32 cycles in which a third relock raises cal_error
 
   // PRESET LEVEL CODES
   localparam logic [3:0] PLEV_CENTRE = 4'd8;
