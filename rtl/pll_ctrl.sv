@@ -69,8 +69,8 @@ module pll_ctrl (
   logic [1:0]  bit_index;
   logic [5:0]  timer;
   logic        bypass;          // band from OVERRIDE, no search
-  logic [3:0]  first_band;      // last search trial
-  logic [11:0] first_count;
+  logic [3:0]  trial_band;      // last search trial
+  logic [11:0] trial_count;
   logic [5:0]  windows;         // since release
   logic        waiting;         // released, no lock yet
   logic [1:0]  good_windows;
@@ -115,7 +115,7 @@ module pll_ctrl (
   // COUNT AGAINST 4N
   logic [11:0] target;
   logic [11:0] cal_distance;
-  logic [11:0] first_distance;
+  logic [11:0] trial_distance;
   logic        cal_above;
   logic        cal_near;
   logic        neighbour_nearer;
@@ -129,12 +129,12 @@ module pll_ctrl (
   endfunction
 
   assign cal_distance     = distance(cal_count, target);
-  assign first_distance   = distance(first_count, target);
+  assign trial_distance   = distance(trial_count, target);
   assign cal_above        = cal_count > target;
   assign cal_near         = cal_distance <= 12'd1;
-  assign neighbour_nearer = cal_distance < first_distance;
-  assign kept_band        = neighbour_nearer ? band : first_band;
-  assign kept_count       = neighbour_nearer ? cal_count : first_count;
+  assign neighbour_nearer = cal_distance < trial_distance;
+  assign kept_band        = neighbour_nearer ? band : trial_band;
+  assign kept_count       = neighbour_nearer ? cal_count : trial_count;
 
   // LATE FLAG
   // late settles 3.5 ns after a reference edge and holds until 0.25 ns after the next, so it is
@@ -187,8 +187,8 @@ module pll_ctrl (
       bit_index    <= 2'd3;
       timer        <= '0;
       bypass       <= 1'b0;
-      first_band   <= BAND_RESET;
-      first_count  <= '0;
+      trial_band   <= BAND_RESET;
+      trial_count  <= '0;
       windows      <= '0;
       waiting      <= 1'b0;
       good_windows <= '0;
@@ -297,8 +297,8 @@ module pll_ctrl (
                     state     <= SETTLE;
                     timer     <= 6'(SETTLE_CYCLES - 1);
                   end else begin
-                    first_band  <= band;
-                    first_count <= cal_count;
+                    trial_band  <= band;
+                    trial_count <= cal_count;
                     if (band == 4'd15 && cal_count == target)
                       state <= TABLE;
                     else if (band == 4'd15 && !cal_above) begin

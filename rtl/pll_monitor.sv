@@ -17,7 +17,8 @@ module pll_monitor (
   endfunction
 
   // MON DOMAIN
-  // The counter runs free and only differences are read, so its reset needs no care beyond a clean release.
+  // Reset is released through two mon flops so that the counter leaves it cleanly. Only differences of the
+  // count are read, so its start value does not matter.
   logic [1:0]  mon_reset_sync;
   logic        mon_rst_n;
   logic [11:0] mon_binary;
