@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIG := signoff/empress.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: netlist lock lock-shift loop-behavioural tuning plots synth rtl-check unit test clean
+.PHONY: netlist lock lock-shift loop-behavioural tuning plots params synth rtl-check unit test clean
 
 netlist: $(NETLISTS)
 
@@ -53,6 +53,14 @@ bench-%:
 	@block=$(word 1,$(subst -, ,$*)); bench=$(word 2,$(subst -, ,$*)); \
 	$(MAKE) --no-print-directory $$(sed -n 's/^cells = \[\(.*\)\]/\1/p' benches/$$block.toml | tr -d '",' | sed 's|\([a-z0-9_]*\)|build/netlist/\1.spice|g') && \
 	signoff sim benches/$$block.toml $$bench --corner $(CORNER)
+
+# MODEL PARAMETERS: make params CORNER=slow writes tests/cases/params_slow.txt
+PARAMS_RUN = build/signoff/params.sim.params/spec/params/$(CORNER)
+
+params: netlist
+	rm -f $(PARAMS_RUN)/params.txt
+	signoff sim benches/params.toml params --corner $(CORNER)
+	cp $(PARAMS_RUN)/params.txt tests/cases/params_$(CORNER).txt
 
 # LOGIC
 RTL := rtl/pll_ctrl_pkg.sv rtl/pll_monitor.sv rtl/pll_ctrl.sv

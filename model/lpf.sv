@@ -1,6 +1,8 @@
 `timescale 1ns/1fs
 
-module lpf (
+module lpf #(
+  parameter real STEP = 1e-9   // longest trapezoidal step, s
+) (
   input  real        current,   // pump current into vcp
   input  real        scale,     // bias share
   input  logic       preset,
@@ -10,10 +12,6 @@ module lpf (
   output real        vctrl
 );
   import model_params::*;
-
-  // Trapezoidal steps of at most 1 ns, split at every pump edge, are checked against the
-  // exact solution of the network in tests/test_model.py.
-  localparam real STEP = 1e-9;
 
   real r, r3, c1, c2, c3, c_b, m;
   real r_mult, r_mult_boost, i_limit, i_limit_boost;

@@ -12,12 +12,13 @@ module mmd (
 
   localparam real POLL = 1e-9;
 
-  real first_extra;   // edges after N that the first output waits for after release
-  real delay;         // oscillator crossing to fb, through the output buffer's clk
+  real first_base, first_per_ratio;   // the first output after release comes from edge base + per_ratio x N
+  real delay;                         // oscillator crossing to fb, through the output buffer's clk
   real target;
 
   task automatic refresh();
-    first_extra = get("mmd_first_extra");
+    first_base = get("mmd_first_base");
+    first_per_ratio = get("mmd_first_per_ratio");
     delay = get("outbuf_delay") + get("mmd_delay");
   endtask
 
@@ -45,11 +46,11 @@ module mmd (
   always @(drift) refresh();
 
   // COUNTING
-  // The reset synchroniser lets the chain go on the first oscillator edge after release.
+  // Edges are counted from the first one after release, which the reset synchroniser passes.
   always begin
     fb = 1'b0;
     wait (div_rst === 1'b0);
-    target = $floor(phase_now()) + 1.0 + 16 + r + first_extra - 1.0;
+    target = $floor(phase_now()) + first_base + first_per_ratio * (16 + r);
     fork : counting
       forever begin
         wait_phase(target);

@@ -20,15 +20,22 @@ module v2i (
   endtask
 
   // itail = I_fix + (vctrl - Vgs)/R_v2i, clamped at I_max
+  function automatic real tuning(input real v);
+    if (v < vgs) return 0.0;
+    if ((v - vgs) / r_v2i > i_max - i_fix) return i_max - i_fix;
+    return (v - vgs) / r_v2i;
+  endfunction
+
+  // settled itail at a control voltage, with the bias on
+  function automatic real itail_at(input real v);
+    return i_fix + tuning(v);
+  endfunction
+
   task automatic update();
-    real tuning;
     if (preset === 1'b1 || $abs(fixed - i_fix * scale) < 1e-12) fixed = i_fix * scale;
     else fixed += (i_fix * scale - fixed) * (1.0 - $exp(-(`NOW - t_last) / tau_fix));
     t_last = `NOW;
-    tuning = (vctrl - vgs) / r_v2i;
-    if (tuning < 0.0) tuning = 0.0;
-    if (tuning > i_max - i_fix) tuning = i_max - i_fix;
-    itail = fixed + tuning * scale;
+    itail = fixed + tuning(vctrl) * scale;
   endtask
 
   initial begin
