@@ -272,7 +272,7 @@ def ring_point(wave, step):
     return {
         "f": f, "itail": itail, "steps": 1 / (step * f), "mon_checked": checked,
         "outbuf_delay": edge_delay(inside, clock[clock > RING_FROM], 1 / f),
-        "mon_delay": edge_delay(inside, monitor, 1 / f),
+        "mon_delay": edge_delay(inside, monitor, 1 / f) if monitor.size else None,
     }
 
 
@@ -1000,11 +1000,11 @@ def characterise(corner, jobs):
             params[f"ring_f_{band}_{k}"] = ring[band, vctrl]["f"]
     params.update(results["mmd"])
     params["outbuf_delay"] = float(np.median([point["outbuf_delay"] for point in ring.values()]))
-    # mon lags the ring by most of a nanosecond, more than a period of the fast bands, so it is taken
-    # from the slowest run, where it cannot be mistaken for the next cycle's
-    slowest = ring[0, RING_VCTRL[0]]
+    # mon lags the ring by one or two nanoseconds, more than a period of the fast bands, so it is taken
+    # from the slowest run with a mon edge, where it cannot be mistaken for the next cycle's
+    slowest = min((point for point in ring.values() if point["mon_delay"] is not None), key=lambda point: point["f"])
     if slowest["mon_delay"] > 0.5 / slowest["f"]:
-        raise measure.MeasureError(f"mon lags the ring by {slowest['mon_delay']:.3e} s, over half a period of band 0")
+        raise measure.MeasureError(f"mon lags the ring by {slowest['mon_delay']:.3e} s, over half a period of the slowest run")
     params["mon_delay"] = slowest["mon_delay"]
     if not any(point["mon_checked"] for point in ring.values()):
         raise measure.MeasureError("no ring run was long enough to check that mon divides by 8")

@@ -1,7 +1,8 @@
 `timescale 1ns/1fs
 
 module lpf #(
-  parameter real STEP = 1e-9   // longest trapezoidal step, s
+  parameter real STEP = 1e-9,         // longest trapezoidal step, s
+  parameter real FINE_SPAN = 16e-9    // after an input changes, steps are a quarter as long for this span
 ) (
   input  real        current,   // pump current into vcp
   input  real        scale,     // bias share
@@ -24,6 +25,7 @@ module lpf #(
   // u is node B's move from rest, where M1 carries Ib.
   real v2, v3, q, u;
   real t_last;
+  real t_change = -1.0;   // last change of an input
 
   // inputs as they stood since t_last
   real held_current, held_scale;
@@ -201,12 +203,15 @@ module lpf #(
     end
   endtask
 
+  // The network's fastest modes (a few ns) are set off by input steps, so the steps are shortened
+  // for a while after each one.
   task automatic advance();
-    real span;
+    real span, longest;
     int steps;
     span = `NOW - t_last;
     if (span <= 0.0) return;
-    steps = $rtoi($ceil(span / STEP - 1e-6));
+    longest = t_last - t_change < FINE_SPAN ? STEP / 4 : STEP;
+    steps = $rtoi($ceil(span / longest - 1e-6));
     if (steps < 1) steps = 1;
     for (int n = 0; n < steps; n++) step(span / steps);
     t_last = `NOW;
@@ -214,7 +219,12 @@ module lpf #(
     vctrl = v3;
   endtask
 
+  function automatic bit setting_change();
+    return scale != held_scale || (preset === 1'b1) != held_preset || (boost === 1'b1) != held_boost || plev !== held_plev;
+  endfunction
+
   task automatic take_inputs();
+    if (current != held_current || setting_change()) t_change = `NOW;
     // Entering the preset joins node A to vctrl: C3 and C1's node A plate share their charge.
     if (preset === 1'b1 && held_preset !== 1'b1) begin
       v3 = (c3 * v3 + c1 * q) / (c3 + c1);
@@ -222,8 +232,7 @@ module lpf #(
       u = 0.0;
       vctrl = v3;
     end
-    if (scale != held_scale || (preset === 1'b1) != held_preset || (boost === 1'b1) != held_boost || plev !== held_plev)
-      setting++;
+    if (setting_change()) setting++;
     held_current = current;
     held_scale = scale;
     held_preset = preset === 1'b1;

@@ -186,6 +186,11 @@ class RingPoint(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             params.ring_point(ring_wave(543e6, chirp=0.05), params.step_for(543e6))
 
+    def test_no_mon_edge(self):
+        point = params.ring_point(ring_wave(180e6, mon_delay=6e-9), params.step_for(180e6))
+        self.assertIsNone(point["mon_delay"])
+        self.assertFalse(point["mon_checked"])
+
     def test_wrong_division(self):
         with self.assertRaises(measure.MeasureError):
             params.ring_point(ring_wave(900e6, ratio=4), params.step_for(900e6))
