@@ -42,7 +42,6 @@ module logic_tb;
   int failures = 0;
   int checks = 0;
   real t_enable;
-  int target_ratio;
 
   task automatic check(input bit condition, input string what);
     checks++;
@@ -79,7 +78,6 @@ module logic_tb;
   task automatic enable(input int n, input bit relock_en);
     write(ADDR_CTRL, ctrl_word(n, relock_en));
     t_enable = $realtime;
-    target_ratio = n;
   endtask
 
   task automatic status(output logic [15:0] value);

@@ -54,8 +54,9 @@ module mmd (
     fork : counting
       forever begin
         wait_phase(target);
+        // fb is high for one oscillator period, as the retimer holds it
         #(delay * 1e9) fb = 1'b1;
-        #(1e9 / freq) fb = 1'b0;
+        #(1e9 / (freq > 1e6 ? freq : 1e6)) fb = 1'b0;
         target += 16 + r;
       end
       wait (div_rst !== 1'b0);
