@@ -245,7 +245,7 @@ def step_for(frequency):
 
 
 def ring_point(wave, step):
-    """Frequency, mean itail and output buffer delays of one ring run; its step must be near 50 a cycle."""
+    """Frequency, mean itail, output buffer delays and steps a cycle of one ring run, and whether mon divides by 8."""
     time = wave["time"]
     diff = measure.crossings(time, wave["diff"], 0.0)
     middle = (RING_FROM + RING_RUN) / 2
