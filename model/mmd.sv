@@ -1,0 +1,66 @@
+`timescale 1ns/1fs
+
+module mmd (
+  input  real        phase,
+  input  real        freq,
+  input  real        stamp,
+  input  logic [3:0] r,        // N = 16 + r
+  input  logic       div_rst,
+  output logic       fb
+);
+  import model_params::*;
+
+  localparam real POLL = 1e-9;
+
+  real first_base, first_per_ratio;   // the first output after release comes from edge base + per_ratio x N
+  real delay;                         // oscillator crossing to fb, through the output buffer's clk
+  real target;
+
+  task automatic refresh();
+    first_base = get("mmd_first_base");
+    first_per_ratio = get("mmd_first_per_ratio");
+    delay = get("outbuf_delay") + get("mmd_delay");
+  endtask
+
+  function automatic real phase_now();
+    return phase + freq * (`NOW - stamp);
+  endfunction
+
+  task automatic wait_phase(input real goal);
+    real left;
+    forever begin
+      if (freq <= 0.0) @(stamp);
+      else begin
+        left = (goal - phase_now()) / freq;
+        if (left < 1e-15) break;
+        #((left < POLL ? left : POLL) * 1e9);
+      end
+    end
+  endtask
+
+  initial begin
+    refresh();
+    fb = 1'b0;
+  end
+
+  always @(drift) refresh();
+
+  // COUNTING
+  // Edges are counted from the first one after release, which the reset synchroniser passes.
+  always begin
+    fb = 1'b0;
+    wait (div_rst === 1'b0);
+    target = $floor(phase_now()) + first_base + first_per_ratio * (16 + r);
+    fork : counting
+      forever begin
+        wait_phase(target);
+        // fb is high for one oscillator period, as the retimer holds it
+        #(delay * 1e9) fb = 1'b1;
+        #(1e9 / (freq > 1e6 ? freq : 1e6)) fb = 1'b0;
+        target += 16 + r;
+      end
+      wait (div_rst !== 1'b0);
+    join_any
+    disable counting;
+  end
+endmodule
