@@ -22,29 +22,21 @@ xcell1 vdd vss clk1 mod2 p1 rst_sync clk2 mod1 div23
 xcell2 vdd vss clk2 mod3 p2 rst_sync clk3 mod2 div23
 xcell3 vdd vss clk3 vdd p3 rst_sync out3 mod3 div23
 
-* RETIMER
-* mod0 is high for one clk period per output cycle. The flop passes it to fb one period
-* later, and rst_sync holds fb low.
-xmr1 ret_up mod0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
-xmr2 ret_x clk ret_up vdd sky130_fd_pr__pfet_01v8 L=0.2 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
-xmr3 ret_x mod0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-xmr4 ret_y clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
-xmr5 ret_y ret_x ret_dn1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
-xmr6 ret_dn1 clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
-xmr7 ret_y rst_sync vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-xmr8 ret_z ret_y vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
-xmr9 ret_z clk ret_dn2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
-xmr10 ret_dn2 ret_y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
-xmr11 fb ret_z vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xmr12 fb ret_z vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+* OUTPUT
+* mod0 is already a flop output on clk, high for one clk period per output cycle, so fb is
+* mod0 buffered. A second flop on mod0 would add an edge to the latency, and because mod0 is
+* high in reset it would launch a false fb at the second edge after release. fb is high in
+* reset instead and falls at that edge, which no rising-edge input sees.
+xmf1 fb_b mod0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 $ W 0.84 / 0.42: the load on mod0 that the flop input was
+xmf2 fb_b mod0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+xmf3 fb fb_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ W 2 / 1: detector flops and their route
+xmf4 fb fb_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
 * WIRE LOADS
 * cw: 1 fF per gate driven plus 0.5 fF per um of route, rst_sync 40 um along the chain
 cw_sync_x sync_x vss 2f
 cw_sync_y sync_y vss 3f
 cw_sync_z sync_z vss 3f
-cw_rst_sync rst_sync vss 28f
-cw_ret_x ret_x vss 2f
-cw_ret_y ret_y vss 3f
-cw_ret_z ret_z vss 3f
+cw_rst_sync rst_sync vss 44f
+cw_fb_b fb_b vss 3f
 .ends mmd

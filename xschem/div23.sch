@@ -70,13 +70,6 @@ C {devices/lab_pin.sym} 820 -650 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 -680 0 0 {name=l39 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 820 -680 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {W 3: one foot for both evaluate stages} 860 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -540 0 0 {name=MA11 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -570 0 1 {name=l41 sig_type=std_logic lab=py}
-C {devices/lab_pin.sym} 820 -510 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 780 -540 0 0 {name=l43 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 820 -540 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {W 1: py under 0.2 V against the precharge} 860 -550 0 0 0.2 0.2 {}
-T {while clk runs in reset} 860 -525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -980 0 0 {name=MA12 L=0.2 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -950 0 1 {name=l45 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1620 -1010 0 1 {name=l46 sig_type=std_logic lab=vdd}
@@ -143,14 +136,6 @@ C {devices/lab_pin.sym} 820 100 0 1 {name=l89 sig_type=std_logic lab=my}
 C {devices/lab_pin.sym} 820 160 0 1 {name=l90 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 780 130 0 0 {name=l91 sig_type=std_logic lab=mx}
 C {devices/lab_pin.sym} 820 130 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 270 0 0 {name=MM8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 240 0 1 {name=l93 sig_type=std_logic lab=my}
-C {devices/lab_pin.sym} 820 300 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 780 270 0 0 {name=l95 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 820 270 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {rst pulls py and my low, so a and mb go high with no clock edge.} 780 370 0 0 0.2 0.2 {}
-T {Each later cell then holds its clock high, and the chain starts} 780 395 0 0 0.2 0.2 {}
-T {from a = 1, modout = 0 in every cell.} 780 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -30 0 0 {name=MM9 L=0.2 W=3.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l97 sig_type=std_logic lab=mb}
 C {devices/lab_pin.sym} 1620 -60 0 1 {name=l98 sig_type=std_logic lab=vdd}
@@ -181,7 +166,7 @@ C {devices/lab_pin.sym} 1620 530 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {within one clk period} 1660 545 0 0 0.2 0.2 {}
 T {WIRE LOADS} 2600 -1100 0 0 0.4 0.4 {}
 T {cw: 1 fF per gate driven plus 0.5 fF per um of route.} 2600 -1060 0 0 0.2 0.2 {}
-T {out and modout run 15 um to the next and previous cells, inner nodes 2 to 4 um.} 2600 -1035 0 0 0.2 0.2 {}
+T {out and modout run 15 um to the next and previous cells, rstb 6 um, inner nodes 2 to 4 um.} 2600 -1035 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2600 -920 0 0 {name=cw_px m=1 value=2f}
 C {devices/lab_pin.sym} 2600 -950 0 1 {name=l117 sig_type=std_logic lab=px}
 C {devices/lab_pin.sym} 2600 -890 0 1 {name=l118 sig_type=std_logic lab=vss}
@@ -209,3 +194,61 @@ C {devices/lab_pin.sym} 2920 -730 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 3080 -760 0 0 {name=cw_modout m=1 value=11.5f}
 C {devices/lab_pin.sym} 3080 -790 0 1 {name=l133 sig_type=std_logic lab=modout}
 C {devices/lab_pin.sym} 3080 -730 0 1 {name=l134 sig_type=std_logic lab=vss}
+T {RESET} 2600 -600 0 0 0.4 0.4 {}
+T {In reset every cell holds a = 0 and modout = 1, its state on the edge where the chain ends a full} 2600 -560 0 0 0.2 0.2 {}
+T {cycle, so the first clock edge after rst falls loads the programmed modulus and mod0 rises N edges later.} 2600 -535 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -420 0 0 {name=MR1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -390 0 1 {name=l135 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 2620 -450 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2580 -420 0 0 {name=l137 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 2620 -420 0 1 {name=l138 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -300 0 0 {name=MR2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -330 0 1 {name=l139 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 2620 -270 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2580 -300 0 0 {name=l141 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 2620 -300 0 1 {name=l142 sig_type=std_logic lab=vss}
+T {W 0.42: rstb changes only at reset} 2660 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -420 0 0 {name=MA11 L=0.2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -390 0 1 {name=l143 sig_type=std_logic lab=py}
+C {devices/lab_pin.sym} 3020 -450 0 1 {name=l144 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2980 -420 0 0 {name=l145 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 3020 -420 0 1 {name=l146 sig_type=std_logic lab=vdd}
+T {W 0.42: px is held low, so nothing pulls py down} 3060 -430 0 0 0.2 0.2 {}
+T {L 0.2: off, it leaks onto a dynamic node} 3060 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -300 0 0 {name=MA17 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -330 0 1 {name=l147 sig_type=std_logic lab=px}
+C {devices/lab_pin.sym} 3020 -270 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2980 -300 0 0 {name=l149 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 3020 -300 0 1 {name=l150 sig_type=std_logic lab=vss}
+T {W 0.42: px under 0.3 V against the three PMOS} 3060 -310 0 0 0.2 0.2 {}
+T {while clk is low, with the least load on px} 3060 -285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -180 0 0 {name=MA18 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -210 0 1 {name=l151 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 3020 -150 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2980 -180 0 0 {name=l153 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 3020 -180 0 1 {name=l154 sig_type=std_logic lab=vss}
+T {W 0.42: a has no pull-up while py is high, and the} 3060 -190 0 0 0.2 0.2 {}
+T {later cells get no clock edge in reset} 3060 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -420 0 0 {name=MM8 L=0.2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 -390 0 1 {name=l155 sig_type=std_logic lab=my}
+C {devices/lab_pin.sym} 3720 -450 0 1 {name=l156 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3680 -420 0 0 {name=l157 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 3720 -420 0 1 {name=l158 sig_type=std_logic lab=vdd}
+T {W 0.42: mx is held low, so nothing pulls my down} 3760 -430 0 0 0.2 0.2 {}
+T {L 0.2: off, it leaks onto a dynamic node} 3760 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -300 0 0 {name=MM14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 -330 0 1 {name=l159 sig_type=std_logic lab=mx}
+C {devices/lab_pin.sym} 3720 -270 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3680 -300 0 0 {name=l161 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 3720 -300 0 1 {name=l162 sig_type=std_logic lab=vss}
+T {W 0.42: mx under 0.3 V against MM1 and MM3} 3760 -310 0 0 0.2 0.2 {}
+T {while clk is low} 3760 -285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -180 0 0 {name=MM15 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 -210 0 1 {name=l163 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 3720 -150 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3680 -180 0 0 {name=l165 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 3720 -180 0 1 {name=l166 sig_type=std_logic lab=vss}
+T {W 0.42: mb has no pull-up while my is high} 3760 -190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3240 -760 0 0 {name=cw_rstb m=1 value=5f}
+C {devices/lab_pin.sym} 3240 -790 0 1 {name=l167 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 3240 -730 0 1 {name=l168 sig_type=std_logic lab=vss}
