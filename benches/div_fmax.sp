@@ -49,14 +49,14 @@ repeat 6
       alterparam code = $&code
       alterparam fclk = $f
       reset
-      let tstop = 3e-9 + (24 + $n)/$f
+      let tstop = 3e-9 + (8 + 2*$n)/$f
       let tstep = 1/(60*$f)
       tran $&tstep $&tstop
       let vhalf = 0.5*v(vdd)[0]
       let t_fb1 = 0
       let t_fb2 = 0
-      meas tran t_fb1 when v(fb)=$&vhalf rise=1 > /dev/null
-      meas tran t_fb2 when v(fb)=$&vhalf rise=2 > /dev/null
+      meas tran t_fb1 when v(fb)=$&vhalf rise=1 from=3e-9 > /dev/null
+      meas tran t_fb2 when v(fb)=$&vhalf rise=2 from=3e-9 > /dev/null
       let ratio = (t_fb2 - t_fb1)*$f
       if abs(ratio - $n) > 0.05
         set pass = 0
@@ -84,14 +84,14 @@ foreach fslow 100e6 50e6 20e6
         alterparam fclk = $fslow
         alterparam edge = 200e-12
         reset
-        let tstop = 3e-9 + (24 + $n)/$fslow
+        let tstop = 3e-9 + (8 + 2*$n)/$fslow
         let tstep = 1/(60*$fslow)
         tran $&tstep $&tstop
         let vhalf = 0.5*v(vdd)[0]
         let t_fb1 = 0
         let t_fb2 = 0
-        meas tran t_fb1 when v(fb)=$&vhalf rise=1 > /dev/null
-        meas tran t_fb2 when v(fb)=$&vhalf rise=2 > /dev/null
+        meas tran t_fb1 when v(fb)=$&vhalf rise=1 from=3e-9 > /dev/null
+        meas tran t_fb2 when v(fb)=$&vhalf rise=2 from=3e-9 > /dev/null
         let ratio = (t_fb2 - t_fb1)*$fslow
         if abs(ratio - $n) > 0.05
           set holding = 0

@@ -40,6 +40,10 @@ cw_fb fb 0 10f
 set num_threads=1
 let period = 1/750e6
 
+* Each run's figures are cleared first, so a missing edge shows as a wrong count instead of
+* the last run's value. The worst count is kept in a shell variable because every tran opens
+* a new plot.
+set worst = 0
 foreach n 16 23 31 30
   let code = $n - 16
   alterparam code = $&code
@@ -47,19 +51,26 @@ foreach n 16 23 31 30
   let tstop = 10e-9 + (22 + 3*$n)*period
   tran 20p $&tstop
   let vhalf = 0.5*v(vdd)[0]
+  let t_fb1 = 0
+  let t_fb2 = 0
+  let t_fb3 = 0
   meas tran t_release when v(rst)=$&vhalf fall=1 > /dev/null
   meas tran t_edge when v(clk)=$&vhalf rise=1 from=$&t_release > /dev/null
-  meas tran t_fb1 when v(fb)=$&vhalf rise=1 > /dev/null
-  meas tran t_fb2 when v(fb)=$&vhalf rise=2 > /dev/null
-  meas tran t_fb3 when v(fb)=$&vhalf rise=3 > /dev/null
+  meas tran t_fb1 when v(fb)=$&vhalf rise=1 from=$&t_release > /dev/null
+  meas tran t_fb2 when v(fb)=$&vhalf rise=2 from=$&t_release > /dev/null
+  meas tran t_fb3 when v(fb)=$&vhalf rise=3 from=$&t_release > /dev/null
 
-  * edges counted from the first one after release, up to the one that launches fb
-  let first_edge_cycles = floor((t_fb1 - t_edge)/period) + 1
+  * clk edges after the first one after release, up to the one that launches fb
+  let first_edge = floor((t_fb1 - t_edge)/period)
+  let edge_error = abs(first_edge - $n)
+  if edge_error > $worst
+    set worst = "$&edge_error"
+  end
   let lag = t_fb2 - t_edge
   let tclk_fb_ps = (lag - period*floor(lag/period))*1e12
   let ratio = (t_fb3 - t_fb2)/period
   echo "ratio_$n = $&ratio"
-  echo "first_edge_cycles = $&first_edge_cycles"
+  echo "first_edge_$n = $&first_edge"
   echo "tclk_fb_ps = $&tclk_fb_ps"
 
   if $n = 30
@@ -68,5 +79,7 @@ foreach n 16 23 31 30
     echo "power_mw = $&power_mw"
   end
 end
+let first_edge_error = $worst
+echo "first_edge_error = $&first_edge_error"
 .endc
 .end
