@@ -13,7 +13,7 @@ xms7 sync_z sync_y vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=0.84 nf=1 ad=0.2436 a
 xms8 sync_z clk sync_dn2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
 xms9 sync_dn2 sync_y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
 xms10 sync_z rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ W 1: wins over ms7 while clk is high
-xms11 rst_sync sync_z vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+xms11 rst_sync sync_z vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ W 2 / 1: rst_sync carries 24 gates and 44 fF, and falls while clk is high at 750 MHz
 xms12 rst_sync sync_z vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
 * DIVIDER CHAIN
