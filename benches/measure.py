@@ -75,21 +75,39 @@ def cycle_counts(clock, feedback):
     return np.diff(np.searchsorted(clock, feedback))
 
 
-def correction_sign(offsets, kicks, gain):
+def correction_sign(offsets, kicks, gain, significance=4.0):
     """+1 when the pump moves vctrl the way that corrects the phase, -1 when the other way.
 
     kicks are the changes of vctrl across each compared edge. A later feedback must give a larger kick
-    when the oscillator's gain is positive, so the slope of kick against offset has the gain's sign.
+    when the oscillator's gain is positive, so the kicks' slope against the offsets has the gain's sign.
+    The slope is fitted together with a constant and a linear trend over the cycles, because the filter's
+    slow redistribution adds a drift to every kick, and it must stand out of the residual by the given
+    number of standard errors.
     """
     offsets = np.asarray(offsets, dtype=float)
     kicks = np.asarray(kicks, dtype=float)
-    if offsets.size != kicks.size or offsets.size < 3:
-        raise MeasureError("three or more cycles with one kick each are needed")
-    if np.ptp(offsets) == 0 or gain == 0:
-        raise MeasureError("the offsets do not vary, or there is no gain: the correction has no sign")
-    slope = np.polyfit(offsets, kicks, 1)[0]
-    if slope == 0:
-        raise MeasureError("the kicks do not follow the offsets: the correction has no sign")
+    if offsets.shape != kicks.shape or offsets.ndim != 1 or offsets.size < 6:
+        raise MeasureError("six or more cycles with one kick each are needed")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(kicks)) and math.isfinite(gain)):
+        raise MeasureError("an offset, kick or gain is not a number")
+    if gain == 0:
+        raise MeasureError("the oscillator has no gain: the correction has no sign")
+
+    # offsets and cycle index scaled to unit spread, so that the rank test sees their shapes only
+    cycle = np.arange(offsets.size, dtype=float)
+    spread = np.ptp(offsets)
+    if spread == 0:
+        raise MeasureError("the offsets do not vary: the correction has no sign")
+    design = np.column_stack(((offsets - offsets.mean()) / spread, np.ones_like(cycle), (cycle - cycle.mean()) / np.ptp(cycle)))
+    if np.linalg.cond(design) > 1e6:
+        raise MeasureError("the offsets move as a straight line in time: a trend and the correction cannot be told apart")
+    coefficients, _, _, _ = np.linalg.lstsq(design, kicks, rcond=None)
+    residual = kicks - design @ coefficients
+    variance = float(residual @ residual) / (offsets.size - design.shape[1])
+    error = math.sqrt(variance * np.linalg.inv(design.T @ design)[0, 0])
+    slope = coefficients[0]
+    if not abs(slope) > significance * error:
+        raise MeasureError(f"the kicks follow the offsets by {slope:.3g} +- {error:.3g}: the correction has no clear sign")
     return 1 if slope * gain > 0 else -1
 
 
@@ -114,6 +132,48 @@ def phase_offsets(reference, feedback, period):
     return offsets
 
 
+def settling(times, offsets, tolerance=2e-12, hold=2e-6, cycles=10):
+    """Time from the first edge at which the offsets settled, or None while they have not.
+
+    For each edge the mean offset of the last cycles is compared with the mean of the cycles before them.
+    The offsets have settled once that difference has stayed within tolerance at every edge for hold,
+    up to the last edge, and the answer is the time of the first edge of that quiet stretch.
+    """
+    times = np.asarray(times, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if times.shape != offsets.shape or times.ndim != 1:
+        raise MeasureError("one time is needed for each offset")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(offsets))):
+        raise MeasureError("an edge time or offset is not a number")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("the edge times do not increase")
+    if times.size < 2 * cycles:
+        return None
+
+    means = np.convolve(offsets, np.ones(cycles) / cycles, mode="valid")
+    quiet = np.abs(means[cycles:] - means[:-cycles]) <= tolerance
+    judged = times[2 * cycles - 1:]
+    if not quiet[-1]:
+        return None
+    loud = np.nonzero(~quiet)[0]
+    first = loud[-1] + 1 if loud.size else 0
+    if judged[-1] - judged[first] < hold:
+        return None
+    return float(judged[first] - times[0])
+
+
+def walk(offsets, predicted):
+    """Largest distance of the measured offsets from the predicted ones."""
+    offsets = np.asarray(offsets, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if offsets.shape != predicted.shape or offsets.size == 0:
+        raise MeasureError("one prediction is needed for each offset")
+    distance = np.abs(offsets - predicted)
+    if not np.all(np.isfinite(distance)):
+        raise MeasureError("an offset or prediction is not a number")
+    return float(distance.max())
+
+
 def lock_figures(offsets, cycles=10):
     """Peak-to-peak wander and mean of the last cycles' offsets, in seconds."""
     offsets = np.asarray(offsets, dtype=float)
@@ -121,17 +181,6 @@ def lock_figures(offsets, cycles=10):
         raise MeasureError(f"{offsets.size} offsets, fewer than the {cycles} cycles judged")
     last = offsets[-cycles:]
     return float(last.max() - last.min()), float(last.mean())
-
-
-def settle_time(time, error, limit):
-    """The last time at which the magnitude of error exceeds limit (0 if it never does)."""
-    error = np.asarray(error, dtype=float)
-    outside = np.nonzero(np.abs(error) > limit)[0]
-    if outside.size == 0:
-        return 0.0
-    if outside[-1] == error.size - 1:
-        raise MeasureError("the error is still outside the limit at the end")
-    return float(np.asarray(time, dtype=float)[outside[-1] + 1])
 
 
 def mean_over(time, value, start, stop):
@@ -143,6 +192,121 @@ def mean_over(time, value, start, stop):
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     sampled = np.interp(grid, time, value)
     return float(np.sum((sampled[1:] + sampled[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def kicks(time, value, edges, before=2e-9, after=15e-9):
+    """Change of value across each edge, from before it to after it.
+
+    For vctrl the window spans the pump pulse and most of the R3-C3 settling after it.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise MeasureError("no edges to take kicks at")
+    if edges.min() - before < time[0] or edges.max() + after > time[-1]:
+        raise MeasureError("a kick window reaches outside the run")
+    return np.interp(edges + after, time, value) - np.interp(edges - before, time, value)
+
+
+def supply_power(time, current, vdd, start, stop):
+    """Power drawn from a supply over a window, from the current that ngspice reports through its source.
+
+    ngspice gives a source's current from its positive node through the source, so a supply that
+    delivers power shows a negative current.
+    """
+    if not vdd > 0:
+        raise MeasureError(f"a supply of {vdd} V gives no power")
+    power = -mean_over(time, current, start, stop) * vdd
+    if not power > 0:
+        raise MeasureError("the supply takes power instead of giving it")
+    return power
+
+
+def reference_delay(edge, latency, period):
+    """Delay of the reference source that puts its buffered edge at the given time.
+
+    latency is the buffer's delay, seen as the first buffered edge of a source with no delay.
+    """
+    if not 0 <= latency < period:
+        raise MeasureError(f"a reference latency of {latency:.3e} s is not inside one period")
+    if edge < latency:
+        raise MeasureError("the wanted reference edge comes before the buffer can give it")
+    return (edge - latency) % period
+
+
+def level_change(time, value, start_value, start, stop):
+    """Mean of value over a window less the value it started from."""
+    return mean_over(time, value, start, stop) - start_value
+
+
+def edge_between(first, second, vctrl):
+    """Time of a feedback edge at vctrl, from the same edge in two open-loop runs (vctrl, time).
+
+    The edge moves with the oscillator's period, nearly in proportion to the vctrl step, so a straight
+    line serves between the two runs. Outside them it does not, and that is refused.
+    """
+    (v1, t1), (v2, t2) = sorted((first, second))
+    if v1 == v2:
+        raise MeasureError("two runs at distinct levels are needed")
+    if not v1 <= vctrl <= v2:
+        raise MeasureError(f"{vctrl:.4f} V lies outside the runs at {v1:.4f} and {v2:.4f} V")
+    return t1 + (t2 - t1) * (vctrl - v1) / (v2 - v1)
+
+
+def fit_filter(frequency, responses, network, start, spread=4.0, iterations=60):
+    """Element values that make network(values, s) match measured responses of a filter.
+
+    responses holds one row for each response (for example the transimpedance to vcp and to vctrl)
+    and one column for each frequency, and network must return the same shape. start holds the first
+    guess of each value by name, and a value that ends more than spread times away from it means that
+    the network does not describe the filter. The fit works on the logarithms of the values and of the
+    responses (Levenberg-Marquardt), so every element is found to a relative accuracy.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    measured = np.atleast_2d(np.asarray(responses, dtype=complex))
+    if frequency.ndim != 1 or measured.shape[-1] != frequency.size or measured.size < 2 * len(start):
+        raise MeasureError("two or more measured points are needed for each element")
+    if not (np.all(np.isfinite(measured)) and np.all(measured != 0) and np.all(frequency > 0)):
+        raise MeasureError("a response holds a zero or a value that is not a number")
+    names = list(start)
+    s = 2j * np.pi * frequency
+
+    def residual(logs):
+        values = dict(zip(names, np.exp(logs)))
+        model = np.atleast_2d(network(values, s))
+        if model.shape != measured.shape:
+            raise MeasureError("the network gives a different number of responses from those measured")
+        ratio = np.log(model / measured).ravel()
+        return np.concatenate((ratio.real, ratio.imag))
+
+    logs = np.log([start[name] for name in names])
+    error = residual(logs)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.column_stack([(residual(logs + step) - error) / 1e-7 for step in np.eye(len(names)) * 1e-7])
+        normal = jacobian.T @ jacobian
+        try:
+            move = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -jacobian.T @ error)
+        except np.linalg.LinAlgError:
+            raise MeasureError("the fit lost every element's influence on the responses") from None
+        trial = residual(logs + move)
+        if not np.all(np.isfinite(trial)):
+            raise MeasureError("the fit ran an element out of range")
+        if trial @ trial < error @ error:
+            logs, error, damping = logs + move, trial, damping / 3
+            if np.max(np.abs(move)) < 1e-9:
+                break
+        else:
+            damping *= 10
+    worst = float(np.max(np.abs(error)))
+    if not worst < 0.2:
+        raise MeasureError(f"the network misses the measured responses by up to {worst * 100:.0f} % in log")
+    found = dict(zip(names, np.exp(logs).tolist()))
+    strays = [name for name in names if abs(math.log(found[name] / start[name])) > math.log(spread)]
+    if strays:
+        raise MeasureError(f"{', '.join(strays)} left the range of its first guess: the network does not describe the filter")
+    return found
 
 
 # CODES AND OPERATING POINTS
@@ -168,31 +332,26 @@ def nearest_band(frequencies, target):
 
 
 def icp_code(gain_per_volt, nominal_gain=0.31, nominal_code=7, lowest=4):
-    """Pump code that holds Icp x (Kvco/f) at its nominal value: Icp = 10 uA x (8 + code)."""
+    """Pump code for the band, from its measured Kvco/f: Icp x (Kvco/f) held at its nominal value.
+
+    The pump is fed from the bias (Icp = 10 uA x (8 + code)). Once it is fed from the V2I's itail
+    replica, the code corrects only the ring's exponent in the band, and this function changes with it.
+    """
     if not gain_per_volt > 0:
         raise MeasureError(f"Kvco/f of {gain_per_volt} /V is not positive")
     wanted = (8 + nominal_code) * nominal_gain / gain_per_volt - 8
     return int(min(15, max(lowest, round(wanted))))
 
 
-def second_preset_code(code, level, estimate, step=0.045, lowest=1, highest=15):
-    """The nearest code whose level should lie beyond the estimated lock vctrl, seen from the first code.
+def preset_level(code, vdd):
+    """Nominal vctrl of a preset code, at the supply vdd.
 
-    The first pre-run measured level at code. The levels move by 44 to 59 mV a code over the corners, so
-    the smallest step is taken, and the two codes bracket the lock point.
+    The driver sets 0.45 V + 50 mV a code from the bias current through a poly resistor, so the level
+    does not follow vdd. With a tap string across vdd it becomes (0.45 + 0.05 code) vdd / 1.8 for codes
+    0 to 14 and the window's top for code 15, and this function changes with it.
     """
-    if not lowest <= code <= highest:
-        raise MeasureError(f"preset code {code} is outside {lowest} to {highest}")
-    move = max(math.ceil(abs(estimate - level) / step), 1)
-    second = code + move if estimate >= level else code - move
-    second = min(max(second, lowest), highest)
-    if second == code:
-        second = code - 1 if code == highest else code + 1
-    return second
-
-
-def preset_codes(vctrl, step=0.05, base=0.45, lowest=1, highest=15):
-    """The two preset level codes whose nominal voltages bracket vctrl (vpre = base + step x code)."""
-    below = math.floor((vctrl - base) / step)
-    below = min(max(below, lowest), highest - 1)
-    return below, below + 1
+    if not 0 <= code <= 15 or int(code) != code:
+        raise MeasureError(f"preset code {code} is not one of 0 to 15")
+    if not vdd > 0:
+        raise MeasureError(f"a supply of {vdd} V is not positive")
+    return 0.45 + 0.05 * code

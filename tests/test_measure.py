@@ -98,15 +98,6 @@ class LockFigures(unittest.TestCase):
 
 
 class Windows(unittest.TestCase):
-    def test_settle_time(self):
-        time = np.linspace(0, 10e-6, 1001)
-        error = 1e-9 * np.exp(-time / 1e-6)
-        self.assertAlmostEqual(measure.settle_time(time, error, 5e-12), 1e-6 * math.log(200), delta=2e-8)
-
-    def test_never_settles(self):
-        with self.assertRaises(measure.MeasureError):
-            measure.settle_time([0, 1, 2], [1, 1, 1], 0.5)
-
     def test_mean_over(self):
         time = np.linspace(0, 1e-6, 101)
         self.assertAlmostEqual(measure.mean_over(time, 2 * time / 1e-6, 0.25e-6, 0.75e-6), 1.0, delta=1e-12)
@@ -143,10 +134,15 @@ class Codes(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.icp_code(-0.31)
 
-    def test_preset_codes(self):
-        self.assertEqual(measure.preset_codes(0.825), (7, 8))
-        self.assertEqual(measure.preset_codes(0.30), (1, 2))
-        self.assertEqual(measure.preset_codes(1.30), (14, 15))
+    def test_preset_level(self):
+        self.assertAlmostEqual(measure.preset_level(8, 1.8), 0.85, delta=1e-12)
+        self.assertAlmostEqual(measure.preset_level(0, 1.8), 0.45, delta=1e-12)
+        self.assertAlmostEqual(measure.preset_level(15, 1.8), 1.20, delta=1e-12)
+        for code in (-1, 16, 7.5):
+            with self.assertRaises(measure.MeasureError, msg=code):
+                measure.preset_level(code, 1.8)
+        with self.assertRaises(measure.MeasureError):
+            measure.preset_level(8, 0)
 
 
 class Wrdata(unittest.TestCase):
@@ -202,9 +198,6 @@ class LinearLoop(unittest.TestCase):
         self.assertGreater(lag[1], 0)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class Counts(unittest.TestCase):
     def test_thirty_clocks_a_cycle(self):
@@ -225,41 +218,232 @@ class Counts(unittest.TestCase):
 
 
 class Correction(unittest.TestCase):
+    # twelve cycles of a lag that decays and rings, as after a test step
+    OFFSETS = 20e-12 * np.exp(-np.arange(12) / 4) * np.cos(np.arange(12) / 3)
+    PER_SECOND = 1e7                  # kick per second of lag: 0.2 mV for 20 ps
+
     def test_later_feedback_larger_kick_is_right(self):
-        offsets = [20e-12, 15e-12, 10e-12, 5e-12]
-        kicks = [2.1e-4, 1.6e-4, 1.1e-4, 0.6e-4]
-        self.assertEqual(measure.correction_sign(offsets, kicks, 0.34), 1)
+        self.assertEqual(measure.correction_sign(self.OFFSETS, self.PER_SECOND * self.OFFSETS, 0.34), 1)
 
     def test_swapped_pump_is_wrong(self):
-        offsets = [20e-12, 15e-12, 10e-12, 5e-12]
-        kicks = [-2.1e-4, -1.6e-4, -1.1e-4, -0.6e-4]
-        self.assertEqual(measure.correction_sign(offsets, kicks, 0.34), -1)
+        self.assertEqual(measure.correction_sign(self.OFFSETS, -self.PER_SECOND * self.OFFSETS, 0.34), -1)
 
     def test_an_offset_in_the_kicks_does_not_matter(self):
-        offsets = [-300e-12, -200e-12, -100e-12, 0.0]
-        kicks = [-5e-3, -4e-3, -3e-3, -2e-3]
-        self.assertEqual(measure.correction_sign(offsets, kicks, 0.34), 1)
+        kicks = self.PER_SECOND * self.OFFSETS - 2e-3
+        self.assertEqual(measure.correction_sign(self.OFFSETS, kicks, 0.34), 1)
+        self.assertEqual(measure.correction_sign(self.OFFSETS, -kicks, 0.34), -1)
+
+    def test_a_trend_in_the_kicks_does_not_matter(self):
+        # the trend alone, 0.5 mV over the run, outweighs the kicks that follow the offsets
+        trend = np.linspace(-0.25e-3, 0.25e-3, 12)
+        self.assertEqual(measure.correction_sign(self.OFFSETS, self.PER_SECOND * self.OFFSETS + trend, 0.34), 1)
+        self.assertEqual(measure.correction_sign(self.OFFSETS, -self.PER_SECOND * self.OFFSETS + trend, 0.34), -1)
+        self.assertEqual(measure.correction_sign(self.OFFSETS, self.PER_SECOND * self.OFFSETS - trend, 0.34), 1)
+
+    def test_a_trend_that_matches_the_offsets_cannot_tell(self):
+        # offsets that fall in a straight line look exactly like a trend
+        offsets = np.linspace(20e-12, 5e-12, 12)
+        with self.assertRaises(measure.MeasureError):
+            measure.correction_sign(offsets, self.PER_SECOND * offsets, 0.34)
+
+    def test_negative_gain(self):
+        # an oscillator that slows as vctrl rises needs the kick the other way
+        self.assertEqual(measure.correction_sign(self.OFFSETS, -self.PER_SECOND * self.OFFSETS, -0.34), 1)
+        self.assertEqual(measure.correction_sign(self.OFFSETS, self.PER_SECOND * self.OFFSETS, -0.34), -1)
+
+    def test_noise(self):
+        noise = np.random.default_rng(7).normal(0, 1, 12)
+        small = self.PER_SECOND * self.OFFSETS + 10e-6 * noise
+        self.assertEqual(measure.correction_sign(self.OFFSETS, small, 0.34), 1)
+        self.assertEqual(measure.correction_sign(self.OFFSETS, -small, 0.34), -1)
+        with self.assertRaises(measure.MeasureError):
+            measure.correction_sign(self.OFFSETS, self.PER_SECOND * self.OFFSETS + 1e-3 * noise, 0.34)
 
     def test_refuses_what_has_no_sign(self):
         with self.assertRaises(measure.MeasureError):
-            measure.correction_sign([1e-12, 1e-12, 1e-12], [1e-4, 2e-4, 3e-4], 0.34)
+            measure.correction_sign(np.full(12, 1e-12), np.arange(12) * 1e-4, 0.34)
         with self.assertRaises(measure.MeasureError):
-            measure.correction_sign([1e-12, 2e-12], [1e-4, 2e-4], 0.34)
-
-
-class SecondPresetCode(unittest.TestCase):
-    def test_brackets_the_estimate(self):
-        self.assertEqual(measure.second_preset_code(5, 0.722, 0.664), 3)
-        self.assertEqual(measure.second_preset_code(5, 0.715, 0.824), 8)
-
-    def test_at_least_one_code_away(self):
-        self.assertEqual(measure.second_preset_code(8, 0.850, 0.851), 9)
-        self.assertEqual(measure.second_preset_code(8, 0.850, 0.849), 7)
-
-    def test_stays_inside_the_codes(self):
-        self.assertEqual(measure.second_preset_code(15, 1.20, 1.40), 14)
-        self.assertEqual(measure.second_preset_code(1, 0.50, 0.20), 2)
-
-    def test_refuses_a_code_outside(self):
+            measure.correction_sign(self.OFFSETS[:5], self.OFFSETS[:5], 0.34)
         with self.assertRaises(measure.MeasureError):
-            measure.second_preset_code(16, 1.2, 1.2)
+            measure.correction_sign(self.OFFSETS, self.PER_SECOND * self.OFFSETS, 0.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.correction_sign(self.OFFSETS, np.full(12, np.nan), 0.34)
+        with self.assertRaises(measure.MeasureError):
+            measure.correction_sign(self.OFFSETS, self.OFFSETS[:11], 0.34)
+
+
+class Settling(unittest.TestCase):
+    TIMES = np.arange(300) * PERIOD
+
+    def test_decay_settles_when_it_stops_moving(self):
+        # ten-cycle means of 1 ns exp(-t / 1 us), 0.4 us apart, differ by 0.593 ns exp(-t / 1 us): 2 ps at 5.69 us
+        offsets = 1e-9 * np.exp(-self.TIMES / 1e-6)
+        settled = measure.settling(self.TIMES, offsets)
+        self.assertIsNotNone(settled)
+        self.assertAlmostEqual(settled, 5.69e-6, delta=0.041e-6)
+        self.assertIsNone(measure.settling(self.TIMES[:180], offsets[:180]))
+
+    def test_quiet_stretch_must_last(self):
+        offsets = 1e-9 * np.exp(-self.TIMES / 1e-6)
+        settled = measure.settling(self.TIMES, offsets)
+        stop = int(round((settled + 2e-6) / PERIOD))
+        self.assertIsNotNone(measure.settling(self.TIMES[:stop + 1], offsets[:stop + 1]))
+        self.assertIsNone(measure.settling(self.TIMES[:stop - 1], offsets[:stop - 1]))
+        self.assertAlmostEqual(measure.settling(self.TIMES, offsets, hold=1e-6), settled, delta=1e-15)
+
+    def test_peak_of_a_swing_is_not_settled(self):
+        # a slow swing of 100 ps is flat for a few cycles at each peak, then moves again
+        offsets = 100e-12 * np.sin(2 * np.pi * self.TIMES / 6e-6)
+        self.assertIsNone(measure.settling(self.TIMES, offsets))
+        self.assertIsNone(measure.settling(self.TIMES[:110], offsets[:110]))
+
+    def test_tolerance(self):
+        # a ripple of +-1 ps from cycle to cycle leaves the ten-cycle means equal
+        offsets = -30e-12 + 1e-12 * (-1.0) ** np.arange(300)
+        self.assertAlmostEqual(measure.settling(self.TIMES, offsets), 19 * PERIOD, delta=1e-15)
+        drift = -30e-12 + 0.3e-12 * np.arange(300)
+        self.assertIsNone(measure.settling(self.TIMES, drift))
+        self.assertIsNotNone(measure.settling(self.TIMES, drift, tolerance=3.1e-12))
+
+    def test_refuses_garbled_input(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.settling(self.TIMES[:10], np.zeros(11))
+        with self.assertRaises(measure.MeasureError):
+            measure.settling(self.TIMES[::-1], np.zeros(300))
+        with self.assertRaises(measure.MeasureError):
+            measure.settling(self.TIMES, np.full(300, np.nan))
+
+
+class Walk(unittest.TestCase):
+    def test_largest_distance(self):
+        self.assertAlmostEqual(measure.walk([20e-12, 12e-12, -5e-12], [20e-12, 10e-12, 4e-12]), 9e-12, delta=1e-18)
+        self.assertAlmostEqual(measure.walk([20e-12, 12e-12, 13e-12], [20e-12, 10e-12, 4e-12]), 9e-12, delta=1e-18)
+        self.assertAlmostEqual(measure.walk([20e-12, -325e-12], [20e-12, 3e-12]), 328e-12, delta=1e-18)
+
+    def test_refuses(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.walk([1e-12, 2e-12], [1e-12])
+        with self.assertRaises(measure.MeasureError):
+            measure.walk([], [])
+        with self.assertRaises(measure.MeasureError):
+            measure.walk([np.nan], [0.0])
+
+
+class Kicks(unittest.TestCase):
+    def test_step_at_each_edge(self):
+        # vctrl steps by 0.1, 0.2 and 0.3 mV 3 ns after three edges and ramps by 1 mV/us throughout
+        time = np.linspace(0, 130e-9, 13001)
+        edges = np.array([10e-9, 50e-9, 90e-9])
+        value = 0.9 + 1e3 * time
+        for edge, size in zip(edges, (0.1e-3, 0.2e-3, 0.3e-3)):
+            value += size * (time >= edge + 3e-9)
+        found = measure.kicks(time, value, edges)
+        self.assertTrue(np.allclose(found, np.array([0.1e-3, 0.2e-3, 0.3e-3]) + 17e-9 * 1e3, atol=1e-9))
+
+    def test_window_outside_the_run(self):
+        time = np.linspace(0, 100e-9, 101)
+        with self.assertRaises(measure.MeasureError):
+            measure.kicks(time, time, [90e-9])
+        with self.assertRaises(measure.MeasureError):
+            measure.kicks(time, time, [1e-9])
+        with self.assertRaises(measure.MeasureError):
+            measure.kicks(time, time, [])
+
+
+class Power(unittest.TestCase):
+    def test_supply_current_is_negative(self):
+        time = np.linspace(0, 1e-6, 1001)
+        current = -4e-3 - 1e-3 * np.sin(2 * np.pi * 25e6 * time)
+        self.assertAlmostEqual(measure.supply_power(time, current, 1.8, 0, 0.8e-6), 7.2e-3, delta=1e-7)
+        self.assertAlmostEqual(measure.supply_power(time, 2 * current, 1.71, 0, 0.8e-6), 13.68e-3, delta=1e-7)
+
+    def test_refuses(self):
+        time = np.linspace(0, 1e-6, 1001)
+        with self.assertRaises(measure.MeasureError):
+            measure.supply_power(time, np.full(1001, 4e-3), 1.8, 0, 1e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.supply_power(time, np.full(1001, -4e-3), 0.0, 0, 1e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.supply_power(time, np.full(1001, -4e-3), 1.8, 0, 2e-6)
+
+
+class ReferenceDelay(unittest.TestCase):
+    def test_places_the_buffered_edge(self):
+        self.assertAlmostEqual(measure.reference_delay(81e-9, 0.2e-9, PERIOD), 0.8e-9, delta=1e-18)
+        self.assertAlmostEqual(measure.reference_delay(79e-9, 0.2e-9, PERIOD), 38.8e-9, delta=1e-18)
+        self.assertAlmostEqual(measure.reference_delay(20.2e-9, 0.2e-9, PERIOD), 20e-9, delta=1e-18)
+
+    def test_refuses(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.reference_delay(80e-9, -0.1e-9, PERIOD)
+        with self.assertRaises(measure.MeasureError):
+            measure.reference_delay(80e-9, 41e-9, PERIOD)
+        with self.assertRaises(measure.MeasureError):
+            measure.reference_delay(0.1e-9, 0.2e-9, PERIOD)
+
+
+class LevelChange(unittest.TestCase):
+    def test_against_the_start(self):
+        time = np.linspace(0, 1e-6, 101)
+        value = 0.9 + 2e-3 * time / 1e-6
+        self.assertAlmostEqual(measure.level_change(time, value, 0.9, 0.5e-6, 1e-6), 1.5e-3, delta=1e-12)
+        self.assertAlmostEqual(measure.level_change(time, value, 0.9025, 0.5e-6, 1e-6), -1e-3, delta=1e-12)
+
+
+class EdgeBetween(unittest.TestCase):
+    def test_straight_line(self):
+        first, second = (0.93, 82.10e-9), (0.97, 81.86e-9)
+        self.assertAlmostEqual(measure.edge_between(first, second, 0.95), 81.98e-9, delta=1e-18)
+        self.assertAlmostEqual(measure.edge_between(second, first, 0.94), 82.04e-9, delta=1e-18)
+        self.assertAlmostEqual(measure.edge_between(first, second, 0.97), 81.86e-9, delta=1e-18)
+
+    def test_refuses(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.edge_between((0.93, 82.1e-9), (0.97, 81.86e-9), 0.98)
+        with self.assertRaises(measure.MeasureError):
+            measure.edge_between((0.93, 82.1e-9), (0.93, 81.86e-9), 0.93)
+
+
+class FilterFit(unittest.TestCase):
+    FREQUENCY = np.logspace(4, 7.7, 24)
+
+    @staticmethod
+    def network(values, s):
+        # transimpedance to vctrl, and to vcp ahead of R3 and C3
+        vctrl = Loop(**values).filter(s)
+        return np.array([vctrl * (1 + s * values["r3"] * values["c3"]), vctrl])
+
+    def test_finds_each_element(self):
+        true = {"r": 4.6e3, "c1": 380e-12, "c2": 7.1e-12, "r3": 5.2e3, "c3": 2.6e-12}
+        measured = self.network(true, 2j * np.pi * self.FREQUENCY)
+        start = {"r": 4e3, "c1": 420e-12, "c2": 6e-12, "r3": 6e3, "c3": 2.2e-12}
+        found = measure.fit_filter(self.FREQUENCY, measured, self.network, start)
+        for name, value in true.items():
+            self.assertAlmostEqual(found[name] / value, 1, delta=1e-4, msg=name)
+
+    def test_twice_the_capacitance(self):
+        true = {"r": 4e3, "c1": 840e-12, "c2": 6e-12, "r3": 6e3, "c3": 2.2e-12}
+        start = dict(true, c1=420e-12)
+        found = measure.fit_filter(self.FREQUENCY, self.network(true, 2j * np.pi * self.FREQUENCY), self.network, start)
+        self.assertAlmostEqual(found["c1"] / 840e-12, 1, delta=1e-4)
+
+    def test_refuses(self):
+        start = {"r": 4e3, "c1": 420e-12, "c2": 6e-12, "r3": 6e3, "c3": 2.2e-12}
+        measured = self.network(start, 2j * np.pi * self.FREQUENCY)
+        with self.assertRaises(measure.MeasureError):
+            measure.fit_filter(self.FREQUENCY[:8], measured[:8], self.network, start)
+        with self.assertRaises(measure.MeasureError):
+            measure.fit_filter(self.FREQUENCY, np.where(self.FREQUENCY > 1e6, 0, measured), self.network, start)
+        with self.assertRaises(measure.MeasureError):
+            measure.fit_filter(self.FREQUENCY, measured[1], self.network, start)
+        # a plain capacitor, and an inductor, are no loop filter
+        plain = 1 / (2j * np.pi * self.FREQUENCY * 100e-12)
+        with self.assertRaises(measure.MeasureError):
+            measure.fit_filter(self.FREQUENCY, np.array([plain, plain]), self.network, start)
+        coil = 2j * np.pi * self.FREQUENCY * 1e-6
+        with self.assertRaises(measure.MeasureError):
+            measure.fit_filter(self.FREQUENCY, np.array([coil, coil]), self.network, start)
+
+
+if __name__ == "__main__":
+    unittest.main()
