@@ -25,17 +25,22 @@ FREF = 25e6
 RATIO = 30
 TARGET = FREF * RATIO
 STEPS_PER_CYCLE = 50
-PRESET_CODE = 8
-PRESET_RUN = 0.1e-6
-PRESET_WINDOW = 40e-9
-CHECK_RUN = 0.11e-6
+SEARCH_CODE = 8                 # the band search counts with the preset at this code
+FIT_SPAN = 15e-3                # fit levels either side of the estimated lock point
+FIT_RUN = 0.12e-6
+FIT_WINDOW = 60e-9
 FIRST_COMPARED = 60e-9
 PHASE_ERROR = 1e-9
 TEST_STEP = 20e-12
-KICK_AFTER = 15e-9
-TAIL_LIMIT = 5e-12
 CYCLES_JUDGED = 10
+TRANSISTOR_CYCLES = 32
 SETTLE_STEP = 1e-9
+SETTLE_PIECE = 1e-6
+SETTLE_LIMIT = 12e-6
+SETTLE_TOLERANCE = 2e-12
+SETTLE_HOLD = 2e-6
+PLAN_FILTER = {"r": 4e3, "c1": 420e-12, "c2": 6e-12, "r3": 6e3, "c3": 2.2e-12}
+ERROR_LINE = re.compile(r"\berror\b|timestep too small|aborted|no such|cannot|can't", re.I)
 
 
 class RunError(RuntimeError):
@@ -106,21 +111,87 @@ class Corner:
         """The subcircuit that stands for a block in this run."""
         return f"{name}_beh" if name in self.behavioural else name
 
-    def run(self, name, body, oscillator=None):
-        """Write and simulate one deck; return the path of its wrdata output."""
+    def deck(self, name, body, oscillator=None):
+        """Write one deck around the cells; return its path and the path of its wrdata output."""
         deck = self.folder / f"{name}.sp"
         data = self.folder / f"{name}.data"
         data.unlink(missing_ok=True)
         deck.write_text(f"* empress-tick {name}\n{self.cells(oscillator)}\n{body.replace('{data}', str(data))}\n.end\n")
+        return deck, data
+
+    def run(self, name, body, oscillator=None):
+        """Write and simulate one deck; return the path of its wrdata output."""
+        deck, data = self.deck(name, body, oscillator)
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
         # A singular-matrix warning during source stepping is recovered from; the operating point then
         # completes, and a run that really fails shows an error, a time step too small or no data.
-        failed = [line for line in (result.stdout + result.stderr).splitlines()
-                  if re.search(r"\berror\b|timestep too small|aborted", line, re.I)]
+        failed = [line for line in (result.stdout + result.stderr).splitlines() if ERROR_LINE.search(line)]
         if result.returncode != 0 or failed or not data.is_file():
             raise RunError(f"ngspice failed on {name}: {failed[:3] or result.returncode}; see {self.folder / (name + '.log')}")
         return data
+
+
+class Session:
+    """One ngspice run driven through its pipe, so that a transient can pause, be read and go on."""
+
+    DONE = "@@@done"
+
+    def __init__(self, corner, name, body, oscillator=None):
+        self.name = name
+        self.deck, self.data = corner.deck(name, body, oscillator)
+        self.logfile = corner.folder / f"{name}.log"
+        self.log = []
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=corner.folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.logfile.write_text("".join(self.log))
+
+    def command(self, text):
+        """Send one command and wait for its answer; an error in it fails the run."""
+        self.process.stdin.write(f"{text}\necho {self.DONE}\n")
+        self.process.stdin.flush()
+        answer = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.extend(answer)
+                raise RunError(f"ngspice stopped during '{text}' in {self.name}; see {self.logfile}")
+            if line.rstrip().endswith(self.DONE) and "echo" not in line:
+                break
+            answer.append(line)
+        self.log.extend(answer)
+        # the prompt that echoes each command is not an answer
+        failed = [line for line in answer if ERROR_LINE.search(line) and "->" not in line]
+        if failed:
+            raise RunError(f"ngspice failed on {self.name}: {failed[:3]}; see {self.logfile}")
+        return answer
+
+    def advance(self, until, tran=None):
+        """Run the transient on to a time: start it with tran, or resume it."""
+        self.command("delete all")
+        self.command(f"stop when time > {until:.6e}")
+        self.command(tran if tran else "resume")
+
+    def write(self, vectors):
+        """Every saved point so far, as a wrdata file."""
+        self.data.unlink(missing_ok=True)
+        self.command(f"wrdata {self.data} {' '.join(vectors)}")
+        if not self.data.is_file():
+            raise RunError(f"ngspice wrote no data for {self.name}; see {self.logfile}")
+        return self.data
 
 
 def bits(value, width=4):
@@ -133,9 +204,31 @@ def codes(prefix, value, width=4):
     return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {'{vdd}' if value >> bit & 1 else 0}" for bit in range(width))
 
 
-def stimulus(band, icp, plev, preset, pfd_on, ref_delay, stop, save, step=1 / (TARGET * STEPS_PER_CYCLE)):
-    """The bench around pll_core: supply, reference through 50 Ohm and a kit buffer, logic levels, loads."""
-    enable = f"pwl(0 0 {pfd_on - 50e-12:.6e} 0 {pfd_on + 50e-12:.6e} {{vdd}})" if pfd_on is not None else "dc 0"
+def logic(name, waveform):
+    """A logic level from an ideal source through a kit buffer, as the logic will drive it."""
+    return f"v{name} {name}_logic 0 {waveform}\nx{name}buf {name}_logic 0 0 vtb vtb {name} sky130_fd_sc_hd__buf_2"
+
+
+def edge(rising, at):
+    """A logic edge of 100 ps centred on a time."""
+    low, high = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    return f"pwl(0 {low} {at - 50e-12:.9e} {low} {at + 50e-12:.9e} {high})"
+
+
+def circuit(band, icp, plev, release, pfd_on, ref_delay, start=None, boost_end=None):
+    """The bench around pll_core: supply, reference through 50 Ohm and a kit buffer, logic levels, loads.
+
+    The preset is high from the start until release (none: low throughout), the detector is enabled at
+    pfd_on (none: never), and boost is high from the start until boost_end (none: low throughout).
+    start holds filter node voltages for .ic, with a kick that starts the ring.
+    """
+    preset = edge(False, release) if release is not None else "dc 0"
+    enable = edge(True, pfd_on) if pfd_on is not None else "dc 0"
+    boost = edge(False, boost_end) if boost_end is not None else "dc 0"
+    initial = ""
+    if start is not None:
+        initial = (f".ic v(xcore.vctrl)={start['vctrl']:.6f} v(xcore.vcp)={start['vcp']:.6f} v(xcore.xlpf.a)={start['a']:.6f}"
+                   " v(xcore.p0)={vdd - 0.1} v(xcore.n0)={vdd - 0.6}\n")
     return f"""
 * SUPPLIES
 vsupply vdd 0 {{vdd}}
@@ -148,27 +241,33 @@ rref refsource refpad 50
 xrefbuf refpad 0 0 vtb vtb ref sky130_fd_sc_hd__buf_2
 
 * LOGIC LEVELS
-ven en_logic 0 {{vdd}}
-xenbuf en_logic 0 0 vtb vtb en sky130_fd_sc_hd__buf_2
-vpfd pfd_logic 0 {enable}
-xpfdbuf pfd_logic 0 0 vtb vtb pfd_en sky130_fd_sc_hd__buf_2
-vdivrst div_logic 0 pwl(0 {{vdd}} 20n {{vdd}} 20.1n 0)
-xdivbuf div_logic 0 0 vtb vtb div_rst sky130_fd_sc_hd__buf_2
-vpreset preset 0 {'{vdd}' if preset else 0}
-vboost boost 0 0
+{logic('en', 'dc {vdd}')}
+{logic('pfd_en', enable)}
+{logic('div_rst', edge(False, 20e-9))}
+{logic('preset', preset)}
+{logic('boost', boost)}
 {codes('band', band)}
 {codes('icp', icp)}
 {codes('plev', plev)}
 {codes('r', RATIO - 16)}
 
 * CORE AND LOADS
-xcore vdd vss ref en pfd_en preset boost plev3 plev2 plev1 plev0 band3 band2 band1 band0
+{initial}xcore vdd vss ref en pfd_en preset boost plev3 plev2 plev1 plev0 band3 band2 band1 band0
 + icp3 icp2 icp1 icp0 r3 r2 r1 r0 div_rst clk_out mon late pll_core
 cload clk_out 0 100f
 xmonload mon 0 0 vtb vtb mon_load sky130_fd_sc_hd__inv_1
 xlateload late 0 0 vtb vtb late_load sky130_fd_sc_hd__inv_1
-
 .options method=trap
+
+* Plain Newton finds a false point with vcp at -18 V when boost and preset are both high, because the
+* filter's xhigh_po bodies depend on their own voltage. Gmin stepping finds the true one.
+.option noopiter
+"""
+
+
+def transient(stop, save, step):
+    """Batch control for one transient written out with wrdata."""
+    return f"""
 .save {' '.join(save)}
 .control
 set wr_vecnames
@@ -180,6 +279,9 @@ rusage all
 quit
 .endc
 """
+
+
+TRANSISTOR_STEP = 1 / (TARGET * STEPS_PER_CYCLE)
 
 
 # OSCILLATOR PROBES
@@ -219,62 +321,194 @@ quit
     return measure.frequency(edges, 20e-9, 60e-9)
 
 
-# LOOP
+# PRESET, PUMP AND FILTER
 
-def prerun(corner, band, icp, plev):
-    """Open loop with the preset driver holding vctrl at one code: (vctrl, f) over the run's end."""
-    save = ["v(xcore.vctrl)", "v(xcore.p3)", "v(xcore.n3)"]
-    level = 0.45 + 0.05 * plev
-    body = stimulus(band, icp, plev, True, None, 0.0, PRESET_RUN, save).replace(
-        "xcore vdd", start_conditions({"vctrl": level, "vcp": level, "a": level}) + "xcore vdd").replace(
-        "wrdata {data} " + " ".join(save), "let diff = v(xcore.p3) - v(xcore.n3)\nwrdata {data} v(xcore.vctrl) diff")
-    wave = measure.read_wrdata(corner.run(f"preset{plev}", body), ["v(xcore.vctrl)", "diff"])
-    edges = measure.crossings(wave["time"], wave["diff"], 0.0)
-    return (measure.mean_over(wave["time"], wave["v(xcore.vctrl)"], PRESET_WINDOW, PRESET_RUN),
-            measure.frequency(edges, PRESET_WINDOW, PRESET_RUN))
+def stand_in(level):
+    """Oscillator parameters for decks whose answer does not depend on the oscillator (a DC point)."""
+    return {"v1": level - 0.05, "f1": TARGET * 0.985, "v2": level + 0.05, "f2": TARGET * 1.015, "n": RATIO}
 
 
-def start_conditions(state, ring=True):
-    """Filter nodes from the given state; node B and the rest from the operating point."""
-    text = (f".ic v(xcore.vctrl)={state['vctrl']:.6f} v(xcore.vcp)={state['vcp']:.6f}"
-            f" v(xcore.xlpf.a)={state['a']:.6f}")
-    if ring:
-        text += " v(xcore.p0)={vdd - 0.1} v(xcore.n0)={vdd - 0.6}"
-    return text + "\n"
+def printed(corner, name, keys):
+    """Values that a run echoed as 'key = value', one of each."""
+    log = (corner.folder / f"{name}.log").read_text()
+    values = {}
+    for key in keys:
+        found = re.findall(rf"^{key} = (\S+)$", log, re.M)
+        if len(found) != 1:
+            raise RunError(f"the {name} run printed no single {key}; see {corner.folder / (name + '.log')}")
+        try:
+            values[key] = float(found[0])
+        except ValueError:
+            raise RunError(f"the {name} run printed {key} as {found[0]}") from None
+    return values
 
 
-def check_run(corner, name, band, icp, state, oscillator=None):
-    """Open loop from the start state with the detector held off: the feedback and first reference edges."""
-    save = ["v(ref)", "v(xcore.fb)"]
-    step = SETTLE_STEP if oscillator else 1 / (TARGET * STEPS_PER_CYCLE)
-    body = stimulus(band, icp, PRESET_CODE, False, None, 0.0, CHECK_RUN, save, step)
-    body = body.replace("xcore vdd", start_conditions(state, oscillator is None) + "xcore vdd")
-    wave = measure.read_wrdata(corner.run(name, body, oscillator), save)
-    feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
-    reference = measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2)
-    if reference.size == 0:
-        raise RunError(f"the {name} run gave no reference edge")
-    feedback = feedback[feedback > FIRST_COMPARED]
-    if feedback.size == 0:
+def preset_state(corner, code):
+    """Filter nodes of the core with the preset driver holding vctrl at a code (operating point)."""
+    nodes = {"vctrl": "v(xcore.vctrl)", "vcp": "v(xcore.vcp)", "a": "v(xcore.xlpf.a)"}
+    echoes = "\n".join(f"let {key} = {node}\necho \"{key} = $&{key}\"" for key, node in nodes.items())
+    body = circuit(8, 7, code, 1.0, None, 0.0) + f"""
+.control
+op
+{echoes}
+wrdata {{data}} {' '.join(nodes.values())}
+quit
+.endc
+"""
+    # the behavioural oscillator draws nothing from vctrl at DC, so any band, pump code and fit serve
+    corner.run(f"preset{code}", body, stand_in(measure.preset_level(code, corner.vdd)))
+    return printed(corner, f"preset{code}", nodes)
+
+
+def pump_and_filter(corner, icp, level):
+    """Pump current into vcp at a level, up alone and dn alone, and the filter's element values.
+
+    The filter is fitted to its transimpedance to vcp and to vctrl, with the idle pump on vcp and the
+    preset low, as the loop runs.
+    """
+    loads = "\n".join(f"xload{name}{copy} ib_{name}{copy} ib_{name}{copy} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2"
+                      for copy, names in ((1, ("lpf", "v2i")), (2, ("lpf", "v2i")), (3, ("v2i",))) for name in names)
+    body = f"""
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+ven en 0 {{vdd}}
+vlevel level 0 {level:.5f}
+
+* UP ALONE AND DN ALONE
+xbias1 vdd vss en ib_cp1 ib_lpf1 ib_v2i1 {corner.block('bias')}
+xup vdd vss vdd vss vss vdd {bits(icp)} ib_cp1 vcp_up {corner.block('cp')}
+vmeterup vcp_up level 0
+xbias2 vdd vss en ib_cp2 ib_lpf2 ib_v2i2 {corner.block('bias')}
+xdn vdd vss vss vdd vdd vss {bits(icp)} ib_cp2 vcp_dn {corner.block('cp')}
+vmeterdn level vcp_dn 0
+
+* FILTER WITH THE IDLE PUMP
+* vcp is held at the level through an inductor that is open at the test frequencies.
+xbias3 vdd vss en ib_cp3 ib_lpf3 ib_v2i3 {corner.block('bias')}
+xidle vdd vss vss vdd vss vdd {bits(icp)} ib_cp3 vcp {corner.block('cp')}
+xlpf vdd vss vcp ib_lpf3 vss vss {bits(SEARCH_CODE)} vctrl {corner.block('lpf')}
+lhold level vcp 1e6
+iac 0 vcp dc 0 ac 1
+
+* LOADS
+{loads}
+.option noopiter
+.control
+set wr_vecnames
+op
+let up = i(vmeterup)
+let dn = i(vmeterdn)
+echo "pump_up = $&up"
+echo "pump_dn = $&dn"
+ac dec 8 10k 50meg
+let vcp_re = real(v(vcp))
+let vcp_im = imag(v(vcp))
+let vctrl_re = real(v(vctrl))
+let vctrl_im = imag(v(vctrl))
+wrdata {{data}} vcp_re vcp_im vctrl_re vctrl_im
+quit
+.endc
+"""
+    data = corner.run("pump", body)
+    currents = printed(corner, "pump", ["pump_up", "pump_dn"])
+    for name, current in currents.items():
+        if not current > 0:
+            raise RunError(f"the pump's {name} current flows the wrong way ({current:.3e} A)")
+    wave = measure.read_wrdata(data, ["vcp_re", "vcp_im", "vctrl_re", "vctrl_im"])
+    responses = np.array([wave["vcp_re"] + 1j * wave["vcp_im"], wave["vctrl_re"] + 1j * wave["vctrl_im"]])
+    filter_values = measure.fit_filter(wave["time"], responses, filter_network, PLAN_FILTER)
+    return currents["pump_up"], currents["pump_dn"], filter_values
+
+
+def filter_network(values, s):
+    """Transimpedance of the ideal filter to vcp and to vctrl."""
+    vctrl = Loop(**values).filter(s)
+    return np.array([vctrl * (1 + s * values["r3"] * values["c3"]), vctrl])
+
+
+# LOOP RUNS
+
+def fit_run(corner, name, band, icp, level):
+    """Open loop as the transistor cycles run, with vctrl left on the filter at a level.
+
+    Gives the (vctrl, f) point over the run's end, the feedback edges and the reference's latency.
+    """
+    save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.p3)", "v(xcore.n3)"]
+    start = {"vctrl": level, "vcp": level, "a": level}
+    body = circuit(band, icp, SEARCH_CODE, None, None, 0.0, start) + transient(FIT_RUN, save, TRANSISTOR_STEP)
+    wave = measure.read_wrdata(corner.run(name, body), save)
+    window = (FIT_RUN - FIT_WINDOW, FIT_RUN)
+    oscillator = measure.crossings(wave["time"], wave["v(xcore.p3)"] - wave["v(xcore.n3)"], 0.0)
+    return {
+        "vctrl": measure.mean_over(wave["time"], wave["v(xcore.vctrl)"], *window),
+        "f": measure.frequency(oscillator, *window),
+        "start": level,
+        "feedback": measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2),
+        "latency": first_edge(measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2), name),
+    }
+
+
+def first_edge(edges, name, after=0.0):
+    """The first edge after a time, or a failed run."""
+    later = edges[edges > after]
+    if later.size == 0:
+        raise RunError(f"the {name} run gave no edge after {after * 1e9:.0f} ns")
+    return later[0]
+
+
+def compared_edge(feedback, name):
+    """Index and time of the first feedback edge that the loop is closed on."""
+    index = int(np.searchsorted(feedback, FIRST_COMPARED))
+    if index >= feedback.size:
         raise RunError(f"the {name} run gave no feedback edge after {FIRST_COMPARED * 1e9:.0f} ns")
-    return feedback[0], reference[0]
+    return index, feedback[index]
 
 
-def closed_loop(corner, name, band, icp, state, edges, error, length, oscillator=None, extra=()):
-    """The loop closed at the first compared feedback edge, which lags its reference edge by error."""
-    feedback, latency = edges
-    reference_edge = feedback - error
-    ref_delay = (reference_edge - latency) % (1 / FREF)
-    stop = reference_edge + length
-    save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.vcp)", "v(xcore.xlpf.a)", "i(vsupply)", *extra]
-    step = SETTLE_STEP if oscillator else 1 / (TARGET * STEPS_PER_CYCLE)
-    body = stimulus(band, icp, PRESET_CODE, False, reference_edge - 5e-9, ref_delay, stop, save, step)
-    body = body.replace("xcore vdd", start_conditions(state, oscillator is None) + "xcore vdd")
-    wave = measure.read_wrdata(corner.run(name, body, oscillator), save)
-    reference = measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2)
-    reference = reference[(reference > reference_edge - 1e-9) & (reference < stop - 2e-9)]
+def settling_run(corner, band, icp, code, fit):
+    """From the preset at a code, released with the feedback 1 ns late, until the offsets settle.
+
+    The preset and the detector's enable are released together, 5 ns ahead of the first compared
+    reference edge, as the sequencer releases them. The run goes on in pieces and stops as soon as the
+    settling rule holds, or at its limit, where settled is None.
+    """
+    save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.vcp)", "v(xcore.xlpf.a)"]
+
+    # feedback edges with the preset held
+    held = 1.0
+    check = circuit(band, icp, code, held, None, 0.0) + transient(FIRST_COMPARED + 2 / FREF, save, SETTLE_STEP)
+    wave = measure.read_wrdata(corner.run("settle_check", check, fit), save)
     feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
-    return wave, reference, measure.phase_offsets(reference, feedback, 1 / FREF)
+    _, compared = compared_edge(feedback, "settle_check")
+    latency = first_edge(measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2), "settle_check")
+    start = wave["v(xcore.vctrl)"][0]
+
+    # released and closed at the compared edge, in pieces
+    reference_edge = compared - PHASE_ERROR
+    release = reference_edge - 5e-9
+    delay = measure.reference_delay(reference_edge, latency, 1 / FREF)
+    stop = reference_edge + SETTLE_LIMIT + 1 / FREF
+    body = circuit(band, icp, code, release, release, delay) + f".save {' '.join(save)}\n"
+    with Session(corner, "settle", body, fit) as session:
+        for command in ("set wr_vecnames", "set wr_singlescale", "option numdgt=12"):
+            session.command(command)
+        pause = reference_edge
+        settled = None
+        while settled is None and pause < reference_edge + SETTLE_LIMIT:
+            first = pause == reference_edge
+            pause = min(pause + SETTLE_PIECE, reference_edge + SETTLE_LIMIT)
+            session.advance(pause, f"tran {SETTLE_STEP / 20:.4e} {stop:.6e} 0 {SETTLE_STEP:.4e}" if first else None)
+            wave = measure.read_wrdata(session.write(save), save)
+            reference, offsets = offsets_between(wave, corner.vdd, reference_edge, pause - 1 / FREF)
+            settled = measure.settling(reference, offsets, SETTLE_TOLERANCE, SETTLE_HOLD, CYCLES_JUDGED)
+    return {"wave": wave, "reference": reference, "offsets": offsets, "settled": settled, "start": start}
+
+
+def offsets_between(wave, vdd, first, last):
+    """Reference edges from first to last, and the feedback's lag behind each."""
+    reference = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2)
+    reference = reference[(reference > first - 1e-9) & (reference < last)]
+    feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], vdd / 2)
+    return reference, measure.phase_offsets(reference, feedback, 1 / FREF)
 
 
 def state_at(wave, time):
@@ -283,86 +517,127 @@ def state_at(wave, time):
     return {"vctrl": wave["v(xcore.vctrl)"][index], "vcp": wave["v(xcore.vcp)"][index], "a": wave["v(xcore.xlpf.a)"][index]}
 
 
-def run_length(icp, gain):
-    """Whole reference cycles until the linear model's tail stays under the limit, and two more."""
-    model = Loop(icp=10e-6 * (8 + icp), kvco_per_v=gain, f=TARGET, ratio=RATIO)
-    times = np.arange(0, 20e-6, 1 / FREF)
-    settled = measure.settle_time(times, model.phase_step(PHASE_ERROR, times), TAIL_LIMIT)
-    return (math.ceil(settled * FREF) + 2) / FREF
+def cycles_run(corner, band, icp, state, fits, lag):
+    """Transistor cycles from the settled filter state, closed on the feedback edge that the fit runs place."""
+    indices = {compared_edge(fit["feedback"], f"fit{number}")[0] for number, fit in enumerate(fits, 1)}
+    if len(indices) != 1:
+        raise RunError("the two fit runs close on different feedback edges, so neither places the cycles' edge")
+    index = indices.pop()
+    compared = measure.edge_between(*((fit["start"], fit["feedback"][index]) for fit in fits), state["vctrl"])
+    latency = float(np.mean([fit["latency"] for fit in fits]))
+
+    reference_edge = compared - lag
+    stop = reference_edge + (TRANSISTOR_CYCLES + 0.5) / FREF
+    save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.vcp)", "v(xcore.xlpf.a)", "i(vsupply)", "v(xcore.clk)"]
+    delay = measure.reference_delay(reference_edge, latency, 1 / FREF)
+    body = (circuit(band, icp, SEARCH_CODE, None, reference_edge - 5e-9, delay, state)
+            + transient(stop, save, TRANSISTOR_STEP))
+    wave = measure.read_wrdata(corner.run("cycles", body), save)
+    reference, offsets = offsets_between(wave, corner.vdd, reference_edge, stop - 2e-9)
+    if reference.size != TRANSISTOR_CYCLES + 1:
+        raise RunError(f"the cycles run gave {reference.size} compared reference edges, not {TRANSISTOR_CYCLES + 1}")
+    feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
+    feedback = feedback[(feedback > reference[0] - 1e-9) & (feedback < reference[-1] + 5e-9)]
+    counts = measure.cycle_counts(measure.crossings(wave["time"], wave["v(xcore.clk)"], corner.vdd / 2), feedback)
+    return {"wave": wave, "reference": reference, "offsets": offsets, "counts": counts}
 
 
-def loop(corner, shift):
-    """Band, pump code, pre-runs, the settling run and ten transistor cycles; the loop figures."""
+def loop(corner, start_code):
+    """Band, pump code, fit runs, the settling run and the transistor cycles; the loop figures."""
+    figures = {}
+    cpu = corner.cpu
+
+    def spent(part):
+        nonlocal cpu
+        figures[f"cpu_{part}_s"] = corner.cpu - cpu
+        cpu = corner.cpu
+
     # BAND AS THE SEARCH KEEPS IT
-    preset = 0.45 + 0.05 * PRESET_CODE
+    search = preset_state(corner, SEARCH_CODE)["vctrl"]
     found = {}
     low, high = 0, 15
     while low <= high:
         band = (low + high) // 2
-        found[band] = ring_frequency(corner, band, preset, f"band{band}")
+        found[band] = ring_frequency(corner, band, search, f"band{band}")
         low, high = (band + 1, high) if found[band] < TARGET else (low, band - 1)
     for band in (high, low):
         if 0 <= band <= 15 and band not in found:
-            found[band] = ring_frequency(corner, band, preset, f"band{band}")
+            found[band] = ring_frequency(corner, band, search, f"band{band}")
     band = measure.nearest_band(found, TARGET)
 
-    # GAIN AND PUMP CODE
-    upper = ring_frequency(corner, band, preset + 0.05, "gain")
-    gain = (upper - found[band]) / 0.05 / found[band]
-    icp = measure.icp_code(gain)
-    guess = measure.lock_vctrl((preset, found[band]), (preset + 0.05, upper), TARGET)
+    # GAIN, PUMP CODE AND THE LOCK POINT'S ESTIMATE
+    upper = ring_frequency(corner, band, search + 0.05, "gain")
+    preset_gain = math.log(upper / found[band]) / 0.05
+    icp = measure.icp_code(preset_gain)
+    probes = [(search, found[band]), (search + 0.05, upper)]
+    guess = measure.lock_vctrl(*probes, TARGET)
+    near = (guess, ring_frequency(corner, band, guess, "near"))
+    other = min((probe for probe in probes if abs(probe[0] - guess) > 5e-3), key=lambda probe: abs(probe[0] - guess))
+    guess = measure.lock_vctrl(near, other, TARGET)
+    up, down, filter_values = pump_and_filter(corner, icp, guess)
+    figures.update({
+        "band": band, "icp_code": icp, "search_level_mv": search * 1e3, "preset_kvco_per_v": preset_gain,
+        "pump_up_ua": up * 1e6, "pump_dn_ua": down * 1e6,
+        "filter_r_kohm": filter_values["r"] * 1e-3, "filter_c1_pf": filter_values["c1"] * 1e12,
+        "filter_c2_pf": filter_values["c2"] * 1e12, "filter_r3_kohm": filter_values["r3"] * 1e-3,
+        "filter_c3_pf": filter_values["c3"] * 1e12,
+    })
+    spent("probe")
 
-    # PRE-RUNS WITH THE PRESET DRIVER
-    # The second code is chosen from the first pre-run's level, because the levels move with the corner.
-    code = measure.preset_codes(guess)[0]
-    first = prerun(corner, band, icp, code)
-    estimate = first[0] + math.log(TARGET / first[1]) / gain
-    second = prerun(corner, band, icp, measure.second_preset_code(code, first[0], estimate))
-    vctrl = measure.lock_vctrl(first, second, TARGET) + shift
-    start = {"vctrl": vctrl, "vcp": vctrl, "a": vctrl}
+    # FIT RUNS: THE WHOLE CORE, PRESET LOW, DETECTOR OFF, AT TWO LEVELS ABOUT THE LOCK POINT
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fits = list(pool.map(lambda number: fit_run(corner, f"fit{number}", band, icp, guess + (2 * number - 3) * FIT_SPAN), (1, 2)))
+    points = [(fit["vctrl"], fit["f"]) for fit in fits]
+    fitted = measure.lock_vctrl(*points, TARGET)
+    if not min(fit["vctrl"] for fit in fits) < fitted < max(fit["vctrl"] for fit in fits):
+        raise RunError(f"the fit runs at {points[0][0]:.4f} and {points[1][0]:.4f} V do not bracket the lock point {fitted:.4f} V")
+    (v1, f1), (v2, f2) = sorted(points)
+    gain = math.log(f2 / f1) / (v2 - v1)
+    oscillator = {"v1": v1, "f1": f1, "v2": v2, "f2": f2, "n": RATIO}
+    for number, (vctrl, f) in enumerate(points, 1):
+        figures.update({f"fit{number}_vctrl_mv": vctrl * 1e3, f"fit{number}_f_mhz": f / 1e6})
+    figures.update({"kvco_per_v": gain, "fit_lock_vctrl_mv": fitted * 1e3})
+    spent("fit")
 
-    # SETTLING RUN: OSCILLATOR AND DIVIDER FITTED TO THE PRE-RUNS
-    low, high = sorted((first, second))
-    fit = {"v1": low[0], "f1": low[1], "v2": high[0], "f2": high[1], "n": RATIO}
-    edges = check_run(corner, "settle_check", band, icp, start, fit)
-    length = run_length(icp, gain)
-    wave, reference, offsets = closed_loop(corner, "settle", band, icp, start, edges, PHASE_ERROR, length, fit)
+    # SETTLING RUN FROM THE PRESET CODE'S OWN LEVEL
+    # A run that reaches its limit unsettled prints no static figure, so the lock rows fail as unmeasured.
+    # The transistor cycles still start from its last state, and say so with settled = 0.
+    settling = settling_run(corner, band, icp, start_code, oscillator)
+    wave, reference, offsets = settling["wave"], settling["reference"], settling["offsets"]
     wander, mean = measure.lock_figures(offsets, CYCLES_JUDGED)
-    window = (reference[-CYCLES_JUDGED - 1], reference[-1])
-    final = measure.mean_over(wave["time"], wave["v(xcore.vctrl)"], *window)
-    settled = state_at(wave, reference[-1] - 2e-9)
+    final = measure.mean_over(wave["time"], wave["v(xcore.vctrl)"], reference[-CYCLES_JUDGED - 1], reference[-1])
+    last = state_at(wave, reference[-1] - 2e-9)
     (corner.folder / "offsets.csv").write_text("".join(f"{t:.6e},{o:.6e}\n" for t, o in zip(reference, offsets)))
-    figures = {
-        "band": band, "icp_code": icp, "kvco_per_v": gain,
-        "pre1_vctrl_mv": first[0] * 1e3, "pre1_f_mhz": first[1] / 1e6,
-        "pre2_vctrl_mv": second[0] * 1e3, "pre2_f_mhz": second[1] / 1e6,
-        "start_vctrl_mv": vctrl * 1e3, "first_error_ps": offsets[0] * 1e12,
-        "lock_vctrl_mv": final * 1e3, "start_offset_mv": (vctrl - final) * 1e3,
-        "lock_wander_ps": wander * 1e12, "phase_error_ps": mean * 1e12,
-        "settle_us": length * 1e6, "settle_cycles": offsets.size,
-    }
+    figures.update({
+        "start_code": start_code, "start_vctrl_mv": settling["start"] * 1e3, "first_error_ps": offsets[0] * 1e12,
+        "settled": int(settling["settled"] is not None), "settle_run_us": (reference[-1] - reference[0]) * 1e6,
+        "settle_cycles": offsets.size,
+    })
+    if settling["settled"] is not None:
+        figures.update({
+            "lock_vctrl_mv": final * 1e3, "lock_wander_ps": wander * 1e12, "phase_error_ps": mean * 1e12,
+            "settle_us": settling["settled"] * 1e6,
+        })
+    spent("settle")
 
-    # TEN CYCLES ON TRANSISTORS, IN LOCK WITH A SMALL TEST STEP
-    edges = check_run(corner, "check", band, icp, settled)
-    wave, reference, offsets = closed_loop(corner, "cycles", band, icp, settled, edges, mean + TEST_STEP,
-                                           (CYCLES_JUDGED + 0.5) / FREF, extra=["v(xcore.clk)"])
-    feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
-    feedback = feedback[(feedback > reference[0] - 1e-9) & (feedback < reference[-1] + 5e-9)]
-    counts = measure.cycle_counts(measure.crossings(wave["time"], wave["v(xcore.clk)"], corner.vdd / 2), feedback)
-    supply = measure.mean_over(wave["time"], wave["i(vsupply)"], reference[0], reference[-1])
+    # TRANSISTOR CYCLES FROM THE SETTLED STATE, WITH A SMALL TEST STEP
+    cycles = cycles_run(corner, band, icp, last, fits, mean + TEST_STEP)
+    wave, reference, offsets = cycles["wave"], cycles["reference"], cycles["offsets"]
     (corner.folder / "cycles.csv").write_text("".join(f"{t:.6e},{o:.6e}\n" for t, o in zip(reference, offsets)))
-    # each kick spans the pump pulse and most of the R3-C3 settling after it
-    kicks = [np.interp(edge + KICK_AFTER, wave["time"], wave["v(xcore.vctrl)"])
-             - np.interp(edge - 2e-9, wave["time"], wave["v(xcore.vctrl)"]) for edge in reference]
-    change = measure.mean_over(wave["time"], wave["v(xcore.vctrl)"], reference[-2], reference[-1]) - settled["vctrl"]
+    model = Loop(icp=(up + down) / 2, kvco_per_v=gain, f=TARGET, ratio=RATIO, **filter_values)
+    predicted = mean + model.phase_step(offsets[0] - mean, reference - reference[0])
+    kicks = measure.kicks(wave["time"], wave["v(xcore.vctrl)"], reference)
     figures.update({
         "cycles_step_ps": (offsets[0] - mean) * 1e12, "cycles_last_error_ps": offsets[-1] * 1e12,
-        "cycles_vctrl_change_mv": change * 1e3,
+        "cycles_walk_ps": measure.walk(offsets, predicted) * 1e12,
+        "cycles_vctrl_change_mv": measure.level_change(wave["time"], wave["v(xcore.vctrl)"], last["vctrl"],
+                                                       reference[-2], reference[-1]) * 1e3,
         "correction_sign": measure.correction_sign(offsets, kicks, gain),
-        "count_min": counts.min(), "count_max": counts.max(),
-        "power_mw": -supply * corner.vdd * 1e3,
-        "cpu_s": corner.cpu,
+        "count_min": cycles["counts"].min(), "count_max": cycles["counts"].max(),
+        "power_mw": measure.supply_power(wave["time"], wave["i(vsupply)"], corner.vdd, reference[0], reference[-1]) * 1e3,
     })
+    spent("cycles")
+    figures["cpu_s"] = corner.cpu
     return figures
 
 
@@ -381,8 +656,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("job", choices=["loop", "tuning"])
     parser.add_argument("--jobs", type=int, default=1, help="simulations at once, for the tuning curves")
-    parser.add_argument("--shift-mv", type=float, default=float(os.environ.get("EMPRESS_SHIFT_MV", "0")),
-                        help="move the start vctrl from the pre-run's value (or EMPRESS_SHIFT_MV)")
+    parser.add_argument("--start-code", type=int, default=int(os.environ.get("EMPRESS_START_CODE", SEARCH_CODE)),
+                        help="preset code that the settling run starts from (or EMPRESS_START_CODE)")
     parser.add_argument("--behavioural", default=os.environ.get("EMPRESS_BEHAVIOURAL", ""),
                         help="blocks to run as bench models, comma-separated, or all (or EMPRESS_BEHAVIOURAL)")
     arguments = parser.parse_args()
@@ -397,7 +672,7 @@ def main():
     try:
         corner = Corner(environment["header"], environment["netlist"], environment["dir"], float(environment["vdd"]), behavioural)
         if arguments.job == "loop":
-            figures = loop(corner, arguments.shift_mv * 1e-3)
+            figures = loop(corner, arguments.start_code)
         else:
             figures = tuning(corner, arguments.jobs)
     except (RunError, measure.MeasureError) as error:
