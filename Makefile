@@ -18,25 +18,35 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* for $<"; rm -f $@; exit 1; }
 
 # LOCK RUNS
-# signoff sim exits non-zero while rows of the bench stay unmeasured (monitor_count, model_agreement),
-# so these targets check that the run printed its figures instead.
+# Each row's verdict is read from the table that signoff sim leaves, and a missed row fails the target.
+# Two rows of the loop bench have no figure yet, and each run lists them as not judged:
+# monitor_count (loop.monitor_error) needs the logic's monitor counter in the transistor deck, and
+# model_agreement (loop.step_error_pct) needs the real-number loop model to compare with.
+LOCK_UNMEASURED := monitor_count model_agreement
+LOCK_TABLE := build/signoff/empress.sim.loop/spec/table.md
+SHIFT_TABLE := build/signoff/shift.sim.loop/spec/table.md
+
 lock: netlist
 	@mkdir -p build
+	@rm -f $(LOCK_TABLE)
 	signoff sim $(CONFIG) loop --corner $(CORNER) | tee build/lock.log || true
-	@grep -q '^loop $(CORNER): .*lock_wander_ps=' build/lock.log || { echo "the lock run printed no figures"; exit 1; }
+	python3 benches/rows.py $(LOCK_TABLE) $(CONFIG) loop --unmeasured $(LOCK_UNMEASURED)
 
-# The shifted runs use their own configuration, so that their folders do not clash with make lock.
+# The settling run starts from the preset codes either side of the search code. The shifted runs use
+# their own configuration, so that their folders do not clash with make lock.
 lock-shift: netlist
 	@mkdir -p build
-	for shift in 5 -5; do \
-	  EMPRESS_SHIFT_MV=$$shift signoff sim benches/shift.toml loop --corner tt | tee build/lock_shift_$$shift.log; \
-	  grep -q '^loop tt: .*lock_wander_ps=' build/lock_shift_$$shift.log || { echo "the $$shift mV run printed no figures"; exit 1; }; \
+	for code in 7 9; do \
+	  rm -f $(SHIFT_TABLE); \
+	  EMPRESS_START_CODE=$$code signoff sim benches/shift.toml loop --corner tt | tee build/lock_shift_$$code.log; \
+	  python3 benches/rows.py $(SHIFT_TABLE) benches/shift.toml loop --unmeasured $(LOCK_UNMEASURED) || exit 1; \
 	done
 
+# The bench models stand in for every block, so the figures check the bench and no row is judged.
 loop-behavioural: netlist
 	@mkdir -p build
 	EMPRESS_BEHAVIOURAL=all signoff sim $(CONFIG) loop --corner tt | tee build/loop_behavioural.log || true
-	@grep -q '^loop tt: .*lock_wander_ps=' build/loop_behavioural.log || { echo "the behavioural run printed no figures"; exit 1; }
+	@grep -q '^loop tt: .*cycles_walk_ps=' build/loop_behavioural.log || { echo "the behavioural run printed no figures"; exit 1; }
 
 # TUNING CURVES AND PLOTS (run after make lock and make tuning at tt)
 tuning: netlist
@@ -44,7 +54,7 @@ tuning: netlist
 
 plots:
 	python3 doc/plots.py lock build/signoff/empress.sim.loop/spec/loop/tt doc/lock_tt.png \
-	  --label "make lock, tt, settling run: bias, detector, pump and filter on transistors, oscillator and divider fitted to the pre-runs"
+	  --label "make lock, tt, settling run: bias, detector, pump and filter on transistors, oscillator and divider fitted to open-loop runs of the whole core"
 	python3 doc/plots.py tuning build/signoff/tuning.sim.tuning/spec/tuning/tt/tuning.csv doc/tuning_tt.png \
 	  --label "make tuning, tt: V2I, ring and output buffer on transistors, schematic with wire loads"
 
