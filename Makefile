@@ -36,11 +36,11 @@ lock: netlist
 # their own configuration, so that their folders do not clash with make lock.
 lock-shift: netlist
 	@mkdir -p build
-	for code in 7 9; do \
+	failed=0; for code in 7 9; do \
 	  rm -f $(SHIFT_TABLE); \
 	  EMPRESS_START_CODE=$$code signoff sim benches/shift.toml loop --corner tt | tee build/lock_shift_$$code.log; \
-	  python3 benches/rows.py $(SHIFT_TABLE) benches/shift.toml loop --unmeasured $(LOCK_UNMEASURED) || exit 1; \
-	done
+	  python3 benches/rows.py $(SHIFT_TABLE) benches/shift.toml loop --unmeasured $(LOCK_UNMEASURED) || failed=1; \
+	done; exit $$failed
 
 # The bench models stand in for every block, so the figures check the bench and no row is judged.
 loop-behavioural: netlist

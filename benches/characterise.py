@@ -215,20 +215,19 @@ def edge(rising, at):
     return f"pwl(0 {low} {at - 50e-12:.9e} {low} {at + 50e-12:.9e} {high})"
 
 
-def circuit(band, icp, plev, release, pfd_on, ref_delay, start=None, boost_end=None):
+def circuit(band, icp, plev, release, pfd_on, ref_delay, start=None):
     """The bench around pll_core: supply, reference through 50 Ohm and a kit buffer, logic levels, loads.
 
     The preset is high from the start until release (none: low throughout), the detector is enabled at
-    pfd_on (none: never), and boost is high from the start until boost_end (none: low throughout).
-    start holds filter node voltages for .ic, with a kick that starts the ring.
+    pfd_on (none: never), and boost stays low. start holds node voltages for .ic, to which a kick that
+    starts the ring is added.
     """
     preset = edge(False, release) if release is not None else "dc 0"
     enable = edge(True, pfd_on) if pfd_on is not None else "dc 0"
-    boost = edge(False, boost_end) if boost_end is not None else "dc 0"
     initial = ""
     if start is not None:
-        initial = (f".ic v(xcore.vctrl)={start['vctrl']:.6f} v(xcore.vcp)={start['vcp']:.6f} v(xcore.xlpf.a)={start['a']:.6f}"
-                   " v(xcore.p0)={vdd - 0.1} v(xcore.n0)={vdd - 0.6}\n")
+        initial = (".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items())
+                   + " v(xcore.p0)={vdd - 0.1} v(xcore.n0)={vdd - 0.6}\n")
     return f"""
 * SUPPLIES
 vsupply vdd 0 {{vdd}}
@@ -245,7 +244,7 @@ xrefbuf refpad 0 0 vtb vtb ref sky130_fd_sc_hd__buf_2
 {logic('pfd_en', enable)}
 {logic('div_rst', edge(False, 20e-9))}
 {logic('preset', preset)}
-{logic('boost', boost)}
+{logic('boost', 'dc 0')}
 {codes('band', band)}
 {codes('icp', icp)}
 {codes('plev', plev)}
@@ -259,8 +258,8 @@ xmonload mon 0 0 vtb vtb mon_load sky130_fd_sc_hd__inv_1
 xlateload late 0 0 vtb vtb late_load sky130_fd_sc_hd__inv_1
 .options method=trap
 
-* Plain Newton finds a false point with vcp at -18 V when boost and preset are both high, because the
-* filter's xhigh_po bodies depend on their own voltage. Gmin stepping finds the true one.
+* Plain Newton can end on a false point of the filter's xhigh_po bodies (vcp at -18 V with preset and
+* boost high at tt), so the operating point is found by gmin stepping, as in the lpf benches.
 .option noopiter
 """
 
@@ -434,7 +433,7 @@ def fit_run(corner, name, band, icp, level):
     Gives the (vctrl, f) point over the run's end, the feedback edges and the reference's latency.
     """
     save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.p3)", "v(xcore.n3)"]
-    start = {"vctrl": level, "vcp": level, "a": level}
+    start = transistor_start(corner, {"vctrl": level, "vcp": level, "a": level})
     body = circuit(band, icp, SEARCH_CODE, None, None, 0.0, start) + transient(FIT_RUN, save, TRANSISTOR_STEP)
     wave = measure.read_wrdata(corner.run(name, body), save)
     window = (FIT_RUN - FIT_WINDOW, FIT_RUN)
@@ -446,6 +445,18 @@ def fit_run(corner, name, band, icp, level):
         "feedback": measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2),
         "latency": first_edge(measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2), name),
     }
+
+
+def transistor_start(corner, state):
+    """.ic values of a run with the transistor oscillator: the filter nodes, and the V2I's source.
+
+    The V2I's xhigh_po degeneration has a false DC solution far below vss (tune_src at -53 V at fast,
+    where the ring stands still), so its source is held 0.5 V below vctrl for the operating point.
+    """
+    start = {"xcore.vctrl": state["vctrl"], "xcore.vcp": state["vcp"], "xcore.xlpf.a": state["a"]}
+    if corner.block("v2i") == "v2i":
+        start["xcore.xv2i.tune_src"] = max(state["vctrl"] - 0.5, 0.0)
+    return start
 
 
 def first_edge(edges, name, after=0.0):
@@ -530,7 +541,7 @@ def cycles_run(corner, band, icp, state, fits, lag):
     stop = reference_edge + (TRANSISTOR_CYCLES + 0.5) / FREF
     save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.vcp)", "v(xcore.xlpf.a)", "i(vsupply)", "v(xcore.clk)"]
     delay = measure.reference_delay(reference_edge, latency, 1 / FREF)
-    body = (circuit(band, icp, SEARCH_CODE, None, reference_edge - 5e-9, delay, state)
+    body = (circuit(band, icp, SEARCH_CODE, None, reference_edge - 5e-9, delay, transistor_start(corner, state))
             + transient(stop, save, TRANSISTOR_STEP))
     wave = measure.read_wrdata(corner.run("cycles", body), save)
     reference, offsets = offsets_between(wave, corner.vdd, reference_edge, stop - 2e-9)
@@ -586,11 +597,12 @@ def loop(corner, start_code):
 
     # FIT RUNS: THE WHOLE CORE, PRESET LOW, DETECTOR OFF, AT TWO LEVELS ABOUT THE LOCK POINT
     with ThreadPoolExecutor(max_workers=2) as pool:
-        fits = list(pool.map(lambda number: fit_run(corner, f"fit{number}", band, icp, guess + (2 * number - 3) * FIT_SPAN), (1, 2)))
+        levels = (guess - FIT_SPAN, guess + FIT_SPAN)
+        fits = list(pool.map(lambda level: fit_run(corner, f"fit{levels.index(level) + 1}", band, icp, level), levels))
     points = [(fit["vctrl"], fit["f"]) for fit in fits]
     fitted = measure.lock_vctrl(*points, TARGET)
     if not min(fit["vctrl"] for fit in fits) < fitted < max(fit["vctrl"] for fit in fits):
-        raise RunError(f"the fit runs at {points[0][0]:.4f} and {points[1][0]:.4f} V do not bracket the lock point {fitted:.4f} V")
+        raise RunError(f"the fit runs at {points[0][0]:.4f} and {points[1][0]:.4f} V miss the lock point {fitted:.4f} V")
     (v1, f1), (v2, f2) = sorted(points)
     gain = math.log(f2 / f1) / (v2 - v1)
     oscillator = {"v1": v1, "f1": f1, "v2": v2, "f2": f2, "n": RATIO}
@@ -634,7 +646,8 @@ def loop(corner, start_code):
                                                        reference[-2], reference[-1]) * 1e3,
         "correction_sign": measure.correction_sign(offsets, kicks, gain),
         "count_min": cycles["counts"].min(), "count_max": cycles["counts"].max(),
-        "power_mw": measure.supply_power(wave["time"], wave["i(vsupply)"], corner.vdd, reference[0], reference[-1]) * 1e3,
+        "power_mw": 1e3 * measure.supply_power(wave["time"], wave["i(vsupply)"], corner.vdd,
+                                               reference[0], reference[-1]),
     })
     spent("cycles")
     figures["cpu_s"] = corner.cpu

@@ -98,16 +98,18 @@ def correction_sign(offsets, kicks, gain, significance=4.0):
     spread = np.ptp(offsets)
     if spread == 0:
         raise MeasureError("the offsets do not vary: the correction has no sign")
-    design = np.column_stack(((offsets - offsets.mean()) / spread, np.ones_like(cycle), (cycle - cycle.mean()) / np.ptp(cycle)))
+    shape = (offsets - offsets.mean()) / spread
+    trend = (cycle - cycle.mean()) / np.ptp(cycle)
+    design = np.column_stack((shape, np.ones_like(cycle), trend))
     if np.linalg.cond(design) > 1e6:
-        raise MeasureError("the offsets move as a straight line in time: a trend and the correction cannot be told apart")
+        raise MeasureError("the offsets move as a straight line in time: a trend and the correction look alike")
     coefficients, _, _, _ = np.linalg.lstsq(design, kicks, rcond=None)
     residual = kicks - design @ coefficients
     variance = float(residual @ residual) / (offsets.size - design.shape[1])
     error = math.sqrt(variance * np.linalg.inv(design.T @ design)[0, 0])
     slope = coefficients[0]
     if not abs(slope) > significance * error:
-        raise MeasureError(f"the kicks follow the offsets by {slope:.3g} +- {error:.3g}: the correction has no clear sign")
+        raise MeasureError(f"the kicks follow the offsets by {slope:.3g} +- {error:.3g}: the sign is not clear")
     return 1 if slope * gain > 0 else -1
 
 
@@ -305,7 +307,7 @@ def fit_filter(frequency, responses, network, start, spread=4.0, iterations=60):
     found = dict(zip(names, np.exp(logs).tolist()))
     strays = [name for name in names if abs(math.log(found[name] / start[name])) > math.log(spread)]
     if strays:
-        raise MeasureError(f"{', '.join(strays)} left the range of its first guess: the network does not describe the filter")
+        raise MeasureError(f"{', '.join(strays)} left the range of the first guess: the network does not fit")
     return found
 
 
