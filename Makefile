@@ -43,9 +43,11 @@ lock-shift: netlist
 	done; exit $$failed
 
 # The bench models stand in for every block, so the figures check the bench and no row is judged.
+# The run has its own folder, so that it can go beside make lock.
 loop-behavioural: netlist
 	@mkdir -p build
-	EMPRESS_BEHAVIOURAL=all signoff sim $(CONFIG) loop --corner tt | tee build/loop_behavioural.log || true
+	EMPRESS_BEHAVIOURAL=all signoff sim $(CONFIG) loop --corner tt --out build/signoff/loop_behavioural \
+	  | tee build/loop_behavioural.log || true
 	@grep -q '^loop tt: .*cycles_walk_ps=' build/loop_behavioural.log || { echo "the behavioural run printed no figures"; exit 1; }
 
 # TUNING CURVES AND PLOTS (run after make lock and make tuning at tt)

@@ -644,11 +644,15 @@ def loop(corner, start_code):
         "cycles_walk_ps": measure.walk(offsets, predicted) * 1e12,
         "cycles_vctrl_change_mv": measure.level_change(wave["time"], wave["v(xcore.vctrl)"], last["vctrl"],
                                                        reference[-2], reference[-1]) * 1e3,
-        "correction_sign": measure.correction_sign(offsets, kicks, gain),
         "count_min": cycles["counts"].min(), "count_max": cycles["counts"].max(),
         "power_mw": 1e3 * measure.supply_power(wave["time"], wave["i(vsupply)"], corner.vdd,
                                                reference[0], reference[-1]),
     })
+    # a sign that the kicks cannot give is left out, so that its row fails as unmeasured
+    try:
+        figures["correction_sign"] = measure.correction_sign(offsets, kicks, gain)
+    except measure.MeasureError as error:
+        print(f"correction sign not measured: {error}", file=sys.stderr)
     spent("cycles")
     figures["cpu_s"] = corner.cpu
     return figures
