@@ -1,4 +1,4 @@
-// Start-up sequencer, band search, pump trim, lock detection, self-test and registers of the PLL.
+// Sequencer, band and preset level search, pump trim, lock detection, self-test and registers of the PLL.
 `timescale 1ns/1ps
 
 module pll_ctrl (
@@ -39,10 +39,12 @@ module pll_ctrl (
     LOCKED
   } state_t;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     SEARCH,
     NEIGHBOUR,
-    RECOUNT
+    LEVEL_SEARCH,
+    LEVEL_TRIAL,
+    LEVEL_NEIGHBOUR
   } step_t;
 
   // REGISTERS
@@ -70,7 +72,9 @@ module pll_ctrl (
   logic [5:0]  timer;
   logic        bypass;          // band from OVERRIDE, no search
   logic [3:0]  trial_band;      // last search trial
+  logic [3:0]  trial_level;
   logic [11:0] trial_count;
+  logic [1:0]  level_bit;
   logic [5:0]  windows;         // since release
   logic        waiting;         // released, no lock yet
   logic [1:0]  good_windows;
@@ -85,6 +89,7 @@ module pll_ctrl (
 
   // MONITORS
   logic        cal_start;
+  logic [8:0]  cal_window;
   logic        cal_window_done;
   logic [11:0] cal_count;
   logic        self_start;
@@ -121,6 +126,14 @@ module pll_ctrl (
   logic        neighbour_nearer;
   logic [3:0]  kept_band;
   logic [11:0] kept_count;
+  logic [11:0] band_count;
+  logic [3:0]  first_level;
+  step_t       first_step;
+  logic [11:0] level_target;
+  logic        level_above;
+  logic        level_end;
+  logic        level_missed;
+  logic        level_nearer;
 
   assign target = {5'd0, divide, 2'b00};
 
@@ -135,6 +148,25 @@ module pll_ctrl (
   assign neighbour_nearer = cal_distance < trial_distance;
   assign kept_band        = neighbour_nearer ? band : trial_band;
   assign kept_count       = neighbour_nearer ? cal_count : trial_count;
+
+  // PRESET LEVEL SEARCH
+  // Code 8's count of the chosen band sets the first step. A count of exactly 4N in a 32-cycle window
+  // ends the binary steps there, so that a step is never taken on a count that cannot tell the side.
+  assign band_count  = step == NEIGHBOUR ? kept_count : cal_count;
+  assign first_level = band_count == target ? PLEV_CENTRE : band_count > target ? 4'd4 : 4'd12;
+  assign first_step  = step_t'(band_count == target ? LEVEL_TRIAL : LEVEL_SEARCH);
+
+  // the last two counts use the longer window, against its own target
+  assign level_target = target * 12'(LEVEL_WINDOW_RATIO);
+  assign level_above  = cal_count > level_target;
+  assign level_end    = level_above ? plev == PLEV_LOW : plev == PLEV_HIGH;
+  assign level_nearer = distance(cal_count, level_target) < distance(trial_count, level_target);
+
+  // An end band is missed only when its end code is still more than one 32-cycle count beyond 4N.
+  assign level_missed = (band == 4'd0 && plev == PLEV_LOW &&
+                         cal_count > level_target + 12'(LEVEL_WINDOW_RATIO)) ||
+                        (band == 4'd15 && plev == PLEV_HIGH &&
+                         cal_count + 12'(LEVEL_WINDOW_RATIO) < level_target);
 
   // LATE FLAG
   // late settles 3.5 ns after a reference edge and holds until 0.25 ns after the next, so it is
@@ -169,12 +201,15 @@ module pll_ctrl (
   assign cal_start = (state == SETTLE && timer == 6'd0) || state == RELEASE ||
                      (tracking && cal_window_done && !relock && !start_request && !stop_request);
 
+  assign cal_window = state == SETTLE && (step == LEVEL_TRIAL || step == LEVEL_NEIGHBOUR) ?
+                      9'(LEVEL_COUNT_CYCLES) : 9'(COUNT_CYCLES);
+
   pll_monitor cal_monitor (
     .ref_clk (ref_clk),
     .rst_n   (rst_n),
     .mon     (mon),
     .start   (cal_start),
-    .window  (9'(COUNT_CYCLES)),
+    .window  (cal_window),
     .done    (cal_window_done),
     .count   (cal_count)
   );
@@ -188,7 +223,9 @@ module pll_ctrl (
       timer        <= '0;
       bypass       <= 1'b0;
       trial_band   <= BAND_RESET;
+      trial_level  <= PLEV_CENTRE;
       trial_count  <= '0;
+      level_bit    <= 2'd2;
       windows      <= '0;
       waiting      <= 1'b0;
       good_windows <= '0;
@@ -299,13 +336,13 @@ module pll_ctrl (
                   end else begin
                     trial_band  <= band;
                     trial_count <= cal_count;
-                    if (band == 4'd15 && cal_count == target)
-                      state <= TABLE;
-                    else if (band == 4'd15 && !cal_above) begin
-                      state <= PRESET;
-                      timer <= 6'(PRESET_CYCLES - 1);
-                      step  <= RECOUNT;
-                      plev  <= PLEV_HIGH;
+                    // band 15 has no neighbour above it
+                    if (band == 4'd15 && !cal_above) begin
+                      plev      <= first_level;
+                      step      <= first_step;
+                      level_bit <= 2'd2;
+                      state     <= SETTLE;
+                      timer     <= 6'(LEVEL_SETTLE_CYCLES - 1);
                     end else begin
                       band  <= cal_above ? band - 4'd1 : band + 4'd1;
                       step  <= NEIGHBOUR;
@@ -316,21 +353,50 @@ module pll_ctrl (
 
                 // Keep the nearer of the last trial and its neighbour. A tie keeps the trial.
                 NEIGHBOUR: begin
-                  band <= kept_band;
-                  if (kept_band == 4'd0 && kept_count > target) begin
-                    state <= PRESET;
-                    timer <= 6'(PRESET_CYCLES - 1);
-                    step  <= RECOUNT;
-                    plev  <= PLEV_LOW;
-                  end else
-                    state <= TABLE;
+                  band      <= kept_band;
+                  plev      <= first_level;
+                  step      <= first_step;
+                  level_bit <= 2'd2;
+                  state     <= SETTLE;
+                  timer     <= 6'(LEVEL_SETTLE_CYCLES - 1);
                 end
 
-                // End band at the end of the window: an error only if the target is still more than
-                // one count away on the same side.
-                RECOUNT: begin
-                  if (band == 4'd0 ? cal_count > target + 12'd1 : cal_count + 12'd1 < target)
-                    cal_error <= 1'b1;
+                // Binary steps over the codes, as for the band, down to an odd code or to a code that
+                // reads exactly 4N.
+                LEVEL_SEARCH: begin
+                  if (cal_count != target) begin
+                    if (cal_above)
+                      plev[level_bit] <= 1'b0;
+                    plev[level_bit - 2'd1] <= 1'b1;
+                    level_bit <= level_bit - 2'd1;
+                  end
+                  if (cal_count == target || level_bit == 2'd1)
+                    step <= LEVEL_TRIAL;
+                  state <= SETTLE;
+                  timer <= 6'(LEVEL_SETTLE_CYCLES - 1);
+                end
+
+                // The trial code is counted again in the longer window, and then its neighbour on the
+                // target's side, unless the trial is an end code.
+                LEVEL_TRIAL: begin
+                  trial_level <= plev;
+                  trial_count <= cal_count;
+                  if (level_end) begin
+                    if (level_missed)
+                      cal_error <= 1'b1;
+                    state <= TABLE;
+                  end else begin
+                    plev  <= level_above ? plev - 4'd1 : plev + 4'd1;
+                    step  <= LEVEL_NEIGHBOUR;
+                    state <= SETTLE;
+                    timer <= 6'(LEVEL_SETTLE_CYCLES - 1);
+                  end
+                end
+
+                // Keep the nearer code. A tie keeps the trial.
+                LEVEL_NEIGHBOUR: begin
+                  if (!level_nearer)
+                    plev <= trial_level;
                   state <= TABLE;
                 end
 

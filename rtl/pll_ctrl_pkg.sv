@@ -49,16 +49,20 @@ package pll_ctrl_pkg;
   localparam logic [11:0] MON_MAX_RESET = 12'd4095;
 
   // SEQUENCER LENGTHS
-  localparam int BIAS_CYCLES     = 32;
-  localparam int PRESET_CYCLES   = 32;
-  localparam int SETTLE_CYCLES   = 2;
-  localparam int COUNT_CYCLES    = 32;
-  localparam int LOCK_WINDOWS    = 2;     // good windows in a row
-  localparam int LATE_LIMIT      = 4;     // late samples in a row that lose lock
-  localparam int TIMEOUT_WINDOWS = 32;    // windows from release to lock
-  localparam int RELOCK_SPAN     = 1024;  // spans of 32 cycles in which a third relock raises cal_error
+  localparam int BIAS_CYCLES         = 32;
+  localparam int PRESET_CYCLES       = 32;
+  localparam int SETTLE_CYCLES       = 2;
+  localparam int COUNT_CYCLES        = 32;
+  localparam int LEVEL_SETTLE_CYCLES = 8;     // after a preset code step
+  localparam int LEVEL_COUNT_CYCLES  = 64;    // the last two counts of the code search
+  localparam int LEVEL_WINDOW_RATIO  = LEVEL_COUNT_CYCLES / COUNT_CYCLES;
+  localparam int LOCK_WINDOWS        = 2;     // good windows in a row
+  localparam int LATE_LIMIT          = 4;     // late samples in a row that lose lock
+  localparam int TIMEOUT_WINDOWS     = 32;    // windows from release to lock
+  localparam int RELOCK_SPAN         = 1024;  // spans of 32 cycles in which a third relock raises cal_error
 
   // PRESET LEVEL CODES
+  // Code c gives (0.45 + 0.05 c) x vdd / 1.8 V, and the search keeps to codes 1 to 15.
   localparam logic [3:0] PLEV_CENTRE = 4'd8;
   localparam logic [3:0] PLEV_LOW    = 4'd1;
   localparam logic [3:0] PLEV_HIGH   = 4'd15;

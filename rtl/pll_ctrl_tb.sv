@@ -33,9 +33,20 @@ module pll_ctrl_tb;
   int  failures = 0;
   int  late_force = 0;
   logic saw_low_preset, saw_high_preset;
+  logic [3:0] release_level;
 
   function automatic real frequency(input int b, input real v);
     return 300.0e6 * $pow(1.12, b) * $exp(0.35 * (v - 0.85)) * speed * drift;
+  endfunction
+
+  // released code's level less the lock point, in mV
+  function automatic real start_error_mv(input int b, input int n);
+    return 1000.0 * (0.45 + 0.05 * release_level - 0.85 - $ln(25.0e6 * n / frequency(b, 0.85)) / 0.35);
+  endfunction
+
+  // half a code, and one count of the window that chooses between two codes
+  function automatic real start_bound_mv(input int n);
+    return 25.0 + 1000.0 * $ln(1.0 + 8.0 / (n * LEVEL_COUNT_CYCLES)) / 0.35;
   endfunction
 
   always #10 begin
@@ -72,6 +83,7 @@ module pll_ctrl_tb;
       failures++;
       $display("FAIL %t: div_rst, pfd_en and preset did not change on one edge", $time);
     end
+    if (!div_rst && last_div_rst)    release_level   = plev;
     if (preset && plev == PLEV_LOW)  saw_low_preset  = 1'b1;
     if (preset && plev == PLEV_HIGH) saw_high_preset = 1'b1;
     last_div_rst = div_rst;
@@ -156,6 +168,9 @@ module pll_ctrl_tb;
             n, took, band, expected_band));
       check(took < 30.0 && (band == expected_band || band == expected_band + 1 || band + 1 == expected_band),
             $sformatf("N = %0d within 30 us and a band next to the nearest", n));
+      check($abs(start_error_mv(band, n)) <= start_bound_mv(n),
+            $sformatf("N = %0d released from code %0d, %.1f mV from the lock point", n, release_level,
+                      start_error_mv(band, n)));
     end
 
     // CTRL WRITE WITH THE SAME RATIO
@@ -176,8 +191,9 @@ module pll_ctrl_tb;
     fresh_reset(1.40);
     write_reg(ADDR_CTRL, ctrl_word(16, 1'b0, 1'b0));
     wait_outcome(80.0, took);
-    check(locked && !cal_error && band == 0 && saw_low_preset,
-          $sformatf("band 0 above the target, reachable at plev 1: locks in %.2f us", took));
+    check(locked && !cal_error && band == 0 && release_level < PLEV_CENTRE &&
+          $abs(start_error_mv(band, 16)) <= start_bound_mv(16),
+          $sformatf("band 0 above the target at plev 8: released from code %0d, locks in %.2f us", release_level, took));
 
     fresh_reset(1.70);
     write_reg(ADDR_CTRL, ctrl_word(16, 1'b0, 1'b0));
@@ -189,7 +205,7 @@ module pll_ctrl_tb;
     fresh_reset(750.0 / (300.0 * $pow(1.12, 15)));
     write_reg(ADDR_CTRL, ctrl_word(30, 1'b0, 1'b0));
     wait_outcome(80.0, took);
-    check(locked && !cal_error && band == 15 && !saw_high_preset, "band 15 on target keeps band 15 without a recount");
+    check(locked && !cal_error && band == 15 && !saw_high_preset, "band 15 on target keeps band 15 and never goes to plev 15");
 
     fresh_reset(0.30);
     write_reg(ADDR_CTRL, ctrl_word(30, 1'b0, 1'b0));
