@@ -33,6 +33,12 @@ CASES = [
     ("reset", "reset", "tt", None, 0),
 ]
 
+# The sweep moves every band's frequency in steps of 0.43 %, about a quarter of a preset code, so that
+# the lock point falls at many places between two codes.
+SWEEP_PULLS = [1.0 + 0.0043 * k for k in range(-10, 10)]
+SWEEP_GROUPS = [(corner, n) for corner in ("tt", "slow", "fast") for n in (16, 23, 30)]
+START_LIMIT_MV = 30.0
+
 
 def parse_case(label, output, returncode):
     """(ran to its end, failed checks, figures, result lines) from one case's output."""
@@ -45,13 +51,36 @@ def parse_case(label, output, returncode):
     return True, int(ran.group(1)), figures, lines
 
 
+def sweep_cases():
+    return [(f"sweep_{corner}_{n}_{k}", "cold", corner, None, n, pull)
+            for corner, n in SWEEP_GROUPS for k, pull in enumerate(SWEEP_PULLS)]
+
+
+def sweep_summary(figures, labels):
+    """Runs, worst start error in mV (signed), runs beyond START_LIMIT_MV and longest lock in us (inf when one
+    never locked), for one group."""
+    errors, locks = [], []
+    for label in labels:
+        for name, found in ((f"start_error_mv_{label}", errors), (f"lock_us_{label}", locks)):
+            if name not in figures:
+                raise ValueError(f"no figure {name}")
+            found.append(figures[name])
+    if not labels:
+        raise ValueError("an empty group")
+    worst = max(errors, key=abs)
+    longest = max(locks) if min(locks) > 0.0 else float("inf")
+    return len(labels), worst, sum(abs(error) > START_LIMIT_MV for error in errors), longest
+
+
 def run_case(vvp, folder, case):
-    label, which, corner, drift_to, ratio = case
+    label, which, corner, drift_to, ratio, *pull = case
     command = ["vvp", "-n", str(vvp), f"+case={which}", f"+label={label}", f"+params={ROOT / PARAMS.format(corner)}"]
     if drift_to:
         command.append(f"+params_to={ROOT / PARAMS.format(drift_to)}")
     if ratio:
         command.append(f"+ratio={ratio}")
+    if pull:
+        command.append(f"+pull={pull[0]:.6f}")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / f"{label}.log").write_text(output)
@@ -69,17 +98,37 @@ def synthesis():
     return int(found.group(1))
 
 
+def sweep_report(cases, figures, failures, unfinished):
+    print("corner  N  runs  worst start error  beyond 30 mV  longest lock")
+    beyond, unreadable = 0, False
+    for corner, n in SWEEP_GROUPS:
+        labels = [case[0] for case in cases if case[2] == corner and case[4] == n and case[0] not in unfinished]
+        try:
+            runs, worst, over, longest = sweep_summary(figures, labels)
+        except ValueError as problem:
+            print(f"{corner:6} {n:2}  no summary: {problem}")
+            unreadable = True
+            continue
+        beyond += over
+        print(f"{corner:6} {n:2}  {runs:4}  {worst:+13.1f} mV  {over:12}  {longest:9.2f} us")
+    print(f"failures = {failures}")
+    print(f"beyond_30_mv = {beyond}")
+    return 1 if unfinished or unreadable else 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
     parser.add_argument("--only", help="labels of the cases to run, comma-separated, while working")
+    parser.add_argument("--sweep", action="store_true",
+                        help="cold starts with every band's frequency moved, for the start error at release")
     arguments = parser.parse_args()
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / ("build/logic_sweep" if arguments.sweep else "build/logic")))
     folder.mkdir(parents=True, exist_ok=True)
-    cases = CASES
+    cases = sweep_cases() if arguments.sweep else CASES
     if arguments.only:
         wanted = set(arguments.only.split(","))
-        cases = [case for case in CASES if case[0] in wanted]
+        cases = [case for case in cases if case[0] in wanted]
         if wanted - {case[0] for case in cases}:
             parser.error(f"no case {', '.join(sorted(wanted - {case[0] for case in cases}))}")
 
@@ -111,6 +160,9 @@ def main():
     failed_cases = [case[0] for case, (finished, failed, _, _) in zip(cases, results) if failed or not finished]
     if failed_cases:
         print(f"failed cases: {', '.join(failed_cases)}")
+
+    if arguments.sweep:
+        return sweep_report(cases, figures, failures, unfinished)
 
     latches = synthesis()
     if latches is None:

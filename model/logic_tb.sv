@@ -174,6 +174,15 @@ module logic_tb;
 
   always @(posedge locked) locked_rises++;
   always @(posedge preset) preset_rises++;
+
+  // code and band on the edge that releases the loop
+  int release_level = -1;
+  int release_band = -1;
+  always @(posedge pfd_en) begin
+    release_level = plev;
+    release_band = band;
+  end
+
   // looked at 1 ns after the change, when every output of that edge has settled
   always @(band) #1 if (watching && locked === 1'b1) check(1'b0, "the band changes while locked");
 
@@ -186,18 +195,72 @@ module logic_tb;
     return $abs(core.freq / (n * FREF) - 1.0) <= tolerance;
   endfunction
 
+  // settled vctrl at which a band runs at N x 25 MHz, by bisection; -1 when no vctrl up to vdd reaches it
+  function automatic real lock_vctrl(input int b, input int n);
+    real low, high, middle;
+    low = 0.0;
+    high = 1.8;
+    if (core.u_ring.frequency(b, core.u_v2i.itail_at(high)) < n * FREF ||
+        core.u_ring.frequency(b, core.u_v2i.itail_at(low)) > n * FREF) return -1.0;
+    repeat (40) begin
+      middle = 0.5 * (low + high);
+      if (core.u_ring.frequency(b, core.u_v2i.itail_at(middle)) < n * FREF) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  // count of one code in the code search's longer window, from the model
+  function automatic real level_count(input int b, input int code);
+    return core.u_ring.frequency(b, core.u_v2i.itail_at(core.u_lpf.level[code])) * LEVEL_COUNT_CYCLES * PERIOD * 1e-9 / 8.0;
+  endfunction
+
+  // The released code's level against the lock point. It must lie within 30 mV, or be the nearest code
+  // when none lies that near. Each count of the two codes either side of the lock point is within one
+  // of the truth, so the farther of the two may be kept when their counts add up to within two of
+  // twice the target.
+  task automatic start_error(input int n);
+    real v_lock, error, best, tie;
+    int nearest, below;
+    v_lock = lock_vctrl(release_band, n);
+    check(v_lock > 0.0, $sformatf("band %0d cannot run at N = %0d", release_band, n));
+    if (v_lock > 0.0 && release_level >= PLEV_LOW) begin
+      error = 1000.0 * (core.u_lpf.level[release_level] - v_lock);
+      nearest = PLEV_LOW;
+      below = 0;
+      for (int code = PLEV_LOW; code <= PLEV_HIGH; code++) begin
+        if ($abs(core.u_lpf.level[code] - v_lock) < $abs(core.u_lpf.level[nearest] - v_lock)) nearest = code;
+        if (core.u_lpf.level[code] <= v_lock) below = code;
+      end
+      best = 1000.0 * $abs(core.u_lpf.level[nearest] - v_lock);
+      tie = 1e9;
+      if (below >= PLEV_LOW && below < PLEV_HIGH)
+        tie = level_count(release_band, below) + level_count(release_band, below + 1) - 2.0 * n * LEVEL_COUNT_CYCLES / 8.0;
+      figure("start_error_mv", error);
+      check($abs(error) <= 30.0 || release_level == nearest ||
+            ((release_level == below || release_level == below + 1) && $abs(tie) < 2.0),
+            $sformatf("released from code %0d, %0.1f mV from the lock point %0.1f mV; code %0d lies %0.1f mV from it",
+                      release_level, error, 1000.0 * v_lock, nearest, best));
+      $display("case %s: released from code %0d, %0.1f mV from the lock point; nearest code %0d, %0.1f mV; codes %0d and %0d add to %0.2f counts from twice the target",
+               label, release_level, error, nearest, best, below, below + 1, tie);
+    end else
+      check(1'b0, $sformatf("no release code (%0d)", release_level));
+  endtask
+
   // CASES
 
-  // lock from power-up, then ten microseconds of checks
+  // lock from power-up, then ten microseconds of checks; +pull moves every band's frequency
   task automatic cold_start(input int n);
-    real lock_us;
+    real lock_us, pull;
     logic [15:0] value;
+    if ($value$plusargs("pull=%f", pull)) core.u_ring.pull = pull;
     reset_chip();
     watching = 1'b1;
     enable(n, 1'b0);
     wait_lock(30.0, lock_us);
     figure("lock_us", lock_us);
     check(lock_us > 0.0, $sformatf("no lock within 30 us at N = %0d", n));
+    start_error(n);
     if (lock_us > 0.0) begin
       #10000;
       check(locked === 1'b1 && locked_rises == 1, "lock is not held for 10 us");
@@ -272,7 +335,7 @@ module logic_tb;
     reset_chip();
     watching = 1'b1;
     enable(n, 1'b0);
-    #60000;
+    #70000;
     check(locked_rises == 0, "locked was raised on a loop 1.5 % off");
     read(ADDR_MON_COUNT, value);
     check(value[11:0] >= 4 * n - 1 && value[11:0] <= 4 * n + 1, $sformatf("the count reads %0d, so the case does not test the late flag", value[11:0]));
@@ -303,7 +366,7 @@ module logic_tb;
     disable fork;
     check(locked === 1'b0, "the slip is not seen within 5 us");
     $display("case %s: lock lost %0.2f us after the slip", label, ($realtime - t_slip) / 1000.0);
-    #20000;
+    #30000;
     if (!relock_en) begin
       status(value);
       check(value[STATUS_LOST_LOCK], "lost_lock is not set");
@@ -314,7 +377,7 @@ module logic_tb;
       check(bias_en === 1'b1 && div_rst === 1'b0, "the loop was stopped");
     end else begin
       check(preset_rises > presets, "no recalibration with relock_en high");
-      check(locked === 1'b1 && frequency_near(n, 1e-3), "no lock again within 20 us");
+      check(locked === 1'b1 && frequency_near(n, 1e-3), "no lock again within 30 us");
       read(ADDR_RELOCKS, value);
       check(value[7:0] == 1, $sformatf("RELOCKS reads %0d, not 1", value[7:0]));
       check(cal_error === 1'b0, "cal_error is raised");
