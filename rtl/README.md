@@ -1,6 +1,6 @@
 # Logic
 
-pll_ctrl runs on ref_clk (25 MHz). It sequences the core from power-up to lock, searches the band, sets the pump code, watches lock and runs the self-test monitor. Both counting jobs use pll_monitor, which counts rising edges of mon in a free-running Gray-code counter on mon (up to 200 MHz), brings the count into ref_clk through two flops, and takes the difference of the samples at the two ends of a window. A count is therefore within one of the true count. The field positions below are localparams in `pll_ctrl_pkg.sv`, which a testbench should import rather than copy.
+pll_ctrl runs on ref_clk (25 MHz). It sequences the core from power-up to lock, searches the band and then the preset code nearest the lock point, sets the pump code, watches lock and runs the self-test monitor. Both counting jobs use pll_monitor, which counts rising edges of mon in a free-running Gray-code counter on mon (up to 200 MHz), brings the count into ref_clk through two flops, and takes the difference of the samples at the two ends of a window. A count is therefore within one of the true count. The field positions below are localparams in `pll_ctrl_pkg.sv`, which a testbench should import rather than copy.
 
 ## Registers
 
@@ -20,7 +20,7 @@ Every register is read and written on ref_clk with sel high. A write takes effec
 - lost_lock, cfg_error and mon_fail are sticky and are cleared by writing 1 to their bit in STATUS. If a flag is set in the same cycle, the set wins.
 - A CTRL write with N outside 16 to 30, or a MON_WINDOW write outside 32 to 256 (the whole wdata), is refused: it sets cfg_error and changes nothing else. To disable the part, CTRL must still be written with a valid N.
 - Setting enable starts a cold calibration. While enabled, a CTRL write starts a new calibration only if it sets restart or changes N. A write that keeps N (for example to set relock_en) leaves the loop alone.
-- The override values are taken when a calibration reaches the band search (band) and the table (pump code), so a change takes effect at the next restart. A band override skips the search and its errors.
+- The override values are taken when a calibration reaches the band search (band) and the table (pump code), so a change takes effect at the next restart. A band override skips both searches and their errors, and the loop is released from plev 8.
 
 ## Sequencer
 
@@ -31,17 +31,23 @@ Lengths are in reference cycles.
 | IDLE | bias_en low, div_rst high, pfd_en low | until enable |
 | BIAS | bias_en high | 32, or 1 when the bias is already on |
 | PRESET | preset and boost high, plev 8, band 8 (or the override) | 32 |
-| SETTLE | the band under test | 2 |
-| COUNT | one 32-cycle window of cal_monitor | 33 |
+| SETTLE | the band or preset code under test | 2 after a band step, 8 after a code step |
+| COUNT | one window of cal_monitor | 33, or 65 for the last two code counts |
 | TABLE | icp from the table (or the override) | 1 |
 | RELEASE | on its closing edge div_rst falls, pfd_en rises, preset falls and the first window starts | 1 |
 | ACQUIRE | boost high, back-to-back windows of 33 cycles (32 counted) | until a window reads 4N ± 1 |
 | CHECK | boost low | until two windows in a row read 4N ± 1 with no late sample |
 | LOCKED | locked high | until a loss |
 
-The search is four binary steps from band 8, each SETTLE then COUNT, where a count above 4N clears the bit under test. The last trial's neighbour (one band down if the trial was above 4N, one up otherwise) is then counted, and the band whose count lies nearer 4N is kept. A tie keeps the trial. A cold start therefore releases 241 cycles (9.6 µs) after the enabling write, and an ideal loop that settles within the first window locks 99 cycles later, 340 cycles (13.6 µs) in all.
+The band search is four binary steps from band 8, each SETTLE then COUNT, where a count above 4N clears the bit under test. The last trial's neighbour (one band down if the trial was above 4N, one up otherwise) is then counted, and the band whose count lies nearer 4N is kept. A tie keeps the trial. Band 15 has no neighbour above it, so a band 15 trial that is not above 4N is kept.
 
-When the kept band is 0 and its count is above 4N, or the last trial is band 15 and its count is below 4N, the band is counted again after a further PRESET at plev 1 or plev 15 (67 cycles more). cal_error is raised if that count is still more than one count beyond 4N on the same side. The loop is released either way, from the level of the last count.
+The preset code search then runs in the kept band, in the same way over plev 1 to 15. Code 8's count from the band search sets the first step (plev 4 above 4N, plev 12 below), and one more binary step leads to an odd code, each counted over 32 cycles. A 32-cycle count of exactly 4N cannot tell on which side of the code the lock point lies, so it ends the binary steps at that code, code 8 included. The code reached (the trial) is counted again over 64 cycles against 8N, and so is its neighbour on the target's side (one code down if the trial is above 8N, one up otherwise). The nearer of the two is kept, and a tie keeps the trial.
+
+- Each code is held 8 cycles before its window starts. The count's samples lag ref_clk by two cycles, so the window opens 240 ns after the code step, 4.2 time constants of the slowest preset driver in the models (57 ns at slow).
+- A 64-cycle count is one of 8N, so one count is 0.78 % of the frequency at N = 16 and 0.42 % at N = 30 (about 25 and 13 mV at 0.31 /V). Either of the last two counts can be one off, so the code kept is the nearer one unless the lock point lies within one count of the midpoint between the two codes. The level at release is therefore within half a code step and one count of the lock point.
+- A trial at plev 1 that counts above 8N, or at plev 15 below it, has no neighbour on that side and is kept. In band 0 or band 15 that count also decides cal_error, which is raised when plev 1 of band 0 counts above 8N + 2, or plev 15 of band 15 below 8N − 2 (one count of a 32-cycle window). The loop is released either way, from the code kept.
+
+A cold start releases at most 469 cycles (18.8 µs) after the enabling write, 387 cycles when code 8 of the kept band counts exactly 4N, and an ideal loop that settles within the first window locks 99 cycles later, 568 cycles (22.7 µs) in all.
 
 ## Lock, loss and relock
 
@@ -58,4 +64,5 @@ While enabled, self_monitor counts back-to-back windows of MON_WINDOW cycles (on
 ## Checks
 
 - `make synth` reads the RTL with read_slang, synthesises pll_ctrl in Yosys and prints `latches = N`. It fails on any Yosys error, on a problem found by `check -assert` (a combinational loop among them), or on a latch.
-- `make rtl-check` runs two directed Icarus benches: pll_monitor against clean clocks (4N ± 1 over 32 cycles for N = 16, 23 and 30, and 256-cycle windows up to 200 MHz), and pll_ctrl around an idealised oscillator and loop. Neither replaces the self-checking bench around the fitted models.
+- `make rtl-check` runs two directed Icarus benches: pll_monitor against clean clocks (4N ± 1 over 32 cycles for N = 16, 23 and 30, and 256-cycle windows up to 200 MHz), and pll_ctrl around an idealised oscillator and loop, where each cold start must release within half a code step and one count of the lock point. Neither replaces the self-checking bench around the fitted models.
+- The self-checking bench (`signoff sim signoff/empress.toml logic`) prints, for each cold start, the lock time and the start error (start_error_mv_cold_CORNER_N), which is the released code's level less the model's lock vctrl. A start error beyond 30 mV fails, unless no code lies that near or the counts of the two codes either side of the lock point add up to within two of a tie. `python3 benches/logic.py --sweep` repeats the nine cold starts with every band's frequency moved in 20 steps of 0.43 % and prints the worst start error of each.
