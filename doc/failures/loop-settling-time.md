@@ -26,3 +26,7 @@ Attempts at tt:
 The third is the bench as it stands. With boost and preset both high, the operating point first came out with vcp at -18 V, a false point of the filter's xhigh_po bodies. The loop decks now find it by gmin stepping (`.option noopiter`), as the lpf benches do.
 
 What would shorten the run lies in the lpf (a preset release that leaves the filter's charge alone, and a boost that can fall without a step) and in the plan (a start nearer the lock point, or a shorter R·C1).
+
+## The logic's part
+
+The sequencer now searches the preset codes of the kept band and releases the loop from the code nearest the lock point, no longer from code 8 (see the logic note on the preset code search). In the logic bench's nine cold starts (`signoff sim signoff/empress.toml logic`, model) the released code lies 1.2 to 11.9 mV from the model's lock vctrl at tt, 18.0 to 31.3 mV at slow and 6.0 to 20.5 mV at fast, for N = 16, 23 and 30. At tt and N = 30 that is 10.9 mV against the 106 mV of code 8. Over 180 cold starts with every band's frequency moved (`python3 benches/logic.py --sweep`, model) the worst is 34.0 mV, and the cold start takes at most 24.02 µs. The loop bench still starts its settling run from code 8, so it must take the code that this search keeps before its runs show the gain, and the kick at the preset's release stays with the lpf.
