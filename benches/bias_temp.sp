@@ -6,10 +6,9 @@ ven_in en_in 0 pwl(0 0 0.1u 0 0.101u {vdd})
 xbuf en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 
 * DEVICE UNDER TEST AND CONSUMER DIODES
-xbias vdd 0 en ib_cp ib_lpf ib_v2i bias
-vm_cp ib_cp d_cp 0
-xd_cp d_cp d_cp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xd_lpf ib_lpf ib_lpf 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+xbias vdd 0 en ib_lpf ib_v2i bias
+vm_lpf ib_lpf d_lpf 0
+xd_lpf d_lpf d_lpf 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 xd_v2i ib_v2i ib_v2i 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
 .control
@@ -20,8 +19,8 @@ set num_threads=1
 foreach t -40 27 125
   option temp=$t
   tran 2n 1.5u
-  let i_cp = i(vm_cp)*1e6
-  let ib = i_cp[length(i_cp) - 1]
+  let i_lpf = i(vm_lpf)*1e6
+  let ib = i_lpf[length(i_lpf) - 1]
   set ib_$t = $&ib
 end
 let ib_cold_ua = $ib_-40

@@ -192,10 +192,10 @@ vground vss 0 0
 ven en 0 {{vdd}}
 vcontrol vsource 0 {vctrl:.5f}
 rsource vsource vctrl 6k
-xbias vdd vss en ib_cp ib_lpf ib_v2i {corner.block('bias')}
-xloadcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
+xbias vdd vss en ib_lpf ib_v2i {corner.block('bias')}
+xloadiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=4
 xloadlpf ib_lpf ib_lpf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
-xv2i vdd vss vctrl ib_v2i vss itail {corner.block('v2i')}
+xv2i vdd vss vctrl ib_v2i vss itail iref {corner.block('v2i')}
 xring vdd vss itail {bits(band)} p3 p2 p1 p0 n3 n2 n1 n0 {corner.block('ring')}
 xout vdd vss p3 n3 clk_out clk mon {corner.block('outbuf')}
 cload clk_out 0 100f

@@ -7,8 +7,7 @@ charge pump up and down currents over vcp
 * SUPPLY, BIAS AND STATIC LEVELS
 vsupply vdd 0 {vdd}
 xbuf_en vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
-xbias vdd 0 en ib_up ib_dn ib_spare bias
-xd_spare ib_spare ib_spare 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+xbias vdd 0 en ib_up ib_dn bias
 xbuf_high vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_1
 xbuf_low 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_1
 vbit3 bit3_in 0 {bit3*vdd}
@@ -20,9 +19,20 @@ xbuf2 bit2_in 0 0 vdd vdd icp2 sky130_fd_sc_hd__buf_1
 xbuf1 bit1_in 0 0 vdd vdd icp1 sky130_fd_sc_hd__buf_1
 xbuf0 bit0_in 0 0 vdd vdd icp0 sky130_fd_sc_hd__buf_1
 
+* PUMP REFERENCES FROM THE V2I AT THE PRESET
+* vctrl comes through the filter's output resistance, and the ring's tail
+* mirror input (W 32 L 1 diode) stands in for the ring. Each pump has its own
+* V2I, fed from one of the bias's two alike outputs.
+vset vset 0 0.85
+rset vset vctrl 6k
+xv2i_up vdd 0 vctrl ib_up low itail_up iref_up v2i
+xring_up itail_up itail_up 0 0 sky130_fd_pr__nfet_01v8 W=32 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 m=1
+xv2i_dn vdd 0 vctrl ib_dn low itail_dn iref_dn v2i
+xring_dn itail_dn itail_dn 0 0 sky130_fd_pr__nfet_01v8 W=32 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 m=1
+
 * UP ALONE AND DN ALONE, OUTPUT RAMPED OVER THE COMPLIANCE RANGE
-xcp_up vdd 0 high low low high icp3 icp2 icp1 icp0 ib_up vcp_up cp
-xcp_dn vdd 0 low high high low icp3 icp2 icp1 icp0 ib_dn vcp_dn cp
+xcp_up vdd 0 high low low high icp3 icp2 icp1 icp0 iref_up vcp_up cp
+xcp_dn vdd 0 low high high low icp3 icp2 icp1 icp0 iref_dn vcp_dn cp
 vramp ramp 0 pwl(0 0.45 0.5u 0.45 4.5u {vdd-0.45} 4.6u {vdd-0.45})
 vm_up vcp_up ramp 0
 vm_dn ramp vcp_dn 0

@@ -11,7 +11,7 @@ rhigh high_src high 1k
 
 * MULTIPLIER ALONE
 * Node A is driven, and vcp follows it so that no signal flows in R.
-xbias1 vdd 0 en cp1 ib1 v2i1 bias
+xbias1 vdd 0 en ib1 v2i1 bias
 xdut1 vdd 0 vcp1 ib1 low low high low low low vctrl1 lpf
 vhold1 hold1 0 0.85
 lhold1 hold1 vcp1 1e6
@@ -21,21 +21,21 @@ iac1 0 xdut1.a dc 0 ac 1
 
 * MULTIPLIER WITH R
 * vcp is grounded for signals.
-xbias2 vdd 0 en cp2 ib2 v2i2 bias
+xbias2 vdd 0 en ib2 v2i2 bias
 xdut2 vdd 0 vcp2 ib2 low low high low low low vctrl2 lpf
 vhold2 vcp2 0 0.85
 iac2 0 xdut2.a dc 0 ac 1
 
 * MIRROR INPUT
 * Current goes into node B, and node A is grounded for signals.
-xbias3 vdd 0 en cp3 ib3 v2i3 bias
+xbias3 vdd 0 en ib3 v2i3 bias
 xdut3 vdd 0 vcp3 ib3 low low high low low low vctrl3 lpf
 vhold3 vcp3 0 0.85
 cground3 xdut3.a 0 1
 iac3 0 xdut3.b dc 0 ac 1
 
 * WHOLE FILTER AT vcp, AND THE IDEAL NETWORK
-xbias4 vdd 0 en cp4 ib4 v2i4 bias
+xbias4 vdd 0 en ib4 v2i4 bias
 xdut4 vdd 0 vcp4 ib4 low low high low low low vctrl4 lpf
 vhold4 hold4 0 0.85
 lhold4 hold4 vcp4 1e6
@@ -56,11 +56,7 @@ lfix3 fix vctrl3 1e6
 lfix4 fix vctrl4 1e6
 
 * LOADS
-* The unused bias outputs feed diodes like their consumers' inputs.
-xdcp1 cp1 cp1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xdcp2 cp2 cp2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xdcp3 cp3 cp3 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xdcp4 cp4 cp4 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+* The unused bias output feeds a diode like the V2I's input.
 xdv1 v2i1 v2i1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xdv2 v2i2 v2i2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xdv3 v2i3 v2i3 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4

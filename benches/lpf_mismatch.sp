@@ -12,15 +12,14 @@ rhigh high_src high 1k
 * DEVICE UNDER TEST
 * Node A is held, with vcp and vctrl tied to it, so that no xhigh_po resistor
 * has a free end and vhold carries the net current into node A.
-xbias vdd 0 en ib_cp ib ib_v2i bias
+xbias vdd 0 en ib ib_v2i bias
 xdut vdd 0 vcp ib low low high low low low vctrl lpf
 vhold xdut.a 0 0.85
 vtie_cp vcp xdut.a 0
 vtie_ctrl vctrl xdut.a 0
 
 * LOADS
-* The unused bias outputs feed diodes like their consumers' inputs.
-xd_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+* The unused bias output feeds a diode like the V2I's input.
 xd_v2i ib_v2i ib_v2i 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 * The V2I is not built yet, so vctrl drives a degenerated input transistor in its place.
 xv2i vdd vctrl sv2i 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1

@@ -16,12 +16,11 @@ rplev1 low_src plev1 1k
 rplev0 low_src plev0 1k
 
 * DEVICE UNDER TEST
-xbias vdd 0 en ib_cp ib ib_v2i bias
+xbias vdd 0 en ib ib_v2i bias
 xdut vdd 0 vcp ib preset boost plev3 plev2 plev1 plev0 vctrl lpf
 
 * LOADS
-* The unused bias outputs feed diodes like their consumers' inputs.
-xd_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+* The unused bias output feeds a diode like the V2I's input.
 xd_v2i ib_v2i ib_v2i 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 * The pump is off in calibration, and its cascoded output devices add capacitance at vcp.
 cpump vcp 0 0.2p

@@ -19,27 +19,24 @@ rp0 p0_src plev0 1k
 
 * LEVELS
 * Preset is high and vctrl is free.
-xbias1 vdd 0 en cp1 ib1 v2i1 bias
+xbias1 vdd 0 en ib1 v2i1 bias
 xdut1 vdd 0 vcp1 ib1 preset low plev3 plev2 plev1 plev0 vctrl1 lpf
 
 * STRENGTH
 * Preset is high at the same code, and the bench forces vctrl.
-xbias2 vdd 0 en cp2 ib2 v2i2 bias
+xbias2 vdd 0 en ib2 v2i2 bias
 xdut2 vdd 0 vcp2 ib2 preset low plev3 plev2 plev1 plev0 vctrl2 lpf
 vforce vctrl2 0 0.85
 
 * LEAKAGE
 * Preset is low, and vctrl and vcp are forced to one voltage.
-xbias3 vdd 0 en cp3 ib3 v2i3 bias
+xbias3 vdd 0 en ib3 v2i3 bias
 xdut3 vdd 0 vcp3 ib3 low low plev3 plev2 plev1 plev0 vctrl3 lpf
 vleak vctrl3 0 0.85
 vleak_cp vcp3 0 0.85
 
 * LOADS
-* The unused bias outputs feed diodes like their consumers' inputs.
-xdcp1 cp1 cp1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xdcp2 cp2 cp2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xdcp3 cp3 cp3 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+* The unused bias output feeds a diode like the V2I's input.
 xdv1 v2i1 v2i1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xdv2 v2i2 v2i2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xdv3 v2i3 v2i3 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4

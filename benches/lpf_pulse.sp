@@ -11,9 +11,9 @@ rhigh high_src high 1k
 
 * DEVICES UNDER TEST
 * The first has boost low and the second boost high.
-xbias1 vdd 0 en cp1 ib1 v2i1 bias
+xbias1 vdd 0 en ib1 v2i1 bias
 xdut1 vdd 0 vcp1 ib1 low low high low low low vctrl1 lpf
-xbias2 vdd 0 en cp2 ib2 v2i2 bias
+xbias2 vdd 0 en ib2 v2i2 bias
 xdut2 vdd 0 vcp2 ib2 low high high low low low vctrl2 lpf
 
 * START AT 0.85 V
@@ -37,9 +37,7 @@ bpump1 0 vcp1 i = 1e-6*v(pulse)*(v(pulse) > 0 ? 0.5*(1 + tanh(({vdd} - 0.45 - v(
 bpump2 0 vcp2 i = 1e-6*v(pulse)*(v(pulse) > 0 ? 0.5*(1 + tanh(({vdd} - 0.45 - v(vcp2))/0.02)) : 0.5*(1 + tanh((v(vcp2) - 0.45)/0.02)))
 
 * LOADS
-* The unused bias outputs feed diodes like their consumers' inputs.
-xdcp1 cp1 cp1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xdcp2 cp2 cp2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+* The unused bias output feeds a diode like the V2I's input.
 xdv1 v2i1 v2i1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xdv2 v2i2 v2i2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 * The pump's cascoded output devices add capacitance at vcp.

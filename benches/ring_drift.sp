@@ -7,8 +7,7 @@ vaux vdd 0 {vdd}
 * BIAS
 ven_in en_in 0 {vdd}
 xbuf en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
-xbias vdd 0 en ib_cp ib_lpf ib_v2i bias
-xd_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+xbias vdd 0 en ib_lpf ib_v2i bias
 xd_lpf ib_lpf ib_lpf 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
 * CONTROL VOLTAGE, PRESET AND BAND CODE
@@ -29,7 +28,9 @@ rband1 b1_in band1 2k
 rband0 b0_in band0 2k
 
 * DEVICE UNDER TEST
-xv2i vdd_ring 0 vctrl ib_v2i preset itail v2i
+xv2i vdd_ring 0 vctrl ib_v2i preset itail iref v2i
+* The pump's reference diode, 4 units of W 2 / L 2, loads iref.
+xd_iref iref iref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 xring vdd_ring 0 itail band3 band2 band1 band0 p3 p2 p1 p0 n3 n2 n1 n0 ring
 
 * OUTPUT BUFFER INPUT

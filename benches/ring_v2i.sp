@@ -8,8 +8,7 @@ vaux vdd 0 {vdd}
 * runs and stepped for the settling run.
 ven en_in 0 {vdd}
 xbuf en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
-xbias vdd 0 en ib_cp ib_lpf ib_v2i bias
-xd_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+xbias vdd 0 en ib_lpf ib_v2i bias
 xd_lpf ib_lpf ib_lpf 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 iprobe 0 ib_v2i dc 0 ac 1u
 
@@ -21,7 +20,10 @@ rpre pre_in preset 2k
 
 * DEVICE UNDER TEST AND THE RING INPUT
 * The ring's tail mirror input (W 32 L 1 diode) stands in for the ring.
-xv2i vdd 0 vctrl ib_v2i preset itail v2i
+xv2i vdd 0 vctrl ib_v2i preset itail iref v2i
+* The pump's reference diode, 4 units of W 2 / L 2, loads iref.
+viref iref iref_d 0
+xd_iref iref_d iref_d 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 vitail itail ring_in 0
 xring_in ring_in ring_in 0 0 sky130_fd_pr__nfet_01v8 W=32 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 m=1
 
@@ -51,6 +53,7 @@ let vlist[4] = 1.2
 let vlist[5] = $vddv
 let itl = vector(6)
 let itu = vector(6)
+let irf = vector(6)
 foreach k 0 1 2 3 4 5
   setplot const
   let vk = vlist[$k]
@@ -58,11 +61,14 @@ foreach k 0 1 2 3 4 5
   op
   let a = i(vitail)*1e6
   let b = v(xv2i.tune_src)/$rv*1e6
+  let c = i(viref)*1e6
   set a = $&a
   set b = $&b
+  set c = $&c
   setplot const
   let itl[$k] = $a
   let itu[$k] = $b
+  let irf[$k] = $c
   destroy all
 end
 setplot const
@@ -73,11 +79,21 @@ let itail_mid_ua = itl[2]
 let itail_hi_ua = itl[4]
 let itail_top_ua = itl[5]
 let itune_lo_ua = itu[0]
+let iref_mid_ua = irf[2]
+let ratio_lo = itl[0]/irf[0]
+let ratio_mid = itl[2]/irf[2]
+let ratio_hi = itl[4]/irf[4]
+let ratio_top = itl[5]/irf[5]
 set itail_lo = $&itail_lo_ua
 set itail_mid = $&itail_mid_ua
 set itail_hi = $&itail_hi_ua
 set itail_top = $&itail_top_ua
 set itune_lo = $&itune_lo_ua
+set iref_mid = $&iref_mid_ua
+set rlo = $&ratio_lo
+set rmid = $&ratio_mid
+set rhi = $&ratio_hi
+set rtop = $&ratio_top
 set clampr = $&clamp_ratio
 set kvi = $&kvi_per_v
 alter vset dc = 0.85
@@ -124,6 +140,11 @@ echo "itail_mid_ua = $itail_mid"
 echo "itail_hi_ua = $itail_hi"
 echo "itail_top_ua = $itail_top"
 echo "itune_lo_ua = $itune_lo"
+echo "iref_mid_ua = $iref_mid"
+echo "itail_per_iref_lo = $rlo"
+echo "itail_per_iref_mid = $rmid"
+echo "itail_per_iref_hi = $rhi"
+echo "itail_per_iref_top = $rtop"
 echo "clamp_ratio = $clampr"
 echo "kvi_per_v = $kvi"
 echo "fc_khz = $fck"

@@ -3,15 +3,15 @@
 + band3 band2 band1 band0 icp3 icp2 icp1 icp0 r3 r2 r1 r0 div_rst clk_out mon late
 
 * BIAS AND DETECTOR
-xbias vdd vss en ib_cp ib_lpf ib_v2i bias
+xbias vdd vss en ib_lpf ib_v2i bias
 xpfd vdd vss ref fb pfd_en up upb dn dnb late pfd
 
 * PUMP AND FILTER
-xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ib_cp vcp cp
+xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 iref vcp cp
 xlpf vdd vss vcp ib_lpf preset boost plev3 plev2 plev1 plev0 vctrl lpf
 
 * OSCILLATOR
-xv2i vdd vss vctrl ib_v2i preset itail v2i
+xv2i vdd vss vctrl ib_v2i preset itail iref v2i
 xring vdd vss itail band3 band2 band1 band0 p3 p2 p1 p0 n3 n2 n1 n0 ring
 
 * OUTPUT AND FEEDBACK

@@ -12,7 +12,6 @@ T {cw: 1 fF per gate driven plus 0.5 fF per um of route, 200 um from each output
 C {devices/iopin.sym} -300 -700 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -670 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 -640 0 0 {name=p3 lab=en}
-C {devices/opin.sym} -300 -610 0 0 {name=p4 lab=ib_cp}
 C {devices/opin.sym} -300 -580 0 0 {name=p5 lab=ib_lpf}
 C {devices/opin.sym} -300 -550 0 0 {name=p6 lab=ib_v2i}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -640 0 0 {name=MP1
@@ -147,44 +146,8 @@ C {devices/lab_pin.sym} 520 -210 0 1 {name=l28 sig_type=std_logic lab=degen}
 C {devices/lab_pin.sym} 520 -150 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 -180 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {xhigh_po as the V2I and filter R, trimmed for 10 uA} 660 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -640 0 0 {name=MPO0
-L=2
-W=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -610 0 1 {name=l31 sig_type=std_logic lab=mid_cp}
-C {devices/lab_pin.sym} 920 -670 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 880 -640 0 0 {name=l33 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 920 -640 0 1 {name=l34 sig_type=std_logic lab=vdd}
-T {copy of MP2} 1040 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -500 0 0 {name=MPOC0
-L=1
-W=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -470 0 1 {name=l35 sig_type=std_logic lab=ib_cp}
-C {devices/lab_pin.sym} 920 -530 0 1 {name=l36 sig_type=std_logic lab=mid_cp}
-C {devices/lab_pin.sym} 880 -500 0 0 {name=l37 sig_type=std_logic lab=pcasc}
-C {devices/lab_pin.sym} 920 -500 0 1 {name=l38 sig_type=std_logic lab=vdd}
-T {cascode: under 1 % over 0.4 to 1 V} 1040 -510 0 0 0.2 0.2 {}
+T {copy of MP2} 1340 -650 0 0 0.2 0.2 {}
+T {cascode: under 1 % over 0.4 to 1 V} 1340 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -640 0 0 {name=MPO1
 L=2
 W=20
@@ -403,9 +366,6 @@ C {devices/lab_pin.sym} 2060 150 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1700 270 0 0 {name=cw_enb m=1 value=15f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1700 240 0 1 {name=l91 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1700 300 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1820 270 0 0 {name=cw_ib_cp m=1 value=100f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1820 240 0 1 {name=l93 sig_type=std_logic lab=ib_cp}
-C {devices/lab_pin.sym} 1820 300 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1940 270 0 0 {name=cw_ib_lpf m=1 value=100f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1940 240 0 1 {name=l95 sig_type=std_logic lab=ib_lpf}
 C {devices/lab_pin.sym} 1940 300 0 1 {name=l96 sig_type=std_logic lab=vss}

@@ -21,7 +21,7 @@ C {devices/ipin.sym} -300 -820 0 0 {name=p7 lab=icp3}
 C {devices/ipin.sym} -300 -790 0 0 {name=p8 lab=icp2}
 C {devices/ipin.sym} -300 -760 0 0 {name=p9 lab=icp1}
 C {devices/ipin.sym} -300 -730 0 0 {name=p10 lab=icp0}
-C {devices/ipin.sym} -300 -700 0 0 {name=p11 lab=ib}
+C {devices/ipin.sym} -300 -700 0 0 {name=p11 lab=iref}
 C {devices/iopin.sym} -300 -670 0 0 {name=p12 lab=vcp}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -900 0 0 {name=MNB
 L=2
@@ -37,9 +37,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 -930 0 1 {name=l1 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 120 -930 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 120 -870 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 -900 0 0 {name=l3 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 80 -900 0 0 {name=l3 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 120 -900 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {4 units take ib} 240 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -740 0 0 {name=MDB
@@ -58,7 +58,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 -770 0 1 {name=l5 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 120 -710 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 -740 0 0 {name=l7 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 80 -740 0 0 {name=l7 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 120 -740 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {8 units always on, units of W 2 / L 2, 2.5 uA each} 240 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -580 0 0 {name=MD0
@@ -77,7 +77,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 -610 0 1 {name=l9 sig_type=std_logic lab=dac0}
 C {devices/lab_pin.sym} 120 -550 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 -580 0 0 {name=l11 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 80 -580 0 0 {name=l11 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 120 -580 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -580 0 0 {name=MS0
 L=0.15
@@ -114,7 +114,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 -450 0 1 {name=l17 sig_type=std_logic lab=dac1}
 C {devices/lab_pin.sym} 120 -390 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 -420 0 0 {name=l19 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 80 -420 0 0 {name=l19 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 120 -420 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -420 0 0 {name=MS1
 L=0.15
@@ -150,7 +150,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 -290 0 1 {name=l25 sig_type=std_logic lab=dac2}
 C {devices/lab_pin.sym} 120 -230 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 -260 0 0 {name=l27 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 80 -260 0 0 {name=l27 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 120 -260 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -260 0 0 {name=MS2
 L=0.15
@@ -186,7 +186,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 -130 0 1 {name=l33 sig_type=std_logic lab=dac3}
 C {devices/lab_pin.sym} 120 -70 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 -100 0 0 {name=l35 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 80 -100 0 0 {name=l35 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -100 0 0 {name=MS3
 L=0.15
@@ -658,7 +658,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 390 0 1 {name=l136 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 120 450 0 1 {name=l137 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 420 0 0 {name=l138 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 80 420 0 0 {name=l138 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 120 420 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 160 0 0 {name=MPNC
 L=2
@@ -775,7 +775,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 330 0 1 {name=l163 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 1320 330 0 1 {name=l163 sig_type=std_logic lab=dump_gate}
 C {devices/lab_pin.sym} 1320 270 0 1 {name=l164 sig_type=std_logic lab=fold2}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l165 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l166 sig_type=std_logic lab=vdd}
@@ -832,7 +832,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1170 710 0 1 {name=l175 sig_type=std_logic lab=ota_tail}
 C {devices/lab_pin.sym} 1170 770 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1130 740 0 0 {name=l177 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1130 740 0 0 {name=l177 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1170 740 0 1 {name=l178 sig_type=std_logic lab=vss}
 T {10 uA tail} 1290 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 440 0 0 {name=MON1
@@ -868,7 +868,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 410 0 1 {name=l183 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 1320 410 0 1 {name=l183 sig_type=std_logic lab=dump_gate}
 C {devices/lab_pin.sym} 1320 470 0 1 {name=l184 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 440 0 0 {name=l185 sig_type=std_logic lab=fold_out}
 C {devices/lab_pin.sym} 1320 440 0 1 {name=l186 sig_type=std_logic lab=vss}
@@ -888,8 +888,8 @@ C {devices/lab_pin.sym} 2140 190 0 1 {name=l194 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2260 160 0 0 {name=cw_nref m=1 value=15f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2260 130 0 1 {name=l195 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 2260 190 0 1 {name=l196 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2380 160 0 0 {name=cw_ib m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2380 130 0 1 {name=l197 sig_type=std_logic lab=ib}
+C {devices/capa.sym} 2380 160 0 0 {name=cw_iref m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2380 130 0 1 {name=l197 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 2380 190 0 1 {name=l198 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1900 310 0 0 {name=cw_up_node m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1900 280 0 1 {name=l199 sig_type=std_logic lab=up_node}
@@ -903,3 +903,90 @@ C {devices/lab_pin.sym} 2140 340 0 1 {name=l204 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2260 310 0 0 {name=cw_vcp m=1 value=100f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2260 280 0 1 {name=l205 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 2260 340 0 1 {name=l206 sig_type=std_logic lab=vss}
+T {DUMP FOLLOWER} 2600 60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2700 160 0 0 {name=MSF
+L=0.5
+W=80
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 130 0 1 {name=l207 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2720 190 0 1 {name=l208 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 2680 160 0 0 {name=l209 sig_type=std_logic lab=dump_gate}
+C {devices/lab_pin.sym} 2720 160 0 1 {name=l210 sig_type=std_logic lab=vss}
+T {native W 80: sources I_sink plus Icp with its gate under 1.45 V at 1.26 V out} 2840 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 320 0 0 {name=MSK
+L=2
+W=20
+nf=2
+mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 290 0 1 {name=l211 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 2720 350 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2680 320 0 0 {name=l213 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 2720 320 0 1 {name=l214 sig_type=std_logic lab=vss}
+T {160 units of MNSK: 40 x iref, at least 1.3 x the largest Icp} 2840 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 480 0 0 {name=MNSK
+L=2
+W=2
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 450 0 1 {name=l215 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 2720 510 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2680 480 0 0 {name=l217 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 2720 480 0 1 {name=l218 sig_type=std_logic lab=vss}
+T {own diode, so that the dump does not couple into iref} 2840 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 640 0 0 {name=MPSK
+L=2
+W=32
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 610 0 1 {name=l219 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2720 670 0 1 {name=l220 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 2680 640 0 0 {name=l221 sig_type=std_logic lab=pcas_top}
+C {devices/lab_pin.sym} 2720 640 0 1 {name=l222 sig_type=std_logic lab=vdd}
+T {copy of MPCB: iref} 2840 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 160 0 0 {name=CX model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3100 130 0 1 {name=l223 sig_type=std_logic lab=dump_gate}
+C {devices/lab_pin.sym} 3100 190 0 1 {name=l224 sig_type=std_logic lab=vss}
+T {0.2 pF: follower loop near 100 MHz} 3240 150 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2500 310 0 0 {name=cw_dump_gate m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2500 280 0 1 {name=l225 sig_type=std_logic lab=dump_gate}
+C {devices/lab_pin.sym} 2500 340 0 1 {name=l226 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2620 310 0 0 {name=cw_nsink m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2620 280 0 1 {name=l227 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 2620 340 0 1 {name=l228 sig_type=std_logic lab=vss}

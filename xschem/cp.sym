@@ -33,7 +33,7 @@ B 5 -122.5 17.5 -117.5 22.5 {name=icp3 dir=in}
 B 5 -122.5 37.5 -117.5 42.5 {name=icp2 dir=in}
 B 5 -122.5 57.5 -117.5 62.5 {name=icp1 dir=in}
 B 5 -122.5 77.5 -117.5 82.5 {name=icp0 dir=in}
-B 5 -122.5 97.5 -117.5 102.5 {name=ib dir=in}
+B 5 -122.5 97.5 -117.5 102.5 {name=iref dir=in}
 B 5 117.5 -102.5 122.5 -97.5 {name=vcp dir=inout}
 T {vdd} -95 -106 0 0 0.2 0.2 {}
 T {vss} -95 -86 0 0 0.2 0.2 {}
@@ -45,7 +45,7 @@ T {icp3} -95 14 0 0 0.2 0.2 {}
 T {icp2} -95 34 0 0 0.2 0.2 {}
 T {icp1} -95 54 0 0 0.2 0.2 {}
 T {icp0} -95 74 0 0 0.2 0.2 {}
-T {ib} -95 94 0 0 0.2 0.2 {}
+T {iref} -95 94 0 0 0.2 0.2 {}
 T {vcp} 95 -106 0 1 0.2 0.2 {}
 T {@symname} -100 -150 0 0 0.3 0.3 {}
 T {@name} -100 125 0 0 0.2 0.2 {}

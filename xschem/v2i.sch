@@ -10,6 +10,7 @@ C {devices/ipin.sym} -300 -640 0 0 {name=p3 lab=vctrl}
 C {devices/ipin.sym} -300 -610 0 0 {name=p4 lab=ib}
 C {devices/ipin.sym} -300 -580 0 0 {name=p5 lab=preset}
 C {devices/opin.sym} -300 -550 0 0 {name=p6 lab=itail}
+C {devices/opin.sym} -300 -520 0 0 {name=p7 lab=iref}
 T {BIAS INPUT AND FILTER} 0 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -640 0 0 {name=MB
 L=2
@@ -231,6 +232,25 @@ C {devices/lab_pin.sym} 1420 -450 0 1 {name=l45 sig_type=std_logic lab=itail}
 C {devices/lab_pin.sym} 1420 -480 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 -480 0 0 {name=l47 sig_type=std_logic lab=sense}
 T {2.2 x PS: itail sourced into the ring} 1440 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -640 0 0 {name=PR
+L=1
+W=7.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -670 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 -610 0 1 {name=l68 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1820 -640 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 -640 0 0 {name=l70 sig_type=std_logic lab=sense}
+T {PO / 11.6: the pump's reference, so that Icp follows itail, 150 uA at icp 7 at tt and 0.85 V} 1840 -660 0 0 0.2 0.2 {}
 T {TUNING} 1400 -360 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 1400 -240 0 0 {name=MT
 L=0.6
@@ -296,3 +316,7 @@ C {devices/capa.sym} 2360 -620 0 0 {name=cw_itail m=1 value=50f}
 C {devices/lab_pin.sym} 2360 -650 0 1 {name=l65 sig_type=std_logic lab=itail}
 C {devices/lab_pin.sym} 2360 -590 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {itail: 100 um to the ring} 2300 -560 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2480 -620 0 0 {name=cw_iref m=1 value=100f}
+C {devices/lab_pin.sym} 2480 -650 0 1 {name=l71 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 2480 -590 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {iref: 200 um to the pump} 2420 -530 0 0 0.2 0.2 {}
