@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIG := signoff/empress.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: netlist lock lock-shift loop-behavioural tuning plots unit test clean
+.PHONY: netlist lock lock-shift loop-behavioural tuning plots plain-temp unit test clean
 
 netlist: $(NETLISTS)
 
@@ -47,6 +47,13 @@ plots:
 	  --label "make lock, tt, settling run: bias, detector, pump and filter on transistors, oscillator and divider fitted to the pre-runs"
 	python3 doc/plots.py tuning build/signoff/tuning.sim.tuning/spec/tuning/tt/tuning.csv doc/tuning_tt.png \
 	  --label "make tuning, tt: V2I, ring and output buffer on transistors, schematic with wire loads"
+
+# PLAIN MODELS OVER TEMPERATURE (outside CI)
+# The combined models that signoff loads give xhigh_po no temperature coefficient, so the figures
+# that rest on it are run once more on the kit's plain models at -40 and 125 C.
+plain-temp: netlist
+	@mkdir -p build
+	python3 benches/plain.py --jobs 3 benches/cp_gain.sp benches/lpf_preset.sp benches/ring_held.sp | tee build/plain_temp.log
 
 # BLOCK BENCHES: make bench-BLOCK-BENCH CORNER=tt
 bench-%:

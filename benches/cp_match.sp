@@ -37,6 +37,12 @@ vramp ramp 0 pwl(0 0.45 0.5u 0.45 4.5u {vdd-0.45} 4.6u {vdd-0.45})
 vm_up vcp_up ramp 0
 vm_dn ramp vcp_dn 0
 
+* The V2I has two false operating points: with tune_src at tens of volts,
+* where the xhigh_po body's voltage coefficient turns it negative, and with no
+* tuning current. Source stepping from these node sets finds the real one.
+.option noopiter gminsteps=0
+.nodeset v(xv2i_up.tune_src)=0.3 v(xv2i_up.sense)=1.1 v(xv2i_up.tune_top)=1.4 v(xv2i_dn.tune_src)=0.3 v(xv2i_dn.sense)=1.1 v(xv2i_dn.tune_top)=1.4
+
 .control
 set num_threads=1
 foreach c 4 7 15

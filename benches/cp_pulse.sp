@@ -57,6 +57,12 @@ vset_hold set 0 {vhold}
 xcp_ref vdd 0 high low low high icp3 icp2 icp1 icp0 iref_ref vcp_ref cp
 vref vcp_ref 0 {vhold}
 
+* The V2I has two false operating points: with tune_src at tens of volts,
+* where the xhigh_po body's voltage coefficient turns it negative, and with no
+* tuning current. Source stepping from these node sets finds the real one.
+.option noopiter gminsteps=0
+.nodeset v(xv2i.tune_src)=0.3 v(xv2i.sense)=1.1 v(xv2i.tune_top)=1.4 v(xv2i_ref.tune_src)=0.3 v(xv2i_ref.sense)=1.1 v(xv2i_ref.tune_top)=1.4
+
 .control
 set num_threads=1
 
@@ -93,8 +99,24 @@ let supply_uw = (mean(energy*last)/mean(last) - mean(energy*first)/mean(first))/
 set offset_15 = $&offset
 set power_15 = $&supply_uw
 
+* FOLLOWER SINK AT THE LOWEST AND HIGHEST IREF
+* The dump follower sinks exactly its bias and sources more, so its bias at
+* the window's low end is the least it can carry either way.
+alterparam vcontrol=0.5
+reset
+op
+let sink_low = @m.xcp.xmsk.msky130_fd_pr__nfet_01v8[id]*1e6
+set sink_low = $&sink_low
+let vddv = v(vdd)
+set vddv = $&vddv
+alterparam vcontrol=$vddv
+reset
+op
+let sink_top = @m.xcp.xmsk.msky130_fd_pr__nfet_01v8[id]*1e6
+set sink_top = $&sink_top
+
 * SINGLE-SIDED UP PULSES AT THE LARGEST CURRENT
-* The highest code of the Icp table, with the V2I at vctrl = vdd where its
+* Code 6, the highest of the Icp table, with the V2I at vctrl = vdd where its
 * tuning current stops growing, is the largest Icp the loop can ask for.
 * Three up pulses of 2 ns, then three of 10 ns, one a reference cycle as in
 * acquisition, with dn held low. A dump that has not recovered by the next
@@ -102,9 +124,8 @@ set power_15 = $&supply_uw
 * 35 ns after the last and compared with three times Icp times the width. Each
 * 10 ns pulse lifts vcp by about 0.6 V on C2, so the train starts at 0.5 V and
 * stays inside the pump's compliance.
-let vddv = v(vdd)[0]
-alterparam code=15
-alterparam vcontrol=$&vddv
+alterparam code=6
+alterparam vcontrol=$vddv
 alterparam vhold=0.5
 alterparam dnon=0
 alterparam tref=40n
@@ -150,6 +171,8 @@ echo "power_uw = $power_0.85"
 echo "offset_icp15_ps = $offset_15"
 echo "power_icp15_uw = $power_15"
 echo "icp_max_ua = $icp_max"
+echo "follower_sink_low_ua = $sink_low"
+echo "follower_sink_top_ua = $sink_top"
 echo "qerr_2ns_pct = $qerr_2n"
 echo "qerr_10ns_pct = $qerr_10n"
 echo "dump_lag_2ns_mv = $lag_2n"

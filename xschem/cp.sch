@@ -925,7 +925,7 @@ C {devices/lab_pin.sym} 2720 160 0 1 {name=l210 sig_type=std_logic lab=vss}
 T {native W 80: sources I_sink plus Icp with its gate under 1.45 V at 1.26 V out} 2840 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 320 0 0 {name=MSK
 L=2
-W=20
+W=22
 nf=2
 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -941,7 +941,7 @@ C {devices/lab_pin.sym} 2720 290 0 1 {name=l211 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 2720 350 0 1 {name=l212 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2680 320 0 0 {name=l213 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 2720 320 0 1 {name=l214 sig_type=std_logic lab=vss}
-T {160 units of MNSK: 40 x iref, at least 1.3 x the largest Icp} 2840 310 0 0 0.2 0.2 {}
+T {176 units of MNSK: 44 x iref, 250 uA at the lowest iref} 2840 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 480 0 0 {name=MNSK
 L=2
 W=2

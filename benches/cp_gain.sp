@@ -1,0 +1,237 @@
+loop gain Icp R Kvco/f at the preset for every band, with the pump at its table code
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+ven_in en_in 0 {vdd}
+xbuf_en en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
+xbias vdd 0 en ib_lpf ib_v2i bias
+xbias_r vdd 0 en ib_lpf_r ib_spare bias
+xd_spare ib_spare ib_spare 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xbuf_high vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_1
+xbuf_low 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_1
+
+* CONTROL VOLTAGE, BAND AND PUMP CODES
+* vctrl comes through the filter's output resistance. The code lines are
+* static, so a 2 kOhm driver resistance stands in for the logic.
+vset vset 0 0.85
+rset vset vctrl 6k
+vband3 b3_in 0 0
+vband2 b2_in 0 0
+vband1 b1_in 0 0
+vband0 b0_in 0 0
+rband3 b3_in band3 2k
+rband2 b2_in band2 2k
+rband1 b1_in band1 2k
+rband0 b0_in band0 2k
+vicp3 c3_in 0 0
+vicp2 c2_in 0 0
+vicp1 c1_in 0 0
+vicp0 c0_in 0 0
+ricp3 c3_in icp3 2k
+ricp2 c2_in icp2 2k
+ricp1 c1_in icp1 2k
+ricp0 c0_in icp0 2k
+
+* V2I, RING AND OUTPUT BUFFER
+xv2i vdd 0 vctrl ib_v2i low itail iref v2i
+xring vdd 0 itail band3 band2 band1 band0 p3 p2 p1 p0 n3 n2 n1 n0 ring
+xout vdd 0 p3 n3 clk_out clk mon outbuf
+cload clk_out 0 100f
+
+* PUMP ON THE V2I'S IREF, UP HELD ON INTO 0.85 V
+xcp vdd 0 high low low high icp3 icp2 icp1 icp0 iref vcp cp
+vcp vcp 0 0.85
+
+* FILTER
+* The series R is the explicit resistor plus the multiplier's R_mult. In the
+* first copy node A is driven and vcp follows it, so no signal flows in R and
+* the real part at A is R_mult. In the second vcp is held, and the difference of
+* the two admittances at A is the explicit R.
+xlpf1 vdd 0 vcp1 ib_lpf low low high low low low vctrl1 lpf
+vhold1 hold1 0 0.85
+lhold1 hold1 vcp1 1e6
+ecopy1 copy1 0 xlpf1.a 0 1
+ccopy1 copy1 vcp1 1
+iac1 0 xlpf1.a dc 0 ac 1
+xlpf2 vdd 0 vcp2 ib_lpf_r low low high low low low vctrl2 lpf
+vhold2 vcp2 0 0.85
+iac2 0 xlpf2.a dc 0 ac 1
+vfix fix 0 0.85
+lfix1 fix vctrl1 1e6
+lfix2 fix vctrl2 1e6
+
+* START
+.ic v(p0)={vdd-0.1} v(n0)={vdd-0.6}
+
+* Each xhigh_po body is a resistor that depends on its own voltage, and Newton can
+* run away with it at a node that hangs on such resistors. The V2I also has a
+* false operating point with no tuning current. Source stepping from these node
+* sets finds the real one.
+.option noopiter gminsteps=0
+.nodeset v(xv2i.tune_src)=0.3 v(xv2i.sense)=1.1 v(xv2i.tune_top)=1.4
+
+.control
+set num_threads=1
+op
+let vddv = v(vdd)
+set vddv = $&vddv
+
+* ICP TABLE, BAND TO CODE
+* The plan's nominal gain is 150 uA x 4 kOhm x 0.31 /V.
+setplot const
+compose table values 4 4 4 4 4 5 5 5 5 5 6 6 6 6 5 5
+let nominal = 150e-6*4000*0.31
+
+* R AT 1 MHZ
+ac lin 1 1meg 1meg
+let rmult = real(v(xlpf1.a))
+let rexp = 1/real(1/v(xlpf2.a) - 1/v(xlpf1.a))
+let rtot = rmult + rexp
+set rmult = $&rmult
+set rexp = $&rexp
+set rtot = $&rtot
+destroy all
+
+* ICP AT CODE 7 AT THE PRESET
+setplot const
+alter vicp3 dc = 0
+alter vicp2 dc = $vddv
+alter vicp1 dc = $vddv
+alter vicp0 dc = $vddv
+op
+let icp7 = i(vcp)*1e6
+set icp7 = $&icp7
+destroy all
+
+setplot const
+let kvco = vector(16)*0
+let icp = vector(16)*0
+let icp_low = vector(16)*0
+let icp_top = vector(16)*0
+foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  setplot const
+  let bv = $b
+  let bit3 = floor(bv/8)
+  let bit2 = floor((bv-8*bit3)/4)
+  let bit1 = floor((bv-8*bit3-4*bit2)/2)
+  let bit0 = bv-8*bit3-4*bit2-2*bit1
+  let v3 = bit3*$vddv
+  let v2 = bit2*$vddv
+  let v1 = bit1*$vddv
+  let v0 = bit0*$vddv
+  alter vband3 dc = $&v3
+  alter vband2 dc = $&v2
+  alter vband1 dc = $&v1
+  alter vband0 dc = $&v0
+  let cv = table[$b]
+  let cbit3 = floor(cv/8)
+  let cbit2 = floor((cv-8*cbit3)/4)
+  let cbit1 = floor((cv-8*cbit3-4*cbit2)/2)
+  let cbit0 = cv-8*cbit3-4*cbit2-2*cbit1
+  let c3 = cbit3*$vddv
+  let c2 = cbit2*$vddv
+  let c1 = cbit1*$vddv
+  let c0 = cbit0*$vddv
+  alter vicp3 dc = $&c3
+  alter vicp2 dc = $&c2
+  alter vicp1 dc = $&c1
+  alter vicp0 dc = $&c0
+
+  * pump current at the table code: at the preset, the window's low end and vdd
+  alter vset dc = 0.5
+  op
+  let il = i(vcp)*1e6
+  set il = $&il
+  destroy all
+  alter vset dc = $vddv
+  op
+  let it = i(vcp)*1e6
+  set it = $&it
+  destroy all
+  alter vset dc = 0.85
+  op
+  let ip = i(vcp)*1e6
+  set ip = $&ip
+  destroy all
+
+  * probe for the time step
+  tran 40p 50n 0 40p
+  meas tran tp1 when v(p3)=v(n3) rise=3 > /dev/null
+  meas tran tp2 when v(p3)=v(n3) rise=8 > /dev/null
+  let fprobe = 5/(tp2-tp1)
+  let tstep = 1/(50*fprobe)
+  let tstop = 42/fprobe
+  set tstep = $&tstep
+  set tstop = $&tstop
+  destroy all
+
+  * gain at 0.85 V +- 25 mV, both runs at one time step
+  alter vset dc = 0.825
+  tran $tstep $tstop 0 $tstep
+  meas tran t1 when v(p3)=v(n3) rise=10 > /dev/null
+  meas tran t2 when v(p3)=v(n3) rise=40 > /dev/null
+  let fdown = 30/(t2-t1)
+  set fdown = $&fdown
+  destroy all
+  alter vset dc = 0.875
+  tran $tstep $tstop 0 $tstep
+  meas tran t1 when v(p3)=v(n3) rise=10 > /dev/null
+  meas tran t2 when v(p3)=v(n3) rise=40 > /dev/null
+  let fup = 30/(t2-t1)
+  let kv = ln(fup/$fdown)/0.05
+  set kv = $&kv
+  destroy all
+  alter vset dc = 0.85
+
+  setplot const
+  let kvco[$b] = $kv
+  let icp[$b] = $ip
+  let icp_low[$b] = $il
+  let icp_top[$b] = $it
+end
+
+* FIGURES
+setplot const
+let gain = icp*1e-6*$rtot*kvco
+let ratio = gain/nominal
+let r_ohm = $rtot
+let rexp_ohm = $rexp
+let rmult_ohm = $rmult
+let icp_code7_ua = $icp7
+let ratio_min = vecmin(ratio)
+let ratio_max = vecmax(ratio)
+let icp_low_min_ua = vecmin(icp_low)
+let icp_top_max_ua = vecmax(icp_top)
+echo "r_ohm = $&r_ohm"
+echo "rexp_ohm = $&rexp_ohm"
+echo "rmult_ohm = $&rmult_ohm"
+echo "icp_code7_ua = $&icp_code7_ua"
+foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let k = kvco[$b]
+  let ic = icp[$b]
+  let g = gain[$b]
+  let r = ratio[$b]
+  let c = table[$b]
+  let il = icp_low[$b]
+  if $b lt 10
+    echo "code_b0{$b} = $&c"
+    echo "kvco_b0{$b} = $&k"
+    echo "icp_b0{$b}_ua = $&ic"
+    echo "icp_low_b0{$b}_ua = $&il"
+    echo "gain_b0{$b} = $&g"
+    echo "ratio_b0{$b} = $&r"
+  else
+    echo "code_b{$b} = $&c"
+    echo "kvco_b{$b} = $&k"
+    echo "icp_b{$b}_ua = $&ic"
+    echo "icp_low_b{$b}_ua = $&il"
+    echo "gain_b{$b} = $&g"
+    echo "ratio_b{$b} = $&r"
+  end
+end
+echo "ratio_min = $&ratio_min"
+echo "ratio_max = $&ratio_max"
+echo "icp_low_min_ua = $&icp_low_min_ua"
+echo "icp_top_max_ua = $&icp_top_max_ua"
+.endc
+.end
