@@ -69,10 +69,29 @@ lfix2 fix vctrl2 1e6
 * sets finds the real one.
 .option noopiter gminsteps=0
 .nodeset v(xv2i.tune_src)=0.3 v(xv2i.sense)=1.1 v(xv2i.tune_top)=1.4
+* Each analysis checks the V2I and, if it sits on a false point, runs once
+* more with gmin stepping in place of source stepping, or the other way round.
+* A second miss stops the run on an unknown vector.
 
 .control
 set num_threads=1
+set srcmode = 1
 op
+let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+if bad gt 0
+  if $srcmode eq 1
+    option gminsteps=1
+    set srcmode = 0
+  else
+    option gminsteps=0
+    set srcmode = 1
+  end
+  op
+  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+  if bad gt 0
+    print v2i_false_operating_point
+  end
+end
 let vddv = v(vdd)
 set vddv = $&vddv
 
@@ -99,6 +118,21 @@ alter vicp2 dc = $vddv
 alter vicp1 dc = $vddv
 alter vicp0 dc = $vddv
 op
+let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+if bad gt 0
+  if $srcmode eq 1
+    option gminsteps=1
+    set srcmode = 0
+  else
+    option gminsteps=0
+    set srcmode = 1
+  end
+  op
+  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+  if bad gt 0
+    print v2i_false_operating_point
+  end
+end
 let icp7 = i(vcp)*1e6
 set icp7 = $&icp7
 destroy all
@@ -140,27 +174,88 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * pump current at the table code: at the preset, the window's low end and vdd
   alter vset dc = 0.5
   op
+  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+  if bad gt 0
+    if $srcmode eq 1
+      option gminsteps=1
+      set srcmode = 0
+    else
+      option gminsteps=0
+      set srcmode = 1
+    end
+    op
+    let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+    if bad gt 0
+      print v2i_false_operating_point
+    end
+  end
   let il = i(vcp)*1e6
   set il = $&il
   destroy all
   alter vset dc = $vddv
   op
+  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+  if bad gt 0
+    if $srcmode eq 1
+      option gminsteps=1
+      set srcmode = 0
+    else
+      option gminsteps=0
+      set srcmode = 1
+    end
+    op
+    let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+    if bad gt 0
+      print v2i_false_operating_point
+    end
+  end
   let it = i(vcp)*1e6
   set it = $&it
   destroy all
   alter vset dc = 0.85
   op
+  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+  if bad gt 0
+    if $srcmode eq 1
+      option gminsteps=1
+      set srcmode = 0
+    else
+      option gminsteps=0
+      set srcmode = 1
+    end
+    op
+    let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+    if bad gt 0
+      print v2i_false_operating_point
+    end
+  end
   let ip = i(vcp)*1e6
   set ip = $&ip
   destroy all
 
-  * probe for the time step
+  * probe for the time step; the runs last 46 probe periods so that rise 40 comes
+  * even when the start is slow and 0.825 V runs slower than the probe
   tran 40p 50n 0 40p
+  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+  if bad gt 0
+    if $srcmode eq 1
+      option gminsteps=1
+      set srcmode = 0
+    else
+      option gminsteps=0
+      set srcmode = 1
+    end
+    tran 40p 50n 0 40p
+    let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+    if bad gt 0
+      print v2i_false_operating_point
+    end
+  end
   meas tran tp1 when v(p3)=v(n3) rise=3 > /dev/null
   meas tran tp2 when v(p3)=v(n3) rise=8 > /dev/null
   let fprobe = 5/(tp2-tp1)
   let tstep = 1/(50*fprobe)
-  let tstop = 42/fprobe
+  let tstop = 46/fprobe
   set tstep = $&tstep
   set tstop = $&tstop
   destroy all
@@ -168,6 +263,21 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * gain at 0.85 V +- 25 mV, both runs at one time step
   alter vset dc = 0.825
   tran $tstep $tstop 0 $tstep
+  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+  if bad gt 0
+    if $srcmode eq 1
+      option gminsteps=1
+      set srcmode = 0
+    else
+      option gminsteps=0
+      set srcmode = 1
+    end
+    tran $tstep $tstop 0 $tstep
+    let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+    if bad gt 0
+      print v2i_false_operating_point
+    end
+  end
   meas tran t1 when v(p3)=v(n3) rise=10 > /dev/null
   meas tran t2 when v(p3)=v(n3) rise=40 > /dev/null
   let fdown = 30/(t2-t1)
@@ -175,6 +285,21 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   destroy all
   alter vset dc = 0.875
   tran $tstep $tstop 0 $tstep
+  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+  if bad gt 0
+    if $srcmode eq 1
+      option gminsteps=1
+      set srcmode = 0
+    else
+      option gminsteps=0
+      set srcmode = 1
+    end
+    tran $tstep $tstop 0 $tstep
+    let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+    if bad gt 0
+      print v2i_false_operating_point
+    end
+  end
   meas tran t1 when v(p3)=v(n3) rise=10 > /dev/null
   meas tran t2 when v(p3)=v(n3) rise=40 > /dev/null
   let fup = 30/(t2-t1)

@@ -42,13 +42,32 @@ vm_dn ramp vcp_dn 0
 * tuning current. Source stepping from these node sets finds the real one.
 .option noopiter gminsteps=0
 .nodeset v(xv2i_up.tune_src)=0.3 v(xv2i_up.sense)=1.1 v(xv2i_up.tune_top)=1.4 v(xv2i_dn.tune_src)=0.3 v(xv2i_dn.sense)=1.1 v(xv2i_dn.tune_top)=1.4
+* Each analysis checks the V2I and, if it sits on a false point, runs once
+* more with gmin stepping in place of source stepping, or the other way round.
+* A second miss stops the run on an unknown vector.
 
 .control
 set num_threads=1
+set srcmode = 1
 foreach c 4 7 15
   alterparam code=$c
   reset
   tran 2n 4.6u 0 5n
+  let bad = (vecmin(v(xv2i_up.tune_src)) lt 0.05) + (vecmax(v(xv2i_up.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i_up.ibf) - v(ib_up))) gt 0.01) + (vecmin(v(xv2i_dn.tune_src)) lt 0.05) + (vecmax(v(xv2i_dn.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i_dn.ibf) - v(ib_dn))) gt 0.01)
+  if bad gt 0
+    if $srcmode eq 1
+      option gminsteps=1
+      set srcmode = 0
+    else
+      option gminsteps=0
+      set srcmode = 1
+    end
+    tran 2n 4.6u 0 5n
+    let bad = (vecmin(v(xv2i_up.tune_src)) lt 0.05) + (vecmax(v(xv2i_up.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i_up.ibf) - v(ib_up))) gt 0.01) + (vecmin(v(xv2i_dn.tune_src)) lt 0.05) + (vecmax(v(xv2i_dn.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i_dn.ibf) - v(ib_dn))) gt 0.01)
+    if bad gt 0
+      print v2i_false_operating_point
+    end
+  end
   let i_up = i(vm_up)*1e6
   let i_dn = i(vm_dn)*1e6
   let v_out = v(ramp)

@@ -62,15 +62,34 @@ vref vcp_ref 0 {vhold}
 * tuning current. Source stepping from these node sets finds the real one.
 .option noopiter gminsteps=0
 .nodeset v(xv2i.tune_src)=0.3 v(xv2i.sense)=1.1 v(xv2i.tune_top)=1.4 v(xv2i_ref.tune_src)=0.3 v(xv2i_ref.sense)=1.1 v(xv2i_ref.tune_top)=1.4
+* Each analysis checks the V2I and, if it sits on a false point, runs once
+* more with gmin stepping in place of source stepping, or the other way round.
+* A second miss stops the run on an unknown vector.
 
 .control
 set num_threads=1
+set srcmode = 1
 
 * LOWEST TABLE CODE AT THREE OUTPUT VOLTAGES
 foreach v 0.5 0.85 1.2
   alterparam vhold=$v
   reset
   tran 5p 170n 0 50p
+  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_main))) gt 0.01) + (vecmin(v(xv2i_ref.tune_src)) lt 0.05) + (vecmax(v(xv2i_ref.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i_ref.ibf) - v(ib_ref))) gt 0.01)
+  if bad gt 0
+    if $srcmode eq 1
+      option gminsteps=1
+      set srcmode = 0
+    else
+      option gminsteps=0
+      set srcmode = 1
+    end
+    tran 5p 170n 0 50p
+    let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_main))) gt 0.01) + (vecmin(v(xv2i_ref.tune_src)) lt 0.05) + (vecmax(v(xv2i_ref.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i_ref.ibf) - v(ib_ref))) gt 0.01)
+    if bad gt 0
+      print v2i_false_operating_point
+    end
+  end
   let q = integ(i(vm))
   let first = (time ge 48n) * (time le 52n)
   let last = (time ge 168n) * (time le 170n)
@@ -89,6 +108,21 @@ alterparam code=15
 alterparam vhold=0.85
 reset
 tran 5p 170n 0 50p
+let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_main))) gt 0.01) + (vecmin(v(xv2i_ref.tune_src)) lt 0.05) + (vecmax(v(xv2i_ref.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i_ref.ibf) - v(ib_ref))) gt 0.01)
+if bad gt 0
+  if $srcmode eq 1
+    option gminsteps=1
+    set srcmode = 0
+  else
+    option gminsteps=0
+    set srcmode = 1
+  end
+  tran 5p 170n 0 50p
+  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_main))) gt 0.01) + (vecmin(v(xv2i_ref.tune_src)) lt 0.05) + (vecmax(v(xv2i_ref.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i_ref.ibf) - v(ib_ref))) gt 0.01)
+  if bad gt 0
+    print v2i_false_operating_point
+  end
+end
 let q = integ(i(vm))
 let first = (time ge 48n) * (time le 52n)
 let last = (time ge 168n) * (time le 170n)
@@ -105,6 +139,21 @@ set power_15 = $&supply_uw
 alterparam vcontrol=0.5
 reset
 op
+let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_main))) gt 0.01) + (vecmin(v(xv2i_ref.tune_src)) lt 0.05) + (vecmax(v(xv2i_ref.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i_ref.ibf) - v(ib_ref))) gt 0.01)
+if bad gt 0
+  if $srcmode eq 1
+    option gminsteps=1
+    set srcmode = 0
+  else
+    option gminsteps=0
+    set srcmode = 1
+  end
+  op
+  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_main))) gt 0.01) + (vecmin(v(xv2i_ref.tune_src)) lt 0.05) + (vecmax(v(xv2i_ref.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i_ref.ibf) - v(ib_ref))) gt 0.01)
+  if bad gt 0
+    print v2i_false_operating_point
+  end
+end
 let sink_low = @m.xcp.xmsk.msky130_fd_pr__nfet_01v8[id]*1e6
 set sink_low = $&sink_low
 let vddv = v(vdd)
@@ -112,6 +161,21 @@ set vddv = $&vddv
 alterparam vcontrol=$vddv
 reset
 op
+let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_main))) gt 0.01) + (vecmin(v(xv2i_ref.tune_src)) lt 0.05) + (vecmax(v(xv2i_ref.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i_ref.ibf) - v(ib_ref))) gt 0.01)
+if bad gt 0
+  if $srcmode eq 1
+    option gminsteps=1
+    set srcmode = 0
+  else
+    option gminsteps=0
+    set srcmode = 1
+  end
+  op
+  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_main))) gt 0.01) + (vecmin(v(xv2i_ref.tune_src)) lt 0.05) + (vecmax(v(xv2i_ref.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i_ref.ibf) - v(ib_ref))) gt 0.01)
+  if bad gt 0
+    print v2i_false_operating_point
+  end
+end
 let sink_top = @m.xcp.xmsk.msky130_fd_pr__nfet_01v8[id]*1e6
 set sink_top = $&sink_top
 
@@ -133,6 +197,21 @@ foreach w 2n 10n
   alterparam width=$w
   reset
   tran 5p 125n 0 50p
+  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_main))) gt 0.01) + (vecmin(v(xv2i_ref.tune_src)) lt 0.05) + (vecmax(v(xv2i_ref.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i_ref.ibf) - v(ib_ref))) gt 0.01)
+  if bad gt 0
+    if $srcmode eq 1
+      option gminsteps=1
+      set srcmode = 0
+    else
+      option gminsteps=0
+      set srcmode = 1
+    end
+    tran 5p 125n 0 50p
+    let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_main))) gt 0.01) + (vecmin(v(xv2i_ref.tune_src)) lt 0.05) + (vecmax(v(xv2i_ref.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i_ref.ibf) - v(ib_ref))) gt 0.01)
+    if bad gt 0
+      print v2i_false_operating_point
+    end
+  end
   let q = integ(i(vm))
   let before = (time ge 4n) * (time le 5n)
   let after = (time ge 124n) * (time le 125n)

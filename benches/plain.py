@@ -82,6 +82,8 @@ def main():
     parser.add_argument("decks", nargs="+", help="bench decks to run")
     parser.add_argument("--jobs", type=int, default=1, help="simulations at once")
     parser.add_argument("--folder", default=str(ROOT / "build/plain"), help="where the runs go")
+    parser.add_argument("--only", action="append", default=[], metavar="PROCESS:TEMP",
+                        help="run only these conditions, for example ss:-40 (repeatable)")
     arguments = parser.parse_args()
     netlists = sorted((ROOT / "build/netlist").glob("*.spice"))
     if not netlists:
@@ -92,7 +94,11 @@ def main():
     if missing:
         parser.error(f"no such deck: {', '.join(missing)}")
 
-    jobs = [(deck, *condition) for deck in arguments.decks for condition in CONDITIONS]
+    conditions = [condition for condition in CONDITIONS
+                  if not arguments.only or f"{condition[0]}:{condition[2]}" in arguments.only]
+    if not conditions:
+        parser.error(f"no condition matches {', '.join(arguments.only)}")
+    jobs = [(deck, *condition) for deck in arguments.decks for condition in conditions]
     failed = []
 
     def one(job):

@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 120 -930 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 120 -870 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 -900 0 0 {name=l3 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 120 -900 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {4 units take ib} 240 -910 0 0 0.2 0.2 {}
+T {4 units take iref, itail / 11.65 from the V2I} 240 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -740 0 0 {name=MDB
 L=2
 W=2
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 120 -770 0 1 {name=l5 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 120 -710 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 -740 0 0 {name=l7 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 120 -740 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {8 units always on, units of W 2 / L 2, 2.5 uA each} 240 -750 0 0 0.2 0.2 {}
+T {8 units always on, units of W 2 / L 2, iref / 4 each} 240 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -580 0 0 {name=MD0
 L=2
 W=2
@@ -656,6 +656,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+T {4 units on iref: no other bias reaches the pump, and the cascode drops scale with Icp} 240 410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 390 0 1 {name=l136 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 120 450 0 1 {name=l137 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 420 0 0 {name=l138 sig_type=std_logic lab=iref}
@@ -724,7 +725,7 @@ C {devices/lab_pin.sym} 1020 190 0 1 {name=l151 sig_type=std_logic lab=fold1}
 C {devices/lab_pin.sym} 1020 130 0 1 {name=l152 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 160 0 0 {name=l153 sig_type=std_logic lab=pcas_top}
 C {devices/lab_pin.sym} 1020 160 0 1 {name=l154 sig_type=std_logic lab=vdd}
-T {copies of MPCB, 10 uA each} 1140 150 0 0 0.2 0.2 {}
+T {copies of MPCB, iref each} 1140 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 160 0 0 {name=MOP2
 L=2
 W=32
@@ -834,7 +835,7 @@ C {devices/lab_pin.sym} 1170 710 0 1 {name=l175 sig_type=std_logic lab=ota_tail}
 C {devices/lab_pin.sym} 1170 770 0 1 {name=l176 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1130 740 0 0 {name=l177 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1170 740 0 1 {name=l178 sig_type=std_logic lab=vss}
-T {10 uA tail} 1290 730 0 0 0.2 0.2 {}
+T {iref tail} 1290 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 440 0 0 {name=MON1
 L=4
 W=2

@@ -28,35 +28,35 @@ The codes were chosen from scratch runs of the same three measurements at the fi
 
 | corner | R (Ω) | Icp at icp 7 (µA) | ratio, lowest (band) | ratio, highest (band) |
 |---|---|---|---|---|
-| tt | 4000 | 149.8 | 0.959 (15) | 1.058 (10) |
-| slow | 4515 | 128.1 | 0.761 (15) | 0.914 (5) |
-| fast | 3454 | 187.0 | 1.058 (15) | 1.166 (10) |
-| slow_cold | 4632 | 124.5 | 0.985 (9) | 1.282 (0) |
-| fast_hot | 3414 | 189.3 | 0.703 (15) | 0.814 (10) |
+| tt | 4000 | 149.8 | 0.959 (15) | 1.059 (10) |
+| slow | 4514 | 128.1 | 0.761 (15) | 0.913 (5) |
+| fast | 3454 | 187.0 | 1.058 (15) | 1.165 (10) |
+| slow_cold | 4632 | 124.5 | 0.988 (9) | 1.283 (0) |
+| fast_hot | 3413 | 189.3 | 0.703 (15) | 0.814 (10) |
 
 | band | Kvco/f tt | Icp tt (µA) | ratio tt | ratio slow | ratio fast | ratio slow_cold | ratio fast_hot |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.387 | 120.2 | 1.001 | 0.848 | 1.110 | 1.282 | 0.737 |
-| 1 | 0.385 | 120.2 | 0.995 | 0.849 | 1.102 | 1.268 | 0.734 |
-| 2 | 0.381 | 120.2 | 0.985 | 0.844 | 1.094 | 1.248 | 0.731 |
-| 3 | 0.379 | 120.2 | 0.979 | 0.844 | 1.086 | 1.211 | 0.724 |
-| 4 | 0.378 | 120.2 | 0.977 | 0.849 | 1.079 | 1.180 | 0.728 |
-| 5 | 0.375 | 130.1 | 1.048 | 0.914 | 1.151 | 1.202 | 0.781 |
-| 6 | 0.370 | 130.1 | 1.035 | 0.908 | 1.134 | 1.126 | 0.775 |
-| 7 | 0.364 | 130.1 | 1.019 | 0.893 | 1.113 | 1.040 | 0.768 |
-| 8 | 0.365 | 130.1 | 1.021 | 0.899 | 1.124 | 1.032 | 0.773 |
-| 9 | 0.358 | 130.1 | 1.001 | 0.872 | 1.100 | 0.985 | 0.764 |
-| 10 | 0.352 | 139.9 | 1.058 | 0.910 | 1.166 | 1.055 | 0.814 |
-| 11 | 0.344 | 139.9 | 1.035 | 0.872 | 1.147 | 1.065 | 0.801 |
+| 0 | 0.388 | 120.2 | 1.002 | 0.848 | 1.110 | 1.283 | 0.737 |
+| 1 | 0.385 | 120.2 | 0.996 | 0.848 | 1.102 | 1.270 | 0.734 |
+| 2 | 0.381 | 120.2 | 0.985 | 0.844 | 1.094 | 1.249 | 0.731 |
+| 3 | 0.379 | 120.2 | 0.979 | 0.844 | 1.087 | 1.212 | 0.724 |
+| 4 | 0.378 | 120.2 | 0.978 | 0.849 | 1.079 | 1.180 | 0.728 |
+| 5 | 0.375 | 130.1 | 1.049 | 0.913 | 1.151 | 1.200 | 0.781 |
+| 6 | 0.370 | 130.1 | 1.035 | 0.908 | 1.135 | 1.125 | 0.775 |
+| 7 | 0.363 | 130.1 | 1.017 | 0.894 | 1.113 | 1.040 | 0.768 |
+| 8 | 0.365 | 130.1 | 1.022 | 0.897 | 1.124 | 1.032 | 0.774 |
+| 9 | 0.359 | 130.1 | 1.003 | 0.872 | 1.100 | 0.988 | 0.764 |
+| 10 | 0.352 | 139.9 | 1.059 | 0.910 | 1.165 | 1.057 | 0.814 |
+| 11 | 0.344 | 139.9 | 1.035 | 0.872 | 1.147 | 1.068 | 0.801 |
 | 12 | 0.344 | 139.9 | 1.036 | 0.859 | 1.147 | 1.132 | 0.802 |
-| 13 | 0.341 | 139.9 | 1.026 | 0.836 | 1.135 | 1.175 | 0.786 |
+| 13 | 0.341 | 139.9 | 1.026 | 0.836 | 1.135 | 1.177 | 0.786 |
 | 14 | 0.344 | 130.1 | 0.962 | 0.775 | 1.061 | 1.153 | 0.722 |
 | 15 | 0.343 | 130.1 | 0.959 | 0.761 | 1.058 | 1.189 | 0.703 |
 
-Every band holds at tt, slow and fast with at least 8 % to spare (band 15 at slow, band 10 at fast). At the crossings one case is out and two are at the edge:
+Every band holds at tt, slow and fast with at least 8 % to spare (band 15 at slow, band 10 at fast). At the crossings two cases are out and one is at the edge:
 
-- band 0 at slow_cold reads × 1.282, 1 % over. No ratio uses band 0 there: it reaches only 261 MHz at vctrl = 1.2 V (a scratch run of the V2I, ring and output buffer);
-- band 1 at slow_cold (× 1.268) and band 15 at fast_hot (× 0.703) are inside by less than a rounding step. Neither is used there: band 1 reaches 278 MHz at 1.2 V at slow_cold, and band 15 runs at 1288 MHz at 0.5 V at fast_hot (the same scratch runs).
+- bands 0 and 1 at slow_cold read × 1.283 and × 1.270, 1.0 and 0.02 % over (× 1.268 for band 1 in an earlier run of the same deck, so it sits on the edge). No ratio uses them there: they reach only 261 and 278 MHz at vctrl = 1.2 V (scratch runs of the V2I, ring and output buffer);
+- band 15 at fast_hot reads × 0.703, inside by less than a rounding step. No ratio uses it there either: it runs at 1288 MHz at 0.5 V (the same scratch runs).
 
 Across the five corners the gain of one band spreads by × 1.69 to × 1.74 in bands 0, 1, 2 and 15, against × 1.81 for the window, and a code step is × 1.07 to × 1.09 there, so no static table can leave room for rounding in those bands. The ratio holds process well: at one temperature the gain of a band moves by × 1.17 at most between ss and ff (slow against fast_hot at 125 °C, slow_cold against fast at -40 °C). It does not hold temperature: from slow to slow_cold the gain of a band rises by × 1.13 to × 1.56, and from fast_hot to fast (which also changes the supply from 1.71 to 1.89 V) by × 1.43 to × 1.51. Two terms move with it, both outside the ratio:
 
@@ -82,3 +82,5 @@ The largest Icp the table can emit is icp 6 with the V2I at vctrl = vdd: 293.6 �
 | fast_hot | 244.2 | 537 / 858 | 1.49 | -1.52 | 92 / 150 |
 
 qerr is the charge into the filter over the train, less three times Icp times the width, as a share of the latter. With an ideal follower the same train gives 2.08 and -0.90 % at tt (cp-dump-follower.md), so what is left is the pump's switching and its output resistance, not the follower.
+
+The pump itself carries the largest current within its compliance. `make bench-cp-match` ramps vcp from 0.45 V to vdd − 0.45 V at icp 15 and 0.85 V, where Icp is 189 to 287 µA, and the current moves by at most 1.83 % (compliance_icp15_pct) at tt, slow, fast and slow_cold, and by 4.0 % at fast_hot at 287 µA, above the 244 µA the table can emit there.

@@ -7,9 +7,9 @@ Attempts, with the gains from `make bench-cp-gain` at the five corners (the firs
 | table | gain ratio, lowest to highest over 80 band-corner pairs | lowest Icp at 0.5 V (µA), corner |
 |---|---|---|
 | icp 7 in every band | 0.81 (band 15, fast_hot) to 1.60 (band 0, slow_cold) | 94.4, slow_cold |
-| codes for the gain window (kept): 4 4 4 4 4 5 5 5 5 5 6 6 6 6 5 5 | 0.703 (band 15, fast_hot) to 1.282 (band 0, slow_cold) | 75.8, slow_cold |
+| codes for the gain window (kept): 4 4 4 4 4 5 5 5 5 5 6 6 6 6 5 5 | 0.703 (band 15, fast_hot) to 1.283 (band 0, slow_cold) | 75.8, slow_cold |
 | codes for the floor at slow_cold: icp 11 in every band | up to about × 2.0 at slow_cold (band 0), × 1.4 to × 1.5 in bands 7 to 10 | 120.1, slow_cold |
 
 We kept the gain window, which holds the specification's bandwidth row, and leave the floor open. The floor came from the mismatch budget (σ of the offset grows as Icp falls), so the pump and multiplier bench's 20 samples must run at the lowest Icp this table gives at its corner, 75.8 µA at 0.5 V at slow_cold and 95.4 µA at tt.
 
-With the kept table band 0 at slow_cold is 1 % over the window, and bands 1 at slow_cold and 15 at fast_hot are inside by less than a rounding step. None of the three is used by any ratio at its corner. What leaves no room is temperature, which the ratio does not cancel: the ring's α rises at cold in the low bands, and the native tuning device's 1/gm is about 1.4 times R_v2i, so the V2I's transconductance falls by a quarter from slow_cold to slow. The loop-gain note has the figures.
+With the kept table bands 0 and 1 at slow_cold are 1.0 and 0.02 % over the window, and band 15 at fast_hot is inside by less than a rounding step. None of the three is used by any ratio at its corner. What leaves no room is temperature, which the ratio does not cancel: the ring's α rises at cold in the low bands, and the native tuning device's 1/gm is about 1.4 times R_v2i, so the V2I's transconductance falls by a quarter from slow_cold to slow. The loop-gain note has the figures.
