@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l32 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l35 sig_type=std_logic lab=ibf}
-T {W 2.8 L 2: the part of I_fix that follows ib, sized with MFX for a held band within about 3 % over temperature} 840 -20 0 0 0.2 0.2 {}
+T {W 2.8 L 2: the part of I_fix that follows ib, sized with MFX for a held band within about 3 % over temperature on a flat xhigh_po (8 to 14 % on the plain models)} 840 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 160 0 0 {name=MPU
 L=8
 W=0.42

@@ -8,7 +8,7 @@ a ratio of like poly resistors and of currents from one source. The table correc
 
 | figure | tt | slow | fast | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|
-| itail / iref at 0.85 V | 11.66 | 11.79 | 11.52 | 11.88 | 11.50 | `make bench-ring-v2i` (itail_per_iref_mid; it moves under 0.3 % from 0.5 V to vdd) |
+| itail / iref at 0.85 V | 11.66 | 11.79 | 11.52 | 11.88 | 11.50 | `make bench-ring-v2i` (itail_per_iref_mid; it moves by under 0.7 % from 0.5 V to vdd) |
 | Icp at icp 7, 0.85 V (µA), up / dn | 149.8 / 150.2 | 128.1 / 128.8 | 187.0 / 187.0 | 124.5 / 125.0 | 189.2 / 189.6 | `make bench-cp-match` |
 | up/down mismatch over vcp 0.5 to 1.2 V, icp 4 and 7 (%) | 0.69 | 1.23 | 0.28 | 0.72 | 1.47 | same (mismatch_pct) |
 
@@ -64,6 +64,8 @@ Across the five corners the gain of one band spreads by × 1.69 to × 1.74 in ba
 - the V2I's transconductance is only partly set by R_v2i. The native tuning device's 1/gm is about 1.4 times R_v2i (d itail / d vctrl at 0.85 V is 70.2 µS at tt against 2.2 / 13 kΩ = 169 µS), so the tuning gain follows the device's mobility: 70.7 µS at slow_cold and 52.6 µS at slow (`make bench-ring-v2i`, kvi_per_v × itail_mid_ua).
 
 A V2I degenerated well beyond 1/gm would take out the second term, but it would also move the held band over temperature (see v2i-temperature.md), so it is left for the V2I's next revision.
+
+Through signoff xhigh_po is flat over temperature. On the kit's plain models, where it falls by 20 % from -40 to 125 °C, the gain at tt runs from × 1.25 to × 1.36 cold to × 0.66 to × 0.75 hot (plain-models.md), so until R_v2i alone sets the V2I's transconductance the ratio does not cancel the resistor either.
 
 ## Icp at the window's low end
 

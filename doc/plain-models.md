@@ -37,3 +37,25 @@ lpf_preset as it stands here, where the preset level is a code current from the 
 Code 8 reads 0.52 to 0.60 V cold and 1.35 to 1.42 V hot, against 0.85 V. When hot the upper codes run into the driver's headroom (the step shrinks to 8 to 10 mV), and the strength test, which forces vctrl 0.6 V above the level, then lands above the supply, so its sink figure means nothing there.
 
 ## Loop gain
+
+cp_gain at the table's codes, as in the loop-gain note (ratio to 150 µA × 4 kΩ × 0.31 /V):
+
+| run | R (Ω) | Icp at icp 7 (µA) | Kvco/f band 0, 8, 15 | ratio band 0, 8, 15 | ratio, lowest to highest (band) | Icp at 0.5 V, lowest (µA) |
+|---|---|---|---|---|---|---|
+| tt, -40 °C | 4382 | 134.5 | 0.505, 0.475, 0.462 | 1.285, 1.308, 1.271 | 1.253 (4) to 1.355 (10) | 82.1 |
+| tt, 125 °C | 3405 | 158.4 | 0.293, 0.282, 0.260 | 0.681, 0.710, 0.656 | 0.656 (15) to 0.751 (10) | 106.0 |
+| ss, -40 °C | 4341 | 116.2 | 0.544, 0.438, 0.452 | 1.185, 1.031, 1.065 | 0.992 (9) to 1.185 (0), band 7 missing | 71.6 |
+| ss, 125 °C | 3453 | 139.0 | 0.302, 0.279, 0.239 | 0.627, 0.626, 0.536 | 0.536 (15) to 0.659 (5) | 94.7 |
+| ff, 1.89 V, -40 °C | 4426 | 152.4 | 0.487, 0.463, 0.428 | 1.416, 1.457, 1.347 | 1.347 (15) to 1.519 (10) | 92.9 |
+| ff, 1.71 V, 125 °C | 3473 | 173.0 | 0.293, 0.287, 0.263 | 0.761, 0.805, 0.738 | 0.738 (15) to 0.849 (10) | 114.7 |
+
+The resistor does not cancel out. R falls by 22 % from -40 to 125 °C, and Icp rises by 18 % at tt, but Kvco/f falls by 41 to 44 %, because the V2I's transconductance is set only partly by R_v2i (the tuning device's 1/gm is about 1.4 times R_v2i) and because I_fix, which follows the bias and with it the bias resistor, takes a larger share of itail when hot. The gain at tt therefore runs from × 1.25 to × 1.36 cold to × 0.66 to × 0.75 hot, at ss from × 0.99 to × 1.19 to × 0.54 to × 0.66, and at ff from × 1.35 to × 1.52 to × 0.74 to × 0.85. No static table holds that, and the gain window is met through signoff only because the resistor is flat there. Cancelling R needs a V2I whose tuning transconductance is set by R_v2i alone and an I_fix that does not follow the bias resistor, which is the same change the held band needs (v2i-temperature.md).
+
+## Runs and failures
+
+The make target ran once, with every bench as committed then. Its first pass failed three of the eighteen runs:
+
+- cp_gain at tt and ss, -40 °C: the operating point put the V2I on its false point with no tuning current (the filtered bias line ibf sat 0.26 V under ib), so the ring did not start and the probe's measures failed. The pump benches now check the V2I after every analysis and run it once more with the other stepping method (cp-v2i-operating-point.md). tt, -40 °C then ran through. ss, -40 °C ran all 48 transients, but band 7's pair stopped at 1.3 ps with a time step too small on the internal node of the filter's resistor, so band 7 is missing from that row and its printed Kvco/f is band 6's, which a failed measure keeps;
+- cp_gain at ff, -40 °C had not finished after 39 CPU-minutes, against about 20 for the others, and was stopped. Its second run, with the check, finished in about 35 CPU-minutes and is in the table above.
+
+The reruns were made with `python3 benches/plain.py --only PROCESS:TEMP benches/cp_gain.sp`, which runs the same wrapper on the named conditions. They used cp_gain before its transients were lengthened from 42 to 46 probe periods.
