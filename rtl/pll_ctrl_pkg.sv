@@ -70,10 +70,10 @@ package pll_ctrl_pkg;
   localparam logic [3:0] BAND_RESET = 4'd8;
 
   // PUMP CODE PER BAND
-  // The codes hold the loop gain constant from band to band, and these are placeholders until the codes
-  // measured on the transistor blocks replace them. Icarus 13 takes no array parameter, so the table is
-  // one vector with band b in bits 4b+3:4b, and band 15 is listed first.
-  localparam logic [63:0] ICP_TABLE = {4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7};
+  // Pump code by band, so that Icp·R·Kvco/f holds from band to band at the preset (make bench-cp-gain at
+  // tt, slow, fast, slow_cold and fast_hot). Icarus 13 takes no array parameter, so the table is one
+  // vector with band b in bits 4b+3:4b, and band 15 is listed first.
+  localparam logic [63:0] ICP_TABLE = {4'd5, 4'd5, 4'd6, 4'd6, 4'd6, 4'd6, 4'd5, 4'd5, 4'd5, 4'd5, 4'd5, 4'd4, 4'd4, 4'd4, 4'd4, 4'd4};
 
   localparam logic [3:0] ICP_RESET = ICP_TABLE[4*BAND_RESET +: 4];
 

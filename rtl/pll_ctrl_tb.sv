@@ -155,7 +155,7 @@ module pll_ctrl_tb;
     read_reg(ADDR_CTRL, value);      check(value == 16'h0020, "CTRL after reset reads N = 16, disabled");
     read_reg(ADDR_MON_WINDOW, value); check(value == 16'd32, "MON_WINDOW after reset reads 32");
     read_reg(ADDR_MON_MAX, value);   check(value == 16'd4095, "MON_MAX after reset reads 4095");
-    read_reg(ADDR_STATUS, value);    check(value == 16'h7800, "STATUS after reset reads band 8, icp 7");
+    read_reg(ADDR_STATUS, value);    check(value == {ICP_RESET, BAND_RESET, 8'h00}, "STATUS after reset reads band 8 and its table code");
 
     // COLD START, N = 30, 16, 23
     for (int i = 0; i < 3; i++) begin
