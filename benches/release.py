@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Figures of the lpf release bench from the waveforms that its deck wrote."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+COLUMNS = ["v(preset1)", "v(vctrl1)", "v(vcp1)", "v(vctrl2)", "i(vcharge)", "v(boost3)", "v(vctrl3)"]
+BEFORE = 2e-9                   # the level is read this long before the logic edge
+AFTERS = {"": 200e-9, "_1us": 1e-6}
+
+
+def falling_edge(time, logic, vdd, name):
+    """Time of the one falling edge of a logic waveform, at half the supply."""
+    edges = measure.crossings(time, logic, vdd / 2, rising=False)
+    if edges.size != 1:
+        raise measure.MeasureError(f"{name} falls {edges.size} times, not once")
+    return float(edges[0])
+
+
+def excursion(time, value, start, stop, level):
+    """The largest departure from level between start and stop, with its sign."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"fewer than two points between {start:.4e} s and {stop:.4e} s")
+    departure = value[inside] - level
+    return float(departure[np.argmax(np.abs(departure))])
+
+
+def at(time, value, moment):
+    """Value at a moment inside the run, linearly interpolated."""
+    if not time[0] <= moment <= time[-1]:
+        raise measure.MeasureError(f"{moment:.4e} s lies outside the run ({time[0]:.4e} to {time[-1]:.4e} s)")
+    return float(np.interp(moment, time, value))
+
+
+def charge(time, current):
+    """Charge delivered by a current waveform, by the trapezoid rule."""
+    return float(np.sum(np.diff(time) * (current[1:] + current[:-1]) / 2))
+
+
+def figures(waves, vdd):
+    """Release and boost figures in mV and pC, from the columns that the deck wrote."""
+    time = waves["time"]
+    release = falling_edge(time, waves["v(preset1)"], vdd, "preset")
+    level = at(time, waves["v(vctrl1)"], release - BEFORE)
+    found = {
+        "release_level_mv": level * 1e3,
+        "release_peak_mv": excursion(time, waves["v(vctrl1)"], release, release + AFTERS["_1us"], level) * 1e3,
+    }
+    for suffix, after in AFTERS.items():
+        found[f"release_step{suffix}_mv"] = (at(time, waves["v(vctrl1)"], release + after) - level) * 1e3
+        found[f"release_step_vcp{suffix}_mv"] = (at(time, waves["v(vcp1)"], release + after) - level) * 1e3
+
+    # The twin's known charge, against the answer that it leaves at the same moment, scales the step.
+    known = charge(time, waves["i(vcharge)"])
+    answer = at(time, waves["v(vctrl2)"], release + AFTERS["_1us"]) - at(time, waves["v(vctrl1)"], release + AFTERS["_1us"])
+    if known <= 0 or answer * known <= 0:
+        raise measure.MeasureError(f"a charge of {known:.3e} C moved vctrl by {answer:.3e} V: no scale for the step")
+    found["release_charge_pc"] = found["release_step_1us_mv"] * 1e-3 * known / answer * 1e12
+
+    fall = falling_edge(time, waves["v(boost3)"], vdd, "boost")
+    if fall < release + AFTERS["_1us"]:
+        raise measure.MeasureError("boost falls less than 1 us after the release")
+    before = at(time, waves["v(vctrl3)"], fall - BEFORE)
+    found["boost_peak_mv"] = excursion(time, waves["v(vctrl3)"], fall, fall + AFTERS["_1us"], before) * 1e3
+    for suffix, after in AFTERS.items():
+        found[f"boost_step{suffix}_mv"] = (at(time, waves["v(vctrl3)"], fall + after) - before) * 1e3
+    return found
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"release: {missing.args[0]} is not set: run this through signoff, which sets it", file=sys.stderr)
+        return 1
+    try:
+        found = figures(measure.read_wrdata(folder / "release.data", COLUMNS), vdd)
+    except measure.MeasureError as error:
+        print(f"release: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
