@@ -82,7 +82,7 @@ set wr_vecnames
 set wr_singlescale
 option numdgt=9
 tran 0.1n 3.2u 0 1n
-wrdata release.data v(preset1) v(vctrl1) v(vcp1) v(vctrl2) i(vcharge) v(boost3) v(vctrl3) v(vcp3) v(xdut1.a) v(xdut1.b)
+wrdata release.data v(preset1) v(vctrl1) v(vcp1) v(vctrl2) i(vcharge) v(boost3) v(vctrl3) v(xdut3.b) v(vcp3) v(xdut1.a) v(xdut1.b)
 .endc
 
 .end

@@ -9,7 +9,7 @@ import numpy as np
 
 import measure
 
-COLUMNS = ["v(preset1)", "v(vctrl1)", "v(vcp1)", "v(vctrl2)", "i(vcharge)", "v(boost3)", "v(vctrl3)"]
+COLUMNS = ["v(preset1)", "v(vctrl1)", "v(vcp1)", "v(vctrl2)", "i(vcharge)", "v(boost3)", "v(vctrl3)", "v(xdut3.b)"]
 BEFORE = 2e-9                   # the level is read this long before the logic edge
 AFTERS = {"": 200e-9, "_1us": 1e-6}
 
@@ -70,6 +70,8 @@ def figures(waves, vdd):
     found["boost_peak_mv"] = excursion(time, waves["v(vctrl3)"], fall, fall + AFTERS["_1us"], before) * 1e3
     for suffix, after in AFTERS.items():
         found[f"boost_step{suffix}_mv"] = (at(time, waves["v(vctrl3)"], fall + after) - before) * 1e3
+    bottom = waves["v(xdut3.b)"]
+    found["boost_b_step_1us_mv"] = (at(time, bottom, fall + AFTERS["_1us"]) - at(time, bottom, fall - BEFORE)) * 1e3
     return found
 
 

@@ -27,7 +27,7 @@ def waves(kick=0.3, step=2e-3, boost=-40e-3, answer=1.2e-3):
     vctrl sits at 0.85 V, rises by kick within 4 ns of the release, and the kick decays with 10 ns
     while vctrl settles to step with 30 ns.
     The twin is answer higher from 150 ns on, after 10 uA for 50 ns (0.5 pC). The boost set
-    falls by boost with 40 ns, 2.1 us in.
+    falls by boost with 40 ns, 2.1 us in, and its node B by 1.1 times as much.
     """
     time = np.concatenate((np.arange(0, 3.2e-6, 0.5e-9), [3.2e-6]))
     after = np.clip(time - RELEASE, 0, None)
@@ -45,6 +45,7 @@ def waves(kick=0.3, step=2e-3, boost=-40e-3, answer=1.2e-3):
         "i(vcharge)": current,
         "v(boost3)": logic_fall(time, FALL),
         "v(vctrl3)": 0.9 + boost * (1 - np.exp(-later / 40e-9)),
+        "v(xdut3.b)": 0.56 + 1.1 * boost * (1 - np.exp(-later / 5e-9)),
     }
 
 
@@ -59,6 +60,7 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(found["release_charge_pc"], 0.5 * 2.0 / 1.2, delta=0.02)
         self.assertAlmostEqual(found["boost_step_1us_mv"], -40, delta=0.01)
         self.assertAlmostEqual(found["boost_peak_mv"], -40, delta=0.01)
+        self.assertAlmostEqual(found["boost_b_step_1us_mv"], -44, delta=0.01)
 
     def test_signs_follow_the_waves(self):
         found = release.figures(waves(kick=-0.1, step=-3e-3, boost=25e-3), VDD)
@@ -66,6 +68,7 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(found["release_step_1us_mv"], -3.0, delta=0.01)
         self.assertAlmostEqual(found["release_charge_pc"], -0.5 * 3.0 / 1.2, delta=0.02)
         self.assertAlmostEqual(found["boost_step_1us_mv"], 25, delta=0.01)
+        self.assertAlmostEqual(found["boost_b_step_1us_mv"], 27.5, delta=0.01)
 
     def test_larger_departure_wins_in_either_order(self):
         time = np.linspace(0, 1, 101)
