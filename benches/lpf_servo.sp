@@ -33,6 +33,9 @@ rv2i sv2i 0 20k
 * run away with it at a node that hangs on such resistors. The plain Newton start is
 * skipped in favour of gmin stepping.
 .option noopiter
+* vcp floats on R and R3 here, and gmin stepping alone ended with vcp at -43 V once the
+* driver sat behind its release switch, so Newton starts the filter nodes at the level.
+.nodeset v(vcp)=0.85 v(xdut.a)=0.85
 
 .control
 set num_threads=1

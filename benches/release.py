@@ -38,9 +38,9 @@ def at(time, value, moment):
     return float(np.interp(moment, time, value))
 
 
-def charge(time, current):
-    """Charge delivered by a current waveform, by the trapezoid rule."""
-    return float(np.sum(np.diff(time) * (current[1:] + current[:-1]) / 2))
+def area(time, value):
+    """Integral of a waveform over its time span, by the trapezoid rule."""
+    return float(np.sum(np.diff(time) * (value[1:] + value[:-1]) / 2))
 
 
 def figures(waves, vdd):
@@ -56,8 +56,15 @@ def figures(waves, vdd):
         found[f"release_step{suffix}_mv"] = (at(time, waves["v(vctrl1)"], release + after) - level) * 1e3
         found[f"release_step_vcp{suffix}_mv"] = (at(time, waves["v(vcp1)"], release + after) - level) * 1e3
 
+    # The oscillator integrates vctrl, so the area is what the release costs in phase.
+    end = release + AFTERS["_1us"]
+    at(time, waves["v(vctrl1)"], end)
+    inside = (time > release) & (time < end)
+    span = np.concatenate(([release], time[inside], [end]))
+    found["release_area_mv_ns"] = area(span, np.interp(span, time, waves["v(vctrl1)"]) - level) * 1e12
+
     # The twin's known charge, against the answer that it leaves at the same moment, scales the step.
-    known = charge(time, waves["i(vcharge)"])
+    known = area(time, waves["i(vcharge)"])
     answer = at(time, waves["v(vctrl2)"], release + AFTERS["_1us"]) - at(time, waves["v(vctrl1)"], release + AFTERS["_1us"])
     if known <= 0 or answer * known <= 0:
         raise measure.MeasureError(f"a charge of {known:.3e} C moved vctrl by {answer:.3e} V: no scale for the step")

@@ -57,6 +57,7 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(found["release_step_1us_mv"], 2.0, delta=0.01)
         self.assertAlmostEqual(found["release_step_mv"], 2.0, delta=0.01)
         self.assertAlmostEqual(found["release_step_vcp_1us_mv"], 1.0, delta=0.01)
+        self.assertAlmostEqual(found["release_area_mv_ns"], 300 * (2 + 10) + 2.0 * (1000 - 30), delta=30)
         self.assertAlmostEqual(found["release_charge_pc"], 0.5 * 2.0 / 1.2, delta=0.02)
         self.assertAlmostEqual(found["boost_step_1us_mv"], -40, delta=0.01)
         self.assertAlmostEqual(found["boost_peak_mv"], -40, delta=0.01)
@@ -66,6 +67,7 @@ class Figures(unittest.TestCase):
         found = release.figures(waves(kick=-0.1, step=-3e-3, boost=25e-3), VDD)
         self.assertAlmostEqual(found["release_peak_mv"], -100, delta=1)
         self.assertAlmostEqual(found["release_step_1us_mv"], -3.0, delta=0.01)
+        self.assertAlmostEqual(found["release_area_mv_ns"], -100 * (2 + 10) - 3.0 * (1000 - 30), delta=30)
         self.assertAlmostEqual(found["release_charge_pc"], -0.5 * 3.0 / 1.2, delta=0.02)
         self.assertAlmostEqual(found["boost_step_1us_mv"], 25, delta=0.01)
         self.assertAlmostEqual(found["boost_b_step_1us_mv"], 27.5, delta=0.01)
@@ -80,10 +82,11 @@ class Figures(unittest.TestCase):
         value[20], value[60] = 0.5, -0.3
         self.assertEqual(release.excursion(time, value, 0, 1, 0), 0.5)
 
-    def test_charge_of_a_pulse(self):
+    def test_area_of_a_pulse(self):
         time = np.linspace(0, 100e-9, 1001)
         current = np.where((time >= 10e-9) & (time <= 60e-9), 10e-6, 0.0)
-        self.assertAlmostEqual(release.charge(time, current) / 0.5e-12, 1, delta=0.01)
+        self.assertAlmostEqual(release.area(time, current) / 0.5e-12, 1, delta=0.01)
+        self.assertAlmostEqual(release.area(time, -2 * current) / 0.5e-12, -2, delta=0.02)
 
     def test_twin_without_answer_fails(self):
         with self.assertRaises(measure.MeasureError):
