@@ -20,10 +20,11 @@ vboost_next boost_next 0 pwl(0 {vdd} 2.07u {vdd} 2.0701u 0)
 xpreset_reg refclk preset_next init 0 0 vtb vtb preset_q sky130_fd_sc_hd__dfstp_1
 xen_reg refclk en_next init 0 0 vtb vtb en_q sky130_fd_sc_hd__dfrtp_1
 xboost_reg refclk boost_next init 0 0 vtb vtb boost_q sky130_fd_sc_hd__dfstp_1
-vground low 0 0
+vlow low 0 0
 
 * RELEASE
-* Pump idle, boost low.
+* Code 8, boost low. The detector's inputs are held low, so the pump (code 7)
+* stays idle when en rises.
 xpreset1 preset_q 0 0 vtb vtb preset1 sky130_fd_sc_hd__buf_2
 xen1 en_q 0 0 vtb vtb pfd_en1 sky130_fd_sc_hd__buf_2
 xbias1 vdd 0 en ib_cp1 ib_lpf1 ib_v2i1 bias
