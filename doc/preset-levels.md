@@ -43,7 +43,7 @@ The gate puts 166 fF less at vctrl than the driver's drains and RSH did, so each
 |---|---|---|---|---|---|---|
 | code 8 error (code8_error_mv) | -1.61 | -1.45 | -2.85 | -2.07 | -4.10 | within ±30 mV |
 | worst code 0 to 14 (code_error_max_mv) | -2.25 | -2.12 | -3.85 | -2.69 | -5.76 | |
-| code 1 (plev1_mv), vdd 1.71 V | | 474.3 | | 473.6 | 472.8 | 500 mV or lower |
+| code 1 (plev1_mv), vdd 1.71 V | | 474.3 | | 473.6 | 472.7 | 500 mV or lower |
 | code 15 (plev15_mv), vdd 1.71 V | | 1220.7 | | 1220.1 | 1215.6 | 1200 mV or higher |
 | step between codes (step_min_mv to step_max_mv) | 49.89 to 49.90 | 47.38 to 47.40 | 52.33 to 52.34 | 47.39 to 47.41 | 47.22 to 47.25 | |
 | source at code 8, 0.6 V below (isrc_ua) | 401.4 | 334.9 | 481.9 | 365.5 | 438.9 | 300 uA or more |
@@ -57,11 +57,11 @@ The two other crossings in benches/corners.toml give code 8 errors of -2.30 mV a
 
 The errors are negative at every code because the string's top switch drops 0.13 % of vdd and the replica runs a little below the driver. For comparison, the code-current generator that this replaces gave 850.9, 1097.4, 729.1, 566.5 and 1333.7 mV at code 8 at the same five corners (the preset bench as it stood at commit 382c435, schematic). With the driver directly on vctrl (commit 17a0ed3) the same bench gave the levels within 0.15 mV of those above, a source and sink current of 338.3 and 348.2 uA and 1764 ohm at slow, and an idle leakage of 1.68 and 1.77 nA at slow and fast_hot. The release switches stack a second off device in the leakage path.
 
-Over mismatch, 40 samples at tt (`signoff sim benches/lpf.toml preset --samples 40 -j 2`, schematic) give a sigma of 6.11 mV at code 8 (from -13.9 to +8.3 mV) and 7.33 mV at code 15. The ratio between the driver and its replica sets most of it; see the failure note on the preset's mismatch. Three sigma at code 15 is 22 mV, more than the 15.8 mV by which code 15 clears 1.2 V at fast_hot, so a part at that corner can preset the window's high end a few millivolts low.
+Over mismatch, 40 samples at tt (`signoff sim benches/lpf.toml preset --samples 40 -j 2`, schematic) give a sigma of 6.11 mV at code 8 (from -13.9 to +8.3 mV) and 7.33 mV at code 15. The ratio between the driver and its replica sets most of it; see the failure note on the preset's mismatch. Three sigma at code 15 is 22 mV, more than the 15.6 mV by which code 15 clears 1.2 V at fast_hot, so a part at that corner can preset the window's high end a few millivolts low.
 
 ## Servo
 
-`make bench-lpf-servo CORNER=X` steps plev0 at code 8 up and back, one code each way, and watches the replica node r (schematic).
+`make bench-lpf-servo CORNER=X` steps plev0 at code 8 up and back, one code each way, and watches the replica node r (schematic). The release switches leave every figure below unchanged to the digits shown.
 
 | figure | tt | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|

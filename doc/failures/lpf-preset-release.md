@@ -35,7 +35,7 @@ Attempts 1 to 4 were run on the bench's first filter alone for 1.2 µs (same edg
 | 3 | as 2, with MSH opening after a kit delay cell and MPOFF at W 4 | -11.8 mV at tt, -12.7 mV at fast_hot | 0.24, 0.11 mV | -0.18, -0.20 mV |
 | 4 | as 3, with the NMOS of the gate lvt and W 80, and the node A switches opening after the delay cell | -15.0, -14.3, -15.2, -13.4, -18.9 mV at tt, slow, fast, slow_cold, fast_hot | -0.08 to 0.31 mV | -0.18 to -0.33 mV |
 
-Attempt 1 met the step but not the peak. In attempt 2, at fast_hot, the driver's gate kept rising after the gate had opened and coupled drv to 1.85 V, 0.14 V above vdd. The PMOS of the gate then conducted from drv into vctrl for about 10 ns. In attempt 3, RSH holds drv for the delay cell's 0.5 to 1 ns while the wider MPOFF pulls pdg up, so what the driver still delivers lifts drv from near its level and not from vdd. drv was left at 0.66 to 0.88 V in attempts 3 and 4, where neither device of the gate conducts. With a standard NMOS the gate added 156 Ω at slow and put Rout at 1920 Ω (`lpf_preset` on that netlist), too close to the 2 kΩ of the preset figures. The lvt NMOS at W 80 brought it to 1820 Ω, but its gate overlap doubled the dip at the edge to -33 mV at fast, and opening node A's switches one delay later brought that back to -15 mV.
+Attempt 1 met the step but not the peak. In attempt 2, at fast_hot, the driver's gate kept rising after the gate had opened and coupled drv to 1.85 V, 0.14 V above vdd. The PMOS of the gate then conducted from drv into vctrl for about 10 ns. In attempt 3, RSH holds drv for the delay cell's 0.9 ns (0.87 ns at fast_hot, 0.91 ns at slow_cold) while the wider MPOFF pulls pdg up, so what the driver still delivers lifts drv from near its level and not from vdd. drv was left at 0.66 to 0.88 V in attempts 3 and 4, where neither device of the gate conducts. With a standard NMOS the gate added 156 Ω at slow and put Rout at 1920 Ω (`lpf_preset` on that netlist), too close to the 2 kΩ of the preset figures. The lvt NMOS at W 80 brought it to 1820 Ω, but its gate overlap doubled the dip at the edge to -33 mV at fast, and opening node A's switches one delay later brought that back to -15 mV.
 
 ## Fix
 
@@ -53,6 +53,6 @@ The design keeps attempt 4. MDVN (lvt, W 80) and MDVP (W 80) join drv to vctrl a
 | release_charge_pc | -0.117 | -0.128 | -0.121 | -0.086 | -0.126 | |
 | release_area_mv_ns | -581 | -610 | -580 | -544 | -592 | |
 
-What is left is the gate overlap of MDVN and MAVN, whose gates fall before MDVP's and MAVP's rise, and the mirror output's jump from node B to node A. The dip decays over about 50 ns as node A and C2 share it, and the area is now about a twentieth of what it was. At tt's 0.343 /V, the 10842 mV·ns before were 3.7 ns of phase over the microsecond, and the -581 mV·ns now are 0.2 ns, against the 1 ns error that the loop's settling run starts with.
+What is left is the gate overlap of MDVN and MAVN, whose gates fall before MDVP's and MAVP's rise, and the mirror output's jump from node B to node A. MDVP's gate crosses half the supply 0.40 to 0.52 ns after preset, and an inv_8 in place of the inv_2 took the dip at fast_hot only from -18.4 to -14.8 mV (the bench's first filter alone), so the small inverter stays. The dip decays over about 50 ns as node A and C2 share it, and the area is now about a twentieth of what it was. At tt's 0.343 /V, the 10842 mV·ns before were 3.7 ns of phase over the microsecond, and the -581 mV·ns now are 0.2 ns, against the 1 ns error that the loop's settling run starts with.
 
 The preset levels, the driver's strength, power-up and the other lpf benches with this fix are in the preset levels note. Boost's fall still steps vctrl by 78 to 131 mV in the same bench, for a different reason (see the boost note).
