@@ -27,11 +27,11 @@ vlow low 0 0
 * stays idle when en rises.
 xpreset1 preset_q 0 0 vtb vtb preset1 sky130_fd_sc_hd__buf_2
 xen1 en_q 0 0 vtb vtb pfd_en1 sky130_fd_sc_hd__buf_2
-xbias1 vdd 0 en ib_cp1 ib_lpf1 ib_v2i1 bias
+xbias1 vdd 0 en ib_lpf1 ib_v2i1 bias
 xpfd1 vdd 0 low low pfd_en1 up1 upb1 dn1 dnb1 late1 pfd
-xcp1 vdd 0 up1 upb1 dn1 dnb1 low vdd vdd vdd ib_cp1 vcp1 cp
+xcp1 vdd 0 up1 upb1 dn1 dnb1 low vdd vdd vdd iref1 vcp1 cp
 xdut1 vdd 0 vcp1 ib_lpf1 preset1 low vdd low low low vctrl1 lpf
-xv2i1 vdd 0 vctrl1 ib_v2i1 preset1 itail1 v2i
+xv2i1 vdd 0 vctrl1 ib_v2i1 preset1 itail1 iref1 v2i
 
 * RELEASE WITH A KNOWN CHARGE
 * The same, with 0.5 pC into vcp from the release edge (10 uA for 50 ns). The
@@ -39,11 +39,11 @@ xv2i1 vdd 0 vctrl1 ib_v2i1 preset1 itail1 v2i
 * which the step left by the release is read as a charge.
 xpreset2 preset_q 0 0 vtb vtb preset2 sky130_fd_sc_hd__buf_2
 xen2 en_q 0 0 vtb vtb pfd_en2 sky130_fd_sc_hd__buf_2
-xbias2 vdd 0 en ib_cp2 ib_lpf2 ib_v2i2 bias
+xbias2 vdd 0 en ib_lpf2 ib_v2i2 bias
 xpfd2 vdd 0 low low pfd_en2 up2 upb2 dn2 dnb2 late2 pfd
-xcp2 vdd 0 up2 upb2 dn2 dnb2 low vdd vdd vdd ib_cp2 vcp2 cp
+xcp2 vdd 0 up2 upb2 dn2 dnb2 low vdd vdd vdd iref2 vcp2 cp
 xdut2 vdd 0 vcp2 ib_lpf2 preset2 low vdd low low low vctrl2 lpf
-xv2i2 vdd 0 vctrl2 ib_v2i2 preset2 itail2 v2i
+xv2i2 vdd 0 vctrl2 ib_v2i2 preset2 itail2 iref2 v2i
 icharge 0 charge pwl(0 0 100n 0 100.1n 10u 150n 10u 150.1n 0)
 vcharge charge vcp2 0
 
@@ -52,11 +52,11 @@ vcharge charge vcp2 0
 xpreset3 preset_q 0 0 vtb vtb preset3 sky130_fd_sc_hd__buf_2
 xen3 en_q 0 0 vtb vtb pfd_en3 sky130_fd_sc_hd__buf_2
 xboost3 boost_q 0 0 vtb vtb boost3 sky130_fd_sc_hd__buf_2
-xbias3 vdd 0 en ib_cp3 ib_lpf3 ib_v2i3 bias
+xbias3 vdd 0 en ib_lpf3 ib_v2i3 bias
 xpfd3 vdd 0 low low pfd_en3 up3 upb3 dn3 dnb3 late3 pfd
-xcp3 vdd 0 up3 upb3 dn3 dnb3 low vdd vdd vdd ib_cp3 vcp3 cp
+xcp3 vdd 0 up3 upb3 dn3 dnb3 low vdd vdd vdd iref3 vcp3 cp
 xdut3 vdd 0 vcp3 ib_lpf3 preset3 boost3 vdd low low low vctrl3 lpf
-xv2i3 vdd 0 vctrl3 ib_v2i3 preset3 itail3 v2i
+xv2i3 vdd 0 vctrl3 ib_v2i3 preset3 itail3 iref3 v2i
 
 * LOADS
 * itail feeds a copy of the ring's tail mirror (its diode and four tail gates), so
