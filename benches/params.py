@@ -34,7 +34,7 @@ MIRROR_RATIO = 15               # M2 is 15 units of M1 in the schematic
 PFD_PERIOD = 10e-9
 PFD_OFFSETS = [round(0.2 * step, 1) * 1e-9 for step in range(5, 16)]
 MMD_RATIOS = (16, 23, 30)
-MMD_FIRST_GUESS = 17           # only sets the run's length
+MMD_FIRST_LATEST = 32          # latest first output edge that a divider run can find, in clock edges
 BIAS_RUN = 3e-6
 BIAS_ENABLE = 0.5e-6
 
@@ -326,6 +326,7 @@ class Corner:
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         self.started = os.times()
         text = self.netlist.read_text()
+        text += (ROOT / "spice/mmd.sp").read_text()
         self.ports = {match.group(1).lower(): match.group(2).lower().split()
                       for match in re.finditer(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.M | re.I)}
         kit = KIT_CELLS.read_text()
@@ -352,10 +353,6 @@ class Corner:
             raise RunError(f"no net for {cell} port {', '.join(missing)}")
         return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
 
-    def pump_reference(self):
-        """The net that feeds the pump's reference: the V2I's replica once it has one, else the bias."""
-        return "iref" if "iref" in self.ports["v2i"] else "ib_cp"
-
     def core_bias(self, suffix="", used=()):
         """Bias, with every output that the deck does not use loaded by a diode like its consumer's input."""
         outputs = [port for port in self.ports["bias"] if port.startswith("ib_")]
@@ -364,8 +361,25 @@ class Corner:
         lines += [diode(f"xd{port}{suffix}", f"{port}{suffix}") for port in outputs if port not in used]
         return "\n".join(lines)
 
-    def run(self, name, body, mmd=False):
-        """Write and simulate one deck; return its printed output."""
+    def run(self, name, body, mmd=False, v2i=()):
+        """Write and simulate one deck; return its printed output.
+
+        A deck with a V2I names each instance and its bias net in v2i and prints v2i_bad, the count of
+        analyses that found one off its true operating point. Each start in V2I_STARTS is tried in turn.
+        """
+        starts = V2I_STARTS if v2i else ("",)
+        nodesets = " ".join(f"v({instance}.{node})={level}" for instance, _ in v2i for node, level in V2I_NODESETS)
+        for attempt, start in enumerate(starts):
+            text = body
+            if v2i:
+                text = text.replace(".control", f"{start}\n.nodeset {nodesets}\n.control", 1)
+            output = self.simulate(name, text, mmd)
+            if not v2i or printed(output, ["v2i_bad"])["v2i_bad"] == 0:
+                return output
+            (self.folder / f"{name}.log").rename(self.folder / f"{name}_start{attempt}.log")
+        raise RunError(f"{name}: the V2I sits off its true operating point from every start; see {self.folder}")
+
+    def simulate(self, name, body, mmd):
         deck = self.folder / f"{name}.sp"
         lines = [f"* empress-tick parameters: {name}", f".include {self.header}", f".include {self.netlist}", *self.drivers]
         if mmd:
@@ -381,6 +395,36 @@ class Corner:
 
     def data(self, name):
         return self.folder / f"{name}.data"
+
+
+# V2I OPERATING POINT
+# The xhigh_po body's voltage coefficient gives the V2I false operating points: tune_src tens of volts
+# above vdd or below vss, or no tuning current at all. Each deck starts from node sets near the true
+# point and counts the analyses that missed it, and the run is repeated with the other way of stepping.
+V2I_STARTS = (".option noopiter", ".option noopiter gminsteps=0")   # gmin stepping, then source stepping
+V2I_NODESETS = (("tune_src", 0.3), ("sense", 1.1), ("tune_top", 1.4))
+V2I_TUNE_RANGE = (0.05, 1.2)    # tune_src at vctrl 0.5 to 1.2 V on the true point, V
+
+
+def v2i_missed(instance, ib_net, sample="{}"):
+    """ngspice expression, 1 or more where a V2I is off its true point; sample picks a point of a vector."""
+    tune = sample.format(f"v({instance}.tune_src)")
+    bias = sample.format(f"v({instance}.ibf)")
+    low, high = V2I_TUNE_RANGE
+    return f"(({tune}) lt {low}) + (({tune}) gt {high}) + (abs(({bias}) - ({sample.format(f'v({ib_net})')})) gt 0.01)"
+
+
+def v2i_tally(expression):
+    """Control lines that add a check to the deck's count, which outlives the plot of each analysis."""
+    return f"let missed = $v2i_count + {expression}\nset v2i_count = $&missed"
+
+
+V2I_TALLY_START = "set v2i_count = 0"
+V2I_TALLY_END = "let v2i_bad = $v2i_count\nprint v2i_bad"
+
+
+def v2i_saves(instance, ib_net):
+    return f"v({instance}.tune_src) v({instance}.ibf) v({ib_net})"
 
 
 def diode(name, net):
@@ -421,7 +465,7 @@ def ring_input(net):
 
 
 def v2i_and_ring(corner, suffix, vctrl_net, band=8, preset="vss", iref_used=False, oscillating=True):
-    """The V2I feeding the ring through a probe; the pump's replica output, if it has one, goes to a diode unless used."""
+    """The V2I feeding the ring through a probe; the pump's reference output goes to a diode unless used."""
     nets = {"vdd": "vdd", "vss": "vss", "vctrl": vctrl_net, "ib": f"ib_v2i{suffix}", "preset": preset,
             "itail": f"itail{suffix}", "iref": f"iref{suffix}"}
     ring = {"vdd": "vdd", "vss": "vss", "itail": f"itail_ring{suffix}",
@@ -429,7 +473,7 @@ def v2i_and_ring(corner, suffix, vctrl_net, band=8, preset="vss", iref_used=Fals
             **{name: f"{name}{suffix}" for name in ("p3", "p2", "p1", "p0", "n3", "n2", "n1", "n0")}}
     lines = [corner.instance(f"xv2i{suffix}", "v2i", nets), f"vprobe{suffix} itail{suffix} itail_ring{suffix} 0",
              corner.instance(f"xring{suffix}", "ring", ring) if oscillating else ring_input(f"itail_ring{suffix}")]
-    if "iref" in corner.ports["v2i"] and not iref_used:
+    if not iref_used:
         lines.append(diode(f"xdiref{suffix}", f"iref{suffix}"))
     return "\n".join(lines)
 
@@ -451,18 +495,21 @@ cload clk_out 0 100f
 xmonload mon 0 0 vdd vdd mon_load sky130_fd_sc_hd__inv_1
 .ic v(p0)={corner.vdd - 0.1:.3f} v(n0)={corner.vdd - 0.6:.3f}
 .options method=trap
-.save v(p3) v(n3) v(clk) v(mon) i(vprobe)
+.save v(p3) v(n3) v(clk) v(mon) i(vprobe) {v2i_saves("xv2i", "ib_v2i")}
 .control
 set wr_vecnames
 set wr_singlescale
 option numdgt=12
 tran {step:.4e} {RING_RUN:.4e} 0 {step:.4e}
+let last = length(time) - 1
+let v2i_bad = {v2i_missed("xv2i", "ib_v2i", "{}[0]")} + {v2i_missed("xv2i", "ib_v2i", "{}[last]")}
+print v2i_bad
 let diff = v(p3) - v(n3)
 wrdata {data} diff v(clk) v(mon) i(vprobe)
 quit
 .endc
 """
-    corner.run(name, body)
+    corner.run(name, body, v2i=[("xv2i", "ib_v2i")])
     if not data.is_file():
         raise RunError(f"{name} wrote no data")
     return ring_point(measure.read_wrdata(data, ["diff", "v(clk)", "v(mon)", "i(vprobe)"]), step)
@@ -512,10 +559,14 @@ option numdgt=12
 set numdgt=12
 tran 1n {len(points) * hold:.4e}
 {samples}
+{V2I_TALLY_START}
+{v2i_tally(v2i_missed("xv2i", "ib_v2i", "{}[0]"))}
 alter vcontrol dc = {start}
 op
 let itail_op = i(vprobe)
 print itail_op
+{v2i_tally(v2i_missed("xv2i", "ib_v2i"))}
+{V2I_TALLY_END}
 set wr_vecnames
 set wr_singlescale
 ac dec 10 1 100meg
@@ -524,7 +575,7 @@ wrdata {data} gain
 quit
 .endc
 """
-    output = corner.run("v2i", body)
+    output = corner.run("v2i", body, v2i=[("xv2i", "ib_v2i")])
     currents = printed(output, [f"itail_{k}" for k in range(len(points))] + ["itail_op"])
     itail = [currents[f"itail_{k}"] for k in range(len(points))]
     at_start = itail[points.index(start)]
@@ -542,27 +593,32 @@ quit
 # PUMP CURRENT PER CODE AND ITS COMPLIANCE
 
 def pump(corner):
-    reference = corner.pump_reference()
+    """Icp of every code over itail at the preset, and the share left at each vcp.
+
+    The V2I is loaded by the ring's tail input, as in the V2I's own runs, so that the pump's k and the
+    V2I's fit share one itail.
+    """
     cp = {"vdd": "vdd", "vss": "vss", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
-          **{f"icp{bit}": f"icp{bit}" for bit in range(4)}, "ib": reference, "iref": reference, "vcp": "vcp_meter"}
+          **{f"icp{bit}": f"icp{bit}" for bit in range(4)}, "iref": "iref", "vcp": "vcp_meter"}
+    check = v2i_tally(v2i_missed("xv2i", "ib_v2i"))
     voltages = [0.0, 0.2, 0.45, CP_REFERENCE_VCP, corner.vdd - 0.45, corner.vdd - 0.2, corner.vdd]
     vdd = corner.vdd
     up_only = f"alter vup dc = {vdd}\nalter vupb dc = 0\nalter vdn dc = 0\nalter vdnb dc = {vdd}"
     dn_only = f"alter vup dc = 0\nalter vupb dc = {vdd}\nalter vdn dc = {vdd}\nalter vdnb dc = 0"
     lines = []
     for code in range(16):
-        lines += [set_code("icp", code, vdd), up_only, "op", f"let up_{code} = i(vmeter)", f"print up_{code}",
-                  dn_only, "op", f"let dn_{code} = -i(vmeter)", f"print dn_{code}"]
+        lines += [set_code("icp", code, vdd), up_only, "op", check, f"let up_{code} = i(vmeter)", f"print up_{code}",
+                  dn_only, "op", check, f"let dn_{code} = -i(vmeter)", f"print dn_{code}"]
     lines.append(set_code("icp", CP_COMPLIANCE_CODE, vdd))
     for k, v in enumerate(voltages):
-        lines += [f"alter vforce dc = {v:.4f}", up_only, "op", f"let share_up_{k} = i(vmeter)", f"print share_up_{k}",
-                  dn_only, "op", f"let share_dn_{k} = -i(vmeter)", f"print share_dn_{k}"]
+        lines += [f"alter vforce dc = {v:.4f}", up_only, "op", check, f"let share_up_{k} = i(vmeter)", f"print share_up_{k}",
+                  dn_only, "op", check, f"let share_dn_{k} = -i(vmeter)", f"print share_dn_{k}"]
     sweep = "\n".join(lines)
     body = f"""
 {SUPPLY}
 vcontrol vctrl 0 {CP_REFERENCE_VCP}
-{corner.core_bias(used=("ib_v2i", reference))}
-{v2i_and_ring(corner, "", "vctrl", iref_used=reference == "iref")}
+{corner.core_bias(used=("ib_v2i",))}
+{v2i_and_ring(corner, "", "vctrl", iref_used=True, oscillating=False)}
 {code_sources("icp", 7)}
 vup up_src 0 0
 rup up_src up 1k
@@ -578,14 +634,17 @@ vforce vcp 0 {CP_REFERENCE_VCP}
 .control
 option numdgt=12
 set numdgt=12
+{V2I_TALLY_START}
 op
+{check}
 let itail_ref = i(vprobe)
 print itail_ref
 {sweep}
+{V2I_TALLY_END}
 quit
 .endc
 """
-    output = corner.run("pump", body)
+    output = corner.run("pump", body, v2i=[("xv2i", "ib_v2i")])
     names = ["itail_ref"] + [f"{way}_{code}" for code in range(16) for way in ("up", "dn")]
     names += [f"share_{way}_{k}" for k in range(len(voltages)) for way in ("up", "dn")]
     values = printed(output, names)
@@ -696,10 +755,12 @@ iac_c2 0 vcp_c2 dc 0 ac 1
 {lpf_instance(corner, "_c3", "vcp_c3", "vctrl_c3", v2i=True)}
 vhcp_c3 vcp_c3 0 0.85
 iac_c3 0 vctrl_c3 dc 0 ac 1
-{XHIGH_PO_START}
 .control
 option numdgt=12
 set numdgt=12
+op
+let v2i_bad = {v2i_missed("xv2i_c3", "ib_v2i_c3")}
+print v2i_bad
 {sweep}
 ac lin 1 1meg 1meg
 let c2_f = imag(1/v(vcp_c2))/(2*pi*1e6)
@@ -708,7 +769,7 @@ print c2_f c3_f
 quit
 .endc
 """
-    output = corner.run("lpf_ac", body)
+    output = corner.run("lpf_ac", body, v2i=[("xv2i_c3", "ib_v2i_c3")])
     count = len(MULTIPLIER_FREQUENCIES)
     names = [f"{z}_{part}_{k}" for k in range(count) for z in ("zm", "zb") for part in ("re", "im")]
     values = printed(output, names + ["c2_f", "c3_f"])
@@ -720,9 +781,10 @@ quit
 
 
 def lpf_preset(corner):
-    lines = []
+    check = v2i_tally(v2i_missed("xv2i_lev", "ib_v2i_lev"))
+    lines = [V2I_TALLY_START]
     for code in range(16):
-        lines += [set_code("plev", code, corner.vdd), "op",
+        lines += [set_code("plev", code, corner.vdd), "op", check,
                   f"let level_{code} = v(vctrl_lev)", f"print level_{code}",
                   "let force = v(vctrl_lev) - 0.01", "set force_low = $&force",
                   "let force = v(vctrl_lev) + 0.01", "set force_high = $&force",
@@ -742,15 +804,15 @@ def lpf_preset(corner):
 {lpf_instance(corner, "_lev", "vcp_lev", "vctrl_lev", preset="high", v2i=True)}
 {lpf_instance(corner, "_drv", "vcp_drv", "vctrl_drv", preset="high")}
 vfd vctrl_drv 0 0.85
-{XHIGH_PO_START}
 .control
 option numdgt=12
 set numdgt=12
 {sweep}
+{V2I_TALLY_END}
 quit
 .endc
 """
-    output = corner.run("lpf_preset", body)
+    output = corner.run("lpf_preset", body, v2i=[("xv2i_lev", "ib_v2i_lev")])
     names = [f"{what}_{code}" for code in range(16) for what in ("level", "rout")] + ["source_a", "sink_a"]
     values = printed(output, names)
     for name in names:
@@ -805,14 +867,8 @@ def pfd(corner):
     stop = references[-1] + PFD_PERIOD
     data = corner.data("pfd")
     data.unlink(missing_ok=True)
-    reference = corner.pump_reference()
     cp = {"vdd": "vdd", "vss": "vss", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
-          **{f"icp{bit}": level for bit, level in zip((3, 2, 1, 0), bits(7))}, "ib": reference, "iref": reference,
-          "vcp": "vcp"}
-    if reference == "iref":
-        pump_feed = corner.core_bias(used=("ib_v2i",)) + "\n" + v2i_and_ring(corner, "", "vcp_hold", iref_used=True)
-    else:
-        pump_feed = corner.core_bias(used=("ib_cp",))
+          **{f"icp{bit}": level for bit, level in zip((3, 2, 1, 0), bits(7))}, "iref": "iref", "vcp": "vcp"}
     body = f"""
 {SUPPLY}
 vens enable_src 0 pwl(0 0 10n 0 10.1n {{vdd}})
@@ -825,23 +881,27 @@ vfbs fb_src 0 {pwl(feedback, 1.3e-9, stop)}
 rfb fb_src fb_in 50
 xbfb fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 {corner.instance("xpfd", "pfd", {"vdd": "vdd", "vss": "vss", "ref": "ref", "fb": "fb", "en": "pfd_en", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "late": "late"})}
-{pump_feed}
+{corner.core_bias(used=("ib_v2i",))}
+{v2i_and_ring(corner, "", "vcp_hold", iref_used=True, oscillating=False)}
 vhold vcp_hold 0 0.85
 {corner.instance("xcp", "cp", cp)}
 vcp vcp 0 0.85
 xlateload late 0 0 vdd vdd late_q sky130_fd_sc_hd__inv_1
 .options method=trap
-.save v(ref) v(fb) v(up) v(dn) v(late)
+.save v(ref) v(fb) v(up) v(dn) v(late) {v2i_saves("xv2i", "ib_v2i")}
 .control
 set wr_vecnames
 set wr_singlescale
 option numdgt=12
 tran 20p {stop:.5e} 0 20p
+let last = length(time) - 1
+let v2i_bad = {v2i_missed("xv2i", "ib_v2i", "{}[0]")} + {v2i_missed("xv2i", "ib_v2i", "{}[last]")}
+print v2i_bad
 wrdata {data} v(ref) v(fb) v(up) v(dn) v(late)
 quit
 .endc
 """
-    corner.run("pfd", body)
+    corner.run("pfd", body, v2i=[("xv2i", "ib_v2i")])
     if not data.is_file():
         raise RunError("pfd wrote no data")
     wave = measure.read_wrdata(data, ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(late)"])
@@ -870,6 +930,11 @@ quit
 
 # DIVIDER LATENCY AFTER RELEASE
 
+def mmd_periods(n):
+    """Clock periods a divider run lasts after release: the first output edge, up to the latest, and the next one."""
+    return MMD_FIRST_LATEST + n + 3
+
+
 def mmd_run(corner, n):
     """(edges from the first clock edge after release to the one that launches the first output, clock to output delay).
 
@@ -879,7 +944,7 @@ def mmd_run(corner, n):
     release = 10e-9
     period = 1 / (n * FREF)
     delay = (release + period / 2) % period
-    stop = release + (MMD_FIRST_GUESS + n + 3) * period
+    stop = release + mmd_periods(n) * period
     name = f"mmd{n}"
     data = corner.data(name)
     data.unlink(missing_ok=True)
@@ -891,7 +956,7 @@ xbrst rst_in 0 0 vdd vdd div_rst sky130_fd_sc_hd__buf_2
 vclk clk_src 0 pulse(0 {{vdd}} {delay:.5e} 50p 50p {period / 2 - 50e-12:.5e} {period:.5e})
 rclk clk_src clk_in 50
 xbclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
-xmmd vdd vss clk {' '.join(bits(n - 16))} div_rst fb mmd
+{corner.instance("xmmd", "mmd", {"vdd": "vdd", "vss": "vss", "clk": "clk", "rst": "div_rst", "fb": "fb", **dict(zip(("p3", "p2", "p1", "p0"), bits(n - 16)))})}
 xfbload fb vdd vdd 0 0 vdd vdd fb_q sky130_fd_sc_hd__dfrtp_1
 .options method=trap
 .save v(div_rst) v(clk) v(fb)
@@ -927,15 +992,17 @@ def mmd(corner):
 # BIAS START-UP
 
 def bias(corner):
+    """Start of the bias outputs into their consumers after en rises.
+
+    The V2I is here as the load on its bias output and as the pump's reference. Nothing measured depends
+    on its operating point, so the deck is not guarded: its I_fix filter is still settling at the end.
+    """
     data = corner.data("bias")
     data.unlink(missing_ok=True)
-    reference = corner.pump_reference()
     outputs = [port for port in corner.ports["bias"] if port.startswith("ib_")]
-    consumers = {"ib_lpf", "ib_v2i"} | ({"ib_cp"} if reference == "ib_cp" else set())
+    consumers = {"ib_lpf", "ib_v2i"}
     cp = {"vdd": "vdd", "vss": "vss", "up": "vss", "upb": "vdd", "dn": "vss", "dnb": "vdd",
-          **{f"icp{bit}": level for bit, level in zip((3, 2, 1, 0), bits(7))},
-          "ib": "d_cp" if reference == "ib_cp" else "iref", "iref": "d_cp" if reference == "ib_cp" else "iref",
-          "vcp": "vcp"}
+          **{f"icp{bit}": level for bit, level in zip((3, 2, 1, 0), bits(7))}, "iref": "iref", "vcp": "vcp"}
     lpf = {"vdd": "vdd", "vss": "vss", "vcp": "vcp", "ib": "d_lpf", "preset": "vss", "boost": "vss",
            **{f"plev{bit}": level for bit, level in zip((3, 2, 1, 0), bits(8))}, "vctrl": "vctrl"}
     v2i = {"vdd": "vdd", "vss": "vss", "vctrl": "vctrl", "ib": "d_v2i", "preset": "vss", "itail": "itail",

@@ -156,6 +156,12 @@ class Edges(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             params.first_edge_line([16, 23, 30], [18, 17, 17])
 
+    def test_run_covers_second_edge(self):
+        # the divider launches its first fb on edge N + 1 and the next on 2N + 1, a clock to fb delay later
+        for n in range(16, 32):
+            self.assertGreater(params.mmd_periods(n), 2 * n + 1 + 1)
+        self.assertLess(params.mmd_periods(16), 2 * params.mmd_periods(30))
+
     def test_step_for(self):
         self.assertAlmostEqual(params.step_for(750e6), 1 / 750e6 / 50, delta=1e-18)
         with self.assertRaises(measure.MeasureError):
@@ -194,6 +200,58 @@ class RingPoint(unittest.TestCase):
     def test_wrong_division(self):
         with self.assertRaises(measure.MeasureError):
             params.ring_point(ring_wave(900e6, ratio=4), params.step_for(900e6))
+
+
+class V2iStart(unittest.TestCase):
+    """Corner.run with a stand-in for ngspice that reports a V2I off its true point on some starts."""
+
+    def corner(self, counts):
+        corner = params.Corner.__new__(params.Corner)
+        corner.decks = []
+
+        def simulate(name, body, mmd):
+            corner.decks.append(body)
+            count = counts[len(corner.decks) - 1]
+            output = "" if count is None else f"v2i_bad = {count}\n"
+            (corner.folder / f"{name}.log").write_text(output)
+            return output
+
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        corner.simulate = simulate
+        corner.folder = Path(folder.name)
+        return corner
+
+    def test_first_start_taken(self):
+        corner = self.corner([0])
+        corner.run("deck", "x\n.control\nop\n.endc\n", v2i=[("xv2i", "ib_v2i")])
+        self.assertEqual(len(corner.decks), 1)
+        self.assertIn(".nodeset v(xv2i.tune_src)=0.3", corner.decks[0])
+        self.assertLess(corner.decks[0].index(params.V2I_STARTS[0]), corner.decks[0].index(".control"))
+
+    def test_second_start_after_a_miss(self):
+        corner = self.corner([2, 0])
+        corner.run("deck", "x\n.control\nop\n.endc\n", v2i=[("xv2i", "ib_v2i")])
+        self.assertEqual(len(corner.decks), 2)
+        self.assertIn(params.V2I_STARTS[1], corner.decks[1])
+
+    def test_every_start_missed_or_no_count(self):
+        corner = self.corner([1] * len(params.V2I_STARTS))
+        with self.assertRaises(params.RunError):
+            corner.run("deck", ".control\n.endc\n", v2i=[("xv2i", "ib_v2i")])
+        with self.assertRaises(measure.MeasureError):
+            self.corner([None]).run("deck", ".control\n.endc\n", v2i=[("xv2i", "ib_v2i")])
+
+    def test_deck_without_v2i_is_left_alone(self):
+        corner = self.corner([None])
+        corner.run("deck", ".control\n.endc\n")
+        self.assertNotIn(".nodeset", corner.decks[0])
+
+    def test_check_expression(self):
+        expression = params.v2i_missed("xv2i_c3", "ib_v2i_c3", "{}[0]")
+        self.assertIn("(v(xv2i_c3.tune_src)[0]) lt 0.05", expression)
+        self.assertIn("(v(xv2i_c3.tune_src)[0]) gt 1.2", expression)
+        self.assertIn("abs((v(xv2i_c3.ibf)[0]) - (v(ib_v2i_c3)[0])) gt 0.01", expression)
 
 
 class Files(unittest.TestCase):
