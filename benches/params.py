@@ -368,11 +368,11 @@ class Corner:
         analyses that found one off its true operating point. Each start in V2I_STARTS is tried in turn.
         """
         starts = V2I_STARTS if v2i else ("",)
-        nodesets = " ".join(f"v({instance}.{node})={level}" for instance, _ in v2i for node, level in V2I_NODESETS)
+        nodesets = ".nodeset " + " ".join(f"v({instance}.{node})={level}" for instance, _ in v2i for node, level in V2I_NODESETS)
         for attempt, start in enumerate(starts):
             text = body
             if v2i:
-                text = text.replace(".control", f"{start}\n.nodeset {nodesets}\n.control", 1)
+                text = text.replace(".control", start.format(nodesets=nodesets) + "\n.control", 1)
             output = self.simulate(name, text, mmd)
             if not v2i or printed(output, ["v2i_bad"])["v2i_bad"] == 0:
                 return output
@@ -399,9 +399,16 @@ class Corner:
 
 # V2I OPERATING POINT
 # The xhigh_po body's voltage coefficient gives the V2I false operating points: tune_src tens of volts
-# above vdd or below vss, or no tuning current at all. Each deck starts from node sets near the true
-# point and counts the analyses that missed it, and the run is repeated with the other way of stepping.
-V2I_STARTS = (".option noopiter", ".option noopiter gminsteps=0")   # gmin stepping, then source stepping
+# above vdd or below vss, or no tuning current at all. Each deck counts the analyses that missed the
+# true point, and a run that missed it is repeated from the next start. No one start finds it
+# everywhere: at fast, lpf_ac puts tune_src at 68 V with gmin stepping or plain Newton from the node
+# sets, source stepping leaves every bias output about 0.5 V off its working point, and plain Newton
+# from no node sets finds the true point.
+V2I_STARTS = (
+    ".option noopiter\n{nodesets}",                # gmin stepping from node sets
+    ".option noopiter gminsteps=0\n{nodesets}",    # source stepping from node sets
+    "",                                            # ngspice's own order from no node sets
+)
 V2I_NODESETS = (("tune_src", 0.3), ("sense", 1.1), ("tune_top", 1.4))
 V2I_TUNE_RANGE = (0.05, 1.2)    # tune_src at vctrl 0.5 to 1.2 V on the true point, V
 
@@ -1024,7 +1031,9 @@ vcp vcp 0 0.85
 {corner.instance("xv2i", "v2i", v2i)}
 {ring_input("itail")}
 {XHIGH_PO_START}
-.options method=trap
+* Trapezoidal steps ring from one point to the next on the filter's bias input at slow, by about 1 %,
+* so this run, which has no oscillator, integrates with gear.
+.options method=gear
 .control
 set wr_vecnames
 set wr_singlescale

@@ -227,13 +227,13 @@ class V2iStart(unittest.TestCase):
         corner.run("deck", "x\n.control\nop\n.endc\n", v2i=[("xv2i", "ib_v2i")])
         self.assertEqual(len(corner.decks), 1)
         self.assertIn(".nodeset v(xv2i.tune_src)=0.3", corner.decks[0])
-        self.assertLess(corner.decks[0].index(params.V2I_STARTS[0]), corner.decks[0].index(".control"))
+        self.assertLess(corner.decks[0].index(".option noopiter"), corner.decks[0].index(".control"))
 
     def test_second_start_after_a_miss(self):
         corner = self.corner([2, 0])
         corner.run("deck", "x\n.control\nop\n.endc\n", v2i=[("xv2i", "ib_v2i")])
         self.assertEqual(len(corner.decks), 2)
-        self.assertIn(params.V2I_STARTS[1], corner.decks[1])
+        self.assertIn("gminsteps=0", corner.decks[1])
 
     def test_every_start_missed_or_no_count(self):
         corner = self.corner([1] * len(params.V2I_STARTS))
