@@ -26,6 +26,7 @@ CASES = [
     ("slip_tt", "slip", "tt", None, 0),
     ("slip_relock_tt", "slip_relock", "tt", None, 0),
     ("held_band_slow_cold_slow", "held_band", "slow_cold", "slow", 0),
+    ("held_band_fast_fast_hot", "held_band", "fast", "fast_hot", 0),
     ("cannot_hold_tt", "cannot_hold", "tt", None, 0),
     ("ratio_write_tt", "ratio_write", "tt", None, 0),
     ("bad_writes_tt", "bad_writes", "tt", None, 0),

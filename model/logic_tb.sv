@@ -9,6 +9,8 @@ module logic_tb;
   localparam real IN_STEP = 2.0;    // ns, largest feedback offset of a cycle in step
   localparam int STEADY = 16;       // cycles in step before lock may be declared
   localparam int HELD_OUT = 40;     // cycles out of step that locked may stay high, one window and a margin
+  localparam int RAMP_STEPS = 1000; // steps of the held-band case's ramp between two parameter files
+  localparam real RAMP_STEP = 200.0; // ns a step
 
   // PORTS OF THE LOGIC
   logic        ref_clk = 1'b0;
@@ -121,7 +123,11 @@ module logic_tb;
     fb_edges++;
   end
 
+  // largest feedback offset of a cycle with locked high, in ns
+  real locked_offset_max = 0.0;
+
   always @(posedge ref_clk) begin
+    if (locked === 1'b1 && fb_edges == 1 && $abs(last_offset) > locked_offset_max) locked_offset_max = $abs(last_offset);
     if (fb_edges == 1 && $abs(last_offset) <= IN_STEP) begin
       in_step_run++;
       out_step_run = 0;
@@ -385,6 +391,9 @@ module logic_tb;
   endtask
 
   // a band calibrated at the first corner's file, carried to the second and back
+  // Each ramp takes 200 us, which is still far faster than a die heats over the 165 C between the files.
+  // Over the 20 us ramp used before, band 15 lagged 2.4 ns behind the ramp from slow_cold to slow, and
+  // the in-step check then judged the ramp's speed rather than the hold.
   task automatic held_band();
     int n;
     real lock_us;
@@ -396,16 +405,19 @@ module logic_tb;
     wait_lock(30.0, lock_us);
     check(lock_us > 0.0, "no lock at the first corner");
     $display("case %s: band %0d at the first corner, lock in %0.2f us", label, band, lock_us);
-    for (int step = 1; step <= 100; step++) #200 drift = step / 100.0;
+    for (int step = 1; step <= RAMP_STEPS; step++) #(RAMP_STEP) drift = real'(step) / RAMP_STEPS;
     #10000;
     check(locked === 1'b1 && frequency_near(n, 1e-3), "no lock at the second corner");
     $display("case %s: band %0d at the second corner, vctrl %0.3f V", label, band, core.vctrl);
-    for (int step = 99; step >= 0; step--) #200 drift = step / 100.0;
+    for (int step = RAMP_STEPS - 1; step >= 0; step--) #(RAMP_STEP) drift = real'(step) / RAMP_STEPS;
     #10000;
     check(locked === 1'b1 && frequency_near(n, 1e-3), "no lock back at the first corner");
     check(cal_error === 1'b0, "cal_error is raised");
     read(ADDR_RELOCKS, value);
-    $display("case %s: band %0d back at the first corner, %0d relocks", label, band, value[7:0]);
+    figure("locked_offset_max_ns", locked_offset_max);
+    figure("relocks", value[7:0]);
+    $display("case %s: band %0d back at the first corner, %0d relocks, largest offset while locked %0.3f ns",
+             label, band, value[7:0], locked_offset_max);
   endtask
 
   // lock is reached and lost again each time, until cal_error stops the retries
