@@ -1,19 +1,19 @@
 # loop: the settling run does not settle within 12 µs at tt and slow
 
-The settling run starts from the preset at code 8, where the band search leaves vctrl, with the feedback 1 ns late. It ends once the mean offset of each ten reference cycles has stayed within 2 ps of the ten before for 2 µs, and it fails at 12 µs. At fast it settled at 6.96 µs. At tt and slow it had not settled at 12 µs, so neither corner has a static figure.
+The settling run starts from the preset at code 8, where the band search leaves vctrl, with the feedback 1 ns late. It ends once the mean offset of each ten reference cycles has stayed within 2 ps of the ten before for 2 µs, and it fails at 12 µs. At fast it settled at 7.76 µs. At tt and slow it had not settled at 12 µs, so neither corner has a static figure.
 
 | corner | code 8's level, lock point | at 12 µs |
 |---|---|---|
-| tt | 851 mV, 958 mV | quiet since 11.08 µs, 0.88 µs of the 2 µs held; last ten cycles 8.4 ps, 0.8 ps from the ten before |
-| slow | 1097 mV, 1119 mV | quiet since 11.16 µs, 0.80 µs held; last ten cycles 43.1 ps, 0.8 ps from the ten before |
-| fast | 729 mV, 821 mV | settled at 6.96 µs, run ended at 9.96 µs |
+| tt | 848 mV, 958 mV | quiet since 10.76 µs, 1.28 µs of the 2 µs held; last ten cycles 8.4 ps, 0.5 ps from the ten before |
+| slow | 806 mV, 659 mV | not quiet; last ten cycles -6.0 ps, 7.6 ps from the ten before |
+| fast | 890 mV, 821 mV | settled at 7.76 µs (lock wander 1.84 ps, phase error 0.97 ps), run ended at 9.96 µs |
 
-Runs: `make lock CORNER=tt`, `make lock CORNER=slow`, `make lock CORNER=fast` (bias, detector, pump and filter on transistors, oscillator and divider fitted at that corner).
+Runs: `make lock CORNER=tt`, `make lock CORNER=slow`, `make lock CORNER=fast` with the tap string and the lpf's release switches (bias, detector, pump and filter on transistors, oscillator and divider fitted at that corner). With the code-current preset and the driver directly on vctrl, the same runs gave 851 and 958 mV at tt, quiet since 11.08 µs with 0.88 µs held; 1097 and 1119 mV at slow, quiet since 11.16 µs with 0.80 µs held and 43.1 ps in the last ten cycles; and 729 and 821 mV at fast, settled at 6.96 µs.
 
 Two things set the time.
 
 - A step of frequency leaves a tail with the filter's zero, R·C1 = 1.7 µs at tt. The linear model (model/loop.py with tt's measured pump current of 143 µA and Kvco/f of 0.343 /V) puts the start of the quiet stretch at 10.9 µs from 108 mV below the lock point, at 9.0 µs from 30 mV, and at 5.2 µs from the lock point with the 1 ns error alone. A start 108 mV away cannot end before 12.9 µs with any circuit that follows the linear loop.
-- Releasing the preset kicks vctrl by +270 mV at tt and +350 mV at slow for a few nanoseconds, and leaves the filter about 50 mV high (see the lpf note on the preset release). At slow this, and not the 21 mV between the level and the lock point, sets the tail: the offset peaks at 950 ps and is still 45 ps at 11 µs.
+- Releasing the preset kicked vctrl by +270 mV at tt and +350 mV at slow for a few nanoseconds, and left the filter about 50 mV high. With the code-current preset at slow this, and not the 21 mV between the level and the lock point, set the tail: the offset peaked at 950 ps and was still 45 ps at 11 µs. The lpf now lets go through its own release switches (see the lpf note on the preset release). In the runs above vctrl dips by 10, 14 and 15 mV at tt, slow and fast when the preset falls, and at tt it is back within 1 mV 23 ns later. With the tap string the start at slow lies 147 mV above the lock point, so the first bullet now sets the time at both tt and slow.
 
 Attempts at tt:
 
@@ -22,7 +22,8 @@ Attempts at tt:
 | preset released at 10 ns, 67 ns before the detector's enable, boost low | quiet from about 10.6 µs, not settled at 12 µs |
 | boost high through the preset and the first 32-cycle window, as the sequencer would drive it | boost's fall at 1.28 µs took vctrl from 959 to 922 mV and the offset to 10.7 ns; 25 ps at 9.6 µs, and the run was stopped |
 | preset and detector's enable released together, 5 ns ahead of the first compared edge, boost low | quiet since 11.08 µs, 0.88 µs held at 12 µs |
+| as the third, with the tap string and the lpf's release switches | quiet since 10.76 µs, 1.28 µs held at 12 µs |
 
-The third is the bench as it stands. With boost and preset both high, the operating point first came out with vcp at -18 V, a false point of the filter's xhigh_po bodies. The loop decks now find it by gmin stepping (`.option noopiter`), as the lpf benches do.
+The fourth is the bench as it stands. With boost and preset both high, the operating point first came out with vcp at -18 V, a false point of the filter's xhigh_po bodies. The loop decks now find it by gmin stepping (`.option noopiter`), as the lpf benches do.
 
-What would shorten the run lies in the lpf (a preset release that leaves the filter's charge alone, and a boost that can fall without a step) and in the plan (a start nearer the lock point, or a shorter R·C1).
+What would shorten the run lies in the plan (a start nearer the lock point, or a shorter R·C1). A boost that can fall without a step is still missing in the lpf (see the lpf note on boost's fall).
