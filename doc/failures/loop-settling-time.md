@@ -13,7 +13,7 @@ Runs: `make lock CORNER=tt`, `make lock CORNER=slow`, `make lock CORNER=fast` wi
 Two things set the time.
 
 - A step of frequency leaves a tail with the filter's zero, R·C1 = 1.7 µs at tt. The linear model (model/loop.py with tt's measured pump current of 143 µA and Kvco/f of 0.343 /V) puts the start of the quiet stretch at 10.9 µs from 108 mV below the lock point, at 9.0 µs from 30 mV, and at 5.2 µs from the lock point with the 1 ns error alone. A start 108 mV away cannot end before 12.9 µs with any circuit that follows the linear loop.
-- Releasing the preset kicked vctrl by +270 mV at tt and +350 mV at slow for a few nanoseconds, and left the filter about 50 mV high. With the code-current preset at slow this, and not the 21 mV between the level and the lock point, set the tail: the offset peaked at 950 ps and was still 45 ps at 11 µs. The lpf now lets go through its own release switches (see the lpf note on the preset release). In the runs above vctrl dips by 10, 14 and 15 mV at tt, slow and fast when the preset falls, and at tt it is back within 1 mV 23 ns later. With the tap string the start at slow lies 147 mV above the lock point, so the first bullet now sets the time at both tt and slow.
+- Releasing the preset kicked vctrl by +270 mV at tt and +350 mV at slow for a few nanoseconds, and left the filter about 50 mV high. With the code-current preset at slow this, and not the 21 mV between the level and the lock point, set the tail: the offset peaked at 950 ps and was still 45 ps at 11 µs. The lpf now lets go through its own release switches (see the lpf note on the preset release). In the runs above vctrl dips by 10, 14 and 15 mV at tt, slow and fast when the preset falls, and at tt it is back within 1 mV about 20 ns later. With the tap string the start at slow lies 147 mV above the lock point, so the first bullet now sets the time at both tt and slow.
 
 Attempts at tt:
 
