@@ -7,7 +7,7 @@ ven ens 0 pwl(0 0 65n 0 65.1n {vdd})
 xen refl ens por 0 0 vdd vdd en sky130_fd_sc_hd__dfrtp_1
 
 * CLOCKS, 50 OHM INTO A KIT BUFFER EACH
-* fb is high for 1.3 ns, as the divider's retimed output. After the release of en, fb leads ref
+* fb is high for 1.3 ns, as the divider's output. After the release of en, fb leads ref
 * by 1.4 to 2.8 ns in steps of 0.2 ns, then lags it by the same, one offset a cycle.
 vref refs 0 pulse(0 {vdd} 5n 100p 100p 19.9n 40n)
 rref refs refr 50

@@ -8,7 +8,7 @@ ven ens 0 pwl(0 0 65n 0 65.1n {vdd})
 xen refl ens por 0 0 vdd vdd en sky130_fd_sc_hd__dfrtp_1
 
 * CLOCKS, 50 OHM INTO A KIT BUFFER EACH
-* fb is high for 1.3 ns, one VCO period at the top of the range, as the divider's retimed output.
+* fb is high for 1.3 ns, one VCO period at the top of the range, as the divider's output.
 * A width of 1.33 ns stopped ngspice at 105 ns with timestep too small under tran 20p.
 * fb edges sit at ref plus, cycle by cycle (ns): 1, -1, 0, 0, 0, 0.1, -0.1, 1, -1, 0.03, -0.03,
 * 3, 0.5, -3, 0, 1, 0.5, -1, 0, then -5 five times. The 0.5 ns lags keep the lag sample until

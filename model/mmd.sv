@@ -54,7 +54,7 @@ module mmd (
     fork : counting
       forever begin
         wait_phase(target);
-        // fb is high for one oscillator period, as the retimer holds it
+        // the detector uses only the rising edge, so the pulse is one oscillator period wide
         #(delay * 1e9) fb = 1'b1;
         #(1e9 / (freq > 1e6 ? freq : 1e6)) fb = 1'b0;
         target += 16 + r;

@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 1720 -230 0 1 {name=l51 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1720 -290 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1680 -260 0 0 {name=l53 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 1720 -260 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {W 8 / 4: MMD, retimer and divide by 8} 1760 -270 0 0 0.2 0.2 {}
+T {W 8 / 4: MMD and divide by 8} 1760 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -140 0 0 {name=MC4 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -170 0 1 {name=l55 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1720 -110 0 1 {name=l56 sig_type=std_logic lab=vss}

@@ -12,10 +12,10 @@ Every register is read and written on ref_clk with sel high. A write takes effec
 | 1 | MON_WINDOW | 8:0 window in reference cycles (32 to 256) | 32 |
 | 2 | MON_MIN | 11:0 | 0 |
 | 3 | MON_MAX | 11:0 | 4095 |
-| 4 | STATUS | 0 locked, 1 lost_lock, 2 cal_error, 3 cfg_error, 4 mon_fail, 5 cal_done, 11:8 band, 15:12 icp | band 8, icp 7 |
+| 4 | STATUS | 0 locked, 1 lost_lock, 2 cal_error, 3 cfg_error, 4 mon_fail, 5 cal_done, 11:8 band, 15:12 icp | band 8, icp 5 (band 8's table code) |
 | 5 | MON_COUNT | 11:0 last self-test count | 0 |
 | 6 | RELOCKS | 7:0 relocks, saturating at 255; any write clears it | 0 |
-| 7 | OVERRIDE | 3:0 band, 7:4 pump code | band 8, icp 7 |
+| 7 | OVERRIDE | 3:0 band, 7:4 pump code | band 8, icp 5 |
 
 - lost_lock, cfg_error and mon_fail are sticky and are cleared by writing 1 to their bit in STATUS. If a flag is set in the same cycle, the set wins.
 - A CTRL write with N outside 16 to 30, or a MON_WINDOW write outside 32 to 256 (the whole wdata), is refused: it sets cfg_error and changes nothing else. To disable the part, CTRL must still be written with a valid N.
