@@ -272,8 +272,25 @@ def ring_point(wave, step):
     return {
         "f": f, "itail": itail, "steps": 1 / (step * f), "mon_checked": checked,
         "outbuf_delay": edge_delay(inside, clock[clock > RING_FROM], 1 / f),
-        "mon_delay": edge_delay(inside, monitor, 1 / f) if monitor.size else None,
+        "ring_edges": inside, "mon_edges": monitor,
     }
+
+
+def monitor_delay(points):
+    """mon's lag behind the ring, from the slowest run with a mon edge.
+
+    mon lags the ring by one or two nanoseconds, more than a period of the fast bands, where the lag
+    cannot be told from the next cycle's. Only the slowest run is measured, and its lag must be under
+    half its period.
+    """
+    timed = [point for point in points if point["mon_edges"].size]
+    if not timed:
+        raise measure.MeasureError("no ring run has a mon edge")
+    slowest = min(timed, key=lambda point: point["f"])
+    delay = edge_delay(slowest["ring_edges"], slowest["mon_edges"], 1 / slowest["f"])
+    if delay > 0.5 / slowest["f"]:
+        raise measure.MeasureError(f"mon lags the ring by {delay:.3e} s, over half a period of the slowest run")
+    return delay
 
 
 # PARAMETER FILES
@@ -808,9 +825,16 @@ def lpf_preset(corner):
 {SUPPLY}
 {LEVELS}
 {code_sources("plev", 8)}
+* No DC current flows in R3 or R in preset, so vcp and node A are tied to vctrl and no xhigh_po
+* resistor has a free end. Left on its switches, node A took one mismatch sample of the preset bench
+* to a false point at +8.5 V.
 {lpf_instance(corner, "_lev", "vcp_lev", "vctrl_lev", preset="high", v2i=True)}
+vtie_cp_lev vcp_lev vctrl_lev 0
+vtie_a_lev xlpf_lev.a vctrl_lev 0
 {lpf_instance(corner, "_drv", "vcp_drv", "vctrl_drv", preset="high")}
 vfd vctrl_drv 0 0.85
+vtie_cp_drv vcp_drv vctrl_drv 0
+vtie_a_drv xlpf_drv.a vctrl_drv 0
 .control
 option numdgt=12
 set numdgt=12
@@ -825,7 +849,19 @@ quit
     for name in names:
         if name.startswith(("rout", "source", "sink")) and values[name] <= 0:
             raise measure.MeasureError(f"lpf_preset gives {name} = {values[name]:.4e}")
+    preset_levels_rise([values[f"level_{code}"] for code in range(16)], corner.vdd)
     return values
+
+
+def preset_levels_rise(levels, vdd):
+    """The preset levels must rise with the code and lie between the rails."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size != 16:
+        raise measure.MeasureError(f"{levels.size} preset levels, not 16")
+    if np.any(np.diff(levels) <= 0):
+        raise measure.MeasureError(f"the preset levels do not rise with the code: {np.round(levels, 3).tolist()}")
+    if levels[0] <= 0 or levels[-1] >= vdd:
+        raise measure.MeasureError(f"the preset levels run from {levels[0]:.3f} to {levels[-1]:.3f} V, outside the rails")
 
 
 def lpf(corner):
@@ -1076,12 +1112,7 @@ def characterise(corner, jobs):
             params[f"ring_f_{band}_{k}"] = ring[band, vctrl]["f"]
     params.update(results["mmd"])
     params["outbuf_delay"] = float(np.median([point["outbuf_delay"] for point in ring.values()]))
-    # mon lags the ring by one or two nanoseconds, more than a period of the fast bands, so it is taken
-    # from the slowest run with a mon edge, where it cannot be mistaken for the next cycle's
-    slowest = min((point for point in ring.values() if point["mon_delay"] is not None), key=lambda point: point["f"])
-    if slowest["mon_delay"] > 0.5 / slowest["f"]:
-        raise measure.MeasureError(f"mon lags the ring by {slowest['mon_delay']:.3e} s, over half a period of the slowest run")
-    params["mon_delay"] = slowest["mon_delay"]
+    params["mon_delay"] = monitor_delay(ring.values())
     if not any(point["mon_checked"] for point in ring.values()):
         raise measure.MeasureError("no ring run was long enough to check that mon divides by 8")
     steps = [point["steps"] for point in ring.values()]

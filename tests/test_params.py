@@ -185,7 +185,7 @@ class RingPoint(unittest.TestCase):
         self.assertAlmostEqual(point["itail"] / 114e-6, 1, delta=1e-9)
         self.assertAlmostEqual(point["steps"], 50, delta=0.1)
         self.assertAlmostEqual(point["outbuf_delay"], 0.3e-9, delta=5e-12)
-        self.assertAlmostEqual(point["mon_delay"], 0.9e-9, delta=5e-12)
+        self.assertAlmostEqual(params.monitor_delay([point]), 0.9e-9, delta=5e-12)
         self.assertTrue(point["mon_checked"])
 
     def test_drifting_ring(self):
@@ -194,12 +194,37 @@ class RingPoint(unittest.TestCase):
 
     def test_no_mon_edge(self):
         point = params.ring_point(ring_wave(180e6, mon_delay=6e-9), params.step_for(180e6))
-        self.assertIsNone(point["mon_delay"])
+        self.assertEqual(point["mon_edges"].size, 0)
         self.assertFalse(point["mon_checked"])
+        with self.assertRaises(measure.MeasureError):
+            params.monitor_delay([point])
+
+    def test_mon_delay_from_the_slowest_run(self):
+        # at 1.3 GHz a 1.6 ns lag is over two periods and would read as 0.06 ns
+        slow = params.ring_point(ring_wave(300e6, mon_delay=1.6e-9), params.step_for(300e6))
+        fast = params.ring_point(ring_wave(1.3e9, mon_delay=1.6e-9), params.step_for(1.3e9))
+        self.assertAlmostEqual(params.monitor_delay([fast, slow]), 1.6e-9, delta=5e-12)
+        self.assertAlmostEqual(params.monitor_delay([slow, fast]), 1.6e-9, delta=5e-12)
+
+    def test_mon_delay_over_half_a_period(self):
+        point = params.ring_point(ring_wave(543e6, mon_delay=1.2e-9), params.step_for(543e6))
+        with self.assertRaises(measure.MeasureError):
+            params.monitor_delay([point])
 
     def test_wrong_division(self):
         with self.assertRaises(measure.MeasureError):
             params.ring_point(ring_wave(900e6, ratio=4), params.step_for(900e6))
+
+
+class PresetLevels(unittest.TestCase):
+    def test_rising_levels(self):
+        params.preset_levels_rise([0.45 + 0.05 * code for code in range(15)] + [1.2875], 1.8)
+
+    def test_bad_levels(self):
+        good = [0.45 + 0.05 * code for code in range(16)]
+        for levels in (good[:15], good[:8] + [good[6]] + good[9:], [-5.2] + good[1:], good[:15] + [1.9]):
+            with self.assertRaises(measure.MeasureError):
+                params.preset_levels_rise(levels, 1.8)
 
 
 class V2iStart(unittest.TestCase):
