@@ -391,9 +391,9 @@ module logic_tb;
   endtask
 
   // a band calibrated at the first corner's file, carried to the second and back
-  // Each ramp takes 200 us, which is still far faster than a die heats over the 165 C between the files.
-  // Over the 20 us ramp used before, band 15 lagged 2.4 ns behind the ramp from slow_cold to slow, and
-  // the in-step check then judged the ramp's speed rather than the hold.
+  // Each ramp takes 200 us, still far faster than a die can heat by 165 C. The loop lags a frequency ramp
+  // in proportion to its rate, and over 20 us band 15 lagged 2.4 ns from slow_cold to slow, so the in-step
+  // check judged the ramp's speed and not the hold.
   task automatic held_band();
     int n;
     real lock_us;
