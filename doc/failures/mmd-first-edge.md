@@ -83,4 +83,6 @@ Without the retimer the MMD puts four gates fewer on clk. The output buffer's cl
 
 ## Model parameters
 
-The divider part of benches/params.py, run alone at tt through `signoff sim` (a scratch configuration whose command builds the script's Corner and calls its mmd()), failed unchanged with "too few clock or output edges after release" at N = 23. Its runs last MMD_FIRST_GUESS + N + 3 = N + 20 clock periods, and the second fb edge now comes 2N + 1 edges after release. With MMD_FIRST_GUESS set to 31 at run time (the file is unchanged) it gave mmd_first_base 1, mmd_first_per_ratio 1 and mmd_delay 205 ps (109 ps before), schematic at tt. The first edge is now edge 1 + N counted from the first one after release, as in the model's count. `make params` needs MMD_FIRST_GUESS = 31 before the parameter files are remade, and this note stays open until they are.
+The divider part of benches/params.py, run alone at tt through `signoff sim` (a scratch configuration whose command builds the script's Corner and calls its mmd()), failed with "too few clock or output edges after release" at N = 23. Its runs lasted N + 20 clock periods, and the second fb edge now comes 2N + 1 edges after release. The script now runs each divider for N + 35 periods, which covers a first edge as late as edge 32 and the edge after it.
+
+`make params CORNER=X` (schematic with wire loads) now gives mmd_first_base 1 and mmd_first_per_ratio 1 at tt, slow, fast, slow_cold and fast_hot, so the first edge is edge 1 + N counted from the first one after release, as in the model's count. mmd_delay is 205, 274, 160, 279 and 192 ps at those corners, against 109, 148, 81 and 152 ps before at the first four.
