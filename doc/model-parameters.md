@@ -1,6 +1,6 @@
 # Model parameters
 
-The real-number models in model/ read one parameter file a corner, tests/cases/params_CORNER.txt. `make params CORNER=X` writes it through `signoff sim benches/params.toml params`, which runs benches/params.py on the schematic netlists with wire loads. Each block is simulated alone or with its next stage as the load: the ring through the V2I into the output buffer at 16 bands and three vctrl points, the V2I's transfer and its I_fix filter, the pump at every code on the V2I's iref, the filter's elements and preset driver, the detector's reset overlap and late thresholds, the divider's first edge and delay at N = 16, 23 and 30, and the bias start-up. Every deck with a V2I counts the analyses that left it off its true operating point and is run again from another start when one did.
+The real-number models in model/ read one parameter file a corner, tests/cases/params_CORNER.txt. `make params CORNER=X` writes it through `signoff sim benches/params.toml params`, which runs benches/params.py on the schematic netlists with wire loads. Each block is simulated alone or with its next stage as the load: the ring through the V2I into the output buffer at 16 bands and three vctrl points, the V2I's transfer and its I_fix filter, the pump at every code on the V2I's iref, the filter's elements and preset driver, the detector's reset overlap and late thresholds, the divider's first edge and delay at N = 16, 23 and 30, and the bias start-up. Every deck whose figures rest on the V2I's operating point counts the analyses that left the V2I off its true point, and is run again from another start when one did.
 
 The files were remade at five corners on the current circuits: the pump's reference from the V2I's itail replica, the preset levels from the tap string, and the MMD that resets to the end of a cycle. The first line of each file names the command.
 
