@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was broken by reading and hand arithmetic before any circuit existed, and a second reading later added four
-cases. Each row below gives the failing case in our words, its severity, what was built against it, and the bench or
-run that shows it. A test marked *not built* does not exist yet and its row stands in ``signoff/pending``.
+The plan was broken by reading and hand arithmetic before any circuit existed, a later reading of the plan added four
+cases, and the first transistor build was read again once its loop locked. Each row below gives the failing case in
+our words, its severity, what was built against it, and the bench or run that shows it. A test marked *not built*
+does not exist yet and its row stands in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -30,16 +31,19 @@ First review of the plan
      - Judging bands only at the preset leaves the end bands unreachable at some corners and ratios.
      - serious
      - Wider band plan in ``ring`` (band 0 at 266 MHz at 0.5 V, band 15 at 1281 MHz at 1.2 V, tt). The preset level
-       has a 4-bit code in ``lpf`` so that the window's ends can be preset for the end-band recount, which the logic
-       will run.
-     - Band rows at every corner through the ``bands`` bench (exists). Logic bench and model ratio coverage *not
-       built*.
+       has a 4-bit code in ``lpf`` so that the window's ends can be preset, and ``pll_ctrl`` counts an end band
+       again at plev 1 or plev 15 before it raises cal_error.
+     - Band rows at every corner through the ``bands`` bench (exists). Logic bench cases below_band_0_fast and
+       above_band_15_slow (exist). Model ratio coverage *not built*.
    * - 3
      - A binary search can end a whole band step from the target with too little tuning left, and the part then
        neither locks nor reports.
      - serious
-     - Belongs to the logic (neighbour count, cal_error after 32 windows), *not built*.
-     - Logic bench and N = 16 to 30 sweep, *not built*.
+     - ``pll_ctrl`` counts the last trial's neighbour and keeps the band whose count lies nearer 4N, then searches
+       the preset code nearest the lock point in that band. cal_error is raised if no lock is declared within 32
+       windows of release.
+     - Logic bench cases boundary_tt, boundary_slow and boundary_fast, and the nine cold starts (exist). The
+       N = 16 to 30 sweep at every corner is the model's ratio coverage, *not built*.
    * - 4
      - A lock run started from a vctrl taken from block fits carries a slow tail that swamps the figures.
      - serious
@@ -59,12 +63,16 @@ First review of the plan
      - ``lpf`` holds the ×15 output off and drives both plates during preset, and boosts Ib and its matched source
        ×4.17 during acquisition. The divider's reset is released in step with its clock.
      - ``make bench-lpf-pulse`` prints node B's excursion and recovery for ±230 µA pulses of 10 ns and 1 µs
-       (exists). The model's limit is *not built*.
+       (exists). ``model/lpf.sv`` carries the class-A limit and its recovery, and every case of the logic bench
+       runs with it. Cold starts at the worst divider phase of each sign are *not built*.
    * - 6
      - A preset from a bias replica cannot charge the 420 pF node in time for the first count.
      - serious
-     - Preset driver in ``lpf`` sourcing and sinking 0.34 to 0.48 mA with 1.2 to 1.7 kΩ output resistance.
-     - ``make bench-lpf-powerup`` prints the time for vctrl to come within 5 mV and node A within 10 mV (exists).
+     - Preset driver in ``lpf`` sourcing and sinking 0.34 to 0.49 mA with 1.2 to 1.8 kΩ output resistance, now
+       following a tap string (see 12). ``model/lpf.sv`` carries the driver's output resistance.
+     - ``make bench-lpf-powerup`` prints the time for vctrl to come within 5 mV and node A within 10 mV: 622, 732
+       and 868 ns at tt, slow and slow_cold (exists). Model cold starts from node A at 0 V and at vdd are *not
+       built*.
    * - 7
      - The static phase error over mismatch is set by the multiplier's ΔVT, about 100 ps per mV.
      - serious
@@ -73,8 +81,10 @@ First review of the plan
    * - 8
      - A count-only lock detector calls a slipping loop locked.
      - serious
-     - ``pfd`` has the late flag. The lock detector belongs to the logic, *not built*.
-     - ``make bench-pfd-timing`` (exists). Logic bench *not built*.
+     - ``pfd`` has the late flag, and ``pll_ctrl`` declares lock only after two windows of 4N ± 1 with no late
+       sample. Lock is lost on a window outside 4N ± 1 or on four late samples in a row.
+     - ``make bench-pfd-timing`` (exists). Logic bench cases railed_tt and slip_tt, and the planted fault
+       lock_without_late, which must fail logic_failures (exist).
    * - 9
      - The band span leaves no room for extraction.
      - moderate
@@ -88,11 +98,62 @@ First review of the plan
        attempts in ``doc/failures/lpf-mirror-pole.md``).
      - ``make bench-lpf-ac`` and ``make bench-lpf-compliance`` (exist).
 
-Second review of the plan
+Later reading of the plan
 -------------------------
 
 A later reading of the plan and the specification found four more cases. Each was checked with the shortest run
-that shows it.
+that shows it. They are lettered, because the review of the build below continues the plan's numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - A
+     - The jitter budget leaves out the bias noise that I_fix carries straight to the ring. One 10 µA mirror device
+       alone gives about 20 ps rms at 750 MHz with the loop's 0.74 MHz crossover.
+     - serious
+     - ``v2i`` low-passes the I_fix bias line at 8.4 kHz (4 MΩ of xhigh_po and a MOS capacitor) and bypasses the
+       filter while preset is high, so that it settles within the preset step.
+     - The jitter budget, which must refer the bias and V2I ``.noise`` to itail, is *not built*; its row is
+       pending with that rule.
+   * - B
+     - A band chosen at one temperature has too little tuning range left to hold lock at the other, and every
+       bench calibrates and runs at one temperature.
+     - serious
+     - Still open. With the codes held, the frequency at the preset moves by +0.8, -0.5 and +3.3 % in bands 0, 8
+       and 15 from slow_cold to slow, and by +1.4, -2.1 and -6.4 % from fast to fast_hot, against about 3 % of
+       room (``make bench-ring-held`` at those four corners, ring with its plate resistors).
+     - ``make bench-ring-held`` at slow, slow_cold, fast and fast_hot (exists). The lock check with codes held
+       from the other extreme needs the model and the logic, *not built*.
+   * - C
+     - The late flag samples up and dn only after the reference edge, so a leading feedback is never reported
+       and lock can be declared while the loop slips.
+     - serious
+     - ``pfd`` has a second kit flip-flop that samples dn about 2 ns after the feedback edge. Its sample is ORed
+       with the sample of up taken after the reference edge to form late.
+     - Rows late_lead, late_constant_lead, late_lag, late_quiet_lag and late_quiet_lead of
+       ``signoff/empress.toml``, through the detector's timing bench at every corner (exist).
+   * - D
+     - Nothing turns the pump off during the band search, so reference edges drive up and the preset voltage
+       moves by up to 0.3 V.
+     - serious
+     - ``pfd`` has the input en, which holds all four of its flip-flops in reset while it is low. Its reset releases
+       0.6 to 1.4 ns after en rises, so the detector ignores the reference edge that raises en. The logic must
+       raise en on the same reference edge that releases the divider's reset.
+     - Rows pump_off_up and pump_off_dn of ``signoff/empress.toml``, the highest up and dn levels with en low,
+       at every corner (exist).
+
+Review of the first transistor build
+------------------------------------
+
+Once the first loop locked in the two-run form, the build was read again: its circuits as a designer reads them, its
+benches and what they report, and the loop's dynamics and budgets from the blocks' measured figures. Each case was
+checked against the CI run or the netlist, or with a short block run. The numbering continues the plan's.
 
 .. list-table::
    :header-rows: 1
@@ -104,36 +165,121 @@ that shows it.
      - Fix as built
      - Test or run
    * - 11
-     - The jitter budget leaves out the bias noise that I_fix carries straight to the ring. One 10 µA mirror device
-       alone gives about 20 ps rms at 750 MHz with the loop's 0.74 MHz crossover.
+     - The pump's current came from the bias, which rises about 63 % from -40 to 125 °C while R and Kvco/f do not
+       follow it. At the crossings the bandwidth left its window (1.48 to 1.75 MHz at fast_hot, 0.63 to 0.80 MHz at
+       slow_cold), and the gain window is narrower than temperature alone moves it, so no static table could hold.
      - serious
-     - ``v2i`` low-passes the I_fix bias line at 8.4 kHz (4 MΩ of xhigh_po and a MOS capacitor) and bypasses the
-       filter while preset is high, so that it settles within the preset step.
-     - The jitter budget, which must refer the bias and V2I ``.noise`` to itail, is *not built*; its row is
-       pending with that rule.
+     - ``v2i`` sources iref = itail / 11.65 from a replica of its output device, and ``cp`` takes its reference
+       there, so Icp · R · Kvco/f is k · α · R / R_v2i. The table corrects α per band (band 0 to 15:
+       4 4 4 4 4 5 5 5 5 5 6 6 6 6 5 5). The gain ratio to the nominal lies in × 0.959 to × 1.059, × 0.761 to
+       × 0.913 and × 1.058 to × 1.165 at tt, slow and fast. At the crossings bands 0 and 1 at slow_cold (× 1.283,
+       × 1.270) and band 15 at fast_hot (× 0.703) sit on or past the window's edge, in bands that no ratio uses
+       there. Temperature still moves the gain, because the native tuning device's 1/gm is about 1.4 R_v2i.
+     - ``make bench-cp-gain`` at tt, slow, fast, slow_cold and fast_hot (exists, all 16 bands; figures in
+       ``doc/loop-gain.md``). GAINROWS The model's bandwidth rows are *not built*.
    * - 12
-     - A band chosen at one temperature has too little tuning range left to hold lock at the other, and every
-       bench calibrates and runs at one temperature.
+     - The preset level was a code current through a high_po resistor: code 8 gave 1.097 V at slow, so the band
+       search counted near the pump's compliance and the window's 0.5 V end could not be preset.
      - serious
-     - Still open. With the codes held, the frequency at the preset moves by +0.8, -0.5 and +3.3 % in bands 0, 8
-       and 15 from slow_cold to slow, and by +1.4, -2.1 and -6.4 % from fast to fast_hot, against about 3 % of
-       room (``make bench-ring-held`` at those four corners, ring with its plate resistors).
-     - ``make bench-ring-held`` at slow, slow_cold, fast and fast_hot (exists). The lock check with codes held
-       from the other extreme needs the model and the logic, *not built*.
+     - ``lpf`` takes its preset levels from a string of 72 high_po units across vdd: code c gives
+       (0.45 + 0.05 c) · vdd / 1.8 for c up to 14, and code 15 gives 1.2875 · vdd / 1.8. The driver follows the
+       selected tap, and the string is off outside the preset.
+     - ``make bench-lpf-preset`` at tt, slow, fast, slow_cold and fast_hot prints every code: code 8 is within
+       -1.4 to -4.0 mV of 0.85 V · vdd / 1.8, code 1 at most 500 mV and code 15 at least 1215.8 mV at 1.71 V
+       (figures in ``doc/preset-levels.md``). PRESETROWS
    * - 13
-     - The late flag samples up and dn only after the reference edge, so a leading feedback is never reported
-       and lock can be declared while the loop slips.
-     - serious
-     - ``pfd`` has a second kit flip-flop that samples dn about 2 ns after the feedback edge. Its sample is ORed
-       with the sample of up taken after the reference edge to form late.
-     - Rows late_lead, late_constant_lead, late_lag, late_quiet_lag and late_quiet_lead of
-       ``signoff/empress.toml``, through the detector's timing bench at every corner (exist).
+     - The pump's dump follower drove only ±10 µA against a pump of 80 to 230 µA, so a single-sided pulse moved the
+       dump and put up to 13 % error charge on vcp.
+     - moderate
+     - A native source follower whose bias, 44 × iref, follows the pump's current: it sinks at least 379 µA at
+       the window's low end and sources more.
+     - ``make bench-cp-pulse`` at the largest Icp the table can emit (icp 6 at vctrl = vdd): charge error 2.11 and
+       -0.89 % for 2 and 10 ns pulses at tt, and within 2.5 % at every corner and both crossings. An ideal follower
+       gives 2.08 and -0.90 % at tt.
    * - 14
-     - Nothing turns the pump off during the band search, so reference edges drive up and the preset voltage
-       moves by up to 0.3 V.
+     - A failure note took the flat xhigh_po that signoff's runs show as the resistor's behaviour. The kit's plain
+       ngspice models give it about -20 % from -40 to 125 °C, and the combined models that signoff loads carry
+       that coefficient on a .model card, which ngspice ignores for a voltage-dependent resistor.
+     - moderate
+     - The note is corrected, and the item stands in ``signoff/pending`` as a tool row. ``make plain-temp`` runs
+       the loop gain, the preset levels and the held band on the plain models at -40 and 125 °C. The ratio does
+       not cancel the resistor there: the gain at tt runs from × 1.25 to × 1.36 cold to × 0.66 to × 0.75 hot,
+       because the V2I's transconductance is set only partly by R_v2i. That row is open.
+     - ``make plain-temp``, recorded in ``doc/plain-models.md``.
+   * - 15
+     - No row judged the ten transistor cycles, which walked by up to 325 ps at slow, so a swapped pump or a
+       divider counting 29 would have passed.
      - serious
-     - ``pfd`` has the input en, which holds all four of its flip-flops in reset while it is low. Its reset releases
-       0.6 to 1.4 ns after en rises, so the detector ignores the reference edge that raises en. The logic must
-       raise en on the same reference edge that releases the divider's reset.
-     - Rows pump_off_up and pump_off_dn of ``signoff/empress.toml``, the highest up and dn levels with en low,
-       at every corner (exist).
+     - The loop bench runs 32 transistor cycles from the settled state with a test step, and prints the count of
+       oscillator cycles in each feedback cycle, the sign of the correction, and the largest distance of the
+       offsets from the linear model's response to the same step. The settling run's oscillator is fitted to ring
+       runs made as the transistor run runs.
+     - Rows loop_count_min, loop_count_max, loop_correction and loop_walk at tt, slow and fast. LOOPROWS
+   * - 16
+     - The settling run started at zero frequency error by construction, from a vctrl that no preset code gives,
+       and stopped at a fixed length while its offset still moved.
+     - serious
+     - The settling run starts from the level of the preset code that the logic's search would keep, with the
+       feedback 1 ns late, and runs until its settling rule holds (see 23), or fails.
+     - The loop bench at every corner prints start_code and start_error_mv. STARTFIG
+   * - 17
+     - Eleven measurement tests were dropped under a direct run, four measurements of the loop script had no test,
+       correction_sign was tested only with ideal kicks, and ``make lock`` passed whatever its figures.
+     - moderate
+     - ``unittest.main()`` closes the test file. The kick window, power, reference delay and vctrl change are in
+       ``benches/measure.py`` with known-answer tests, and correction_sign has cases with a trend in the kicks, a
+       negative gain and noise. ``make lock`` reads signoff's verdicts for the loop's rows and exits non-zero on a
+       miss.
+     - ``make unit`` (``tests/test_measure.py``, ``tests/test_rows.py``).
+   * - 18
+     - A band held from one temperature into the other has little tuning room left, and nothing recalibrated, so a
+       part could stay unlocked.
+     - serious
+     - With relock_en set, a loss of lock starts calibration again and RELOCKS counts it. The held band itself is
+       still open (``held-band-drift`` in ``signoff/pending``).
+     - Logic bench HELDCASES
+   * - 19
+     - The ring's wire loads assume 6 µm of route on a node that also reaches 15 MIM units and the fixed MIM, and
+       band 15 at slow has room for only about 39 fF a node.
+     - serious
+     - *Not built*: the wire loads from a floorplan of one stage and its bank come with the ring's layout.
+     - Band rows with the floorplan's loads, then on the extracted ring, *not built*.
+   * - 20
+     - With Icp following itail, one code's current moves about ±20 % across the window: up to 365 µA at the V2I
+       clamp against a 250 µA follower, and as low as 77 µA at 0.5 V cold, where the offset over mismatch exceeds
+       ±250 ps.
+     - serious
+     - The pump and follower are sized for the largest Icp the table can emit, 293.6 µA at fast. The 120 µA
+       floor at 0.5 V is not met: the table's lowest Icp there is 95.4, 84.2, 117.7, 75.8 and 127.5 µA at tt, slow,
+       fast, slow_cold and fast_hot, and meeting it would put the gain at × 1.4 to × 2.0 at slow_cold. The
+       bandwidth was kept (``doc/failures/cp-loop-gain-table.md``), and the floor stands in ``signoff/pending``.
+     - ``make bench-cp-pulse`` and ``make bench-cp-gain`` (exist). The pump bench of 20 samples at the lowest
+       Icp is *not built*.
+   * - 21
+     - Automatic relock could loop for ever, a ratio write while locked read as a loss, and a 2-bit relock count
+       wrapped.
+     - serious
+     - Loss is armed only from LOCKED, a ratio write starts a calibration and counts no relock, the third relock
+       within 1024 windows raises cal_error and no later loss starts another, and RELOCKS saturates at 255.
+     - Logic bench cases cannot_hold_tt and ratio_write_tt (exist).
+   * - 22
+     - A relock runs the band search, which can put clk_out up to 1.42 times the set frequency for about 1.4 µs
+       under a system that may be clocked from it.
+     - serious
+     - Relock only with relock_en, a CTRL bit that is low after reset. locked stays low from the start of every
+       calibration until lock is declared again.
+     - Logic bench cases slip_tt (relock_en low: lost_lock and nothing else) and slip_relock_tt (exist).
+   * - 23
+     - A rule of two ten-cycle means within 2 ps can stop at the peak of a swing.
+     - serious
+     - The rule must hold for 2 µs, longer than the R · C1 tail, and the run fails at 12 µs. The CPU budget was
+       redone for it.
+     - ``tests/test_measure.py`` (the peak of a swing is not settled), and the loop bench at every corner.
+       SETTLEFIG
+   * - 24
+     - A 30 ps bound on the transistor cycles tests the oscillator's fit as much as the lock.
+     - moderate
+     - The settling run's oscillator is fitted to runs of the whole core made with the transistor run's time step,
+       loads and preset state. Where the cycles still walk, the settling run did not find the transistors' lock,
+       and lock_corners and phase_error stand in ``signoff/pending`` at that corner.
+     - The loop bench at every corner. WALKFIG
