@@ -23,18 +23,18 @@ From cold to hot a held band runs 7.9 to 14.0 % fast at tt, 10.2 to 12.9 % at ss
 
 ## Preset levels
 
-lpf_preset as it stands here, where the preset level is a code current from the bias through a high_po resistor. The levels are being redesigned as a tap string across vdd, which takes the bias and the resistors out of them, so these figures show the present circuit only (mV, except the last three columns):
+lpf_preset with the tap string (mV, except the last three columns). `python3 benches/plain.py --jobs 1 --folder build/plain_preset benches/lpf_preset.sp`, the same wrapper as `make plain-temp`, run once on the committed deck:
 
-| run | code 1 | code 8 | code 15 | step, least to most | source, sink (µA) | Rout (Ω) |
-|---|---|---|---|---|---|---|
-| tt, -40 °C | 332.0 | 557.6 | 778.3 | 31.2 to 32.5 | 419, 421 | 1429 |
-| tt, 125 °C | 874.7 | 1415.9 | 1586.5 | 9.8 to 83.0 | 416, 3125 | 1232 |
-| ss, -40 °C | 308.9 | 518.5 | 723.3 | 28.9 to 30.3 | 418, 420 | 1433 |
-| ss, 125 °C | 841.4 | 1349.2 | 1499.2 | 9.1 to 79.3 | 416, 3225 | 1173 |
-| ff, 1.89 V, -40 °C | 356.3 | 598.6 | 835.7 | 33.5 to 34.9 | 420, 422 | 1426 |
-| ff, 1.71 V, 125 °C | 892.1 | 1409.2 | 1521.3 | 7.8 to 84.2 | 441, 4350 | 843 |
+| run | code 0 | code 1 | code 8 | code 15 | code 8 error | step, least to most | source, sink (µA) | Rout (Ω) |
+|---|---|---|---|---|---|---|---|---|
+| tt, -40 °C | 449.2 | 499.1 | 848.7 | 1285.5 | -1.33 | 49.92 to 49.93 | 421, 412 | 1435 |
+| tt, 125 °C | 449.8 | 499.7 | 849.2 | 1286.1 | -0.81 | 49.92 to 49.93 | 386, 385 | 1566 |
+| ss, 1.71 V, -40 °C | 426.1 | 473.5 | 805.4 | 1220.1 | -2.13 | 47.40 to 47.41 | 419, 399 | 1462 |
+| ss, 1.71 V, 125 °C | 426.9 | 474.3 | 806.2 | 1221.0 | -1.26 | 47.40 to 47.43 | 384, 381 | 1597 |
+| ff, 1.89 V, -40 °C | 472.1 | 524.5 | 891.6 | 1350.5 | -0.86 | 52.44 to 52.45 | 422, 419 | 1423 |
+| ff, 1.71 V, 125 °C | 426.9 | 474.2 | 806.0 | 1220.7 | -1.52 | 47.38 to 47.40 | 387, 390 | 1558 |
 
-Code 8 reads 0.52 to 0.60 V cold and 1.35 to 1.42 V hot, against 0.85 V. When hot the upper codes run into the driver's headroom (the step shrinks to 8 to 10 mV), and the strength test, which forces vctrl 0.6 V above the level, then lands above the supply, so its sink figure means nothing there.
+The levels are ratios of like resistors across vdd, so the resistor's coefficient drops out: code 8 lies within 2.2 mV of 0.85 V · vdd / 1.8 in every run, and moves by under 1 mV from -40 to 125 °C. Code 1 stays under 500 mV and code 15 over 1220 mV at 1.71 V. The driver's strength moves by about 8 % with temperature. The earlier levels, a code current from the bias through a high_po resistor, read 0.52 to 0.60 V cold and 1.35 to 1.42 V hot at code 8 in the same wrapper, which is what the tap string replaced.
 
 ## Loop gain
 
