@@ -237,7 +237,10 @@ checked against the CI run or the netlist, or with a short block run. The number
      - serious
      - With relock_en set, a loss of lock starts calibration again and RELOCKS counts it. The held band itself is
        still open (``held-band-drift`` in ``signoff/pending``).
-     - Logic bench HELDCASES
+     - Logic bench cases held_band_slow_cold_slow and held_band_fast_fast_hot, with relock_en set: the band kept
+       at N = 30 is held over a 200 µs ramp of every model parameter from one file to the other, and the loop
+       keeps lock with no relock (largest offset while locked 0.246 and 0.161 ns, model). The ring's own room is
+       in ``make bench-ring-held`` and ``make plain-temp``.
    * - 19
      - The ring's wire loads assume 6 µm of route on a node that also reaches 15 MIM units and the fixed MIM, and
        band 15 at slow has room for only about 39 fF a node.
