@@ -18,28 +18,17 @@ rp1 p1_src plev1 1k
 rp0 p0_src plev0 1k
 
 * LEVELS
-<<<<<<< HEAD
-* Preset is high and vctrl is free. No DC current flows in R3, so vcp is tied to vctrl
-* and no xhigh_po resistor has a free end.
-xbias1 vdd 0 en ib1 v2i1 bias
-=======
 * Preset is high and vctrl is free. No DC current flows in R3 or R, so vcp and node A
 * are tied to vctrl and no xhigh_po resistor has a free end. With node A left on its
 * switches, one mismatch sample found code 8 at -5.2 V, node A at +8.5 V.
-xbias1 vdd 0 en cp1 ib1 v2i1 bias
->>>>>>> kick
+xbias1 vdd 0 en ib1 v2i1 bias
 xdut1 vdd 0 vcp1 ib1 preset low plev3 plev2 plev1 plev0 vctrl1 lpf
 vtie_cp1 vcp1 vctrl1 0
 vtie_a1 xdut1.a vctrl1 0
 
 * STRENGTH
-<<<<<<< HEAD
-* Preset is high at the same code, and the bench forces vctrl, with vcp tied to it.
-xbias2 vdd 0 en ib2 v2i2 bias
-=======
 * Preset is high at the same code, and the bench forces vctrl, with vcp and node A tied to it.
-xbias2 vdd 0 en cp2 ib2 v2i2 bias
->>>>>>> kick
+xbias2 vdd 0 en ib2 v2i2 bias
 xdut2 vdd 0 vcp2 ib2 preset low plev3 plev2 plev1 plev0 vctrl2 lpf
 vforce vctrl2 0 0.85
 vtie_cp2 vcp2 vctrl2 0
