@@ -1,4 +1,4 @@
-loop gain Icp R Kvco/f at the preset for every band, with the pump at its table code
+loop gain Icp R Kvco/f at the preset in each band of band_mask, with the pump at its table code
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -59,6 +59,11 @@ iac2 0 xlpf2.a dc 0 ac 1
 vfix fix 0 0.85
 lfix1 fix vctrl1 1e6
 lfix2 fix vctrl2 1e6
+
+* BANDS
+* Each set bit of band_mask runs that band, every band by default.
+.param band_mask = 65535
+.csparam band_mask = {band_mask}
 
 * START
 .ic v(p0)={vdd-0.1} v(n0)={vdd-0.6}
@@ -137,182 +142,207 @@ let icp7 = i(vcp)*1e6
 set icp7 = $&icp7
 destroy all
 
+* BANDS RUN
+* A mask with no band, or with bits above band 15, voids the run on an unknown vector.
 setplot const
-let kvco = vector(16)*0
-let icp = vector(16)*0
-let icp_low = vector(16)*0
-let icp_top = vector(16)*0
+let mask = band_mask
+if (mask lt 1) | (mask gt 65535) | (mask ne floor(mask))
+  echo "band_mask = $&mask selects no band or a band above 15"
+  let void = band_mask_out_of_range
+end
+let nrun = 0
+set ran = ""
+foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let on = floor(mask/2^$b) - 2*floor(mask/2^($b+1))
+  if on gt 0
+    let nrun = nrun + 1
+    set ran = "$ran $b"
+  end
+end
+echo "bands run:$ran"
+
+let kvco = vector(nrun)*0
+let icp = vector(nrun)*0
+let icp_low = vector(nrun)*0
+let icp_top = vector(nrun)*0
+let codes = vector(nrun)*0
+let n = 0
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   setplot const
-  let bv = $b
-  let bit3 = floor(bv/8)
-  let bit2 = floor((bv-8*bit3)/4)
-  let bit1 = floor((bv-8*bit3-4*bit2)/2)
-  let bit0 = bv-8*bit3-4*bit2-2*bit1
-  let v3 = bit3*$vddv
-  let v2 = bit2*$vddv
-  let v1 = bit1*$vddv
-  let v0 = bit0*$vddv
-  alter vband3 dc = $&v3
-  alter vband2 dc = $&v2
-  alter vband1 dc = $&v1
-  alter vband0 dc = $&v0
-  let cv = table[$b]
-  let cbit3 = floor(cv/8)
-  let cbit2 = floor((cv-8*cbit3)/4)
-  let cbit1 = floor((cv-8*cbit3-4*cbit2)/2)
-  let cbit0 = cv-8*cbit3-4*cbit2-2*cbit1
-  let c3 = cbit3*$vddv
-  let c2 = cbit2*$vddv
-  let c1 = cbit1*$vddv
-  let c0 = cbit0*$vddv
-  alter vicp3 dc = $&c3
-  alter vicp2 dc = $&c2
-  alter vicp1 dc = $&c1
-  alter vicp0 dc = $&c0
+  let on = floor(mask/2^$b) - 2*floor(mask/2^($b+1))
+  if on gt 0
+    let bv = $b
+    let bit3 = floor(bv/8)
+    let bit2 = floor((bv-8*bit3)/4)
+    let bit1 = floor((bv-8*bit3-4*bit2)/2)
+    let bit0 = bv-8*bit3-4*bit2-2*bit1
+    let v3 = bit3*$vddv
+    let v2 = bit2*$vddv
+    let v1 = bit1*$vddv
+    let v0 = bit0*$vddv
+    alter vband3 dc = $&v3
+    alter vband2 dc = $&v2
+    alter vband1 dc = $&v1
+    alter vband0 dc = $&v0
+    let cv = table[$b]
+    let cbit3 = floor(cv/8)
+    let cbit2 = floor((cv-8*cbit3)/4)
+    let cbit1 = floor((cv-8*cbit3-4*cbit2)/2)
+    let cbit0 = cv-8*cbit3-4*cbit2-2*cbit1
+    let c3 = cbit3*$vddv
+    let c2 = cbit2*$vddv
+    let c1 = cbit1*$vddv
+    let c0 = cbit0*$vddv
+    alter vicp3 dc = $&c3
+    alter vicp2 dc = $&c2
+    alter vicp1 dc = $&c1
+    alter vicp0 dc = $&c0
 
-  * pump current at the table code: at the preset, the window's low end and vdd
-  alter vset dc = 0.5
-  op
-  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
-  if bad gt 0
-    if $srcmode eq 1
-      option gminsteps=1
-      set srcmode = 0
-    else
-      option gminsteps=0
-      set srcmode = 1
-    end
+    * pump current at the table code: at the preset, the window's low end and vdd
+    alter vset dc = 0.5
     op
     let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
     if bad gt 0
-      print v2i_false_operating_point
+      if $srcmode eq 1
+        option gminsteps=1
+        set srcmode = 0
+      else
+        option gminsteps=0
+        set srcmode = 1
+      end
+      op
+      let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+      if bad gt 0
+        print v2i_false_operating_point
+      end
     end
-  end
-  let il = i(vcp)*1e6
-  set il = $&il
-  destroy all
-  alter vset dc = $vddv
-  op
-  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
-  if bad gt 0
-    if $srcmode eq 1
-      option gminsteps=1
-      set srcmode = 0
-    else
-      option gminsteps=0
-      set srcmode = 1
-    end
+    let il = i(vcp)*1e6
+    set il = $&il
+    destroy all
+    alter vset dc = $vddv
     op
     let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
     if bad gt 0
-      print v2i_false_operating_point
+      if $srcmode eq 1
+        option gminsteps=1
+        set srcmode = 0
+      else
+        option gminsteps=0
+        set srcmode = 1
+      end
+      op
+      let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+      if bad gt 0
+        print v2i_false_operating_point
+      end
     end
-  end
-  let it = i(vcp)*1e6
-  set it = $&it
-  destroy all
-  alter vset dc = 0.85
-  op
-  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
-  if bad gt 0
-    if $srcmode eq 1
-      option gminsteps=1
-      set srcmode = 0
-    else
-      option gminsteps=0
-      set srcmode = 1
-    end
+    let it = i(vcp)*1e6
+    set it = $&it
+    destroy all
+    alter vset dc = 0.85
     op
     let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
     if bad gt 0
-      print v2i_false_operating_point
+      if $srcmode eq 1
+        option gminsteps=1
+        set srcmode = 0
+      else
+        option gminsteps=0
+        set srcmode = 1
+      end
+      op
+      let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+      if bad gt 0
+        print v2i_false_operating_point
+      end
     end
-  end
-  let ip = i(vcp)*1e6
-  set ip = $&ip
-  destroy all
+    let ip = i(vcp)*1e6
+    set ip = $&ip
+    destroy all
 
-  * probe for the time step; the runs last 46 probe periods so that rise 40 comes
-  * even when the start is slow and 0.825 V runs slower than the probe
-  tran 40p 50n 0 40p
-  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
-  if bad gt 0
-    if $srcmode eq 1
-      option gminsteps=1
-      set srcmode = 0
-    else
-      option gminsteps=0
-      set srcmode = 1
-    end
+    * probe for the time step; the runs last 46 probe periods so that rise 40 comes
+    * even when the start is slow and 0.825 V runs slower than the probe
     tran 40p 50n 0 40p
     let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
     if bad gt 0
-      print v2i_false_operating_point
+      if $srcmode eq 1
+        option gminsteps=1
+        set srcmode = 0
+      else
+        option gminsteps=0
+        set srcmode = 1
+      end
+      tran 40p 50n 0 40p
+      let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+      if bad gt 0
+        print v2i_false_operating_point
+      end
     end
-  end
-  meas tran tp1 when v(p3)=v(n3) rise=3 > /dev/null
-  meas tran tp2 when v(p3)=v(n3) rise=8 > /dev/null
-  let fprobe = 5/(tp2-tp1)
-  let tstep = 1/(50*fprobe)
-  let tstop = 46/fprobe
-  set tstep = $&tstep
-  set tstop = $&tstop
-  destroy all
+    meas tran tp1 when v(p3)=v(n3) rise=3 > /dev/null
+    meas tran tp2 when v(p3)=v(n3) rise=8 > /dev/null
+    let fprobe = 5/(tp2-tp1)
+    let tstep = 1/(50*fprobe)
+    let tstop = 46/fprobe
+    set tstep = $&tstep
+    set tstop = $&tstop
+    destroy all
 
-  * gain at 0.85 V +- 25 mV, both runs at one time step
-  alter vset dc = 0.825
-  tran $tstep $tstop 0 $tstep
-  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
-  if bad gt 0
-    if $srcmode eq 1
-      option gminsteps=1
-      set srcmode = 0
-    else
-      option gminsteps=0
-      set srcmode = 1
-    end
+    * gain at 0.85 V +- 25 mV, both runs at one time step
+    alter vset dc = 0.825
     tran $tstep $tstop 0 $tstep
     let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
     if bad gt 0
-      print v2i_false_operating_point
+      if $srcmode eq 1
+        option gminsteps=1
+        set srcmode = 0
+      else
+        option gminsteps=0
+        set srcmode = 1
+      end
+      tran $tstep $tstop 0 $tstep
+      let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+      if bad gt 0
+        print v2i_false_operating_point
+      end
     end
-  end
-  meas tran t1 when v(p3)=v(n3) rise=10 > /dev/null
-  meas tran t2 when v(p3)=v(n3) rise=40 > /dev/null
-  let fdown = 30/(t2-t1)
-  set fdown = $&fdown
-  destroy all
-  alter vset dc = 0.875
-  tran $tstep $tstop 0 $tstep
-  let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
-  if bad gt 0
-    if $srcmode eq 1
-      option gminsteps=1
-      set srcmode = 0
-    else
-      option gminsteps=0
-      set srcmode = 1
-    end
+    meas tran t1 when v(p3)=v(n3) rise=10 > /dev/null
+    meas tran t2 when v(p3)=v(n3) rise=40 > /dev/null
+    let fdown = 30/(t2-t1)
+    set fdown = $&fdown
+    destroy all
+    alter vset dc = 0.875
     tran $tstep $tstop 0 $tstep
     let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
     if bad gt 0
-      print v2i_false_operating_point
+      if $srcmode eq 1
+        option gminsteps=1
+        set srcmode = 0
+      else
+        option gminsteps=0
+        set srcmode = 1
+      end
+      tran $tstep $tstop 0 $tstep
+      let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
+      if bad gt 0
+        print v2i_false_operating_point
+      end
     end
-  end
-  meas tran t1 when v(p3)=v(n3) rise=10 > /dev/null
-  meas tran t2 when v(p3)=v(n3) rise=40 > /dev/null
-  let fup = 30/(t2-t1)
-  let kv = ln(fup/$fdown)/0.05
-  set kv = $&kv
-  destroy all
-  alter vset dc = 0.85
+    meas tran t1 when v(p3)=v(n3) rise=10 > /dev/null
+    meas tran t2 when v(p3)=v(n3) rise=40 > /dev/null
+    let fup = 30/(t2-t1)
+    let kv = ln(fup/$fdown)/0.05
+    set kv = $&kv
+    destroy all
+    alter vset dc = 0.85
 
-  setplot const
-  let kvco[$b] = $kv
-  let icp[$b] = $ip
-  let icp_low[$b] = $il
-  let icp_top[$b] = $it
+    setplot const
+    let kvco[$&n] = $kv
+    let icp[$&n] = $ip
+    let icp_low[$&n] = $il
+    let icp_top[$&n] = $it
+    let codes[$&n] = table[$b]
+    let n = n + 1
+  end
 end
 
 * FIGURES
@@ -327,31 +357,39 @@ let ratio_min = vecmin(ratio)
 let ratio_max = vecmax(ratio)
 let icp_low_min_ua = vecmin(icp_low)
 let icp_top_max_ua = vecmax(icp_top)
+let bands_run = nrun
+echo "band_mask = $&mask"
+echo "bands_run = $&bands_run"
 echo "r_ohm = $&r_ohm"
 echo "rexp_ohm = $&rexp_ohm"
 echo "rmult_ohm = $&rmult_ohm"
 echo "icp_code7_ua = $&icp_code7_ua"
+let n = 0
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let k = kvco[$b]
-  let ic = icp[$b]
-  let g = gain[$b]
-  let r = ratio[$b]
-  let c = table[$b]
-  let il = icp_low[$b]
-  if $b lt 10
-    echo "code_b0{$b} = $&c"
-    echo "kvco_b0{$b} = $&k"
-    echo "icp_b0{$b}_ua = $&ic"
-    echo "icp_low_b0{$b}_ua = $&il"
-    echo "gain_b0{$b} = $&g"
-    echo "ratio_b0{$b} = $&r"
-  else
-    echo "code_b{$b} = $&c"
-    echo "kvco_b{$b} = $&k"
-    echo "icp_b{$b}_ua = $&ic"
-    echo "icp_low_b{$b}_ua = $&il"
-    echo "gain_b{$b} = $&g"
-    echo "ratio_b{$b} = $&r"
+  let on = floor(mask/2^$b) - 2*floor(mask/2^($b+1))
+  if on gt 0
+    let k = kvco[$&n]
+    let ic = icp[$&n]
+    let g = gain[$&n]
+    let r = ratio[$&n]
+    let c = codes[$&n]
+    let il = icp_low[$&n]
+    let n = n + 1
+    if $b lt 10
+      echo "code_b0{$b} = $&c"
+      echo "kvco_b0{$b} = $&k"
+      echo "icp_b0{$b}_ua = $&ic"
+      echo "icp_low_b0{$b}_ua = $&il"
+      echo "gain_b0{$b} = $&g"
+      echo "ratio_b0{$b} = $&r"
+    else
+      echo "code_b{$b} = $&c"
+      echo "kvco_b{$b} = $&k"
+      echo "icp_b{$b}_ua = $&ic"
+      echo "icp_low_b{$b}_ua = $&il"
+      echo "gain_b{$b} = $&g"
+      echo "ratio_b{$b} = $&r"
+    end
   end
 end
 echo "ratio_min = $&ratio_min"
