@@ -24,7 +24,7 @@ The codes were chosen from scratch runs of the same three measurements at the fi
 
 ## Gain at the preset
 
-`make bench-cp-gain CORNER=X` (benches/cp_gain.sp) measures, in one run at one corner, R as the explicit resistor plus R_mult from the filter's impedance at 1 MHz, Icp from the pump on the V2I's iref at the band's code with up held on into 0.85 V, and Kvco/f of the V2I and ring, loaded by the output buffer, from two transients at 0.825 and 0.875 V (trap, 50 steps a cycle, 30 cycles measured after 10). It prints these for every band, the gain Icp · R · Kvco/f and its ratio to the nominal.
+`make bench-cp-gain CORNER=X` (benches/cp_gain.sp) measures, in one run at one corner, R as the explicit resistor plus R_mult from the filter's impedance at 1 MHz, Icp from the pump on the V2I's iref at the band's code with up held on into 0.85 V, and Kvco/f of the V2I and ring, loaded by the output buffer, from two transients at 0.825 and 0.875 V (trap, 50 steps a cycle, 30 cycles measured after 10). It prints these for each band that it runs, the gain Icp · R · Kvco/f and its ratio to the nominal.
 
 | corner | R (Ω) | Icp at icp 7 (µA) | ratio, lowest (band) | ratio, highest (band) |
 |---|---|---|---|---|
@@ -66,6 +66,19 @@ Across the five corners the gain of one band spreads by × 1.69 to × 1.74 in ba
 A V2I degenerated well beyond 1/gm would take out the second term, but it would also move the held band over temperature (see v2i-temperature.md), so it is left for the V2I's next revision.
 
 Through signoff xhigh_po is flat over temperature. On the kit's plain models, where it falls by 20 % from -40 to 125 °C, the gain at tt runs from × 1.25 to × 1.36 cold to × 0.66 to × 0.75 hot (plain-models.md), so until R_v2i alone sets the V2I's transconductance the ratio does not cancel the resistor either.
+
+### Rows in the loop's configuration
+
+The deck runs the bands whose bits are set in band_mask, every band by default, and prints the bands that it ran. The rows gain_ratio_min, gain_ratio_max and icp_floor of signoff/empress.toml set band_mask = 33025, so CI runs bands 0, 8 and 15 alone. Band 0 carries the table's lowest code, so icp_low_min_ua is the same as in a full run. The three bands leave out band 10, the highest ratio at tt and fast.
+
+| corner | ratio_min (band 15) | ratio_max (band 8) | icp_low_min_ua (band 0) | CPU time (s) |
+|---|---|---|---|---|
+| tt | 0.959 | 1.022 | 95.4 | 262 |
+| slow | 0.761 | 0.898 | 84.2 | 255 |
+| fast | 1.058 | 1.124 | 117.7 | 275 |
+| limit | 0.70 or more | 1.27 or less | 120 or more | |
+
+Runs: `signoff sim signoff/empress.toml gain --corner X`, schematic, one at a time. Both ratio rows are met at the three corners, and icp_floor is missed at all three, as the next section explains. At tt the full run of the same deck (`make bench-cp-gain CORNER=tt`, all 16 bands, 1458 CPU-seconds) gives the same figures for bands 0, 8 and 15 to the digits printed, and a ratio_max of 1.059 (band 10).
 
 ## Icp at the window's low end
 

@@ -55,6 +55,16 @@ The gate puts 166 fF less at vctrl than the driver's drains and RSH did, so each
 
 The two other crossings in benches/corners.toml give code 8 errors of -2.30 mV at slow_lowrc and -2.11 mV at fast_highrc, and code 15 at 1219.2 mV at slow_lowrc, where vdd is 1.71 V (same bench).
 
+The loop's configuration (signoff/empress.toml) runs the same deck at tt, slow and fast and judges three of these figures in its rows. The runs below are `signoff sim signoff/empress.toml preset --corner X`, schematic, and give the figures of the table above to the digits shown.
+
+| row | figure | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| preset_code8 | code8_error_mv | within ±30 mV | -1.61 | -1.45 | -2.85 |
+| preset_low | plev0_mv | 500 mV or lower | 449.2 | 426.9 | 471.0 |
+| preset_high | plev15_mv | 1200 mV or higher | 1284.9 | 1220.7 | 1347.6 |
+
+Every row is met. The three corners cover both ends of the supply, with code 0 at 1.89 V (fast) and code 15 at 1.71 V (slow). Code 15 is lowest at fast_hot (1215.6 mV), which the loop's configuration does not run. Each run took 19 to 27 CPU-seconds.
+
 The errors are negative at every code because the string's top switch drops 0.13 % of vdd and the replica runs a little below the driver. For comparison, the code-current generator that this replaces gave 850.9, 1097.4, 729.1, 566.5 and 1333.7 mV at code 8 at the same five corners (the preset bench as it stood at commit 382c435, schematic). With the driver directly on vctrl (commit 17a0ed3) the same bench gave the levels within 0.15 mV of those above, a source and sink current of 338.3 and 348.2 uA and 1764 ohm at slow, and an idle leakage of 1.68 and 1.77 nA at slow and fast_hot. The release switches stack a second off device in the leakage path.
 
 Over mismatch, 40 samples at tt (`signoff sim benches/lpf.toml preset --samples 40 -j 2`, schematic) give a sigma of 6.11 mV at code 8 (from -13.9 to +8.3 mV) and 7.33 mV at code 15. The ratio between the driver and its replica sets most of it; see the failure note on the preset's mismatch. Three sigma at code 15 is 22 mV, more than the 15.6 mV by which code 15 clears 1.2 V at fast_hot, so a part at that corner can preset the window's high end a few millivolts low.

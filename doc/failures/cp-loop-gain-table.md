@@ -13,3 +13,5 @@ Attempts, with the gains from `make bench-cp-gain` at the five corners (the firs
 We kept the gain window, which holds the specification's bandwidth row, and leave the floor open. The floor came from the mismatch budget (σ of the offset grows as Icp falls), so the pump and multiplier bench's 20 samples must run at the lowest Icp this table gives at its corner, 75.8 µA at 0.5 V at slow_cold and 95.4 µA at tt.
 
 With the kept table bands 0 and 1 at slow_cold are 1.0 and 0.02 % over the window, and band 15 at fast_hot is inside by less than a rounding step. None of the three is used by any ratio at its corner. What leaves no room is temperature, which the ratio does not cancel: the ring's α rises at cold in the low bands, and the native tuning device's 1/gm is about 1.4 times R_v2i, so the V2I's transconductance falls by a quarter from slow_cold to slow. The loop-gain note has the figures.
+
+The loop's configuration judges the floor in its row icp_floor, over bands 0, 8 and 15, which include band 0 and so the table's lowest code. With the kept table the row is missed at all three of its corners: 95.4, 84.2 and 117.7 µA at tt, slow and fast (`signoff sim signoff/empress.toml gain --corner X`, schematic), the figures of the full runs.
