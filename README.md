@@ -2,76 +2,95 @@
 
 empress-tick is an integer-N clock generator IP on SKY130 (sky130A) at 1.8 V ±5 % and -40 to 125 °C. It multiplies a 25 MHz reference by N = 16 to 30 to give 400 to 750 MHz. The main capacitor of its loop filter is a capacitance multiplier, so the filter is small, and a divide-by-8 tap feeds a frequency monitor so that the chip can report its own output frequency.
 
-The analog loop is built as first-cut transistors: every leaf block is an xschem schematic with the reasons for its sizes beside its devices, and the level above (the MMD and the core) is hand-written SPICE. The logic, the real-number models, the layout and the datasheet are not built yet.
+The analog loop is built as first-cut transistors: every leaf block is an xschem schematic with the reasons for its sizes beside its devices, and the level above (the MMD and the core) is hand-written SPICE. The logic (pll_ctrl) is synthesisable SystemVerilog, and it is closed around real-number SystemVerilog models of every block, fitted at each corner, in a self-checking bench. The loop model's bandwidth sweeps, the jitter budget, the layout and the datasheet are not built yet.
 
 ```
- ref ──►┌─────┐ up,dn ┌────┐ vcp ┌─────────────────────┐ vctrl ┌─────┐ itail ┌────────────────┐ p3,n3 ┌────────┐── clk_out
-        │ pfd ├──────►│ cp ├────►│ lpf: R, C x16, C2,  ├──────►│ v2i ├──────►│ ring: 4 stages,├──────►│ outbuf │── mon (clk / 8)
-  fb ──►└──┬──┘       └─▲──┘     │ R3-C3, preset drive │       └─────┘       │ 4-bit MIM bank │       └───┬────┘
-   ▲      late       icp[3:0]    └──────────▲──────────┘                     └───────▲────────┘           │ clk
-   │                              preset, boost, plev[3:0]                       band[3:0]                 │
-   └──── mmd: four 2/3 cells (div23), retimed, ratio r[3:0] = N - 16, reset div_rst ◄──────────────────────┘
- bias: beta multiplier with start-up, feeding every reference current (cp, lpf, v2i)
+           ┌──────────────────────── pll_ctrl (ref_clk domain): sequencer, band and preset code search, pump table, ───────────┐
+           │                         lock detector, relock, self-test monitor, registers                                      │
+           │ bias_en    pfd_en  late      icp[3:0]   preset, boost, plev[3:0]       band[3:0]                  mon ▲  div_rst │
+           ▼              ▼      ▲          ▼                  ▼                       ▼                            │    ▼     │
+ ref ──►┌──────┐ ref ►┌─────┐ up,dn ┌────┐ vcp ┌─────────────────────┐ vctrl ┌─────┐ itail ┌────────────────┐ p3,n3 ┌────────┐── clk_out
+        │ bias │      │ pfd ├──────►│ cp ├────►│ lpf: R, C x16, C2,  ├──────►│ v2i ├──────►│ ring: 4 stages,├──────►│ outbuf │── mon (clk / 8)
+        └──┬───┘ fb ─►└─────┘       └─▲──┘     │ R3-C3, preset drive │       └──┬──┘       │ 4-bit MIM bank │       └───┬────┘
+           │ ib_lpf, ib_v2i           │ iref   └─────────────────────┘          │ iref     └────────────────┘           │ clk
+           └──────────────────────────┼────────────────────────────────────────►│                                       │
+                                      └─────────────────────────────────────────┘                                       │
+   fb ◄──── mmd: four 2/3 cells (div23), ratio r[3:0] = N - 16, reset div_rst, first fb edge N clock edges after release ◄┘
 ```
+
+The pump's reference (iref) is a replica of the V2I's tail current, so the loop gain Icp · R · Kvco/f is a ratio, and the pump code per band comes from the table in `rtl/pll_ctrl_pkg.sv`. The preset levels are taps of a resistor string across vdd. The logic's registers, sequencer and lock rules are described in `rtl/README.md`.
 
 ## Results
 
-Figures from the schematic (transistors with estimated wire loads, no layout) unless marked model.
+Every row of the specification that is not met, and every part not yet built, stands with its reason in `signoff/pending`, which CI prints. The figures below come from the schematic (transistors with estimated wire loads, no layout) unless marked model. Each names its run and the row that judges it.
 
-| figure | value | limit | run | kind |
-|---|---|---|---|---|
-| lowest frequency, band 0 (fmin) | 265.4 / 201.1 / 383.8 MHz at tt / slow / fast | under 400 MHz | `make bench-ring-bands` at tt, slow, fast | schematic |
-| highest frequency, band 15 (fmax) | 1270.1 / 990.2 / 1688.0 MHz | over 750 MHz | same | schematic |
-| least band overlap | 12.81 / 7.59 / 14.26 % | at least 5 % | same | schematic |
-| lock wander, last 10 cycles (lock_wander_ps) | 3.16 ps | at most 30 ps | `make lock`, tt, settling run | schematic and fitted oscillator |
-| static phase error (phase_error_ps) | -0.44 ps | within ±150 ps | `make lock`, tt, settling run | schematic and fitted oscillator |
-| oscillator cycles per feedback cycle (count_min, count_max) | 30, 30 | N = 30 | `make lock`, tt, ten transistor cycles | schematic |
-| correction of a 17.1 ps test step (correction_sign) | +1, the lag fell to -0.8 ps in ten cycles | +1 | `make lock`, tt, ten transistor cycles | schematic |
-| supply power at 750 MHz (power_mw) | 7.31 mW | under 28 mW | `make lock`, tt, ten transistor cycles | schematic |
-| detector reset overlap (reset_ps) | 307 / 334 / 282 ps at tt / slow / fast | 250 to 400 ps | `make bench-pfd-timing` at tt, slow, fast | schematic |
-| late flag for a 3 ns lag, a 3 ns lead, a 5 ns lead; for a 1 ns lag or lead | 1, 1, 1; 0 at every corner | 1; 0 | same | schematic |
-| up and dn with en low (en_low_up_max_mv, en_low_dn_max_mv) | under 0.06 mV at every corner | under 50 mV | same | schematic |
-| loop bandwidth and peaking at the plan's values | 1.015 MHz, 0.84 dB | 0.7 to 1.4 MHz, under 2 dB | `python3 model/loop.py` | model (linear, not yet fitted) |
-
-Every other row of the specification is open and listed, with its reason, in `signoff/pending`.
+RESULTS
 
 ## The lock run
 
-The loop bench (`benches/characterise.py loop`) works at one corner. It finds the band as the band search will keep it, from short runs of the V2I, ring and output buffer at the preset (0.85 V), measures the gain there and picks the pump code. Two open-loop pre-runs of the whole core hold vctrl with the preset driver at the two level codes that bracket the lock point, and the straight line through their (vctrl, ln f) points gives the start vctrl. A whole transistor run from a 1 ns phase error until the tail falls under 5 ps would take about 90 CPU-minutes a corner (see `doc/failures/loop-cpu-time.md`), so two runs serve in its place, as the specification allows:
+LOCKRUN
 
-- the settling run, with bias, detector, pump and filter on transistors and the oscillator and divider as a behavioural model fitted to the two pre-runs at that corner, starts at N = 30 from the start vctrl with the feedback 1 ns late and runs until the linear model's tail is under 5 ps; it gives lock_wander_ps, phase_error_ps and the start offset (near zero by construction, because the oscillator is fitted to the same pre-runs);
-- ten reference cycles on transistors alone start from the settled filter state with a 20 ps test step, and give the count of oscillator cycles per feedback cycle, the sign of the correction (the slope of each cycle's vctrl kick against its phase offset), the power, and the change of vctrl, which shows how far the transistors' lock point lies from the fit.
+## The logic and the models
 
-The reference reaches the core through 50 Ω and a kit buffer, every block is loaded by its next stage, and clk_out drives 100 fF.
+pll_ctrl runs on the reference clock. After the enabling write it turns on the bias, presets vctrl with boost, searches the band in four binary steps of 32-cycle counts of mon against 4N with a neighbour count, then searches the preset code nearest the lock point in that band, sets the pump code from the table, and releases the divider's reset and the detector's en on one reference edge. Lock is declared after two windows of 4N ± 1 with no late sample, and lost on a window outside 4N ± 1 or four late samples in a row. With relock_en a loss starts a new calibration, three relocks within 1024 windows raise cal_error, and RELOCKS saturates. The self-test monitor counts mon over MON_WINDOW reference cycles (32 to 256) and raises mon_fail outside MON_MIN to MON_MAX.
 
-The bench took 1280 CPU-seconds at tt (`make lock`, with five other simulations sharing the machine; the same run with fewer took 986 s), and 872 and 1103 at slow and fast (the same bench through `signoff sim` at those corners, unshifted), against 22 CPU-minutes (1320 s) a corner. In `make test`, with the three corners at once, it took 1286, 1193 and 1424 s, so the fast corner is over its budget, and that item is open in `signoff/pending`. At slow and fast the ten transistor cycles do not start in lock: the transistor oscillator runs 0.19 % fast and 0.07 % slow against the fit, and the feedback moves by up to 325 and 128 ps before the loop turns it. That item is open in `signoff/pending`.
+The models in `model/` are real-number SystemVerilog, one a block (bias, pfd with late, cp, lpf with the multiplier's class-A limit and recovery and the preset driver's output resistance, v2i, ring bands, mmd, outbuf with the divide-by-8). Each reads one parameter file a corner, `tests/cases/params_CORNER.txt`, which `make params CORNER=X` writes from block runs at that corner (`doc/model-parameters.md`). The logic bench (`benches/logic.py`, `model/logic_tb.sv`, in Icarus) closes pll_ctrl around them with assertions, runs the Yosys latch check, and prints failures, cases and reset_unknowns. Its 24 cases:
+
+| case | corner files | what must happen |
+|---|---|---|
+| cold start, N = 16, 23, 30 | tt, slow, fast | lock flag, with the lock time and the released code's distance from the lock point printed |
+| target beyond band 0, beyond band 15 | fast, slow | cal_error, and locked never high |
+| target just under a band boundary | tt, slow, fast | lock |
+| loop railed 1.5 % off at N = 16 | tt | locked stays low, cal_error after 32 windows |
+| one cycle slip, relock_en low and high | tt | lost_lock and nothing else; a relock counted |
+| band held from slow_cold into slow, and from fast into fast_hot, and back | slow_cold, slow, fast, fast_hot | lock held, or lost and regained |
+| a band that cannot hold lock | tt | cal_error after the third relock, and no fourth |
+| ratio write while locked | tt | a new calibration, no relock counted |
+| ratio and window writes out of range | tt | cfg_error, nothing changed |
+| self-test count outside its range | tt | mon_fail |
+| reset | tt | no unknown output |
+
+The planted fault `tests/faults/lock_without_late.patch` (a lock detector that ignores late) must make logic_failures fail.
 
 ## Commands
 
-The main job, the typical lock run, printing its figures:
-
-    make lock
-
-The tests, as `.ci/run` calls them (the measurement scripts' unit tests, then `signoff run signoff/empress.toml` whole, then the pending list):
+The test command, as `.ci/run` calls it (the unit tests of the measurement scripts, the directed logic benches, then `signoff run signoff/empress.toml` whole, then the pending list):
 
     make test
 
-Other targets: `make netlist` (netlists from the schematics into build/), `make bench-BLOCK-BENCH CORNER=tt` for the block benches listed in `benches/BLOCK.toml`, `make lock-shift` (the lock run with the start vctrl moved by +5 and -5 mV), `make loop-behavioural` (the same bench on the behavioural block models), `make tuning` and `make plots` (the tuning curves, and the two PNGs in doc/, which `doc/plots.py` generates from the runs that their titles name).
+The typical lock run, which prints its figures and fails on a missed row:
+
+    make lock
+
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make netlist` | netlists from the schematics into build/ |
+| `make bench-BLOCK-BENCH CORNER=tt` | a block bench listed in `benches/BLOCK.toml` |
+| `make lock-shift` | the lock run started from the preset codes either side of the search's code |
+| `make loop-behavioural` | the loop bench on the behavioural block models in `benches/models/`, which checks the bench and judges no row |
+| `make params CORNER=X` | the models' parameter file for one corner, from block runs |
+| `make synth` | Yosys (read_slang) synthesis of pll_ctrl, failing on a latch |
+| `make rtl-check` | the directed Icarus benches of pll_monitor and pll_ctrl |
+| `make plain-temp` | the loop gain, preset levels and held band on the kit's plain ngspice models at -40 and 125 °C (`doc/plain-models.md`) |
+| `make tuning`, `make plots` | the tuning curves, and the PNGs in doc/, which `doc/plots.py` generates from the runs that their titles name |
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machine. It judges the benches against the specification's locked limits (`signoff/empress.limits.toml`, an exact copy of the locked file). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command installed on the build machine. It judges the benches against the specification's locked limits (`signoff/empress.limits.toml` and `signoff/ring.limits.toml`, exact copies of the locked files). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-It also needs ngspice, xschem, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy (and matplotlib for the plots).
+It also needs ngspice, xschem, Icarus Verilog (iverilog, vvp), Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy (and matplotlib for the plots).
 
 ## Repository
 
 | path | contents |
 |---|---|
 | xschem/ | leaf blocks: bias, pfd, cp, lpf, v2i, ring, outbuf, div23 |
-| spice/ | mmd (four div23 cells, retimed) and pll_core |
-| benches/ | block benches (plain ngspice decks), their configurations, the loop bench and its measurements, behavioural block models in benches/models/ |
-| model/ | the linear loop model |
+| spice/ | mmd (four div23 cells) and pll_core |
+| rtl/ | pll_ctrl, pll_monitor and their package, the Yosys script, the directed benches |
+| model/ | real-number block models, the logic bench, and the linear loop model (loop.py) |
+| benches/ | block benches (plain ngspice decks) and their configurations, the loop bench and its measurements, the parameter and logic scripts, behavioural block models in benches/models/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design failures, plots |
-| tests/ | unit tests of the measurement scripts |
+| doc/ | design review table, notes, design failures, plots |
+| tests/ | unit tests of the scripts, test inputs in tests/cases/, planted faults in tests/faults/ |
