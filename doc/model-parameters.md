@@ -35,11 +35,25 @@ The table gives the figures that changed, as old → new, against the files that
 
 The pump's k is the pump current over itail × (8 + code)/15. With the pump's reference taken from the V2I's own itail, it now stays within 1.26 to 1.36 over every code and corner, where it ran from 1.04 at slow_cold to 1.70 at slow on the bias reference. The pump current follows itail at every corner.
 
-The preset levels are now (0.45 + 0.05 c) × vdd / 1.8 within 4.4 mV (7.5 mV at fast_hot), with code 15 at 1.2875 V × vdd / 1.8. They agree with the preset bench to 0.1 mV. The old levels came from the code-current generator and moved by up to 0.3 V between corners. The output resistance is RSH with the release gate in series, 1.25 to 1.87 kΩ at every code, except at slow_cold, where the gate takes codes 11 to 14 to 2.17 to 3.34 kΩ (see the note on the release gate's resistance).
+The preset levels are now (0.45 + 0.05 c) × vdd / 1.8 within 4.4 mV (7.5 mV at fast_hot), with code 15 at 1.2875 V × vdd / 1.8. They agree with the preset bench to 0.1 mV. The old levels came from the code-current generator and moved by up to 0.3 V between corners. The output resistance is RSH with the release gate in series. With the first release gate it was 1.25 to 1.87 kΩ at every code, except at slow_cold, where the gate took codes 11 to 14 to 2.17 to 3.34 kΩ (see the failure note on the release gate's resistance). The resized gate is in the section below.
 
 The divider now launches its first fb edge on clock edge N + 1, counted from the first one after release, at every ratio and corner. Before the MMD's reset was mended it was edge 17 at every ratio. The clock to fb delay nearly doubled, because fb comes from the modulus flop through two inverters instead of the retimer.
 
 The bias, which no longer has a pump output (ib_cp), starts 12 to 25 ns earlier and settles with a shorter time constant.
+
+## The resized release gate
+
+The five files were remade once more with `make params CORNER=X` after the release gate was resized (MDVN lvt W 40, MDVP lvt W 80 and L 0.35, C3 units of 23.97 µm), schematic with wire loads. The transistor CPU was 475, 368, 622, 400 and 412 s at tt, slow, fast, slow_cold and fast_hot. Only the preset driver's figures and C3 moved, and every other figure agrees with the files before within 0.01 %.
+
+| figure | tt | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| largest preset output resistance, Ω (code) | 1575 (13) → 1546 (13) | 1868 (12) → 1870 (12) | 1297 (14) → 1269 (0) | 3338 (13) → 1809 (11) | 1385 (0) → 1403 (12) |
+| smallest preset output resistance, Ω | 1491 → 1483 | 1758 → 1770 | 1247 → 1231 | 1656 → 1645 | 1325 → 1342 |
+| preset source at code 8, µA | 401.4 → 398.1 | 334.9 → 331.6 | 481.9 → 478.4 | 365.5 → 363.1 | 438.9 → 434.1 |
+| preset sink at code 8, µA | 393.8 → 393.0 | 332.6 → 329.0 | 470.3 → 472.1 | 354.7 → 358.2 | 436.8 → 430.7 |
+| C3 with its loads (lpf_c3), pF | 2.4746 → 2.4745 | 2.7697 → 2.7711 | 2.1949 → 2.1937 | 2.7660 → 2.7677 | 2.1996 → 2.1982 |
+
+The output resistance is now 1.23 to 1.87 kΩ at every code and corner.
 
 ## What did not move
 

@@ -55,4 +55,6 @@ The design keeps attempt 4. MDVN (lvt, W 80) and MDVP (W 80) join drv to vctrl a
 
 What is left is the gate overlap of MDVN and MAVN, whose gates fall before MDVP's and MAVP's rise, and the mirror output's jump from node B to node A. MDVP's gate crosses half the supply 0.40 to 0.52 ns after preset, and an inv_8 in place of the inv_2 took the dip at fast_hot only from -18.4 to -14.8 mV (the bench's first filter alone), so the small inverter stays. The dip decays over about 50 ns as node A and C2 share it, and the area is now about a twentieth of what it was. At tt's 0.343 /V, the 10842 mV·ns before were 3.7 ns of phase over the microsecond, and the -581 mV·ns now are 0.2 ns, against the 1 ns error that the loop's settling run starts with.
 
+The gate was resized later for the preset's output resistance, to an lvt MDVN of W 40 and an lvt MDVP of W 80, L 0.35, with C3 units of 23.97 µm. The same bench then gives a release_peak_mv of -8.2 to -10.3 mV and a release_step_1us_mv of -0.14 to -0.18 mV at the five corners (see the failure note on the release gate's resistance, Fix).
+
 The preset levels, the driver's strength, power-up and the other lpf benches with this fix are in the preset levels note. Boost's fall still steps vctrl by 78 to 131 mV in the same bench, for a different reason (see the boost note).
