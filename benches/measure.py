@@ -1,6 +1,7 @@
 """Measurements on ngspice waveforms for the loop runs: edges, frequency, lock figures, codes."""
 
 import math
+import re
 
 import numpy as np
 
@@ -333,27 +334,127 @@ def nearest_band(frequencies, target):
     return min(frequencies, key=lambda band: (abs(math.log(frequencies[band] / target)), band))
 
 
-def icp_code(gain_per_volt, nominal_gain=0.31, nominal_code=7, lowest=4):
-    """Pump code for the band, from its measured Kvco/f: Icp x (Kvco/f) held at its nominal value.
+def icp_table(text):
+    """Pump code of each band, indexed by band, from the ICP_TABLE localparam of the logic's package.
 
-    The pump is fed from the bias (Icp = 10 uA x (8 + code)). Once it is fed from the V2I's itail
-    replica, the code corrects only the ring's exponent in the band, and this function changes with it.
+    The table is one 64-bit vector with band b in bits 4b+3:4b, written as 16 four-bit literals with
+    band 15 first.
     """
-    if not gain_per_volt > 0:
-        raise MeasureError(f"Kvco/f of {gain_per_volt} /V is not positive")
-    wanted = (8 + nominal_code) * nominal_gain / gain_per_volt - 8
-    return int(min(15, max(lowest, round(wanted))))
+    found = re.findall(r"localparam\s+logic\s*\[63:0\]\s*ICP_TABLE\s*=\s*\{([^}]*)\}\s*;", text)
+    if len(found) != 1:
+        raise MeasureError(f"the package holds {len(found)} ICP_TABLE vectors, not one")
+    literals = [item.strip() for item in found[0].split(",")]
+    if len(literals) != 16:
+        raise MeasureError(f"ICP_TABLE lists {len(literals)} codes, not 16")
+    bases = {"d": 10, "h": 16, "b": 2}
+    table = []
+    for literal in literals:
+        match = re.fullmatch(r"4'([dhb])([0-9a-fA-F_]+)", literal)
+        if not match:
+            raise MeasureError(f"ICP_TABLE holds {literal!r}, not a four-bit literal")
+        try:
+            code = int(match.group(2).replace("_", ""), bases[match.group(1)])
+        except ValueError:
+            raise MeasureError(f"ICP_TABLE holds {literal!r}, not a four-bit literal") from None
+        if not 0 <= code <= 15:
+            raise MeasureError(f"ICP_TABLE holds {literal!r}, which does not fit four bits")
+        table.append(code)
+    return table[::-1]
 
 
 def preset_level(code, vdd):
-    """Nominal vctrl of a preset code, at the supply vdd.
-
-    The driver sets 0.45 V + 50 mV a code from the bias current through a poly resistor, so the level
-    does not follow vdd. With a tap string across vdd it becomes (0.45 + 0.05 code) vdd / 1.8 for codes
-    0 to 14 and the window's top for code 15, and this function changes with it.
-    """
+    """Nominal vctrl of a preset code at the supply vdd: a tap of a string across vdd."""
     if not 0 <= code <= 15 or int(code) != code:
         raise MeasureError(f"preset code {code} is not one of 0 to 15")
     if not vdd > 0:
         raise MeasureError(f"a supply of {vdd} V is not positive")
-    return 0.45 + 0.05 * code
+    return (1.2875 if code == 15 else 0.45 + 0.05 * code) * vdd / 1.8
+
+
+def monitor_counts(frequency, cycles, reference=25e6):
+    """Count of the self-test monitor over a window of reference cycles, at an oscillator frequency.
+
+    The monitor counts edges of the oscillator divided by 8. A window holds a whole number of them,
+    the one nearer the mean, because the count of a window is the mean rounded down or up by its
+    start phase.
+    """
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"an oscillator at {frequency} Hz gives no count")
+    return math.floor(frequency * cycles / (8 * reference) + 0.5)
+
+
+def preset_search(frequencies, ratio, reference=25e6, short=32, long=64):
+    """Preset code that the logic releases the loop from, given the band's frequency at each code.
+
+    Code 8's count over the short window sets the first step (code 4 above 4N, 12 below, and a count
+    of exactly 4N ends the steps there). Binary steps over the short window lead to an odd code, or
+    stop at a code that counts exactly 4N. That trial and its neighbour on the target's side (none
+    beyond codes 1 and 15) are counted over the long window, and the nearer count is kept, the trial
+    on a tie. Returns the code and the codes counted, in order.
+    """
+    missing = [code for code in range(1, 16) if code not in frequencies]
+    if missing:
+        raise MeasureError(f"no frequency for preset code {', '.join(map(str, missing))}")
+    if not (int(ratio) == ratio and ratio > 0):
+        raise MeasureError(f"a ratio of {ratio} is not a positive whole number")
+    target = 4 * ratio * short // 32
+    wide = 4 * ratio * long // 32
+
+    def count(code, window):
+        return monitor_counts(frequencies[code], window, reference)
+
+    code, visited = 8, [8]
+    first = count(8, short)
+    if first != target:
+        code = 4 if first > target else 12
+        bit = 2
+        while True:
+            visited.append(code)
+            found = count(code, short)
+            if found == target:
+                break
+            if found > target:
+                code &= ~(1 << bit)
+            code |= 1 << (bit - 1)
+            bit -= 1
+            if bit == 0:
+                visited.append(code)
+                break
+
+    trial = count(code, long)
+    above = trial > wide
+    if (above and code == 1) or (not above and code == 15):
+        return code, visited
+    neighbour = code - 1 if above else code + 1
+    visited.append(neighbour)
+    if abs(count(neighbour, long) - wide) < abs(trial - wide):
+        return neighbour, visited
+    return code, visited
+
+
+def strobed_value(time, strobe, bits, vdd, settle=2e-9):
+    """Number on a bus of logic levels, most significant bit first, read once after the strobe rises.
+
+    The strobe must rise exactly once, and every bit must sit within a tenth of vdd of a rail when read.
+    """
+    time = np.asarray(time, dtype=float)
+    if not vdd > 0:
+        raise MeasureError(f"a supply of {vdd} V gives no logic levels")
+    if not bits:
+        raise MeasureError("a bus needs one bit or more")
+    edges = crossings(time, strobe, vdd / 2)
+    if edges.size != 1:
+        raise MeasureError(f"the strobe rose {edges.size} times, not once")
+    at = edges[0] + settle
+    if at > time[-1]:
+        raise MeasureError("the run ends before the bus can be read")
+    value = 0
+    for index, bit in enumerate(bits):
+        level = float(np.interp(at, time, np.asarray(bit, dtype=float)))
+        if abs(level) < 0.1 * vdd:
+            value = 2 * value
+        elif abs(level - vdd) < 0.1 * vdd:
+            value = 2 * value + 1
+        else:
+            raise MeasureError(f"bit {len(bits) - 1 - index} reads {level:.3f} V, neither low nor high")
+    return value

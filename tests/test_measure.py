@@ -126,23 +126,132 @@ class Codes(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.nearest_band({}, 750e6)
 
-    def test_icp_code(self):
-        self.assertEqual(measure.icp_code(0.31), 7)
-        self.assertEqual(measure.icp_code(0.31 * 15 / 13), 5)
-        self.assertEqual(measure.icp_code(0.62), 4)
-        self.assertEqual(measure.icp_code(0.155), 15)
-        with self.assertRaises(measure.MeasureError):
-            measure.icp_code(-0.31)
+    def test_icp_table(self):
+        # band b holds code b when the codes are listed from 15 down, so band 0 is the last literal
+        listed = ", ".join(f"4'd{code}" for code in range(15, -1, -1))
+        text = f"  localparam logic [63:0] ICP_TABLE = {{{listed}}};\n"
+        self.assertEqual(measure.icp_table(text), list(range(16)))
+        mixed = "localparam logic [63:0] ICP_TABLE = {4'hA, 4'b0011" + ", 4'd5" * 13 + ", 4'd7};"
+        table = measure.icp_table(mixed)
+        self.assertEqual((table[15], table[14], table[1], table[0]), (10, 3, 5, 7))
+
+    def test_icp_table_refuses(self):
+        fifteen = "localparam logic [63:0] ICP_TABLE = {" + ", ".join(["4'd5"] * 15) + "};"
+        wide = "localparam logic [63:0] ICP_TABLE = {4'd16" + ", 4'd5" * 15 + "};"
+        garbled = "localparam logic [63:0] ICP_TABLE = {5'd3" + ", 4'd5" * 15 + "};"
+        good = "localparam logic [63:0] ICP_TABLE = {" + ", ".join(["4'd5"] * 16) + "};"
+        for text in ("", fifteen, wide, garbled, good + "\n" + good, good.replace("[63:0]", "[31:0]")):
+            with self.assertRaises(measure.MeasureError, msg=text):
+                measure.icp_table(text)
 
     def test_preset_level(self):
         self.assertAlmostEqual(measure.preset_level(8, 1.8), 0.85, delta=1e-12)
         self.assertAlmostEqual(measure.preset_level(0, 1.8), 0.45, delta=1e-12)
-        self.assertAlmostEqual(measure.preset_level(15, 1.8), 1.20, delta=1e-12)
+        self.assertAlmostEqual(measure.preset_level(14, 1.8), 1.15, delta=1e-12)
+        self.assertAlmostEqual(measure.preset_level(15, 1.8), 1.2875, delta=1e-12)
+        self.assertAlmostEqual(measure.preset_level(8, 1.71), 0.8075, delta=1e-12)
+        self.assertAlmostEqual(measure.preset_level(15, 1.89), 1.351875, delta=1e-12)
         for code in (-1, 16, 7.5):
             with self.assertRaises(measure.MeasureError, msg=code):
                 measure.preset_level(code, 1.8)
         with self.assertRaises(measure.MeasureError):
             measure.preset_level(8, 0)
+
+
+class PresetSearch(unittest.TestCase):
+    """N = 30: 4N is 120 over 32 cycles and 8N is 240 over 64."""
+
+    @staticmethod
+    def line(lock, per_code=5.0):
+        """Frequencies whose mean 64-cycle count rises by per_code a code and is 8N at code lock."""
+        return {code: (240 + per_code * (code - lock)) * 8 * 25e6 / 64 for code in range(16)}
+
+    def test_counts(self):
+        self.assertEqual(measure.monitor_counts(750e6, 32), 120)
+        self.assertEqual(measure.monitor_counts(750e6 * 120.6 / 120, 32), 121)
+        self.assertEqual(measure.monitor_counts(750e6 * 119.4 / 120, 32), 119)
+        self.assertEqual(measure.monitor_counts(400e6, 64), 128)
+        for frequency in (0, -750e6, math.nan):
+            with self.assertRaises(measure.MeasureError, msg=frequency):
+                measure.monitor_counts(frequency, 32)
+
+    def test_keeps_the_nearer_neighbour_above(self):
+        self.assertEqual(measure.preset_search(self.line(9.72), 30), (10, [8, 12, 10, 9, 10]))
+
+    def test_keeps_the_trial_below(self):
+        self.assertEqual(measure.preset_search(self.line(9.2), 30), (9, [8, 12, 10, 9, 10]))
+
+    def test_fast_band_steps_down(self):
+        self.assertEqual(measure.preset_search(self.line(3.2), 30), (3, [8, 4, 2, 3, 4]))
+
+    def test_end_codes_have_no_neighbour(self):
+        self.assertEqual(measure.preset_search(self.line(30), 30), (15, [8, 12, 14, 15]))
+        self.assertEqual(measure.preset_search(self.line(-20), 30), (1, [8, 4, 2, 1]))
+
+    def test_an_exact_short_count_ends_the_steps(self):
+        # code 8 reads 4N over 32 cycles but one under 8N over 64, so its neighbour above is counted;
+        # with the last counts over 32 cycles the two would tie and code 8 would be kept
+        frequencies = self.line(9.0)
+        frequencies[8] = 239.2 * 8 * 25e6 / 64
+        frequencies[9] = 240.3 * 8 * 25e6 / 64
+        self.assertEqual(measure.preset_search(frequencies, 30), (9, [8, 9]))
+        frequencies = self.line(12.08)
+        self.assertEqual(measure.preset_search(frequencies, 30), (12, [8, 12, 13]))
+
+    def test_tie_keeps_the_trial(self):
+        frequencies = self.line(9.0)
+        frequencies[9] = 238.0 * 8 * 25e6 / 64
+        frequencies[10] = 242.0 * 8 * 25e6 / 64
+        self.assertEqual(measure.preset_search(frequencies, 30)[0], 9)
+
+    def test_refuses(self):
+        frequencies = self.line(9.0)
+        del frequencies[11]
+        with self.assertRaises(measure.MeasureError):
+            measure.preset_search(frequencies, 30)
+        frequencies = self.line(9.0)
+        frequencies[12] = math.nan
+        with self.assertRaises(measure.MeasureError):
+            measure.preset_search(frequencies, 30)
+        for ratio in (0, 30.5):
+            with self.assertRaises(measure.MeasureError, msg=ratio):
+                measure.preset_search(self.line(9.0), ratio)
+
+
+class StrobedValue(unittest.TestCase):
+    def bus(self, value, width=12, rise_at=50e-9):
+        time = np.linspace(0, 100e-9, 1001)
+        strobe = np.where(time > rise_at, 1.8, 0.0)
+        bits = [np.full_like(time, 1.8 if value >> bit & 1 else 0.0) for bit in reversed(range(width))]
+        return time, strobe, bits
+
+    def test_most_significant_first(self):
+        self.assertEqual(measure.strobed_value(*self.bus(120), 1.8), 120)
+        self.assertEqual(measure.strobed_value(*self.bus(0b100000000001), 1.8), 2049)
+        time, strobe, bits = self.bus(8, width=4)
+        self.assertEqual(measure.strobed_value(time, strobe, bits, 1.8), 8)
+        self.assertEqual(measure.strobed_value(time, strobe, bits[::-1], 1.8), 1)
+
+    def test_reads_after_the_strobe(self):
+        time, strobe, bits = self.bus(3, width=2)
+        bits[0] = np.where(time > 51e-9, 0.0, 1.8)
+        self.assertEqual(measure.strobed_value(time, strobe, bits, 1.8), 1)
+
+    def test_refuses(self):
+        time, strobe, bits = self.bus(120)
+        with self.assertRaises(measure.MeasureError):
+            measure.strobed_value(time, np.zeros_like(time), bits, 1.8)
+        twice = np.where((time > 20e-9) & (time < 30e-9) | (time > 50e-9), 1.8, 0.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.strobed_value(time, twice, bits, 1.8)
+        middle = list(bits)
+        middle[3] = np.full_like(time, 0.9)
+        with self.assertRaises(measure.MeasureError):
+            measure.strobed_value(time, strobe, middle, 1.8)
+        with self.assertRaises(measure.MeasureError):
+            measure.strobed_value(*self.bus(120, rise_at=99e-9), 1.8)
+        with self.assertRaises(measure.MeasureError):
+            measure.strobed_value(time, strobe, [], 1.8)
 
 
 class Wrdata(unittest.TestCase):
