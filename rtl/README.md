@@ -65,4 +65,5 @@ While enabled, self_monitor counts back-to-back windows of MON_WINDOW cycles (on
 
 - `make synth` reads the RTL with read_slang, synthesises pll_ctrl in Yosys and prints `latches = N`. It fails on any Yosys error, on a problem found by `check -assert` (a combinational loop among them), or on a latch.
 - `make rtl-check` runs two directed Icarus benches: pll_monitor against clean clocks (4N ± 1 over 32 cycles for N = 16, 23 and 30, and 256-cycle windows up to 200 MHz), and pll_ctrl around an idealised oscillator and loop, where each cold start must release within half a code step and one count of the lock point. Neither replaces the self-checking bench around the fitted models.
+- The loop bench (`make lock`) runs pll_monitor unchanged inside its transistor run, through ngspice's d_cosim and Icarus. pll_monitor_cosim.sv puts it on one input vector (ref_clk, mon, rst_n, start) and one output vector (done, count) with the window tied to 32, because d_cosim takes one vector each way. `make rtl-check` compiles the two together.
 - The self-checking bench (`signoff sim signoff/empress.toml logic`) prints, for each cold start, the lock time and the start error (start_error_mv_cold_CORNER_N), which is the released code's level less the model's lock vctrl. A start error beyond 30 mV fails, unless no code lies that near or the counts of the two codes either side of the lock point add up to within two of a tie. `python3 benches/logic.py --sweep` repeats the nine cold starts with every band's frequency moved in 20 steps of 0.43 % and prints the worst start error of each.
