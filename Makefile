@@ -19,10 +19,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 # LOCK RUNS
 # Each row's verdict is read from the table that signoff sim leaves, and a missed row fails the target.
-# Two rows of the loop bench have no figure yet, and each run lists them as not judged:
-# monitor_count (loop.monitor_error) needs the logic's monitor counter in the transistor deck, and
-# model_agreement (loop.step_error_pct) needs the real-number loop model to compare with.
-LOCK_UNMEASURED := monitor_count model_agreement
+# model_agreement (loop.step_error_pct) has no figure yet, because the real-number loop model that it
+# compares with is not built, and each run lists it as not judged.
+LOCK_UNMEASURED := model_agreement
 LOCK_TABLE := build/signoff/empress.sim.loop/spec/table.md
 SHIFT_TABLE := build/signoff/shift.sim.loop/spec/table.md
 
@@ -32,23 +31,26 @@ lock: netlist
 	signoff sim $(CONFIG) loop --corner $(CORNER) | tee build/lock.log || true
 	python3 benches/rows.py $(LOCK_TABLE) $(CONFIG) loop --unmeasured $(LOCK_UNMEASURED)
 
-# The settling run starts from the preset codes either side of the search code. The shifted runs use
-# their own configuration, so that their folders do not clash with make lock.
+# The settling run starts from the preset codes either side of the one that the level search keeps.
+# The shifted runs use their own configuration, so that their folders do not clash with make lock.
 lock-shift: netlist
 	@mkdir -p build
-	failed=0; for code in 7 9; do \
+	failed=0; for shift in -1 1; do \
 	  rm -f $(SHIFT_TABLE); \
-	  EMPRESS_START_CODE=$$code signoff sim benches/shift.toml loop --corner tt | tee build/lock_shift_$$code.log; \
+	  EMPRESS_START_SHIFT=$$shift signoff sim benches/shift.toml loop --corner tt | tee build/lock_shift_$$shift.log; \
 	  python3 benches/rows.py $(SHIFT_TABLE) benches/shift.toml loop --unmeasured $(LOCK_UNMEASURED) || failed=1; \
 	done; exit $$failed
 
 # The bench models stand in for every block, so the figures check the bench and no row is judged.
 # The run has its own folder, so that it can go beside make lock.
+BEHAVIOURAL_LOG := build/signoff/loop_behavioural/spec/loop/tt/command.log
+
 loop-behavioural: netlist
 	@mkdir -p build
+	@rm -f $(BEHAVIOURAL_LOG)
 	EMPRESS_BEHAVIOURAL=all signoff sim $(CONFIG) loop --corner tt --out build/signoff/loop_behavioural \
 	  | tee build/loop_behavioural.log || true
-	@grep -q '^loop tt: .*cycles_walk_ps=' build/loop_behavioural.log || { echo "the behavioural run printed no figures"; exit 1; }
+	@grep -q '^cycles_walk_ps = ' $(BEHAVIOURAL_LOG) || { echo "the behavioural run printed no figures"; exit 1; }
 
 # TUNING CURVES AND PLOTS (run after make lock and make tuning at tt)
 tuning: netlist
@@ -92,9 +94,10 @@ synth: $(RTL) rtl/synth.ys
 	[ -n "$$latches" ] || { echo "no latch count in build/synth/latches.log"; exit 1; }; \
 	echo "latches = $$latches"; [ "$$latches" -eq 0 ]
 
-# pll_monitor is compiled alone, as the transistor loop run's d_cosim compiles it.
-rtl-check: $(RTL) rtl/pll_monitor_tb.sv rtl/pll_ctrl_tb.sv
+# pll_monitor is compiled alone, and with the wrapper that the transistor loop run's d_cosim loads.
+rtl-check: $(RTL) rtl/pll_monitor_tb.sv rtl/pll_ctrl_tb.sv rtl/pll_monitor_cosim.sv
 	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/pll_monitor_cosim.vvp rtl/pll_monitor.sv rtl/pll_monitor_cosim.sv
 	iverilog -g2012 -Wall -o build/rtl/pll_monitor_tb.vvp rtl/pll_monitor.sv rtl/pll_monitor_tb.sv
 	vvp -n build/rtl/pll_monitor_tb.vvp | tee build/rtl/pll_monitor_tb.log
 	@grep -q '^pll_monitor_tb: 0 failures$$' build/rtl/pll_monitor_tb.log

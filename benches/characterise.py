@@ -18,6 +18,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 from loop import Loop  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+PACKAGE = ROOT / "rtl/pll_ctrl_pkg.sv"
+MONITOR = [ROOT / "rtl/pll_monitor.sv", ROOT / "rtl/pll_monitor_cosim.sv"]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BLOCKS = ["bias", "pfd", "cp", "lpf", "v2i", "ring", "outbuf", "mmd"]
 
@@ -26,14 +28,20 @@ RATIO = 30
 TARGET = FREF * RATIO
 STEPS_PER_CYCLE = 50
 SEARCH_CODE = 8                 # the band search counts with the preset at this code
+PRESET_CODES = range(1, 16)     # the codes that the logic's level search can keep
 FIT_SPAN = 15e-3                # fit levels either side of the estimated lock point
 FIT_RUN = 0.12e-6
 FIT_WINDOW = 60e-9
-FIRST_COMPARED = 60e-9
+DIVIDER_RELEASE = 20e-9
+# The divider's first edge comes N clock edges after its release, near 61 ns, so the loop is closed on
+# the second, near 101 ns, and the time that picks it lies 20 ns from either.
+FIRST_COMPARED = 80e-9
 PHASE_ERROR = 1e-9
 TEST_STEP = 20e-12
 CYCLES_JUDGED = 10
 TRANSISTOR_CYCLES = 32
+MONITOR_WINDOW = 32
+MONITOR_LAG = 2                 # reference cycles from a monitor's sample of mon to its use
 SETTLE_STEP = 1e-9
 SETTLE_PIECE = 1e-6
 SETTLE_LIMIT = 12e-6
@@ -41,6 +49,12 @@ SETTLE_TOLERANCE = 2e-12
 SETTLE_HOLD = 2e-6
 PLAN_FILTER = {"r": 4e3, "c1": 420e-12, "c2": 6e-12, "r3": 6e3, "c3": 2.2e-12}
 ERROR_LINE = re.compile(r"\berror\b|timestep too small|aborted|no such|cannot|can't", re.I)
+
+
+# The ring's tail mirror as it loads itail: the diode, the four tail gates and the wire.
+TAIL_LOAD = """xtaildiode itail itail vss vss sky130_fd_pr__nfet_01v8 W=32 L=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xtailgates vss itail vss vss sky130_fd_pr__nfet_01v8 W=192 L=1 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22 m=4
+ctailwire itail vss 10f"""
 
 
 class RunError(RuntimeError):
@@ -80,15 +94,18 @@ class Corner:
     def cells(self, oscillator=None):
         """Leaf netlists, the MMD and the core, with the chosen blocks swapped for their bench models.
 
-        With oscillator (the fitted parameters), the V2I, ring, output buffer and MMD give way to the
-        behavioural oscillator and divider of the settling run.
+        With oscillator (the fitted parameters), the ring, output buffer and MMD give way to the
+        behavioural oscillator and divider of the settling run. The V2I stays, so that the pump's
+        reference follows vctrl, and its itail feeds a copy of the ring's tail mirror.
         """
         core = (ROOT / "spice/pll_core.sp").read_text()
         models = []
         if oscillator is not None:
-            core = re.sub(r"^x(v2i|ring|out|mmd) .*\n(\+.*\n)*", "", core, flags=re.M)
+            core = re.sub(r"^x(ring|out|mmd) .*\n(\+.*\n)*", "", core, flags=re.M)
             params = " ".join(f"{name}={value:.9g}" for name, value in oscillator.items())
-            core = core.replace(".ends pll_core", f"xosc vdd vss vctrl ib_v2i fb clk_out mon oscillator_beh {params}\n.ends pll_core")
+            core = core.replace(".ends pll_core", f"""{TAIL_LOAD}
+xosc vdd vss vctrl fb clk_out mon oscillator_beh {params}
+.ends pll_core""")
             models.append(f".include {ROOT}/benches/models/oscillator_beh.sp")
         for block in self.behavioural:
             core = re.sub(rf"^(x\S+ .*) {block}$", rf"\1 {block}_beh", core, flags=re.M)
@@ -215,19 +232,19 @@ def edge(rising, at):
     return f"pwl(0 {low} {at - 50e-12:.9e} {low} {at + 50e-12:.9e} {high})"
 
 
-def circuit(band, icp, plev, release, pfd_on, ref_delay, start=None):
+def circuit(band, icp, plev, release, pfd_on, ref_delay, start=None, ring=True, extra=""):
     """The bench around pll_core: supply, reference through 50 Ohm and a kit buffer, logic levels, loads.
 
     The preset is high from the start until release (none: low throughout), the detector is enabled at
     pfd_on (none: never), and boost stays low. start holds node voltages for .ic, to which a kick that
-    starts the ring is added.
+    starts the ring is added when the ring is on transistors. extra is placed beside the loads.
     """
     preset = edge(False, release) if release is not None else "dc 0"
     enable = edge(True, pfd_on) if pfd_on is not None else "dc 0"
     initial = ""
     if start is not None:
-        initial = (".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items())
-                   + " v(xcore.p0)={vdd - 0.1} v(xcore.n0)={vdd - 0.6}\n")
+        kick = " v(xcore.p0)={vdd - 0.1} v(xcore.n0)={vdd - 0.6}" if ring else ""
+        initial = ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()) + kick + "\n"
     return f"""
 * SUPPLIES
 vsupply vdd 0 {{vdd}}
@@ -242,7 +259,7 @@ xrefbuf refpad 0 0 vtb vtb ref sky130_fd_sc_hd__buf_2
 * LOGIC LEVELS
 {logic('en', 'dc {vdd}')}
 {logic('pfd_en', enable)}
-{logic('div_rst', edge(False, 20e-9))}
+{logic('div_rst', edge(False, DIVIDER_RELEASE))}
 {logic('preset', preset)}
 {logic('boost', 'dc 0')}
 {codes('band', band)}
@@ -256,6 +273,7 @@ xrefbuf refpad 0 0 vtb vtb ref sky130_fd_sc_hd__buf_2
 cload clk_out 0 100f
 xmonload mon 0 0 vtb vtb mon_load sky130_fd_sc_hd__inv_1
 xlateload late 0 0 vtb vtb late_load sky130_fd_sc_hd__inv_1
+{extra}
 .options method=trap
 
 * Plain Newton can end on a false point of the filter's xhigh_po bodies (vcp at -18 V with preset and
@@ -342,56 +360,93 @@ def printed(corner, name, keys):
     return values
 
 
-def preset_state(corner, code):
-    """Filter nodes of the core with the preset driver holding vctrl at a code (operating point)."""
+def v2i_nodeset(prefix, vctrl):
+    """Node sets that start the V2I's operating point near its true one at a control voltage.
+
+    The xhigh_po degeneration has false solutions far above vdd and far below vss, where the ring
+    stands still, so Newton starts from the source 0.55 V below vctrl and the mirror near vdd.
+    """
+    return (f".nodeset v({prefix}tune_src)={max(vctrl - 0.55, 0.05):.3f} v({prefix}sense)={{vdd - 0.7}}"
+            f" v({prefix}tune_top)={{vdd - 0.4}}")
+
+
+def v2i_checked(values, vctrl, name):
+    """Refuse a V2I operating point whose source has left the window between vss and vctrl."""
+    if not 0.02 < values["tune_src"] < vctrl:
+        raise RunError(f"the {name} run found the V2I at a false point (tune_src {values['tune_src']:.3f} V"
+                       f" with vctrl {vctrl:.3f} V)")
+
+
+def preset_states(corner):
+    """Filter nodes of the core with the preset driver holding vctrl at each code (operating points)."""
     nodes = {"vctrl": "v(xcore.vctrl)", "vcp": "v(xcore.vcp)", "a": "v(xcore.xlpf.a)"}
-    echoes = "\n".join(f"let {key} = {node}\necho \"{key} = $&{key}\"" for key, node in nodes.items())
-    body = circuit(8, 7, code, 1.0, None, 0.0) + f"""
+    transistor = corner.block("v2i") == "v2i"
+    if transistor:
+        nodes["tune_src"] = "v(xcore.xv2i.tune_src)"
+    steps = []
+    for code in PRESET_CODES:
+        alters = "\n".join(f"alter vplev{bit} dc = {corner.vdd if code >> bit & 1 else 0}" for bit in range(4))
+        echoes = "\n".join(f"let {key} = {node}\necho \"{key}{code} = $&{key}\"" for key, node in nodes.items())
+        steps.append(f"{alters}\nop\n{echoes}")
+    level = measure.preset_level(SEARCH_CODE, corner.vdd)
+    body = circuit(8, 7, SEARCH_CODE, 1.0, None, 0.0) + (v2i_nodeset("xcore.xv2i.", level) if transistor else "") + f"""
 .control
-op
-{echoes}
+{chr(10).join(steps)}
 wrdata {{data}} {' '.join(nodes.values())}
 quit
 .endc
 """
     # the behavioural oscillator draws nothing from vctrl at DC, so any band, pump code and fit serve
-    corner.run(f"preset{code}", body, stand_in(measure.preset_level(code, corner.vdd)))
-    return printed(corner, f"preset{code}", nodes)
+    corner.run("preset", body, stand_in(level))
+    states = {}
+    for code in PRESET_CODES:
+        values = printed(corner, "preset", [f"{key}{code}" for key in nodes])
+        states[code] = {key: values[f"{key}{code}"] for key in nodes}
+        if transistor:
+            v2i_checked(states[code], states[code]["vctrl"], f"preset (code {code})")
+    return states
 
 
 def pump_and_filter(corner, icp, level):
     """Pump current into vcp at a level, up alone and dn alone, and the filter's element values.
 
-    The filter is fitted to its transimpedance to vcp and to vctrl, with the idle pump on vcp and the
-    preset low, as the loop runs.
+    Each pump takes its reference from its own V2I at the level. The filter is fitted to its
+    transimpedance to vcp and to vctrl, with the idle pump on vcp and the preset low, as the loop runs.
     """
-    loads = "\n".join(f"xload{name}{copy} ib_{name}{copy} ib_{name}{copy} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2"
-                      for copy, names in ((1, ("lpf", "v2i")), (2, ("lpf", "v2i")), (3, ("v2i",))) for name in names)
+    copies = []
+    for copy in (1, 2, 3):
+        copies.append(f"""xbias{copy} vdd vss en ib_lpf{copy} ib_v2i{copy} {corner.block('bias')}
+xv2i{copy} vdd vss level ib_v2i{copy} vss itail{copy} iref{copy} {corner.block('v2i')}
+xtail{copy} itail{copy} itail{copy} vss vss sky130_fd_pr__nfet_01v8 W=32 L=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16""")
+        if copy < 3:
+            copies.append(f"xloadlpf{copy} ib_lpf{copy} ib_lpf{copy} vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58")
+    nodesets = "\n".join(v2i_nodeset(f"xv2i{copy}.", level) for copy in (1, 2, 3)) if corner.block("v2i") == "v2i" else ""
+    checks = "\n".join(f"let tune{copy} = v(xv2i{copy}.tune_src)\necho \"tune_src{copy} = $&tune{copy}\"" for copy in (1, 2, 3))
     body = f"""
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
 ven en 0 {{vdd}}
 vlevel level 0 {level:.5f}
 
+* BIAS, V2I AND THE TAIL MIRROR'S DIODE, ONE SET FOR EACH PUMP
+{chr(10).join(copies)}
+
 * UP ALONE AND DN ALONE
-xbias1 vdd vss en ib_cp1 ib_lpf1 ib_v2i1 {corner.block('bias')}
-xup vdd vss vdd vss vss vdd {bits(icp)} ib_cp1 vcp_up {corner.block('cp')}
+xup vdd vss vdd vss vss vdd {bits(icp)} iref1 vcp_up {corner.block('cp')}
 vmeterup vcp_up level 0
-xbias2 vdd vss en ib_cp2 ib_lpf2 ib_v2i2 {corner.block('bias')}
-xdn vdd vss vss vdd vdd vss {bits(icp)} ib_cp2 vcp_dn {corner.block('cp')}
+xdn vdd vss vss vdd vdd vss {bits(icp)} iref2 vcp_dn {corner.block('cp')}
 vmeterdn level vcp_dn 0
 
 * FILTER WITH THE IDLE PUMP
 * vcp is held at the level through an inductor that is open at the test frequencies.
-xbias3 vdd vss en ib_cp3 ib_lpf3 ib_v2i3 {corner.block('bias')}
-xidle vdd vss vss vdd vss vdd {bits(icp)} ib_cp3 vcp {corner.block('cp')}
+xidle vdd vss vss vdd vss vdd {bits(icp)} iref3 vcp {corner.block('cp')}
 xlpf vdd vss vcp ib_lpf3 vss vss {bits(SEARCH_CODE)} vctrl {corner.block('lpf')}
 lhold level vcp 1e6
 iac 0 vcp dc 0 ac 1
 
-* LOADS
-{loads}
-.option noopiter
+* Source stepping from the node sets finds the V2I's true point, as in the pump benches.
+.option noopiter gminsteps=0
+{nodesets}
 .control
 set wr_vecnames
 op
@@ -399,6 +454,7 @@ let up = i(vmeterup)
 let dn = i(vmeterdn)
 echo "pump_up = $&up"
 echo "pump_dn = $&dn"
+{checks if corner.block("v2i") == "v2i" else ""}
 ac dec 8 10k 50meg
 let vcp_re = real(v(vcp))
 let vcp_im = imag(v(vcp))
@@ -410,6 +466,9 @@ quit
 """
     data = corner.run("pump", body)
     currents = printed(corner, "pump", ["pump_up", "pump_dn"])
+    if corner.block("v2i") == "v2i":
+        for copy, value in printed(corner, "pump", [f"tune_src{copy}" for copy in (1, 2, 3)]).items():
+            v2i_checked({"tune_src": value}, level, f"pump ({copy})")
     for name, current in currents.items():
         if not current > 0:
             raise RunError(f"the pump's {name} current flows the wrong way ({current:.3e} A)")
@@ -454,9 +513,12 @@ def transistor_start(corner, state):
     where the ring stands still), so its source is held 0.5 V below vctrl for the operating point.
     """
     start = {"xcore.vctrl": state["vctrl"], "xcore.vcp": state["vcp"], "xcore.xlpf.a": state["a"]}
-    if corner.block("v2i") == "v2i":
-        start["xcore.xv2i.tune_src"] = max(state["vctrl"] - 0.5, 0.0)
-    return start
+    return start | v2i_start(corner, state["vctrl"])
+
+
+def v2i_start(corner, vctrl):
+    """.ic of the V2I's source 0.5 V below vctrl, when the V2I is on transistors."""
+    return {"xcore.xv2i.tune_src": max(vctrl - 0.5, 0.0)} if corner.block("v2i") == "v2i" else {}
 
 
 def first_edge(edges, name, after=0.0):
@@ -475,30 +537,33 @@ def compared_edge(feedback, name):
     return index, feedback[index]
 
 
-def settling_run(corner, band, icp, code, fit):
+def settling_run(corner, band, icp, code, level, fit):
     """From the preset at a code, released with the feedback 1 ns late, until the offsets settle.
 
     The preset and the detector's enable are released together, 5 ns ahead of the first compared
     reference edge, as the sequencer releases them. The run goes on in pieces and stops as soon as the
-    settling rule holds, or at its limit, where settled is None.
+    settling rule holds, or at its limit, where settled is None. level is the code's own level, which
+    places the V2I's operating point.
     """
     save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.vcp)", "v(xcore.xlpf.a)"]
+    start = v2i_start(corner, level) or None
 
     # feedback edges with the preset held
     held = 1.0
-    check = circuit(band, icp, code, held, None, 0.0) + transient(FIRST_COMPARED + 2 / FREF, save, SETTLE_STEP)
+    check = (circuit(band, icp, code, held, None, 0.0, start, ring=False)
+             + transient(FIRST_COMPARED + 2 / FREF, save, SETTLE_STEP))
     wave = measure.read_wrdata(corner.run("settle_check", check, fit), save)
     feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
     _, compared = compared_edge(feedback, "settle_check")
     latency = first_edge(measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2), "settle_check")
-    start = wave["v(xcore.vctrl)"][0]
+    level = wave["v(xcore.vctrl)"][0]
 
     # released and closed at the compared edge, in pieces
     reference_edge = compared - PHASE_ERROR
     release = reference_edge - 5e-9
     delay = measure.reference_delay(reference_edge, latency, 1 / FREF)
     stop = reference_edge + SETTLE_LIMIT + 1 / FREF
-    body = circuit(band, icp, code, release, release, delay) + f".save {' '.join(save)}\n"
+    body = circuit(band, icp, code, release, release, delay, start, ring=False) + f".save {' '.join(save)}\n"
     with Session(corner, "settle", body, fit) as session:
         for command in ("set wr_vecnames", "set wr_singlescale", "option numdgt=12"):
             session.command(command)
@@ -511,7 +576,7 @@ def settling_run(corner, band, icp, code, fit):
             wave = measure.read_wrdata(session.write(save), save)
             reference, offsets = offsets_between(wave, corner.vdd, reference_edge, pause - 1 / FREF)
             settled = measure.settling(reference, offsets, SETTLE_TOLERANCE, SETTLE_HOLD, CYCLES_JUDGED)
-    return {"wave": wave, "reference": reference, "offsets": offsets, "settled": settled, "start": start}
+    return {"wave": wave, "reference": reference, "offsets": offsets, "settled": settled, "start": level}
 
 
 def offsets_between(wave, vdd, first, last):
@@ -528,8 +593,44 @@ def state_at(wave, time):
     return {"vctrl": wave["v(xcore.vctrl)"][index], "vcp": wave["v(xcore.vcp)"][index], "a": wave["v(xcore.xlpf.a)"][index]}
 
 
+def monitor_deck(corner, start):
+    """The logic's monitor in Icarus through d_cosim, on the reference as the core sees it and on mon.
+
+    Its reset is released at 5 ns, and start is high across the one reference edge at start. The
+    netlist and the saved nodes are returned.
+    """
+    vvp = corner.folder / "pll_monitor_cosim.vvp"
+    vvp.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(["iverilog", "-g2012", "-o", vvp.name, *map(str, MONITOR)], cwd=corner.folder,
+                                capture_output=True, text=True)
+    except OSError as error:
+        raise RunError(f"cannot run iverilog: {error.strerror}") from None
+    if result.returncode != 0 or not vvp.is_file():
+        raise RunError(f"iverilog failed on the monitor: {(result.stdout + result.stderr).strip()[:300]}")
+    outputs = ["mon_done"] + [f"mon_count{bit}" for bit in reversed(range(12))]
+    threshold = corner.vdd / 2
+    netlist = f"""
+* SELF-TEST MONITOR
+vmonrst mon_rst_n 0 pwl(0 0 5n 0 5.1n {{vdd}})
+vmonstart mon_start 0 pwl(0 0 {start - 10e-9:.6e} 0 {start - 9.9e-9:.6e} {{vdd}} {start + 9.9e-9:.6e} {{vdd}} {start + 10e-9:.6e} 0)
+amonin [ref mon mon_rst_n mon_start] [mon_ref_d mon_mon_d mon_rst_d mon_start_d] monitor_in
+.model monitor_in adc_bridge(in_low = {threshold:.4f} in_high = {threshold:.4f} rise_delay = 1p fall_delay = 1p)
+amonitor [mon_ref_d mon_mon_d mon_rst_d mon_start_d] [{' '.join(name + '_d' for name in outputs)}] monitor_rtl
+.model monitor_rtl d_cosim simulation = "ivlng" sim_args = ["{vvp}"] delay = 1p
+amonout [{' '.join(name + '_d' for name in outputs)}] [{' '.join(outputs)}] monitor_out
+.model monitor_out dac_bridge(out_low = 0 out_high = {corner.vdd:.4f} t_rise = 50p t_fall = 50p)
+"""
+    return netlist, [f"v({name})" for name in outputs]
+
+
 def cycles_run(corner, band, icp, state, fits, lag):
-    """Transistor cycles from the settled filter state, closed on the feedback edge that the fit runs place."""
+    """Transistor cycles from the settled filter state, closed on the feedback edge that the fit runs place.
+
+    The logic's monitor counts mon over the judged cycles. Its samples lag the reference by two
+    cycles, so its start is taken two edges after the first judged one, and the run goes on for the
+    two cycles after the last one until the count is out.
+    """
     indices = {compared_edge(fit["feedback"], f"fit{number}")[0] for number, fit in enumerate(fits, 1)}
     if len(indices) != 1:
         raise RunError("the two fit runs close on different feedback edges, so neither places the cycles' edge")
@@ -538,23 +639,45 @@ def cycles_run(corner, band, icp, state, fits, lag):
     latency = float(np.mean([fit["latency"] for fit in fits]))
 
     reference_edge = compared - lag
-    stop = reference_edge + (TRANSISTOR_CYCLES + 0.5) / FREF
-    save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.vcp)", "v(xcore.xlpf.a)", "i(vsupply)", "v(xcore.clk)"]
+    last = reference_edge + TRANSISTOR_CYCLES / FREF
+    stop = last + (MONITOR_LAG + 0.5) / FREF
+    monitor, outputs = monitor_deck(corner, reference_edge + MONITOR_LAG / FREF)
+    save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.vcp)", "v(xcore.xlpf.a)", "i(vsupply)", "v(xcore.clk)",
+            "v(mon)", *outputs]
     delay = measure.reference_delay(reference_edge, latency, 1 / FREF)
-    body = (circuit(band, icp, SEARCH_CODE, None, reference_edge - 5e-9, delay, transistor_start(corner, state))
+    body = (circuit(band, icp, SEARCH_CODE, None, reference_edge - 5e-9, delay, transistor_start(corner, state),
+                    extra=monitor)
             + transient(stop, save, TRANSISTOR_STEP))
     wave = measure.read_wrdata(corner.run("cycles", body), save)
-    reference, offsets = offsets_between(wave, corner.vdd, reference_edge, stop - 2e-9)
+    reference, offsets = offsets_between(wave, corner.vdd, reference_edge, last + 0.5 / FREF)
     if reference.size != TRANSISTOR_CYCLES + 1:
         raise RunError(f"the cycles run gave {reference.size} compared reference edges, not {TRANSISTOR_CYCLES + 1}")
     feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
     feedback = feedback[(feedback > reference[0] - 1e-9) & (feedback < reference[-1] + 5e-9)]
     counts = measure.cycle_counts(measure.crossings(wave["time"], wave["v(xcore.clk)"], corner.vdd / 2), feedback)
-    return {"wave": wave, "reference": reference, "offsets": offsets, "counts": counts}
+
+    # the monitor's counter leaves reset on its second mon edge, well before the window's first sample
+    mon = measure.crossings(wave["time"], wave["v(mon)"], corner.vdd / 2)
+    if np.count_nonzero((mon > 5.1e-9) & (mon < reference[0] - 2e-9)) < 3:
+        raise RunError("mon gave fewer than three edges between the monitor's reset and its first sample")
+    count = measure.strobed_value(wave["time"], wave["v(mon_done)"], [wave[name] for name in outputs[1:]], corner.vdd)
+    return {"wave": wave, "reference": reference, "offsets": offsets, "counts": counts, "monitor": count}
 
 
-def loop(corner, start_code):
-    """Band, pump code, fit runs, the settling run and the transistor cycles; the loop figures."""
+def pump_code(band):
+    """The logic's pump code for a band, from its package."""
+    try:
+        text = PACKAGE.read_text()
+    except OSError as error:
+        raise RunError(f"cannot read {PACKAGE}: {error.strerror}") from None
+    return measure.icp_table(text)[band]
+
+
+def loop(corner, shift=0):
+    """Band, pump code, fit runs, the settling run and the transistor cycles; the loop figures.
+
+    The settling run starts from the preset code that the logic's level search keeps, moved by shift.
+    """
     figures = {}
     cpu = corner.cpu
 
@@ -563,8 +686,9 @@ def loop(corner, start_code):
         figures[f"cpu_{part}_s"] = corner.cpu - cpu
         cpu = corner.cpu
 
-    # BAND AS THE SEARCH KEEPS IT
-    search = preset_state(corner, SEARCH_CODE)["vctrl"]
+    # PRESET LEVELS, AND THE BAND AS THE SEARCH KEEPS IT
+    states = preset_states(corner)
+    search = states[SEARCH_CODE]["vctrl"]
     found = {}
     low, high = 0, 15
     while low <= high:
@@ -579,7 +703,7 @@ def loop(corner, start_code):
     # GAIN, PUMP CODE AND THE LOCK POINT'S ESTIMATE
     upper = ring_frequency(corner, band, search + 0.05, "gain")
     preset_gain = math.log(upper / found[band]) / 0.05
-    icp = measure.icp_code(preset_gain)
+    icp = pump_code(band)
     probes = [(search, found[band]), (search + 0.05, upper)]
     guess = measure.lock_vctrl(*probes, TARGET)
     near = (guess, ring_frequency(corner, band, guess, "near"))
@@ -609,19 +733,30 @@ def loop(corner, start_code):
     for number, (vctrl, f) in enumerate(points, 1):
         figures.update({f"fit{number}_vctrl_mv": vctrl * 1e3, f"fit{number}_f_mhz": f / 1e6})
     figures.update({"kvco_per_v": gain, "fit_lock_vctrl_mv": fitted * 1e3})
+
+    # START CODE AS THE LOGIC'S LEVEL SEARCH KEEPS IT, FROM EACH CODE'S LEVEL ON THE FIT LINE
+    frequencies = {code: f1 * math.exp(gain * (state["vctrl"] - v1)) for code, state in states.items()}
+    search_code, counted = measure.preset_search(frequencies, RATIO, FREF)
+    start_code = search_code + shift
+    if start_code not in states:
+        raise RunError(f"code {search_code} moved by {shift} is not a code that the level search can keep")
+    figures.update({
+        "search_code": search_code, "search_steps": len(counted), "start_code": start_code,
+        "start_error_mv": (states[start_code]["vctrl"] - fitted) * 1e3,
+    })
     spent("fit")
 
     # SETTLING RUN FROM THE PRESET CODE'S OWN LEVEL
     # A run that reaches its limit unsettled prints no static figure, so the lock rows fail as unmeasured.
     # The transistor cycles still start from its last state, and say so with settled = 0.
-    settling = settling_run(corner, band, icp, start_code, oscillator)
+    settling = settling_run(corner, band, icp, start_code, states[start_code]["vctrl"], oscillator)
     wave, reference, offsets = settling["wave"], settling["reference"], settling["offsets"]
     wander, mean = measure.lock_figures(offsets, CYCLES_JUDGED)
     final = measure.mean_over(wave["time"], wave["v(xcore.vctrl)"], reference[-CYCLES_JUDGED - 1], reference[-1])
     last = state_at(wave, reference[-1] - 2e-9)
     (corner.folder / "offsets.csv").write_text("".join(f"{t:.6e},{o:.6e}\n" for t, o in zip(reference, offsets)))
     figures.update({
-        "start_code": start_code, "start_vctrl_mv": settling["start"] * 1e3, "first_error_ps": offsets[0] * 1e12,
+        "start_vctrl_mv": settling["start"] * 1e3, "first_error_ps": offsets[0] * 1e12,
         "settled": int(settling["settled"] is not None), "settle_run_us": (reference[-1] - reference[0]) * 1e6,
         "settle_cycles": offsets.size,
     })
@@ -645,6 +780,7 @@ def loop(corner, start_code):
         "cycles_vctrl_change_mv": measure.level_change(wave["time"], wave["v(xcore.vctrl)"], last["vctrl"],
                                                        reference[-2], reference[-1]) * 1e3,
         "count_min": cycles["counts"].min(), "count_max": cycles["counts"].max(),
+        "monitor_count": cycles["monitor"], "monitor_error": cycles["monitor"] - 4 * RATIO,
         "power_mw": 1e3 * measure.supply_power(wave["time"], wave["i(vsupply)"], corner.vdd,
                                                reference[0], reference[-1]),
     })
@@ -673,8 +809,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("job", choices=["loop", "tuning"])
     parser.add_argument("--jobs", type=int, default=1, help="simulations at once, for the tuning curves")
-    parser.add_argument("--start-code", type=int, default=int(os.environ.get("EMPRESS_START_CODE", SEARCH_CODE)),
-                        help="preset code that the settling run starts from (or EMPRESS_START_CODE)")
+    parser.add_argument("--start-shift", type=int, default=int(os.environ.get("EMPRESS_START_SHIFT", 0)),
+                        help="codes by which the settling run's start is moved from the search's (or EMPRESS_START_SHIFT)")
     parser.add_argument("--behavioural", default=os.environ.get("EMPRESS_BEHAVIOURAL", ""),
                         help="blocks to run as bench models, comma-separated, or all (or EMPRESS_BEHAVIOURAL)")
     arguments = parser.parse_args()
@@ -689,7 +825,7 @@ def main():
     try:
         corner = Corner(environment["header"], environment["netlist"], environment["dir"], float(environment["vdd"]), behavioural)
         if arguments.job == "loop":
-            figures = loop(corner, arguments.start_code)
+            figures = loop(corner, arguments.start_shift)
         else:
             figures = tuning(corner, arguments.jobs)
     except (RunError, measure.MeasureError) as error:

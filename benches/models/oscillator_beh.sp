@@ -2,12 +2,10 @@
 * ln f(vctrl) is the straight line through two measured points (v1, f1) and (v2, f2), v1 < v2, carried on
 * 0.5 V beyond them and sampled at quarters between them. fb rises on every n-th oscillator edge after its
 * latency and is high for one period.
-.subckt oscillator_beh vdd vss vctrl ib fb clk_out mon
+.subckt oscillator_beh vdd vss vctrl fb clk_out mon
 + params: v1 = 0.8 f1 = 700e6 v2 = 0.9 f2 = 800e6 n = 30 latency = 127p
 
-* LOADS OF THE BLOCKS IT STANDS FOR
-rib ib vss 60k
-cin vctrl vss 50f
+* OUTPUTS HELD AT REST
 rclk clk_out vss 1meg
 rmon mon vss 1meg
 
