@@ -620,6 +620,11 @@ amonitor [mon_ref_d mon_mon_d mon_rst_d mon_start_d] [{' '.join(name + '_d' for 
 .model monitor_rtl d_cosim simulation = "ivlng" sim_args = ["{vvp}"] delay = 1p
 amonout [{' '.join(name + '_d' for name in outputs)}] [{' '.join(outputs)}] monitor_out
 .model monitor_out dac_bridge(out_low = 0 out_high = {corner.vdd:.4f} t_rise = 50p t_fall = 50p)
+
+* ngspice cuts trtol from 7 to 1 as soon as an XSPICE instance is present, which doubles the time points
+* of this run and moves its stepping away from that of the fit runs. The monitor only reads edges tens
+* of nanoseconds apart, so trtol is put back to 7.
+.options xtrtol=7
 """
     return netlist, [f"v({name})" for name in outputs]
 
