@@ -24,3 +24,13 @@ The bench now runs two fit runs of the whole core (0.12 µs each, in parallel), 
 | fast | 37 | 98 | 236 (settled, stopped at 9.96 µs) | 566 | 936 |
 
 The whole core cost about 390 s a microsecond at tt in these runs (532 s for the 1.37 µs of the cycles run), against the 1000 s first measured with more simulations sharing the machine. The figures grow with the load: the same bench took 1.3 to 1.45 times as long in `make test` as alone. At that ratio the worst corner here (945 s) comes to about 1370 s, inside the 30 minutes (1800 s) a corner.
+
+The bench now also finds the operating point of every preset code (for the logic's start code), keeps the V2I on transistors in the settling run, and runs the logic's monitor in Icarus beside the transistor cycles, which are two reference cycles longer so that the monitor's count comes out. The three corners were run at once, beside other simulations on the machine (`make lock CORNER=tt`, and the bench through `signoff sim` at slow and at fast):
+
+| corner | probes | fit runs | settling run | transistor cycles | whole bench |
+|---|---|---|---|---|---|
+| tt | 53 | 168 | 435 (settled at 7.40 µs, stopped at 9.96 µs) | 917 | 1572 |
+| slow | 50 | 157 | 433 (settled at 8.88 µs, stopped at 10.96 µs) | 840 | 1480 |
+| fast | 77 | 194 | 461 (settled at 7.08 µs, stopped at 9.96 µs) | 998 | 1729 |
+
+Every corner is within the 30 CPU-minutes (1800 s), fast by 71 s. The cycles run took 1.7 to 2.3 times its earlier figures, and the fit runs, which did not change, 1.7 to 2.0 times theirs, so most of the rise is the load on the machine. Before trtol was put back to 7 beside the monitor, the cycles run did not finish within the bench's time-out (see the loop note on the monitor's time step).

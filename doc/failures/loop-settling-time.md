@@ -1,6 +1,20 @@
-# loop: the settling run does not settle within 12 µs at tt and slow
+# loop: settling time against the 12 µs limit
 
-The settling run starts from the preset at code 8, where the band search leaves vctrl, with the feedback 1 ns late. It ends once the mean offset of each ten reference cycles has stayed within 2 ps of the ten before for 2 µs, and it fails at 12 µs. At fast it settled at 7.76 µs. At tt and slow it had not settled at 12 µs, so neither corner has a static figure.
+The settling run starts from the preset at a code, with the feedback 1 ns late. It ends once the mean offset of each ten reference cycles has stayed within 2 ps of the ten before for 2 µs, and it fails at 12 µs. Started from code 8, where the band search leaves vctrl, it had not settled at 12 µs at tt and slow. It now starts from the code that the logic's preset code search keeps, and it settles at every corner.
+
+## From the logic's start code
+
+The bench emulates the logic's search from its own measurements. Each code's level is the operating point of the core with the preset driver at that code, its frequency is read from the fit line through the two fit runs, and the monitor's counts of 32 and 64 cycles are taken as that frequency's mean count rounded to a whole number. The V2I stays on transistors in the settling run, with its itail into a copy of the ring's tail mirror, so that the pump's reference follows vctrl as it does in the core.
+
+| corner | start code, its level, lock point | start error | settled at | lock wander, phase error |
+|---|---|---|---|---|
+| tt | 10, 948.2 mV, 957.9 mV | -9.7 mV | 7.40 µs | 1.46 ps, 1.17 ps |
+| slow | 5, 663.9 mV, 659.3 mV | 4.6 mV | 8.88 µs | 0.94 ps, 17.22 ps |
+| fast | 7, 837.3 mV, 821.0 mV | 16.3 mV | 7.08 µs | 2.09 ps, 2.45 ps |
+
+Runs: `make lock CORNER=tt`, and `signoff sim signoff/empress.toml loop` at slow and at fast (schematic; bias, detector, pump, filter and V2I on transistors, ring, output buffer and divider as the oscillator model fitted at that corner). At fast the nearest other code (6) lies 36.0 mV below the lock point. The slow corner settles last although it starts nearest, because its filter zero is the slowest (R·C1 = 2.14 µs, against 1.68 µs at tt and 1.28 µs at fast, from the fitted filter values).
+
+## From code 8
 
 | corner | code 8's level, lock point | at 12 µs |
 |---|---|---|
@@ -8,7 +22,7 @@ The settling run starts from the preset at code 8, where the band search leaves 
 | slow | 806 mV, 659 mV | not quiet; last ten cycles -6.0 ps, 7.6 ps from the ten before |
 | fast | 890 mV, 821 mV | settled at 7.76 µs (lock wander 1.84 ps, phase error 0.97 ps), run ended at 9.96 µs |
 
-Runs: `make lock CORNER=tt`, `make lock CORNER=slow`, `make lock CORNER=fast` with the tap string and the lpf's release switches (bias, detector, pump and filter on transistors, oscillator and divider fitted at that corner). With the code-current preset and the driver directly on vctrl, the same runs gave 851 and 958 mV at tt, quiet since 11.08 µs with 0.88 µs held; 1097 and 1119 mV at slow, quiet since 11.16 µs with 0.80 µs held and 43.1 ps in the last ten cycles; and 729 and 821 mV at fast, settled at 6.96 µs.
+Runs: `make lock CORNER=tt`, `make lock CORNER=slow`, `make lock CORNER=fast` with the tap string and the lpf's release switches (bias, detector, pump and filter on transistors, V2I, oscillator and divider fitted at that corner). With the code-current preset and the driver directly on vctrl, the same runs gave 851 and 958 mV at tt, quiet since 11.08 µs with 0.88 µs held; 1097 and 1119 mV at slow, quiet since 11.16 µs with 0.80 µs held and 43.1 ps in the last ten cycles; and 729 and 821 mV at fast, settled at 6.96 µs.
 
 Two things set the time.
 
@@ -23,11 +37,12 @@ Attempts at tt:
 | boost high through the preset and the first 32-cycle window, as the sequencer would drive it | boost's fall at 1.28 µs took vctrl from 959 to 922 mV and the offset to 10.7 ns; 25 ps at 9.6 µs, and the run was stopped |
 | preset and detector's enable released together, 5 ns ahead of the first compared edge, boost low | quiet since 11.08 µs, 0.88 µs held at 12 µs |
 | as the third, with the tap string and the lpf's release switches | quiet since 10.76 µs, 1.28 µs held at 12 µs |
+| as the fourth, from the code that the logic's search keeps (code 10, 9.7 mV below the lock point), with the V2I on transistors | settled at 7.40 µs |
 
-The fourth is the bench as it stands. With boost and preset both high, the operating point first came out with vcp at -18 V, a false point of the filter's xhigh_po bodies. The loop decks now find it by gmin stepping (`.option noopiter`), as the lpf benches do.
+The fifth is the bench as it stands. With boost and preset both high, the operating point first came out with vcp at -18 V, a false point of the filter's xhigh_po bodies. The loop decks now find it by gmin stepping (`.option noopiter`), as the lpf benches do.
 
-What would shorten the run lies in the plan (a start nearer the lock point, or a shorter R·C1). A boost that can fall without a step is still missing in the lpf (see the lpf note on boost's fall).
+The start nearer the lock point is what shortened the run. A boost that can fall without a step is still missing in the lpf (see the lpf note on boost's fall).
 
 ## The logic's part
 
-The sequencer now searches the preset codes of the kept band and releases the loop from the code nearest the lock point, no longer from code 8 (see the logic note on the preset code search). In the logic bench's nine cold starts (`signoff sim signoff/empress.toml logic`, model) the released code lies 1.2 to 11.9 mV from the model's lock vctrl at tt, 18.0 to 31.3 mV at slow and 6.0 to 20.5 mV at fast, for N = 16, 23 and 30. At tt and N = 30 that is 10.9 mV against the 106 mV of code 8. Over 180 cold starts with every band's frequency moved (`python3 benches/logic.py --sweep`, model) the worst is 34.0 mV, and the cold start takes at most 24.02 µs. The loop bench still starts its settling run from code 8, so it must take the code that this search keeps before its runs show the gain, while the kick at the preset's release is now under 20 mV (see the lpf note on the preset's release).
+The sequencer now searches the preset codes of the kept band and releases the loop from the code nearest the lock point, no longer from code 8 (see the logic note on the preset code search). In the logic bench's nine cold starts (`signoff sim signoff/empress.toml logic`, model) the released code lies 1.2 to 11.9 mV from the model's lock vctrl at tt, 18.0 to 31.3 mV at slow and 6.0 to 20.5 mV at fast, for N = 16, 23 and 30. At tt and N = 30 that is 10.9 mV against the 106 mV of code 8. Over 180 cold starts with every band's frequency moved (`python3 benches/logic.py --sweep`, model) the worst is 34.0 mV, and the cold start takes at most 24.02 µs. The loop bench now starts from the code that this search keeps, as in the table at the top.
