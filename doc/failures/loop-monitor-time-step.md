@@ -19,3 +19,5 @@ So the cost does not come from the edges that cross the bridge. A ring of five k
 ## Fix
 
 `.options xtrtol=7` sets the trtol that ngspice uses beside XSPICE instances, so the cycles deck now carries it. Over the same 0.15 µs it took 5959 time points, and its feedback edges lay within 0.04 ps of those of the deck without the monitor. The monitor reads edges of ref and mon that lie at least 5 ns apart, so the coarser step cannot change its count.
+
+The behavioural run (`make loop-behavioural`, every block a bench model) is more sensitive to the step: its cycles_walk_ps was 20.8 ps with trtol at 1 and is 41.6 ps at 7, with the same count of 120. Its figures check the bench only and judge no row, so it was left at 7, the step of the transistor runs.
