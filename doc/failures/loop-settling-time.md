@@ -14,6 +14,17 @@ The bench emulates the logic's search from its own measurements. Each code's lev
 
 Runs: `make lock CORNER=tt`, and `signoff sim signoff/empress.toml loop` at slow and at fast (schematic; bias, detector, pump, filter and V2I on transistors, ring, output buffer and divider as the oscillator model fitted at that corner). At fast the nearest other code (6) lies 36.0 mV below the lock point. The slow corner settles last although it starts nearest, because its filter zero is the slowest (R·C1 = 2.14 µs, against 1.68 µs at tt and 1.28 µs at fast, from the fitted filter values).
 
+## Neighbouring codes
+
+`make lock-shift` runs the same bench at tt from the codes either side of the one kept. Neither settled within 12 µs:
+
+| start code, its level | start error | at 12 µs |
+|---|---|---|
+| 9, 898.3 mV | -59.6 mV | quiet since 10.14 µs, 1.76 µs of the 2 µs held; last ten cycles 1.47 ps |
+| 11, 998.1 mV | +40.2 mV | quiet since 10.64 µs, 1.32 µs held; last ten cycles -0.21 ps |
+
+The logic's search can leave the start up to half a code step and one count from the lock point, about 38 mV at tt and N = 30. The start 40 mV above missed by 0.68 µs, so a start near that bound is likely to miss 12 µs as well. The three corners above started 4.6 to 16.3 mV away.
+
 ## From code 8
 
 | corner | code 8's level, lock point | at 12 µs |
