@@ -56,4 +56,4 @@ The start nearer the lock point is what shortened the run. A boost that can fall
 
 ## The logic's part
 
-The sequencer now searches the preset codes of the kept band and releases the loop from the code nearest the lock point, no longer from code 8 (see the logic note on the preset code search). In the logic bench's nine cold starts (`signoff sim signoff/empress.toml logic`, model) the released code lies 1.2 to 11.9 mV from the model's lock vctrl at tt, 18.0 to 31.3 mV at slow and 6.0 to 20.5 mV at fast, for N = 16, 23 and 30. At tt and N = 30 that is 10.9 mV against the 106 mV of code 8. Over 180 cold starts with every band's frequency moved (`python3 benches/logic.py --sweep`, model) the worst is 34.0 mV, and the cold start takes at most 24.02 µs. The loop bench now starts from the code that this search keeps, as in the table at the top.
+The sequencer now searches the preset codes of the kept band and releases the loop from the code nearest the lock point, no longer from code 8 (see the logic note on the preset code search). In the logic bench's nine cold starts (`signoff sim signoff/empress.toml logic`, model, on the parameter files made after the pump's reference and the preset levels were repaired) the released code lies 5.4 to 14.4 mV from the model's lock vctrl at tt, 2.7 to 13.3 mV at slow and 8.3 to 20.0 mV at fast, for N = 16, 23 and 30. Over 180 cold starts with every band's frequency moved (`python3 benches/logic.py --sweep`, model, on the earlier parameter files) the worst was 34.0 mV, and the cold start took at most 24.02 µs. The loop bench now starts from the code that this search keeps, as in the table at the top.
