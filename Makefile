@@ -109,7 +109,7 @@ rtl-check: $(RTL) rtl/pll_monitor_tb.sv rtl/pll_ctrl_tb.sv rtl/pll_monitor_cosim
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-test: netlist unit
+test: netlist unit rtl-check
 	@mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff.log
 	@echo "== signoff/pending"; cat signoff/pending

@@ -47,15 +47,13 @@ First review of the plan
    * - 4
      - A lock run started from a vctrl taken from block fits carries a slow tail that swamps the figures.
      - serious
-     - The loop run holds vctrl with the preset driver at two codes that bracket the lock point, steps to the
-       secant's vctrl, checks it open loop, and starts there with node A set and node B from the operating point.
-       It prints the start offset.
-     - ``loop`` in ``signoff/empress.toml`` at every corner prints the start offset, 0.015 mV at tt (``make lock``).
-       The settling run's oscillator is fitted to the same pre-runs, so that figure is near zero by construction.
-       The transistor cycles' vctrl change, 0.04 mV at tt, is the check against the transistors.
-       ``make lock-shift`` moves the start by +5 and -5 mV: lock wander 6.1 and 3.4 ps and phase error -11.9 and
-       +13.0 ps after the settling run, against 3.2 and -0.4 ps unshifted, so the tail of a 5 mV start error is
-       still 12 ps at 5.4 µs.
+     - The loop bench fits ln f against vctrl from two open-loop runs of the whole core, 15 mV either side of the
+       lock point's estimate, repeats the logic's preset code search on that line and on each code's measured
+       level, and starts the settling run from the kept code's own level with the feedback 1 ns late. Node A and
+       node B come from the operating point at that code. It prints start_code and start_error_mv.
+     - ``loop`` in ``signoff/empress.toml`` at tt, slow and fast (exists). ``make lock-shift`` starts from the codes
+       either side of the kept one: at tt neither settles within 12 µs (code 11, 40.2 mV above the lock point,
+       had held 1.32 of the 2 µs; code 9, 59.6 mV below, 1.76 µs), which stands in ``signoff/pending``.
    * - 5
      - The class-A multiplier absorbs only (M+1)·Ib in one direction, far less than the pump current, so C1
        collapses to the bare MIM during acquisition and preset.
@@ -68,10 +66,13 @@ First review of the plan
    * - 6
      - A preset from a bias replica cannot charge the 420 pF node in time for the first count.
      - serious
-     - Preset driver in ``lpf`` sourcing and sinking 0.34 to 0.49 mA with 1.2 to 1.8 kΩ output resistance, now
-       following a tap string (see 12). ``model/lpf.sv`` carries the driver's output resistance.
-     - ``make bench-lpf-powerup`` prints the time for vctrl to come within 5 mV and node A within 10 mV: 622, 732
-       and 868 ns at tt, slow and slow_cold (exists). Model cold starts from node A at 0 V and at vdd are *not
+     - Preset driver in ``lpf`` sourcing 0.33 to 0.48 mA and sinking 0.33 to 0.47 mA, with 1.23 to 1.87 kΩ output
+       resistance at every code and corner, now following a tap string (see 12). It reaches vctrl through a
+       release gate of an lvt NMOS (W 40) and an lvt PMOS (W 80, L 0.35). ``model/lpf.sv`` carries the driver's
+       output resistance per code.
+     - ``make bench-lpf-powerup`` prints the time for vctrl to come within 5 mV and node A within 10 mV: 606, 724
+       and 846 ns at tt, slow and slow_cold (exists). The output resistance per code is in the parameter files
+       (``make params``). Model cold starts from node A at 0 V and at vdd are *not
        built*.
    * - 7
      - The static phase error over mismatch is set by the multiplier's ΔVT, about 100 ps per mV.
@@ -176,7 +177,7 @@ checked against the CI run or the netlist, or with a short block run. The number
        × 1.270) and band 15 at fast_hot (× 0.703) sit on or past the window's edge, in bands that no ratio uses
        there. Temperature still moves the gain, because the native tuning device's 1/gm is about 1.4 R_v2i.
      - ``make bench-cp-gain`` at tt, slow, fast, slow_cold and fast_hot (exists, all 16 bands; figures in
-       ``doc/loop-gain.md``). GAINROWS The model's bandwidth rows are *not built*.
+       ``doc/loop-gain.md``). Rows gain_ratio_min and gain_ratio_max judge bands 0, 8 and 15 at tt, slow and fast (exist, met). The model's bandwidth rows are *not built*.
    * - 12
      - The preset level was a code current through a high_po resistor: code 8 gave 1.097 V at slow, so the band
        search counted near the pump's compliance and the window's 0.5 V end could not be preset.
@@ -186,7 +187,8 @@ checked against the CI run or the netlist, or with a short block run. The number
        selected tap, and the string is off outside the preset.
      - ``make bench-lpf-preset`` at tt, slow, fast, slow_cold and fast_hot prints every code: code 8 is within
        -1.4 to -4.0 mV of 0.85 V · vdd / 1.8, code 1 at most 500 mV and code 15 at least 1215.8 mV at 1.71 V
-       (figures in ``doc/preset-levels.md``). PRESETROWS
+       (figures in ``doc/preset-levels.md``).
+       Rows preset_code8, preset_low and preset_high judge them at tt, slow and fast (exist, met).
    * - 13
      - The pump's dump follower drove only ±10 µA against a pump of 80 to 230 µA, so a single-sided pulse moved the
        dump and put up to 13 % error charge on vcp.
@@ -214,14 +216,16 @@ checked against the CI run or the netlist, or with a short block run. The number
        oscillator cycles in each feedback cycle, the sign of the correction, and the largest distance of the
        offsets from the linear model's response to the same step. The settling run's oscillator is fitted to ring
        runs made as the transistor run runs.
-     - Rows loop_count_min, loop_count_max, loop_correction and loop_walk at tt, slow and fast. LOOPROWS
+     - Rows loop_count_min, loop_count_max, loop_correction and loop_walk at tt, slow and fast (exist, met: count
+       30 in every cycle, sign +1, walk LOOPWALK ps).
    * - 16
      - The settling run started at zero frequency error by construction, from a vctrl that no preset code gives,
        and stopped at a fixed length while its offset still moved.
      - serious
      - The settling run starts from the level of the preset code that the logic's search would keep, with the
        feedback 1 ns late, and runs until its settling rule holds (see 23), or fails.
-     - The loop bench at every corner prints start_code and start_error_mv. STARTFIG
+     - The loop bench at every corner prints start_code and start_error_mv (STARTFIG). ``make lock-shift``
+       (see 4).
    * - 17
      - Eleven measurement tests were dropped under a direct run, four measurements of the loop script had no test,
        correction_sign was tested only with ideal kicks, and ``make lock`` passed whatever its figures.
@@ -256,8 +260,8 @@ checked against the CI run or the netlist, or with a short block run. The number
        floor at 0.5 V is not met: the table's lowest Icp there is 95.4, 84.2, 117.7, 75.8 and 127.5 µA at tt, slow,
        fast, slow_cold and fast_hot, and meeting it would put the gain at × 1.4 to × 2.0 at slow_cold. The
        bandwidth was kept (``doc/failures/cp-loop-gain-table.md``), and the floor stands in ``signoff/pending``.
-     - ``make bench-cp-pulse`` and ``make bench-cp-gain`` (exist). The pump bench of 20 samples at the lowest
-       Icp is *not built*.
+     - ``make bench-cp-pulse`` (exists). Row icp_floor at tt, slow and fast (exists, missed: 95.4, 84.2 and
+       117.7 µA). The pump bench of 20 samples at the lowest Icp is *not built*.
    * - 21
      - Automatic relock could loop for ever, a ratio write while locked read as a loss, and a 2-bit relock count
        wrapped.
@@ -278,11 +282,12 @@ checked against the CI run or the netlist, or with a short block run. The number
      - The rule must hold for 2 µs, longer than the R · C1 tail, and the run fails at 12 µs. The CPU budget was
        redone for it.
      - ``tests/test_measure.py`` (the peak of a swing is not settled), and the loop bench at every corner.
-       SETTLEFIG
+       The settling run ends at SETTLEFIG µs at tt, slow and fast.
    * - 24
      - A 30 ps bound on the transistor cycles tests the oscillator's fit as much as the lock.
      - moderate
      - The settling run's oscillator is fitted to runs of the whole core made with the transistor run's time step,
        loads and preset state. Where the cycles still walk, the settling run did not find the transistors' lock,
        and lock_corners and phase_error stand in ``signoff/pending`` at that corner.
-     - The loop bench at every corner. WALKFIG
+     - The loop bench at every corner: the walk is LOOPWALK ps at tt, slow and fast, so lock_corners and
+       phase_error are judged there.
