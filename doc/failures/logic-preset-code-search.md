@@ -18,6 +18,18 @@ We kept 64 cycles. 128 cycles leaves no margin on the 30 µs cold start, and 32 
 
 In the bench's nine cold starts (`signoff sim signoff/empress.toml logic`, model) the start errors are -11.9, 1.2 and -10.9 mV at tt, 19.7, 18.0 and 31.3 mV at slow, and 20.5, -14.2 and -6.0 mV at fast, for N = 16, 23 and 30. At slow and N = 30 the lock point lies 27.5 mV above code 8 and 31.3 mV below code 9, and their 64-cycle counts add up to within 0.21 of a tie, so no window that fits the cold start can tell them apart. The bench accepts the farther code only in that case, where the two counts add up to within two of a tie. The cold starts take 19.42 to 24.02 µs.
 
+## On the remade parameter files
+
+With the parameter files remade after the pump's reference, the preset levels and the release gate were repaired, the same sweep (`python3 benches/logic.py --sweep`, model, 563 CPU-seconds) gives failures = 0 and three of 180 cold starts beyond 30 mV, each where the two codes' counts add up to within 1.21 counts of a tie:
+
+| corner, N | worst start error | beyond 30 mV |
+|---|---|---|
+| tt, 16 / 23 / 30 | -37.7 / -25.1 / +28.0 mV | 2 / 0 / 0 |
+| slow, 16 / 23 / 30 | -24.6 / -27.9 / +28.5 mV | 0 / 0 / 0 |
+| fast, 16 / 23 / 30 | -26.2 / -27.9 / +31.1 mV | 0 / 0 / 1 |
+
+Every cold start locks within 22.70 µs. The worst, -37.7 mV at tt and N = 16, released from code 8 with code 9 12.2 mV away. A start that far from the lock point is near the one that did not settle within 12 µs in the loop bench (see the loop note on the settling time), so the start error stays open.
+
 ## Failures on the way
 
 - The directed bench (`make rtl-check`) expected the search to visit plev 1 whenever band 0 counted above 4N, as the end-band recount did. With the idealised oscillator 40 % fast, band 0's lock point lies at code 5, so the code search never reaches plev 1. The check now asks for a release below plev 8 within half a code and one count of the lock point.
