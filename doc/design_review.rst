@@ -217,14 +217,14 @@ checked against the CI run or the netlist, or with a short block run. The number
        offsets from the linear model's response to the same step. The settling run's oscillator is fitted to ring
        runs made as the transistor run runs.
      - Rows loop_count_min, loop_count_max, loop_correction and loop_walk at tt, slow and fast (exist, met: count
-       30 in every cycle, sign +1, walk LOOPWALK ps).
+       30 in every cycle, sign +1, walk 12.5, 15.8 and 5.0 ps).
    * - 16
      - The settling run started at zero frequency error by construction, from a vctrl that no preset code gives,
        and stopped at a fixed length while its offset still moved.
      - serious
      - The settling run starts from the level of the preset code that the logic's search would keep, with the
        feedback 1 ns late, and runs until its settling rule holds (see 23), or fails.
-     - The loop bench at every corner prints start_code and start_error_mv (STARTFIG). ``make lock-shift``
+     - The loop bench at every corner prints start_code and start_error_mv (codes 10, 5 and 7, -9.7, +4.6 and +16.3 mV from the lock point at tt, slow and fast). ``make lock-shift``
        (see 4).
    * - 17
      - Eleven measurement tests were dropped under a direct run, four measurements of the loop script had no test,
@@ -282,12 +282,12 @@ checked against the CI run or the netlist, or with a short block run. The number
      - The rule must hold for 2 µs, longer than the R · C1 tail, and the run fails at 12 µs. The CPU budget was
        redone for it.
      - ``tests/test_measure.py`` (the peak of a swing is not settled), and the loop bench at every corner.
-       The settling run ends at SETTLEFIG µs at tt, slow and fast.
+       The settling run ends at 7.44, 8.88 and 7.08 µs at tt, slow and fast.
    * - 24
      - A 30 ps bound on the transistor cycles tests the oscillator's fit as much as the lock.
      - moderate
      - The settling run's oscillator is fitted to runs of the whole core made with the transistor run's time step,
        loads and preset state. Where the cycles still walk, the settling run did not find the transistors' lock,
        and lock_corners and phase_error stand in ``signoff/pending`` at that corner.
-     - The loop bench at every corner: the walk is LOOPWALK ps at tt, slow and fast, so lock_corners and
+     - The loop bench at every corner: the walk is 12.5, 15.8 and 5.0 ps at tt, slow and fast, so lock_corners and
        phase_error are judged there.

@@ -24,11 +24,48 @@ The pump's reference (iref) is a replica of the V2I's tail current, so the loop 
 
 Every row of the specification that is not met, and every part not yet built, stands with its reason in `signoff/pending`, which CI prints. The figures below come from the schematic (transistors with estimated wire loads, no layout) unless marked model. Each names its run and the row that judges it.
 
-RESULTS
+| figure | value at tt / slow / fast | limit | run and row | kind |
+|---|---|---|---|---|
+| lowest frequency, band 0 (fmin) | 265.4 / 201.1 / 383.8 MHz | under 400 MHz | `make bench-ring-bands`; band_low | schematic |
+| highest frequency, band 15 (fmax) | 1270.1 / 990.2 / 1688.0 MHz | over 750 MHz | same; band_high | schematic |
+| least band overlap | 12.81 / 7.59 / 14.26 % | at least 5 % | same; band_overlap | schematic |
+| settling from the logic's start code (settle_us) | 7.44 / 8.88 / 7.08 µs, from codes 10 / 5 / 7 (-9.7 / +4.6 / +16.3 mV from the lock point) | settled by 12 µs | the lock runs, settling run | schematic and fitted oscillator |
+| lock wander, last 10 cycles (lock_wander_ps) | 1.45 / 0.95 / 2.10 ps | at most 30 ps | same; lock_typical, lock_corners | schematic and fitted oscillator |
+| static phase error (phase_error_ps) | 1.18 / 17.24 / 2.45 ps | within ±150 ps | same; phase_error | schematic and fitted oscillator |
+| oscillator cycles per feedback cycle (count_min, count_max) | 30, 30 at every corner | N = 30 | the lock runs, 32 transistor cycles; loop_count_min, loop_count_max | schematic |
+| correction of a 20 ps test step (correction_sign) | +1 at every corner | +1 | same; loop_correction | schematic |
+| largest distance of the cycles from the linear model (cycles_walk_ps) | 12.5 / 15.8 / 5.0 ps | at most 30 ps | same; loop_walk | schematic and model |
+| 32-cycle monitor count less 4N (monitor_error) | 0 (count 120) at every corner | -1 to 1 | same, pll_monitor in Icarus through d_cosim; monitor_count | schematic and RTL |
+| supply power at 750 MHz (power_mw) | 8.35 mW at tt | under 28 mW | same; power | schematic |
+| preset level error at code 8 (code8_error_mv) | -1.61 / -1.45 / -2.85 mV | within ±30 mV | `signoff sim signoff/empress.toml preset`; preset_code8 | schematic |
+| preset level at code 0 and code 15 (plev0_mv, plev15_mv) | 449.2 / 426.9 / 471.0 mV; 1284.9 / 1220.7 / 1347.6 mV | at most 500 mV; at least 1200 mV | same; preset_low, preset_high | schematic |
+| loop gain at the preset over nominal, bands 0, 8, 15 (ratio_min, ratio_max) | 0.959 to 1.022 / 0.761 to 0.898 / 1.058 to 1.124 | 0.70 to 1.27 | `signoff sim signoff/empress.toml gain`; gain_ratio_min, gain_ratio_max | schematic |
+| lowest Icp at vctrl 0.5 V (icp_low_min_ua) | 95.4 / 84.2 / 117.7 µA | at least 120 µA (not met, pending) | same; icp_floor | schematic |
+| detector reset overlap (reset_ps) | 307 / 334 / 282 ps | 250 to 400 ps | `make bench-pfd-timing` | schematic |
+| late flag for a 3 ns lag, a 3 ns lead, a 5 ns lead; for a 1 ns lag or lead | 1, 1, 1; 0 at every corner | 1; 0 | same; late_lead, late_constant_lead, late_lag, late_quiet_lag, late_quiet_lead | schematic |
+| up and dn with en low (en_low_up_max_mv, en_low_dn_max_mv) | under 0.06 mV at every corner | under 50 mV | same; pump_off_up, pump_off_dn | schematic |
+| logic bench (failures, cases, reset_unknowns) | 0, 24, 0 | 0, at least 5, 0 | `signoff sim signoff/empress.toml logic`; logic_failures, logic_cases, reset_unknowns | model and RTL |
+| cold start to the lock flag, N = 16, 23, 30 | 19.42 to 22.70 µs over the three corner files | under 30 µs (the row cold_start belongs to the model bench, not built) | same | model and RTL |
+| band held over a 200 µs ramp, slow_cold to slow and fast to fast_hot, N = 30 | lock held, 0 relocks, largest offset 0.246 and 0.161 ns | locked never high for over 40 cycles with the feedback beyond 2 ns | same | model and RTL |
+| latches in pll_ctrl | 0 | 0 | same (Yosys with read_slang), and `make synth` | synthesis |
+| loop bandwidth and peaking at the plan's values | 1.015 MHz, 0.84 dB | 0.7 to 1.4 MHz, under 2 dB | `python3 model/loop.py` | model (linear, not fitted; bw_low, bw_high and peaking are pending) |
+
+The lock runs are `make lock` at tt and `signoff sim signoff/empress.toml loop --corner X` at slow and fast, on the circuits as committed here. The gain rows and the first preset run were made before the preset's release gate was resized. The preset bench was run again after it at all five corners and gave the same levels (doc/preset-levels.md). The gain bench was not run again, because the gate is off outside the preset. CI runs both benches.
 
 ## The lock run
 
-LOCKRUN
+The loop bench (`benches/characterise.py loop`, the bench `loop` of `signoff/empress.toml`) works at one corner at N = 30. A whole transistor run from a preset code with a phase error until it settles would take far over 30 CPU-minutes a corner (`doc/failures/loop-cpu-time.md`), so two runs serve in its place, as the specification allows.
+
+1. It finds the core's operating point at each preset code, finds the band that the band search keeps from short runs of the V2I, ring and output buffer at code 8's level, and reads that band's pump code from ICP_TABLE in `rtl/pll_ctrl_pkg.sv`.
+2. Two fit runs of the whole core, open loop with the preset low and the I_fix filter in place, 15 mV either side of the lock point's estimate and with the transistor run's time step and loads, give the line of ln f against vctrl. On that line and each code's measured level the bench repeats the logic's preset code search and keeps its code (start_code, start_error_mv).
+3. The settling run has bias, detector, pump, filter and V2I on transistors, and the ring, output buffer and divider as a model fitted to the two fit runs. It starts from the kept code's own level with the feedback 1 ns late. It ends once the mean offset of every ten reference cycles has stayed within 2 ps of the ten before for 2 µs, and fails at 12 µs. It gives lock_wander_ps and phase_error_ps.
+4. 32 reference cycles then run on transistors alone, from the settled state with a 20 ps test step. They give the count of oscillator cycles in each feedback cycle, the sign of the correction (each cycle's vctrl kick against its phase offset), the largest distance of the offsets from the linear model's response to the same step, and the power. pll_monitor runs unchanged in Icarus through ngspice's d_cosim on the buffered reference and mon, with a window of 32 cycles, and its count less 4N is monitor_error.
+
+The reference reaches the core through 50 Ω and a kit buffer, every block is loaded by its next stage, and clk_out drives 100 fF.
+
+The figures that show a claim are judged by rows, and `make lock` fails on a missed one: lock_wander_ps by lock_typical (tt) and lock_corners, phase_error_ps by phase_error, monitor_error by monitor_count, power_mw by power, count_min and count_max by loop_count_min and loop_count_max (N), correction_sign by loop_correction (+1), and cycles_walk_ps by loop_walk (at most 30 ps). model_agreement needs the loop model and is pending. The start figures, the fit and the CPU of each part are printed for the record.
+
+The bench took 1339, 1274 and 1504 CPU-seconds at tt, slow and fast, with the three corners run at once (the lock runs), against 30 CPU-minutes a corner. `make lock-shift` starts the settling run from the codes either side of the kept one. At tt neither settles within 12 µs (code 11, 40.2 mV above the lock point, and code 9, 59.6 mV below), while the logic's search can release up to about 38 mV away, so that item stands in `signoff/pending`.
 
 ## The logic and the models
 
@@ -68,7 +105,7 @@ Other targets:
 |---|---|
 | `make netlist` | netlists from the schematics into build/ |
 | `make bench-BLOCK-BENCH CORNER=tt` | a block bench listed in `benches/BLOCK.toml` |
-| `make lock-shift` | the lock run started from the preset codes either side of the search's code |
+| `make lock-shift` | the lock run started from the preset codes either side of the one that the search keeps |
 | `make loop-behavioural` | the loop bench on the behavioural block models in `benches/models/`, which checks the bench and judges no row |
 | `make params CORNER=X` | the models' parameter file for one corner, from block runs |
 | `make synth` | Yosys (read_slang) synthesis of pll_ctrl, failing on a latch |

@@ -34,3 +34,5 @@ The bench now also finds the operating point of every preset code (for the logic
 | fast | 77 | 194 | 461 (settled at 7.08 µs, stopped at 9.96 µs) | 998 | 1729 |
 
 Every corner is within the 30 CPU-minutes (1800 s), fast by 71 s. The cycles run took 1.7 to 2.3 times its earlier figures, and the fit runs, which did not change, 1.7 to 2.0 times theirs, so most of the rise is the load on the machine. Before trtol was put back to 7 beside the monitor, the cycles run did not finish within the bench's time-out (see the loop note on the monitor's time step).
+
+Run again on the same bench after the preset's release gate was resized (`make lock CORNER=tt`, and the bench through `signoff sim` at slow and fast, the three at once, with the logic's sweep in Icarus beside them), it took 1339, 1274 and 1504 CPU-seconds at tt, slow and fast, of which the transistor cycles took 782, 725 and 875 s.
