@@ -149,7 +149,7 @@ xosc vdd vss vctrl fb clk_out mon oscillator_beh {params}
         return data
 
 
-class Session:
+class PipedRun:
     """One ngspice run driven through its pipe, so that a transient can pause, be read and go on."""
 
     DONE = "@@@done"
@@ -564,16 +564,16 @@ def settling_run(corner, band, icp, code, level, fit):
     delay = measure.reference_delay(reference_edge, latency, 1 / FREF)
     stop = reference_edge + SETTLE_LIMIT + 1 / FREF
     body = circuit(band, icp, code, release, release, delay, start, ring=False) + f".save {' '.join(save)}\n"
-    with Session(corner, "settle", body, fit) as session:
+    with PipedRun(corner, "settle", body, fit) as piped:
         for command in ("set wr_vecnames", "set wr_singlescale", "option numdgt=12"):
-            session.command(command)
+            piped.command(command)
         pause = reference_edge
         settled = None
         while settled is None and pause < reference_edge + SETTLE_LIMIT:
             first = pause == reference_edge
             pause = min(pause + SETTLE_PIECE, reference_edge + SETTLE_LIMIT)
-            session.advance(pause, f"tran {SETTLE_STEP / 20:.4e} {stop:.6e} 0 {SETTLE_STEP:.4e}" if first else None)
-            wave = measure.read_wrdata(session.write(save), save)
+            piped.advance(pause, f"tran {SETTLE_STEP / 20:.4e} {stop:.6e} 0 {SETTLE_STEP:.4e}" if first else None)
+            wave = measure.read_wrdata(piped.write(save), save)
             reference, offsets = offsets_between(wave, corner.vdd, reference_edge, pause - 1 / FREF)
             settled = measure.settling(reference, offsets, SETTLE_TOLERANCE, SETTLE_HOLD, CYCLES_JUDGED)
     return {"wave": wave, "reference": reference, "offsets": offsets, "settled": settled, "start": level}
