@@ -65,7 +65,7 @@ The reference reaches the core through 50 Ω and a kit buffer, every block is lo
 
 The figures that show a claim are judged by rows, and `make lock` fails on a missed one: lock_wander_ps by lock_typical (tt) and lock_corners, phase_error_ps by phase_error, monitor_error by monitor_count, power_mw by power, count_min and count_max by loop_count_min and loop_count_max (N), correction_sign by loop_correction (+1), and cycles_walk_ps by loop_walk (at most 30 ps). model_agreement needs the loop model and is pending. The start figures, the fit and the CPU of each part are printed for the record.
 
-The bench took 1339, 1274 and 1504 CPU-seconds at tt, slow and fast, with the three corners run at once (the lock runs), against 30 CPU-minutes a corner. `make lock-shift` starts the settling run from the codes either side of the kept one. At tt neither settles within 12 µs (code 11, 40.2 mV above the lock point, and code 9, 59.6 mV below), while the logic's search can release up to about 38 mV away, so that item stands in `signoff/pending`.
+The bench took 1339, 1274 and 1504 CPU-seconds at tt, slow and fast, with the three corners run at once (the lock runs), against 30 CPU-minutes a corner. In `.ci/run`, with every bench of the configuration running at once, it took 1629, 1548 and 1806 s, so fast is 6 s over there, and that item stands in `signoff/pending`. `make lock-shift` starts the settling run from the codes either side of the kept one. At tt neither settles within 12 µs (code 11, 40.2 mV above the lock point, and code 9, 59.6 mV below), while the logic's search can release up to about 38 mV away, so that item stands in `signoff/pending`.
 
 ## The logic and the models
 

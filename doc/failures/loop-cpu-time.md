@@ -36,3 +36,5 @@ The bench now also finds the operating point of every preset code (for the logic
 Every corner is within the 30 CPU-minutes (1800 s), fast by 71 s. The cycles run took 1.7 to 2.3 times its earlier figures, and the fit runs, which did not change, 1.7 to 2.0 times theirs, so most of the rise is the load on the machine. Before trtol was put back to 7 beside the monitor, the cycles run did not finish within the bench's time-out (see the loop note on the monitor's time step).
 
 Run again on the same bench after the preset's release gate was resized (`make lock CORNER=tt`, and the bench through `signoff sim` at slow and fast, the three at once, with the logic's sweep in Icarus beside them), it took 1339, 1274 and 1504 CPU-seconds at tt, slow and fast, of which the transistor cycles took 782, 725 and 875 s.
+
+In `.ci/run` on a clean clone, where signoff runs every bench of the configuration at once on eight cores (129 CPU-minutes for the whole of CI, 36 minutes of wall time), the bench took 1629, 1548 and 1806 CPU-seconds at tt, slow and fast. The transistor cycles took 919, 840 and 1011 s, and the fit runs 220, 216 and 253 s against 137 to 158 s with the three corners alone. fast is 6 s over its 30 CPU-minutes there, so the item stays open. The transistor cycles are the part to shorten, and the 80 ns lead-in before them is the first thing to try, because it carries no judged figure.
