@@ -19,9 +19,6 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 # LOCK RUNS
 # Each row's verdict is read from the table that signoff sim leaves, and a missed row fails the target.
-# model_agreement (loop.step_error_pct) has no figure yet, because the real-number loop model that it
-# compares with is not built, and each run lists it as not judged.
-LOCK_UNMEASURED := model_agreement
 LOCK_TABLE := build/signoff/empress.sim.loop/spec/table.md
 SHIFT_TABLE := build/signoff/shift.sim.loop/spec/table.md
 
@@ -29,7 +26,7 @@ lock: netlist
 	@mkdir -p build
 	@rm -f $(LOCK_TABLE)
 	signoff sim $(CONFIG) loop --corner $(CORNER) | tee build/lock.log || true
-	python3 benches/rows.py $(LOCK_TABLE) $(CONFIG) loop --unmeasured $(LOCK_UNMEASURED)
+	python3 benches/rows.py $(LOCK_TABLE) $(CONFIG) loop
 
 # The settling run starts from the preset codes either side of the one that the level search keeps.
 # The shifted runs use their own configuration, so that their folders do not clash with make lock.
@@ -38,7 +35,7 @@ lock-shift: netlist
 	failed=0; for shift in -1 1; do \
 	  rm -f $(SHIFT_TABLE); \
 	  EMPRESS_START_SHIFT=$$shift signoff sim benches/shift.toml loop --corner tt | tee build/lock_shift_$$shift.log; \
-	  python3 benches/rows.py $(SHIFT_TABLE) benches/shift.toml loop --unmeasured $(LOCK_UNMEASURED) || failed=1; \
+	  python3 benches/rows.py $(SHIFT_TABLE) benches/shift.toml loop || failed=1; \
 	done; exit $$failed
 
 # The bench models stand in for every block, so the figures check the bench and no row is judged.

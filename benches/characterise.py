@@ -770,13 +770,25 @@ def loop(corner, shift=0):
             "lock_vctrl_mv": final * 1e3, "lock_wander_ps": wander * 1e12, "phase_error_ps": mean * 1e12,
             "settle_us": settling["settled"] * 1e6,
         })
+
+    # MODEL AGAINST THE SETTLING RUN
+    # The linear loop, with the pump's measured current, the filter fitted to its transistor transimpedance
+    # and the model oscillator's gain, starts from the run's first offset with every filter node at the
+    # preset code's level, and is compared edge by edge over the whole run.
+    model = Loop(icp=(up + down) / 2, kvco_per_v=gain, f=TARGET, ratio=RATIO, **filter_values)
+    response = model.phase_step(offsets[0], reference - reference[0], start=settling["start"] - fitted)
+    (corner.folder / "step.csv").write_text("".join(f"{t:.6e},{o:.6e},{p:.6e}\n" for t, o, p in zip(reference, offsets, response)))
+    figures.update({
+        "step_size_ps": offsets[0] * 1e12,
+        "step_error_pct": measure.step_error(offsets, response, offsets[0]),
+        "step_error_at_us": (reference[int(np.argmax(np.abs(offsets - response)))] - reference[0]) * 1e6,
+    })
     spent("settle")
 
     # TRANSISTOR CYCLES FROM THE SETTLED STATE, WITH A SMALL TEST STEP
     cycles = cycles_run(corner, band, icp, last, fits, mean + TEST_STEP)
     wave, reference, offsets = cycles["wave"], cycles["reference"], cycles["offsets"]
     (corner.folder / "cycles.csv").write_text("".join(f"{t:.6e},{o:.6e}\n" for t, o in zip(reference, offsets)))
-    model = Loop(icp=(up + down) / 2, kvco_per_v=gain, f=TARGET, ratio=RATIO, **filter_values)
     predicted = mean + model.phase_step(offsets[0] - mean, reference - reference[0])
     kicks = measure.kicks(wave["time"], wave["v(xcore.vctrl)"], reference)
     figures.update({

@@ -177,6 +177,13 @@ def walk(offsets, predicted):
     return float(distance.max())
 
 
+def step_error(offsets, predicted, size):
+    """Largest distance of the measured offsets from the predicted ones, in percent of the step's size."""
+    if not (np.isfinite(size) and size != 0):
+        raise MeasureError(f"the step's size is {size}, so no share of it can be given")
+    return 100 * walk(offsets, predicted) / abs(size)
+
+
 def lock_figures(offsets, cycles=10):
     """Peak-to-peak wander and mean of the last cycles' offsets, in seconds."""
     offsets = np.asarray(offsets, dtype=float)

@@ -40,9 +40,12 @@ class Loop:
         bandwidth = np.interp(-3, [magnitude[edge], magnitude[edge - 1]], [frequency[edge], frequency[edge - 1]])
         return float(bandwidth), float(max(magnitude.max(), 0.0))
 
-    def phase_step(self, error, times, step=2e-10):
-        """Feedback lag in seconds after the feedback starts error seconds behind the reference."""
-        nodes = np.zeros(3)                          # v(C1), vcp, vctrl
+    def phase_step(self, error, times, step=2e-10, start=0.0):
+        """Feedback lag in seconds after the feedback starts error seconds behind the reference.
+
+        start is the level of every filter node above the lock point when the step begins, as after a preset.
+        """
+        nodes = np.full(3, float(start))             # v(C1), vcp, vctrl
         phase = error * 2 * np.pi * FREF             # reference phase less feedback phase, rad
         end = float(np.max(times))
         trace_t, trace_e = [0.0], [error]

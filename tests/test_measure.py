@@ -306,6 +306,18 @@ class LinearLoop(unittest.TestCase):
         self.assertTrue(np.allclose(lead, -lag, atol=1e-15))
         self.assertGreater(lag[1], 0)
 
+    def test_start_above_the_lock_point(self):
+        # 1 mV above the lock point, the oscillator gains phase at kvco x 1 mV / N before the pump acts.
+        loop = Loop()
+        times = np.array([0, 10e-9, 9e-6])
+        lag = loop.phase_step(0.0, times, step=1e-11, start=1e-3)
+        expected = -loop.kvco * 1e-3 / loop.ratio * 10e-9 / (2 * np.pi * 25e6)
+        self.assertAlmostEqual(lag[1] / expected, 1, delta=0.02)
+        self.assertLess(abs(lag[-1]), 1e-12)
+        below = loop.phase_step(0.0, times, step=1e-11, start=-1e-3)
+        self.assertTrue(np.allclose(below, -lag, atol=1e-15))
+
+
 
 
 class Counts(unittest.TestCase):
@@ -421,6 +433,22 @@ class Settling(unittest.TestCase):
             measure.settling(self.TIMES[::-1], np.zeros(300))
         with self.assertRaises(measure.MeasureError):
             measure.settling(self.TIMES, np.full(300, np.nan))
+
+
+class StepError(unittest.TestCase):
+    def test_share_of_the_step(self):
+        self.assertAlmostEqual(measure.step_error([1e-9, 600e-12, 10e-12], [1e-9, 500e-12, 0.0], 1e-9), 10.0, delta=1e-9)
+        self.assertAlmostEqual(measure.step_error([1e-9, 500e-12, 0.0], [1e-9, 600e-12, 10e-12], 1e-9), 10.0, delta=1e-9)
+        self.assertAlmostEqual(measure.step_error([-1e-9, -400e-12], [-1e-9, -600e-12], -1e-9), 20.0, delta=1e-9)
+        self.assertAlmostEqual(measure.step_error([1e-9, 600e-12], [1e-9, 500e-12], 0.5e-9), 20.0, delta=1e-9)
+
+    def test_refuses(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.step_error([1e-9], [1e-9], 0.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.step_error([1e-9], [1e-9], float("nan"))
+        with self.assertRaises(measure.MeasureError):
+            measure.step_error([1e-9, 2e-9], [1e-9], 1e-9)
 
 
 class Walk(unittest.TestCase):
