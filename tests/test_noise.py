@@ -1,0 +1,271 @@
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import jitter  # noqa: E402
+import measure  # noqa: E402
+import noise  # noqa: E402
+from loop import Loop  # noqa: E402
+
+CARRIER = 750e6
+
+
+class Integration(unittest.TestCase):
+    def test_flat_phase_noise(self):
+        # 1e-10 rad^2/Hz over 10 kHz to 12.5 MHz: sqrt(1e-10 x 12.49e6) / (2 pi 750 MHz) = 7.4996 ps
+        frequency = np.logspace(3, 8, 26)
+        found = jitter.jitter(frequency, np.full(frequency.size, 1e-10), CARRIER)
+        self.assertAlmostEqual(found * 1e12, 7.4996, places=4)
+
+    def test_falling_as_one_over_f_squared(self):
+        # 1/f^2 rad^2/Hz: sqrt(1/10 kHz - 1/12.5 MHz) / (2 pi 750 MHz) = 2.1212 ps, exact on a coarse grid
+        frequency = np.logspace(3, 8, 11)
+        found = jitter.jitter(frequency, 1 / frequency ** 2, CARRIER)
+        self.assertAlmostEqual(found * 1e12, 2.1212, places=4)
+
+    def test_ssb_is_half_the_phase_density(self):
+        self.assertAlmostEqual(float(jitter.ssb_dbc(2e-10)), -100.0, places=9)
+
+    def test_bad_spectra_fail(self):
+        frequency = np.logspace(3, 8, 11)
+        flat = np.full(frequency.size, 1e-10)
+        with self.assertRaises(jitter.JitterError):
+            jitter.jitter(np.logspace(5, 8, 11), flat, CARRIER)          # does not reach 10 kHz
+        with self.assertRaises(jitter.JitterError):
+            jitter.jitter(frequency[::-1], flat, CARRIER)
+        with self.assertRaises(jitter.JitterError):
+            jitter.jitter(frequency, np.where(frequency > 1e6, np.nan, flat), CARRIER)
+        with self.assertRaises(jitter.JitterError):
+            jitter.jitter(frequency, -flat, CARRIER)
+        with self.assertRaises(jitter.JitterError):
+            jitter.jitter(frequency, flat[:-1], CARRIER)
+
+
+class Sources(unittest.TestCase):
+    def test_worst_in_both_orders(self):
+        self.assertEqual(jitter.worst({"ring": 3.0, "v2i": 2.0}), "ring")
+        self.assertEqual(jitter.worst({"v2i": 2.0, "ring": 3.0}), "ring")
+        self.assertEqual(jitter.worst({"ring": 2.0, "v2i": 3.0}), "v2i")
+        self.assertEqual(jitter.worst({"v2i": 3.0, "ring": 2.0}), "v2i")
+
+    def test_total_adds_powers(self):
+        self.assertAlmostEqual(jitter.total({"pump": 3.0, "ring": 4.0}), 5.0)
+
+    def test_missing_or_garbled_sources_fail(self):
+        with self.assertRaises(jitter.JitterError):
+            jitter.worst({})
+        with self.assertRaises(jitter.JitterError):
+            jitter.total({"pump": float("nan")})
+        with self.assertRaises(jitter.JitterError):
+            jitter.worst({"pump": -1.0, "ring": 1.0})
+
+
+class ImpulseSensitivity(unittest.TestCase):
+    def test_fourier_of_a_known_function(self):
+        phases = np.sort(np.random.default_rng(7).uniform(0, 2 * np.pi, 24))
+        values = 0.2 + 0.8 * np.cos(phases + 0.4) + 0.3 * np.cos(2 * phases - 1.0)
+        dc, rms, amplitudes = jitter.isf_fourier(phases, values, harmonics=4)
+        self.assertAlmostEqual(dc, 0.2, places=9)
+        self.assertAlmostEqual(amplitudes[0], 0.8, places=9)
+        self.assertAlmostEqual(amplitudes[1], 0.3, places=9)
+        self.assertAlmostEqual(amplitudes[2], 0.0, places=9)
+        self.assertAlmostEqual(rms, math.sqrt(0.04 + 0.32 + 0.045), places=9)
+
+    def test_too_few_or_garbled_samples_fail(self):
+        with self.assertRaises(jitter.JitterError):
+            jitter.isf_fourier([0.1, 0.2, 0.3], [1.0, 2.0, 3.0], harmonics=2)
+        with self.assertRaises(jitter.JitterError):
+            jitter.isf_fourier(np.linspace(0, 6, 12), [1.0] * 11 + [float("nan")])
+        with self.assertRaises(jitter.JitterError):
+            jitter.isf_fourier(np.linspace(0, 6, 12), [1.0] * 11)
+
+    def test_white_noise_weighted_by_mean_square(self):
+        # sensitivity g cos x on the first node alone: S = stages g^2 W / 2 / (2 pi f)^2
+        g, white, f = 3e13, 1e-22, np.array([1e6])
+        phases = np.linspace(0, 2 * np.pi, 16, endpoint=False)
+        device = {"m": (phases, np.full(16, white), np.zeros(16), np.zeros(16), np.zeros(16), -1.0)}
+        found = jitter.ring_density(f, lambda x: g * np.cos(x), device, 4)
+        self.assertAlmostEqual(found[0] / (4 * g ** 2 * white / 2 / (2 * np.pi * 1e6) ** 2), 1, places=6)
+
+    def test_flicker_weighted_by_square_of_mean_and_sign(self):
+        # a flat sensitivity g: S = stages g^2 K / f / (2 pi f)^2 into one node; equal shares of
+        # opposite sign into the two nodes cancel, and of the same sign add
+        g, flicker, f = 2e13, 1e-16, np.array([1e5])
+        phases = np.linspace(0, 2 * np.pi, 8, endpoint=False)
+        flat = np.full(8, flicker)
+        zero = np.zeros(8)
+        one = {"m": (phases, zero, zero, flat, zero, 1.0)}
+        expected = 4 * g ** 2 * flicker / 1e5 / (2 * np.pi * 1e5) ** 2
+        self.assertAlmostEqual(jitter.ring_density(f, lambda x: g + 0 * x, one, 4)[0] / expected, 1, places=6)
+        opposite = {"m": (phases, zero, zero, flat, flat, -1.0)}
+        self.assertAlmostEqual(jitter.ring_density(f, lambda x: g + 0 * x, opposite, 4)[0], 0.0)
+        same = {"m": (phases, zero, zero, flat, flat, 1.0)}
+        self.assertAlmostEqual(jitter.ring_density(f, lambda x: g + 0 * x, same, 4)[0] / expected, 4, places=6)
+
+    def test_negative_device_noise_fails(self):
+        phases = np.linspace(0, 2 * np.pi, 8, endpoint=False)
+        device = {"m": (phases, np.full(8, -1e-22), np.zeros(8), np.zeros(8), np.zeros(8), 1.0)}
+        with self.assertRaises(jitter.JitterError):
+            jitter.ring_density(np.array([1e6]), lambda x: 1 + 0 * x, device, 4)
+
+
+class KickedEdges(unittest.TestCase):
+    def test_shifts_between_kicks(self):
+        # edges every 1.3 ns, moved by +2 ps after the first kick and by -5 ps after the second
+        period = 1.3e-9
+        edges = np.arange(40) * period + 0.1e-9
+        centres = np.array([10.5 * period, 25.5 * period])
+        edges[11:] += 2e-12
+        edges[26:] -= 5e-12
+        found_period, offsets = noise.segment_offsets(edges, centres, 1.5, 0.0)
+        self.assertAlmostEqual(found_period / period, 1, places=9)
+        self.assertAlmostEqual((offsets[1] - offsets[0]) * 1e12, 2.0, places=6)
+        self.assertAlmostEqual((offsets[2] - offsets[1]) * 1e12, -5.0, places=6)
+
+    def test_a_stretch_without_edges_fails(self):
+        edges = np.arange(20) * 1e-9
+        with self.assertRaises(measure.MeasureError):
+            noise.segment_offsets(edges, np.array([5.5e-9, 6.5e-9]), 1.5, 0.0)
+
+    def test_linearity_in_both_orders(self):
+        phases = np.linspace(0, 2 * np.pi, 8, endpoint=False) + 0.1
+        small = np.cos(phases)
+        checks = phases[::4]
+        for larger in (1.2, 0.8):
+            sensitivity = np.concatenate((small, larger * np.cos(checks)))
+            charges = np.concatenate((np.full(8, 1e-15), np.full(2, 2e-15)))
+            found = noise.linearity(np.concatenate((phases, checks)), sensitivity, charges)
+            self.assertAlmostEqual(found, 0.2 * np.max(np.abs(np.cos(checks))) / np.max(np.abs(small)), places=9)
+
+    def test_one_kick_size_or_a_lone_larger_kick_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            noise.linearity(np.linspace(0, 6, 8), np.ones(8), np.full(8, 1e-15))
+        phases = np.concatenate((np.linspace(0, 3, 8), [5.0]))
+        charges = np.concatenate((np.full(8, 1e-15), [2e-15]))
+        with self.assertRaises(measure.MeasureError):
+            noise.linearity(phases, np.ones(9), charges)
+
+
+class LoopShaping(unittest.TestCase):
+    def setUp(self):
+        self.loop = Loop()
+        self.total = self.loop.c1 + self.loop.c2 + self.loop.c3
+
+    def test_oscillator_noise_is_high_passed(self):
+        # far below the bandwidth 1/(1 + G) ~ (2 pi f)^2 C N 2 pi / (Icp Kvco); far above it is 1
+        f = 1e3
+        low = ((2 * np.pi * f) ** 2 * self.total * self.loop.ratio * 2 * np.pi / (self.loop.icp * self.loop.kvco)) ** 2
+        self.assertAlmostEqual(float(jitter.vco_shaping(self.loop, [f])[0]) / low, 1, delta=0.01)
+        self.assertAlmostEqual(float(jitter.vco_shaping(self.loop, [1e10])[0]), 1, delta=1e-3)
+
+    def test_pump_noise_is_low_passed(self):
+        # in band a pump current i gives 2 pi N i / Icp of phase; far above, Z Kvco / s
+        low = (2 * np.pi * self.loop.ratio / self.loop.icp) ** 2
+        self.assertAlmostEqual(float(jitter.current_shaping(self.loop, [1e2])[0]) / low, 1, delta=0.01)
+        f = 1e9
+        s = 2j * np.pi * f
+        high = abs(self.loop.filter(s) * self.loop.kvco / s) ** 2
+        self.assertAlmostEqual(float(jitter.current_shaping(self.loop, [f])[0]) / high, 1, delta=0.01)
+
+    def test_vctrl_noise(self):
+        # far above the bandwidth a voltage v at vctrl gives Kvco v / (2 pi f); far below, v s C 2 pi N / Icp
+        f = 1e9
+        self.assertAlmostEqual(float(jitter.vctrl_shaping(self.loop, [f])[0]) / (self.loop.kvco / (2 * np.pi * f)) ** 2,
+                               1, delta=0.01)
+        f = 1e2
+        low = (2 * np.pi * f * self.total * 2 * np.pi * self.loop.ratio / self.loop.icp) ** 2
+        self.assertAlmostEqual(float(jitter.vctrl_shaping(self.loop, [f])[0]) / low, 1, delta=0.01)
+
+
+RAW = """Title: * test
+Date: today
+Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise.m.xring.xmina0.msky130_fd_pr__nfet_01v8_lvt\tvoltage^2-density
+\t2\tonoise.m.xring.xmina0.msky130_fd_pr__nfet_01v8_lvt.1overf\tvoltage^2-density
+\t3\tonoise_r.xlpf.xr1.x0.rend1\tvoltage^2-density
+Values:
+ 0\t1.0e+04
+\t3.0e-20
+\t2.0e-20
+\t1.0e-22
+ 1\t1.0e+05
+\t1.2e-20
+\t2.0e-21
+\t1.0e-22
+"""
+
+
+class NoiseOutput(unittest.TestCase):
+    def write(self, text):
+        folder = tempfile.mkdtemp()
+        path = Path(folder) / "noise.raw"
+        path.write_text(text)
+        return path
+
+    def test_devices_and_flicker(self):
+        text = RAW.replace("No. Variables: 4", "No. Variables: 5").replace(
+            "\t3\tonoise_r.xlpf.xr1.x0.rend1\tvoltage^2-density",
+            "\t3\tonoise_r.xlpf.xr1.x0.rend1\tvoltage^2-density\n\t4\tonoise_r.xlpf.xr1.x0.rend1_1overf\tvoltage^2-density")
+        text = text.replace("\t1.0e-22\n 1", "\t1.0e-22\n\t0\n 1").rstrip("\n") + "\n\t0\n"
+        vectors = noise.read_raw(self.write(text))
+        self.assertEqual(list(vectors["frequency"]), [1e4, 1e5])
+        devices = noise.device_noise(vectors)
+        self.assertEqual(sorted(devices), ["xlpf.xr1", "xring.xmina0"])
+        self.assertEqual(list(devices["xring.xmina0"][0]), [3e-20, 1.2e-20])
+        self.assertEqual(list(devices["xring.xmina0"][1]), [2e-20, 2e-21])
+
+    def test_body_stand_in_is_scaled(self):
+        text = RAW.replace("onoise_r.xlpf.xr1.x0.rend1", "onoise_rbody_xlpf_xr1").replace(
+            "No. Variables: 4", "No. Variables: 5").replace(
+            "\t3\tonoise_rbody_xlpf_xr1\tvoltage^2-density",
+            "\t3\tonoise_rbody_xlpf_xr1\tvoltage^2-density\n\t4\tonoise_rbody_xlpf_xr1_1overf\tvoltage^2-density")
+        text = text.replace("\t1.0e-22\n 1", "\t1.0e-22\n\t0\n 1").rstrip("\n") + "\n\t0\n"
+        devices = noise.device_noise(noise.read_raw(self.write(text)), {"rbody_xlpf_xr1": "xlpf.xr1"})
+        self.assertAlmostEqual(devices["xlpf.xr1"][0][0], 1e-22 * noise.BODY_SCALE)
+
+    def test_garbled_or_short_output_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            noise.read_raw(self.write(RAW.replace("1.2e-20", "1.2e-2x")))
+        with self.assertRaises(measure.MeasureError):
+            noise.read_raw(self.write(RAW.rsplit("\t", 1)[0]))
+        with self.assertRaises(measure.MeasureError):
+            noise.read_raw(self.write(RAW.replace("Values:", "")))
+        with self.assertRaises(measure.MeasureError):
+            noise.read_raw(self.write(RAW.replace("3.0e-20", "nan")))
+        with self.assertRaises(measure.MeasureError):
+            noise.read_raw(Path(tempfile.mkdtemp()) / "missing.raw")
+
+    def test_negative_or_no_device_fails(self):
+        vectors = noise.read_raw(self.write(RAW.replace("\t3.0e-20", "\t-3.0e-20")))
+        with self.assertRaises(measure.MeasureError):
+            noise.device_noise(vectors)
+        with self.assertRaises(measure.MeasureError):
+            noise.device_noise({"frequency": np.array([1e4]), "onoise_spectrum": np.array([1e-20])})
+
+
+class LockPoint(unittest.TestCase):
+    def test_missing_parameter_fails(self):
+        params = noise.blocks.read_params(ROOT / "tests/cases/params_tt.txt")
+        del params["ring_f_11_1"]
+        with self.assertRaises(measure.MeasureError):
+            noise.lock_point(params)
+        del params["preset_level_8"]
+        with self.assertRaises(measure.MeasureError):
+            noise.lock_point(params)
+
+
+if __name__ == "__main__":
+    unittest.main()
