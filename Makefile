@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIG := signoff/empress.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: netlist lock lock-shift loop-behavioural tuning plots params synth rtl-check plain-temp unit test clean
+.PHONY: netlist lock lock-shift loop-behavioural tuning noise plots params synth rtl-check plain-temp unit test clean
 
 netlist: $(NETLISTS)
 
@@ -52,15 +52,20 @@ loop-behavioural: netlist
 	  | tee build/loop_behavioural.log || true
 	@grep -q '^cycles_walk_ps = ' $(BEHAVIOURAL_LOG) || { echo "the behavioural run printed no figures"; exit 1; }
 
-# TUNING CURVES AND PLOTS (run after make lock and make tuning at tt)
+# TUNING CURVES, JITTER BUDGET AND PLOTS (run after make lock, make tuning and make noise at tt)
 tuning: netlist
 	signoff sim benches/tuning.toml tuning --corner $(CORNER)
+
+noise: netlist
+	signoff sim benches/noise.toml noise --corner $(CORNER)
 
 plots:
 	python3 doc/plots.py lock build/signoff/empress.sim.loop/spec/loop/tt doc/lock_tt.png \
 	  --label "make lock, tt, settling run: bias, detector, pump and filter on transistors, oscillator and divider fitted to open-loop runs of the whole core"
 	python3 doc/plots.py tuning build/signoff/tuning.sim.tuning/spec/tuning/tt/tuning.csv doc/tuning_tt.png \
 	  --label "make tuning, tt: V2I, ring and output buffer on transistors, schematic with wire loads"
+	python3 doc/plots.py noise build/signoff/noise.sim.noise/spec/noise/tt/noise.csv doc/phase_noise_tt.png \
+	  --label "make noise, tt: phase noise at 750 MHz by source, model, estimate from .noise of the schematic at the locked cycle's bias points and the ring's impulse sensitivity"
 
 # PLAIN MODELS OVER TEMPERATURE (outside CI)
 # The combined models that signoff loads give xhigh_po no temperature coefficient, so the figures
