@@ -51,14 +51,35 @@ def tuning(table, output, label):
     figure.savefig(output)
 
 
+def noise(table, output, label):
+    """Phase noise at the output by source, from the noise bench's CSV (frequency, then each source's L(f))."""
+    with open(table) as handle:
+        names = handle.readline().strip().split(",")
+    data = np.loadtxt(table, delimiter=",", skiprows=1, ndmin=2)
+    if len(names) < 3 or names[0] != "frequency_hz" or data.shape[1] != len(names):
+        raise SystemExit(f"{table} is not a noise table")
+    figure, axes = plt.subplots(figsize=(6.4, 4.8), dpi=100)
+    for column, name in enumerate(names[1:], 1):
+        total = name == "total_dbc"
+        axes.semilogx(data[:, 0], data[:, column], linewidth=1.6 if total else 0.9, color="black" if total else None,
+                      label=name.removesuffix("_dbc"))
+    axes.set_xlabel("offset from 750 MHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title(textwrap.fill(label, 90), fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["lock", "tuning"])
-    parser.add_argument("source", type=Path, help="the loop run's folder, or the tuning CSV")
+    parser.add_argument("kind", choices=["lock", "tuning", "noise"])
+    parser.add_argument("source", type=Path, help="the loop run's folder, the tuning CSV or the noise CSV")
     parser.add_argument("output", type=Path)
     parser.add_argument("--label", required=True, help="the run that made the data, printed as the title")
     arguments = parser.parse_args()
-    (lock if arguments.kind == "lock" else tuning)(arguments.source, arguments.output, arguments.label)
+    {"lock": lock, "tuning": tuning, "noise": noise}[arguments.kind](arguments.source, arguments.output, arguments.label)
 
 
 if __name__ == "__main__":

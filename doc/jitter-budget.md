@@ -1,0 +1,64 @@
+# Jitter budget
+
+The jitter rows integrate the phase noise at 750 MHz (N = 30) from 10 kHz to 12.5 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is a model estimate. Each source's noise comes from `.noise` on transistors at the bias points of a locked cycle, the ring's own devices are weighted by the ring's impulse sensitivity from a kicked transient, and the linear loop model carries every source from where it enters to the output phase. `budget()` in `benches/noise.py` makes the runs, and `model/jitter.py` holds the arithmetic. The model bench calls `budget()` at each corner with that corner's parameters and its own loop. For development it runs alone at one corner:
+
+    make noise CORNER=tt        # signoff sim benches/noise.toml noise --corner tt
+
+The standalone run reads `tests/cases/params_CORNER.txt`, finds the band that the band search keeps at code 8's level and the lock level in it, and builds the loop from the corner's measured filter (R + R_mult, (M + 1) C1, C2, R3, C3), pump current at the band's code, and Kvco/f at the lock level. It prints jitter_ps, jitter_SOURCE_ps, each source's share of the power, the twelve largest devices, and the kick run's figures, and writes `noise.csv` (L(f) of each source in dBc/Hz) into its folder.
+
+## Sources
+
+| source | run | enters | carried to the output by |
+|---|---|---|---|
+| pump | the pump on its V2I's iref at the band's code, vcp held at the lock level, output current with up and dn off, then both on | vcp | Z(s) Kvco / s / (1 + G), the two runs weighted by the reset overlap's share of the cycle (pfd_reset_delay × 25 MHz, 0.75 to 0.88 %) |
+| multiplier | the filter with its bias, preset low, vcp held at the lock level through 1 MH (open over the band), open-loop noise at vctrl from every device but R and R3 | vctrl | Kvco / s / (1 + G) |
+| resistors | the same run, R and R3 | vctrl | the same |
+| v2i | the bias and the V2I at the lock level, itail into a copy of the ring's tail mirror with one tail's drain current measured at the tail node's mean level | the ring's tail current | (α f0)² / f² per relative current density, then 1 / (1 + G) |
+| ring | the ring's devices through its impulse sensitivity, and the ring's tail diode from the V2I run | the ring | 1 / (1 + G) |
+
+R_mult is the multiplier's 1/gm of M1, so its noise is M1's channel noise, counted with the multiplier. α is d ln f / d ln itail of the kept band from its three ring runs in the parameter file. The V2I run holds vctrl with a source, because the filter's own noise at vctrl is counted in the filter run.
+
+The kit models the xhigh_po body as a resistor whose value depends on its voltages, and ngspice makes it a noiseless behavioural source. Every xhigh_po body in the bias, pump, filter and V2I therefore gets a linear resistor of 1000 times its value in parallel, and that resistor's noise is scaled by 1000. The body's value comes from the kit's sheet resistance at the corner's resistor setting and the drawn size. Without this, R, R3, R_v2i and the I_fix filter resistor would add nothing.
+
+## The ring
+
+The kick run has the V2I, ring and output buffer on transistors at the lock level, in the kept band, with the buffer loaded by 100 fF and mon by a kit inverter (trap, 200 steps a cycle). A 50 ns run first measures the period, and the kicks are planned on it from 60 ns, where the period has settled within 0.02 ps. Each of 16 phases gets a 1 fC kick into p0 and then a −1 fC kick, 4 cycles apart, and every fourth phase is kicked again at ±2 fC: 40 kicks in all. The kicks are Gaussian current pulses (σ 10 ps) written as an expression of time, because a PWL source would add breakpoints at every kick. The edges of p0 − n0 are fitted with one period and one offset between kicks, leaving out 1.5 cycles after each kick, and each pair's phase shift per charge is half the difference of its two shifts. That cancels whatever does not change sign with the charge, which is 0.06 to 0.28 mrad a kick against 2 to 6 mrad/fC of sensitivity.
+
+The device noise comes from the ring alone with its eight nodes and itail held at their levels at 16 points of an unkicked cycle. At each point `.noise` gives every device's current into the sources that hold p0 and n0 at 10 kHz, split into its white part and its flicker coefficient. The node n0 has p0's sensitivity half a cycle later. Following the impulse sensitivity model of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee, the sections on the impulse response model for excess phase and on cyclostationary noise sources), each device's effective sensitivity is Γ_p(x) a_p(x) ± Γ_n(x) a_n(x), where a is the square root of its density into that node at phase x. The sign is + for the tails, whose current leaves both nodes alike, and − for the pair and the bank switches. The white part is weighted by the mean square of the effective sensitivity, the flicker part by the square of its mean, and the four stages add alike.
+
+The ring's tail diode (XMD) carries the same current change to all four stages at once, so it is counted through α in the V2I run instead.
+
+Two checks are printed:
+
+- linearity: the ±2 fC pairs against the ±1 fC pair of the same phase, at most 2.0 % of the sensitivity's peak (the run fails above 10 %);
+- tail gain: the sensitivity with the tails' steering shares gives d ln f / d ln itail of 0.49, 0.43 and 0.51 at tt, slow and fast, against 0.56, 0.56 and 0.58 from the ring runs, so the two ways of counting tail current noise agree within 13 to 22 %.
+
+## Results
+
+From `make noise CORNER=X` on the schematic with wire loads, the corner's committed parameter file, and the loop built from it. Every figure is a model estimate.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band, lock level | 11, 957.3 mV | 14, 660.1 mV | 8, 821.9 mV |
+| loop: Icp, Kvco/f, bandwidth, peaking | 149.4 µA, 0.327 /V, 0.99 MHz, 0.94 dB | 100.3 µA, 0.328 /V, 0.76 MHz, 0.94 dB | 159.3 µA, 0.382 /V, 1.04 MHz, 1.10 dB |
+| jitter, 10 kHz to 12.5 MHz (jitter_ps) | **27.4 ps** | **37.6 ps** | **26.6 ps** |
+| pump | 1.28 ps | 1.32 ps | 1.33 ps |
+| multiplier | 3.04 ps | 4.29 ps | 3.02 ps |
+| resistors (R, R3) | 0.93 ps | 1.31 ps | 0.85 ps |
+| bias and V2I | 16.8 ps | 25.4 ps | 15.8 ps |
+| ring (its tail diode alone) | 21.3 ps (20.6 ps) | 27.4 ps (26.6 ps) | 21.1 ps (20.4 ps) |
+| with every flicker term left out (white_jitter_ps) | 16.1 ps | 24.6 ps | 14.1 ps |
+| ring at 750 MHz in the kick run, node capacitance, swing | 750.9 MHz, 212 fF, 1.00 V | 752.5 MHz, 165 fF, 0.92 V | 750.7 MHz, 245 fF, 0.99 V |
+| Γ_rms, Γ_dc (q_max = node capacitance × swing) | 0.566, −0.037 | 0.480, −0.019 | 0.607, −0.043 |
+| CPU | 89 s | 87 s | 90 s |
+
+The row jitter (15 ps) and the stretch row (12 ps) are missed at every corner (see the failure note on noise in the ring's tail current). The pump, the filter and the ring's own stage devices together give 6.3 to 7.9 ps. Almost all of the rest is noise in the ring's tail current, which moves all four stages at once. The largest devices at tt are the ring's tail diode XMD (20.6 ps), the V2I's output mirror PS and PO (7.9 and 5.5 ps), its I_fix sinks MFR and MFX (7.8 and 6.8 ps), the tuning device MT (7.2 ps) and MNB (4.3 ps). The I_fix filter resistor gives 3.1 ps, and the bias behind that filter 0.6 ps (1.1 ps at slow). Flicker is about two thirds of the power at tt, but the white part alone is over 15 ps at tt and slow, so the tail path needs less noise current per ampere as well as more area.
+
+![phase noise by source at tt](phase_noise_tt.png)
+
+## What the estimate leaves out
+
+- the reference buffer, the detector's own delay noise, the divider and the output buffer;
+- the supply and substrate;
+- the p0 and n0 noise of a device that reaches the held nodes of other stages (the gates' noise currents), and the internal tail node's filtering at the harmonics, since the held ring is read at 10 kHz;
+- the loop model's filter is the corner's fitted ideal network, not the multiplier's measured impedance (the model bench passes its own loop).
