@@ -256,6 +256,54 @@ class NoiseOutput(unittest.TestCase):
             noise.device_noise({"frequency": np.array([1e4]), "onoise_spectrum": np.array([1e-20])})
 
 
+class Bodies(unittest.TestCase):
+    def corner(self, resistors):
+        folder = Path(tempfile.mkdtemp())
+        header = folder / "header.spice"
+        header.write_text(f".include /kit/continuous/parameters_res_{resistors}.spice\n" if resistors else "* none\n")
+        netlist = folder / "cells.spice"
+        netlist.write_text(".subckt v2i vdd vss vctrl tune_src\n"
+                           "XRV vss tune_src vss sky130_fd_pr__res_xhigh_po_1p41 L=9 mult=1 m=1\n.ends\n")
+
+        class Corner:
+            pass
+        corner = Corner()
+        corner.header, corner.netlist = header, netlist
+        return corner
+
+    def test_stand_in_value_and_ends(self):
+        # 2000 ohm/sq x (9 - 0.0592) / (1.41 - 0.056) = 13206 ohm, and 2300 ohm/sq at the high corner
+        for resistors, value in (("nom", 13206.4), ("high", 15187.4)):
+            lines, names = noise.bodies(self.corner(resistors), "xv2i", "v2i", {"vss": "vss", "tune_src": "tune_src"})
+            element, first, second, stand_in = lines.split()
+            self.assertEqual((element, first, second), ("rbody_xv2i_xrv", "vss", "tune_src"))
+            self.assertAlmostEqual(float(stand_in) / noise.BODY_SCALE / value, 1, delta=1e-4)
+            self.assertEqual(names, {"rbody_xv2i_xrv": "xv2i.xrv"})
+        lines, _ = noise.bodies(self.corner("nom"), "xv2i", "v2i", {"vss": "vss"})
+        self.assertEqual(lines.split()[2], "xv2i.tune_src")
+
+    def test_unknown_resistor_corner_fails(self):
+        with self.assertRaises(noise.RunError):
+            noise.bodies(self.corner(None), "xv2i", "v2i", {})
+
+
+class TailGain(unittest.TestCase):
+    def test_tails_steered_to_one_node_each_half_cycle(self):
+        # p0 takes the tail for the first half cycle and n0 for the second: with a flat sensitivity g
+        # d ln f / d ln itail = 4 g I / (2 pi f0), positive for a sensitivity that falls with charge
+        phases = np.linspace(0, 2 * np.pi, 16, endpoint=False) + np.pi / 16
+        first = np.where(phases < np.pi, 1e-16, 1e-30)
+        second = np.where(phases < np.pi, 1e-30, 1e-16)
+        devices = {"xring.xmtail0": (phases, first, second, first, second, 1.0)}
+        g, current = -2e12, 7e-4
+        found = noise.tail_gain_from_isf(devices, lambda x: g + 0 * x, current)
+        self.assertAlmostEqual(found / (-4 * g * current / (2 * np.pi * noise.TARGET)), 1, delta=0.01)
+
+    def test_missing_tail_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            noise.tail_gain_from_isf({}, lambda x: x, 1e-3)
+
+
 class LockPoint(unittest.TestCase):
     def test_missing_parameter_fails(self):
         params = noise.blocks.read_params(ROOT / "tests/cases/params_tt.txt")
