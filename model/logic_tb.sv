@@ -43,7 +43,7 @@ module logic_tb;
   string label;
   int failures = 0;
   int checks = 0;
-  real t_enable;
+  real t_enable = -1.0;
 
   task automatic check(input bit condition, input string what);
     checks++;
@@ -148,6 +148,23 @@ module logic_tb;
     check(1'b0, $sformatf("lock declared after only %0d cycles in step", in_step_run));
   end
 
+  // TRACE
+  // With +trace=FILE, every reference edge writes time, vctrl, the frequency error, the last feedback
+  // offset (0 until the divider runs) and locked.
+  int trace = 0;
+  initial begin
+    string path;
+    if ($value$plusargs("trace=%s", path)) begin
+      trace = $fopen(path, "w");
+      if (trace == 0) $fatal(1, "cannot write the trace %s", path);
+      $fdisplay(trace, "time_us,vctrl_v,freq_error_pct,offset_ns,locked");
+    end
+  end
+
+  always @(posedge ref_clk) if (trace != 0 && t_enable >= 0.0)
+    $fdisplay(trace, "%0.4f,%0.6f,%0.5f,%0.4f,%0d", ($realtime - t_enable) / 1000.0, core.vctrl,
+              100.0 * (core.freq / ((16 + ratio) * FREF) - 1.0), div_rst === 1'b0 ? last_offset : 0.0, locked === 1'b1);
+
   // outputs of pll_ctrl with an unknown or floating bit
   function automatic int unknown_outputs();
     return $isunknown(rdata) + $isunknown(bias_en) + $isunknown(preset) + $isunknown(boost)
@@ -187,6 +204,7 @@ module logic_tb;
   always @(posedge pfd_en) begin
     release_level = plev;
     release_band = band;
+    if (watching) $display("release %s = band %0d icp %0d code %0d", label, band, icp, plev);
   end
 
   // looked at 1 ns after the change, when every output of that edge has settled
@@ -255,20 +273,25 @@ module logic_tb;
 
   // CASES
 
-  // lock from power-up, then ten microseconds of checks; +pull moves every band's frequency
+  // lock from power-up, then ten microseconds of checks; +pull moves every band's frequency, and
+  // +lock_limit_us waits longer than 30 us for the lock flag
   task automatic cold_start(input int n);
-    real lock_us, pull;
+    real lock_us, pull, limit;
+    bit held;
     logic [15:0] value;
     if ($value$plusargs("pull=%f", pull)) core.u_ring.pull = pull;
+    if (!$value$plusargs("lock_limit_us=%f", limit)) limit = 30.0;
     reset_chip();
     watching = 1'b1;
     enable(n, 1'b0);
-    wait_lock(30.0, lock_us);
+    wait_lock(limit, lock_us);
     figure("lock_us", lock_us);
-    check(lock_us > 0.0, $sformatf("no lock within 30 us at N = %0d", n));
+    check(lock_us > 0.0, $sformatf("no lock within %0.0f us at N = %0d", limit, n));
     start_error(n);
     if (lock_us > 0.0) begin
       #10000;
+      held = locked === 1'b1 && locked_rises == 1 && frequency_near(n, 1e-3);
+      $display("hold %s = %0d", label, held);
       check(locked === 1'b1 && locked_rises == 1, "lock is not held for 10 us");
       check(frequency_near(n, 1e-3), $sformatf("clk_out at %0.2f MHz, not %0d x 25 MHz", core.freq / 1e6, n));
       status(value);

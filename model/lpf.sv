@@ -241,14 +241,16 @@ module lpf #(
   endtask
 
   // START
-  // Every node starts at +vctrl_start (0 V unless given), as after power-up.
+  // Every node starts at +vctrl_start (0 V unless given), as after power-up, and node A at
+  // +node_a_start where that is given.
   initial begin
-    real start;
+    real start, node_a;
     refresh();
     if (!$value$plusargs("vctrl_start=%f", start)) start = 0.0;
+    if (!$value$plusargs("node_a_start=%f", node_a)) node_a = start;
     v2 = start;
     v3 = start;
-    q = start;
+    q = node_a;
     u = 0.0;
     t_last = 0.0;
     vcp = v2;

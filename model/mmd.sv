@@ -15,6 +15,7 @@ module mmd (
   real first_base, first_per_ratio;   // the first output after release comes from edge base + per_ratio x N
   real delay;                         // oscillator crossing to fb, through the output buffer's clk
   real target;
+  real shift = 0.0;                   // first output moved by this share of a reference period
 
   task automatic refresh();
     first_base = get("mmd_first_base");
@@ -41,6 +42,8 @@ module mmd (
   initial begin
     refresh();
     fb = 1'b0;
+    if (!$value$plusargs("release_phase=%f", shift)) shift = 0.0;
+    if (shift <= -1.0 || shift >= 1.0) $fatal(1, "mmd: +release_phase=%f is not within one reference period", shift);
   end
 
   always @(drift) refresh();
@@ -50,7 +53,8 @@ module mmd (
   always begin
     fb = 1'b0;
     wait (div_rst === 1'b0);
-    target = $floor(phase_now()) + first_base + first_per_ratio * (16 + r);
+    // A shift moves the first edge by that share of N oscillator cycles, one reference period in lock.
+    target = $floor(phase_now()) + first_base + first_per_ratio * (16 + r) + $floor(shift * (16 + r) + 0.5);
     fork : counting
       forever begin
         wait_phase(target);
