@@ -15,7 +15,9 @@ import numpy as np
 import measure
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-from loop import Loop  # noqa: E402
+from loop import Loop, Multiplier  # noqa: E402
+
+import params as block_params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PACKAGE = ROOT / "rtl/pll_ctrl_pkg.sv"
@@ -810,9 +812,310 @@ def tuning(corner, jobs):
     return {"fmin_mhz": min(found) / 1e6, "fmax_mhz": max(found) / 1e6, "points": len(found), "cpu_s": corner.cpu}
 
 
+# MODEL BENCH: BLOCK PARAMETERS, COLD STARTS AROUND THE LOGIC, THE LINEAR LOOP AND THE JITTER BUDGET
+
+MODEL_RATIOS = range(16, 31)
+MODEL_CASE_RATIOS = (16, 23, 30)
+MODEL_JOBS = 2
+# The first feedback edge is moved by these shares of a reference period, a lag and a lead. At tt, slow
+# and fast the lock time grows with the offset out to about 0.75 of a period on both sides and stays flat
+# to 0.9, while at 0.95 a lag at slow, N = 30, slipped into a small lead and locked as from no offset.
+RELEASE_PHASES = (0.85, -0.85)
+LOCK_LIMIT_US = 60.0            # the runs wait this long for the lock flag, so that a slow lock is still timed
+RUN_TIMEOUT = 300               # wall seconds before an Icarus run counts as not finished
+MODEL_TRACE = "lock.csv"
+
+
+def model_runs(vdd):
+    """(label, N, plusargs) of every cold start: the default at every N, node A apart from the rest, divider phases."""
+    runs = [(f"n{n}", n, []) for n in MODEL_RATIOS]
+    for n in MODEL_CASE_RATIOS:
+        runs += [(f"n{n}_node_a_0", n, [f"+vctrl_start={vdd:.4f}", "+node_a_start=0"]),
+                 (f"n{n}_node_a_vdd", n, [f"+node_a_start={vdd:.4f}"])]
+        runs += [(f"n{n}_phase{'+' if phase > 0 else '-'}{abs(phase):.2f}", n, [f"+release_phase={phase}"])
+                 for phase in RELEASE_PHASES]
+    return runs
+
+
+def parse_cold(label, output, returncode):
+    """Result of one cold start from its output: lock time (None unless locked), band, pump code, held.
+
+    A run that printed its end with a non-zero exit, or stopped on $fatal, has crashed and is an error.
+    """
+    if re.search(r"^(FATAL|ERROR|VVP error)|\$fatal|Segmentation", output, re.M) or \
+            (returncode != 0 and returncode is not None):
+        raise RunError(f"the cold start {label} crashed (exit {returncode})")
+    finished = re.search(rf"^ran {re.escape(label)} failures (\d+)$", output, re.M)
+    if not finished:
+        return {"finished": False, "lock_us": None, "band": None, "icp": None, "held": False, "failures": None}
+    release = re.search(rf"^release {re.escape(label)} = band (\d+) icp (\d+) code (\d+)$", output, re.M)
+    lock = re.findall(rf"^figure lock_us_{re.escape(label)} = (\S+)$", output, re.M)
+    if len(lock) != 1:
+        raise measure.MeasureError(f"the cold start {label} printed {len(lock)} lock times, not one")
+    try:
+        lock_us = float(lock[0])
+    except ValueError:
+        raise measure.MeasureError(f"the cold start {label} printed the lock time {lock[0]!r}") from None
+    if not math.isfinite(lock_us) or (lock_us <= 0 and lock_us != -1):
+        raise measure.MeasureError(f"the cold start {label} printed the lock time {lock_us}")
+    held = re.search(rf"^hold {re.escape(label)} = ([01])$", output, re.M)
+    locked = lock_us > 0
+    if locked and not held:
+        raise measure.MeasureError(f"the cold start {label} locked but printed no hold line")
+    if locked and not release:
+        raise measure.MeasureError(f"the cold start {label} locked but printed no release line")
+    return {
+        "finished": True, "lock_us": lock_us if locked else None,
+        "band": int(release.group(1)) if release else None, "icp": int(release.group(2)) if release else None,
+        "held": bool(held and held.group(1) == "1"), "failures": int(finished.group(1)),
+    }
+
+
+def cold_start(folder, vvp, values_path, run):
+    label, n, extra = run
+    command = ["vvp", "-n", str(vvp), "+case=cold", f"+label={label}", f"+params={values_path}", f"+ratio={n}",
+               f"+lock_limit_us={LOCK_LIMIT_US:g}", *extra]
+    if label == f"n{RATIO}":
+        command.append(f"+trace={folder / MODEL_TRACE}")
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=RUN_TIMEOUT)
+    except subprocess.TimeoutExpired as expired:
+        (folder / f"{label}.log").write_text(f"{expired.stdout or ''}\nstopped after {RUN_TIMEOUT} s\n")
+        return {"finished": False, "lock_us": None, "band": None, "icp": None, "held": False, "failures": None}
+    output = result.stdout + result.stderr
+    (folder / f"{label}.log").write_text(output)
+    return parse_cold(label, output, result.returncode)
+
+
+def cold_starts(folder, values_path, vdd):
+    """Every cold start of model_runs in Icarus, compiled once into the folder."""
+    import logic
+    vvp = folder / "logic_tb.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *logic.RTL, *logic.MODELS, logic.BENCH],
+                              cwd=ROOT, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise RunError(f"the logic bench does not compile:\n{compiled.stdout}{compiled.stderr}")
+    runs = model_runs(vdd)
+    with ThreadPoolExecutor(max_workers=MODEL_JOBS) as pool:
+        results = list(pool.map(lambda run: cold_start(folder, vvp, values_path, run), runs))
+    return {run[0]: {"n": run[1], **result} for run, result in zip(runs, results)}
+
+
+def lock_summary(results):
+    """(worst lock time in us or None when a run did not lock, ratios locked and held, runs not locked)."""
+    if not results:
+        raise measure.MeasureError("no cold starts")
+    missed = sorted(label for label, result in results.items() if result["lock_us"] is None)
+    worst = None if missed else max(result["lock_us"] for result in results.values())
+    defaults = [results.get(f"n{n}") for n in MODEL_RATIOS]
+    if any(result is None for result in defaults):
+        raise measure.MeasureError("a ratio from 16 to 30 has no default cold start")
+    ratios = sum(1 for result in defaults if result["lock_us"] is not None and result["held"])
+    return worst, ratios, missed
+
+
+# LINEAR LOOP FROM THE PARAMETERS
+
+def parameter(values, name):
+    try:
+        value = values[name]
+    except KeyError:
+        raise measure.MeasureError(f"the parameter file has no {name}") from None
+    if not math.isfinite(value):
+        raise measure.MeasureError(f"{name} is not finite")
+    return value
+
+
+def v2i_current(values, vctrl):
+    """itail of the V2I at a settled control voltage, as the V2I model gives it."""
+    i_fix, vgs, r_v2i, i_max = (parameter(values, f"v2i_{name}") for name in ("i_fix", "vgs", "r", "i_max"))
+    return i_fix + min(max(vctrl - vgs, 0.0) / r_v2i, i_max - i_fix)
+
+
+def ring_point(values, band, itail):
+    """(frequency, d ln f / d ln itail) of a band, straight in ln f against ln itail between its measured points."""
+    tails = [parameter(values, f"ring_itail_{band}_{k}") for k in range(3)]
+    frequencies = [parameter(values, f"ring_f_{band}_{k}") for k in range(3)]
+    if min(tails) <= 0 or min(frequencies) <= 0 or np.any(np.diff(tails) <= 0):
+        raise measure.MeasureError(f"band {band}'s ring points do not rise with itail")
+    if itail <= 0:
+        raise measure.MeasureError("no tail current")
+    k = 1
+    while k < 2 and itail > tails[k]:
+        k += 1
+    slope = math.log(frequencies[k] / frequencies[k - 1]) / math.log(tails[k] / tails[k - 1])
+    return frequencies[k - 1] * (itail / tails[k - 1]) ** slope, slope
+
+
+def lock_level(values, band, target, vdd=1.8):
+    """The settled vctrl at which a band runs at the target, by bisection from 0 V to vdd."""
+    low, high = 0.0, vdd
+    if not ring_point(values, band, v2i_current(values, low))[0] < target < ring_point(values, band, v2i_current(values, high))[0]:
+        raise measure.MeasureError(f"band {band} cannot reach {target / 1e6:.1f} MHz from 0 V to {vdd} V")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if ring_point(values, band, v2i_current(values, middle))[0] < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def oscillator_gain(values, band, vctrl):
+    """Kvco/f (d ln f / d vctrl, per volt) of a band at a control voltage: zero once the V2I clamps."""
+    itail = v2i_current(values, vctrl)
+    if vctrl <= parameter(values, "v2i_vgs") or itail >= parameter(values, "v2i_i_max"):
+        return 0.0
+    return ring_point(values, band, itail)[1] / (itail * parameter(values, "v2i_r"))
+
+
+def table_current(values, code, itail):
+    """Icp of a pump code as the pump model computes it: cp_k of the code x itail x (8 + code)/15."""
+    if not 0 <= code <= 15 or code != int(code):
+        raise measure.MeasureError(f"{code} is not a four-bit pump code")
+    if not itail > 0:
+        raise measure.MeasureError(f"itail {itail} is not positive")
+    return parameter(values, f"cp_k_{int(code)}") * itail * (8 + code) / 15
+
+
+def model_loop(values, band, n, code, vdd):
+    """The linear loop of one (band, N): Icp from the table's code and Kvco at the lock level, the measured filter."""
+    target = n * FREF
+    vctrl = lock_level(values, band, target, vdd)
+    itail = v2i_current(values, vctrl)
+    m = parameter(values, "lpf_m")
+    multiplier = Multiplier(parameter(values, "lpf_c1"), 1 / ((m + 1) * parameter(values, "lpf_r_mult")),
+                            parameter(values, "lpf_c_b"), m)
+    model = Loop(icp=table_current(values, code, itail), r=parameter(values, "lpf_r"), c1=(m + 1) * multiplier.c1,
+                 c2=parameter(values, "lpf_c2"), r3=parameter(values, "lpf_r3"), c3=parameter(values, "lpf_c3"),
+                 kvco_per_v=oscillator_gain(values, band, vctrl), f=target, ratio=n, multiplier=multiplier)
+    return model, vctrl
+
+
+def worst_pick(rows, key, largest):
+    """(value, band, N) of the row with the largest or smallest value of key."""
+    if not rows:
+        raise measure.MeasureError("no (band, N) to judge")
+    values = [row[key] for row in rows]
+    if any(not math.isfinite(value) for value in values):
+        raise measure.MeasureError(f"a {key} is not finite")
+    row = (max if largest else min)(rows, key=lambda one: one[key])
+    return row[key], row["band"], row["n"]
+
+
+def jitter_budget(corner, values, model, band, vctrl):
+    """The jitter budget at N = 30 from benches/noise.py; without that module the bench fails."""
+    import noise
+    return noise.budget(corner, values, model, band, vctrl)
+
+
+def model_bench(environment):
+    """Parameters at the corner, the cold starts around the logic, the linear loop and the jitter budget."""
+    started = os.times()
+    figures = {}
+    vdd = float(environment["vdd"])
+    corner = block_params.Corner(environment["header"], environment["netlist"], environment["dir"], vdd,
+                                 environment["corner"])
+    folder = corner.folder
+
+    # BLOCK PARAMETERS
+    values, notes = block_params.characterise(corner, MODEL_JOBS)
+    values_path = folder / "params.txt"
+    block_params.write_params(values_path, f"python3 benches/characterise.py model (corner {corner.name})", values, notes)
+    values = block_params.read_params(values_path)
+    figures["params_cpu_s"] = corner.cpu
+
+    # COLD STARTS
+    results = cold_starts(folder, values_path, vdd)
+    worst, ratios, missed = lock_summary(results)
+    print("N   band  icp  lock (us)  held  failed checks")
+    for n in MODEL_RATIOS:
+        result = results[f"n{n}"]
+        lock = f"{result['lock_us']:9.2f}" if result["lock_us"] is not None else "     none"
+        band = "-" if result["band"] is None else result["band"]
+        code = "-" if result["icp"] is None else result["icp"]
+        failed = "-" if result["failures"] is None else result["failures"]
+        print(f"{n:2}  {band:>4}  {code:>3}  {lock}  {int(result['held']):4}  {failed:>13}")
+    print("start                 lock (us)  failed checks")
+    for label, result in results.items():
+        if label.startswith(tuple(f"n{n}_" for n in MODEL_CASE_RATIOS)):
+            lock = f"{result['lock_us']:9.2f}" if result["lock_us"] is not None else "     none"
+            failed = "-" if result["failures"] is None else result["failures"]
+            print(f"{label:20}  {lock}  {failed:>13}")
+    if worst is not None:
+        figures["lock_time_us"] = worst
+    else:
+        print(f"lock_time_us not given: no lock within {LOCK_LIMIT_US:g} us in {', '.join(missed)}")
+    figures["runs_unlocked"] = len(missed)
+    figures["ratios"] = ratios
+
+    # LINEAR LOOP AT EVERY (BAND, N) THAT THE LOGIC PICKED
+    table = measure.icp_table(PACKAGE.read_text())
+    rows = []
+    for n in MODEL_RATIOS:
+        band = results[f"n{n}"]["band"]
+        if band is None:
+            continue
+        code = table[band]
+        if results[f"n{n}"]["icp"] != code:
+            raise RunError(f"the logic set pump code {results[f'n{n}']['icp']} in band {band}, the table {code}")
+        model, vctrl = model_loop(values, band, n, code, vdd)
+        bandwidth, peaking = model.bandwidth_peaking()
+        rows.append({"band": band, "n": n, "code": code, "vctrl": vctrl, "icp": model.icp,
+                     "kvco_per_v": model.kvco / (2 * math.pi * model.ratio * FREF),
+                     "bw_mhz": bandwidth / 1e6, "peaking_db": peaking, "model": model})
+    print("band  N   icp code  Icp (uA)  lock (V)  Kvco/f (/V)  bw (MHz)  peaking (dB)")
+    for row in rows:
+        print(f"{row['band']:4}  {row['n']:2}  {row['code']:8}  {row['icp'] * 1e6:8.1f}  {row['vctrl']:8.4f}  "
+              f"{row['kvco_per_v']:11.4f}  {row['bw_mhz']:8.3f}  {row['peaking_db']:12.3f}")
+    for name, key, largest in (("bw_min_mhz", "bw_mhz", False), ("bw_max_mhz", "bw_mhz", True),
+                               ("peaking_db", "peaking_db", True)):
+        value, band, n = worst_pick(rows, key, largest)
+        figures[name] = value
+        print(f"{name} at band {band}, N = {n}")
+    (folder / "loop.csv").write_text("band,n,icp_code,icp_ua,lock_vctrl_v,kvco_per_v,bw_mhz,peaking_db\n" + "".join(
+        f"{row['band']},{row['n']},{row['code']},{row['icp'] * 1e6:.3f},{row['vctrl']:.5f},{row['kvco_per_v']:.5f},"
+        f"{row['bw_mhz']:.5f},{row['peaking_db']:.4f}\n" for row in rows))
+
+    def spent():
+        now = os.times()
+        return sum(now[k] - started[k] for k in range(4))
+
+    figures["cpu_s"] = spent()
+
+    # JITTER BUDGET AT N = 30
+    top = [row for row in rows if row["n"] == RATIO]
+    if not top:
+        raise RunError(f"no band locked at N = {RATIO}, so there is no jitter budget")
+    try:
+        budget = jitter_budget(corner, values, top[0]["model"], top[0]["band"], top[0]["vctrl"])
+    except ImportError as error:
+        return figures, f"no jitter budget: {error}"
+    figures["jitter_ps"] = budget["jitter_ps"]
+    for source, share in budget["sources"].items():
+        figures[f"jitter_{source}_ps"] = share
+    print("jitter_ps is an estimate from simulated sensitivities and device noise, not a measured figure")
+    figures["cpu_s"] = spent()
+    return figures, None
+
+
+def model_main(environment):
+    try:
+        figures, problem = model_bench(environment)
+    except (RunError, block_params.RunError, measure.MeasureError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if problem:
+        print(f"model failed: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("job", choices=["loop", "tuning"])
+    parser.add_argument("job", choices=["loop", "tuning", "model"])
     parser.add_argument("--jobs", type=int, default=1, help="simulations at once, for the tuning curves")
     parser.add_argument("--start-shift", type=int, default=int(os.environ.get("EMPRESS_START_SHIFT", 0)),
                         help="codes by which the settling run's start is moved from the search's (or EMPRESS_START_SHIFT)")
@@ -825,8 +1128,12 @@ def main():
         parser.error(f"no bench model for {', '.join(unknown)}")
     try:
         environment = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd")}
+        if arguments.job == "model":
+            environment["corner"] = os.environ["SIGNOFF_CORNER"]
     except KeyError as missing:
         parser.error(f"{missing.args[0]} is not set: run this through signoff, which sets it")
+    if arguments.job == "model":
+        return model_main(environment)
     try:
         corner = Corner(environment["header"], environment["netlist"], environment["dir"], float(environment["vdd"]), behavioural)
         if arguments.job == "loop":
