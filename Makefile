@@ -52,7 +52,7 @@ loop-behavioural: netlist
 	  | tee build/loop_behavioural.log || true
 	@grep -q '^cycles_walk_ps = ' $(BEHAVIOURAL_LOG) || { echo "the behavioural run printed no figures"; exit 1; }
 
-# TUNING CURVES AND PLOTS (run after make lock and make tuning at tt)
+# TUNING CURVES AND PLOTS (run after make lock, make tuning and the model bench at tt)
 tuning: netlist
 	signoff sim benches/tuning.toml tuning --corner $(CORNER)
 
@@ -61,6 +61,8 @@ plots:
 	  --label "make lock, tt, settling run: bias, detector, pump and filter on transistors, oscillator and divider fitted to open-loop runs of the whole core"
 	python3 doc/plots.py tuning build/signoff/tuning.sim.tuning/spec/tuning/tt/tuning.csv doc/tuning_tt.png \
 	  --label "make tuning, tt: V2I, ring and output buffer on transistors, schematic with wire loads"
+	python3 doc/plots.py cold_start build/signoff/empress.sim.model/spec/model/tt/lock.csv doc/cold_start_tt.png \
+	  --label "signoff sim of the model bench, tt, N = 30: pll_ctrl around the real-number block models on the corner's measured parameters (model)"
 
 # PLAIN MODELS OVER TEMPERATURE (outside CI)
 # The combined models that signoff loads give xhigh_po no temperature coefficient, so the figures

@@ -51,14 +51,41 @@ def tuning(table, output, label):
     figure.savefig(output)
 
 
+def cold_start(table, output, label):
+    """vctrl, the frequency error and locked of a real-number cold start, from its lock.csv."""
+    data = np.genfromtxt(table, delimiter=",", names=True)
+    needed = ("time_us", "vctrl_v", "freq_error_pct", "locked")
+    missing = [name for name in needed if name not in (data.dtype.names or ())]
+    if missing or data.size < 2:
+        raise SystemExit(f"{table} has no {', '.join(missing) or 'rows'}")
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
+    top.plot(data["time_us"], data["vctrl_v"] * 1e3, linewidth=0.8)
+    top.set_ylabel("vctrl (mV)")
+    bottom.plot(data["time_us"], np.clip(data["freq_error_pct"], -30, 30), linewidth=0.8)
+    bottom.axhline(0, color="grey", linewidth=0.5)
+    bottom.set_ylabel("frequency error (%)")
+    bottom.set_xlabel("time from the enabling write (us)")
+    bottom.set_ylim(-30, 30)
+    locked = data["time_us"][data["locked"] > 0]
+    if locked.size:
+        for axes in (top, bottom):
+            axes.axvline(locked[0], color="grey", linewidth=0.5, linestyle="--")
+        bottom.annotate("locked", (locked[0], 20), fontsize=7, xytext=(4, 0),
+                        textcoords="offset points")
+    top.set_title(textwrap.fill(label, 90), fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["lock", "tuning"])
-    parser.add_argument("source", type=Path, help="the loop run's folder, or the tuning CSV")
+    parser.add_argument("kind", choices=["lock", "tuning", "cold_start"])
+    parser.add_argument("source", type=Path, help="the loop run's folder, the tuning CSV or the model run's lock.csv")
     parser.add_argument("output", type=Path)
     parser.add_argument("--label", required=True, help="the run that made the data, printed as the title")
     arguments = parser.parse_args()
-    (lock if arguments.kind == "lock" else tuning)(arguments.source, arguments.output, arguments.label)
+    plot = {"lock": lock, "tuning": tuning, "cold_start": cold_start}[arguments.kind]
+    plot(arguments.source, arguments.output, arguments.label)
 
 
 if __name__ == "__main__":
