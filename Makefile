@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIG := signoff/empress.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: netlist lock lock-shift loop-behavioural tuning plots params synth rtl-check plain-temp unit test clean
+.PHONY: netlist lock lock-shift loop-behavioural tuning plots params synth rtl-check plain-temp model-crossings unit test clean
 
 netlist: $(NETLISTS)
 
@@ -63,6 +63,11 @@ plots:
 	  --label "make tuning, tt: V2I, ring and output buffer on transistors, schematic with wire loads"
 	python3 doc/plots.py cold_start build/signoff/empress.sim.model/spec/model/tt/lock.csv doc/cold_start_tt.png \
 	  --label "signoff sim of the model bench, tt, N = 30: pll_ctrl around the real-number block models on the corner's measured parameters (model)"
+
+# LOOP MODEL AT THE CROSSINGS (outside CI): cold starts and bandwidth on the committed parameter files
+model-crossings:
+	python3 benches/characterise.py model --params tests/cases/params_slow_cold.txt --vdd 1.71 --folder build/model/slow_cold
+	python3 benches/characterise.py model --params tests/cases/params_fast_hot.txt --vdd 1.71 --folder build/model/fast_hot
 
 # PLAIN MODELS OVER TEMPERATURE (outside CI)
 # The combined models that signoff loads give xhigh_po no temperature coefficient, so the figures

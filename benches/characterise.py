@@ -1009,21 +1009,10 @@ def jitter_budget(corner, values, model, band, vctrl):
     return noise.budget(corner, values, model, band, vctrl)
 
 
-def model_bench(environment):
-    """Parameters at the corner, the cold starts around the logic, the linear loop and the jitter budget."""
-    started = os.times()
+def model_figures(folder, values_path, vdd):
+    """Cold starts and the linear loop on one parameter file: (figures, the rows of the linear loop)."""
     figures = {}
-    vdd = float(environment["vdd"])
-    corner = block_params.Corner(environment["header"], environment["netlist"], environment["dir"], vdd,
-                                 environment["corner"])
-    folder = corner.folder
-
-    # BLOCK PARAMETERS
-    values, notes = block_params.characterise(corner, MODEL_JOBS)
-    values_path = folder / "params.txt"
-    block_params.write_params(values_path, f"python3 benches/characterise.py model (corner {corner.name})", values, notes)
     values = block_params.read_params(values_path)
-    figures["params_cpu_s"] = corner.cpu
 
     # COLD STARTS
     results = cold_starts(folder, values_path, vdd)
@@ -1076,27 +1065,63 @@ def model_bench(environment):
     (folder / "loop.csv").write_text("band,n,icp_code,icp_ua,lock_vctrl_v,kvco_per_v,bw_mhz,peaking_db\n" + "".join(
         f"{row['band']},{row['n']},{row['code']},{row['icp'] * 1e6:.3f},{row['vctrl']:.5f},{row['kvco_per_v']:.5f},"
         f"{row['bw_mhz']:.5f},{row['peaking_db']:.4f}\n" for row in rows))
+    return figures, rows
 
-    def spent():
-        now = os.times()
-        return sum(now[k] - started[k] for k in range(4))
 
-    figures["cpu_s"] = spent()
+def cpu_since(started):
+    now = os.times()
+    return sum(now[k] - started[k] for k in range(4))
+
+
+def model_bench(environment):
+    """Parameters at the corner, the cold starts around the logic, the linear loop and the jitter budget."""
+    started = os.times()
+    vdd = float(environment["vdd"])
+    corner = block_params.Corner(environment["header"], environment["netlist"], environment["dir"], vdd,
+                                 environment["corner"])
+
+    # BLOCK PARAMETERS
+    values, notes = block_params.characterise(corner, MODEL_JOBS)
+    values_path = corner.folder / "params.txt"
+    block_params.write_params(values_path, f"python3 benches/characterise.py model (corner {corner.name})", values, notes)
+    params_cpu = corner.cpu
+
+    figures, rows = model_figures(corner.folder, values_path, vdd)
+    figures["params_cpu_s"] = params_cpu
+    figures["cpu_s"] = cpu_since(started)
 
     # JITTER BUDGET AT N = 30
     top = [row for row in rows if row["n"] == RATIO]
     if not top:
         raise RunError(f"no band locked at N = {RATIO}, so there is no jitter budget")
     try:
-        budget = jitter_budget(corner, values, top[0]["model"], top[0]["band"], top[0]["vctrl"])
+        budget = jitter_budget(corner, block_params.read_params(values_path), top[0]["model"], top[0]["band"],
+                               top[0]["vctrl"])
     except ImportError as error:
         return figures, f"no jitter budget: {error}"
     figures["jitter_ps"] = budget["jitter_ps"]
     for source, share in budget["sources"].items():
         figures[f"jitter_{source}_ps"] = share
     print("jitter_ps is an estimate from simulated sensitivities and device noise, not a measured figure")
-    figures["cpu_s"] = spent()
+    figures["cpu_s"] = cpu_since(started)
     return figures, None
+
+
+def model_from_file(values_path, vdd, folder):
+    """The cold starts and the linear loop on a committed parameter file, outside signoff."""
+    started = os.times()
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        figures, _ = model_figures(folder, values_path.resolve(), vdd)
+    except (RunError, measure.MeasureError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+    figures["cpu_s"] = cpu_since(started)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"from {values_path}; no parameter runs and no jitter budget, which need the corner's netlist")
+    return 0
 
 
 def model_main(environment):
@@ -1121,7 +1146,15 @@ def main():
                         help="codes by which the settling run's start is moved from the search's (or EMPRESS_START_SHIFT)")
     parser.add_argument("--behavioural", default=os.environ.get("EMPRESS_BEHAVIOURAL", ""),
                         help="blocks to run as bench models, comma-separated, or all (or EMPRESS_BEHAVIOURAL)")
+    parser.add_argument("--params", type=Path,
+                        help="model job only: a committed parameter file in place of the corner's runs, outside signoff")
+    parser.add_argument("--vdd", type=float, help="the supply of that parameter file's corner")
+    parser.add_argument("--folder", type=Path, default=ROOT / "build/model_file", help="run folder for --params")
     arguments = parser.parse_args()
+    if arguments.params:
+        if arguments.job != "model" or arguments.vdd is None:
+            parser.error("--params goes with the model job and --vdd")
+        return model_from_file(arguments.params, arguments.vdd, arguments.folder)
     behavioural = BLOCKS if arguments.behavioural == "all" else [one for one in arguments.behavioural.split(",") if one]
     unknown = sorted(set(behavioural) - set(BLOCKS))
     if unknown:
