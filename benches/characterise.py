@@ -1101,7 +1101,7 @@ def model_bench(environment):
         return figures, f"no jitter budget: {error}"
     figures["jitter_ps"] = budget["jitter_ps"]
     for source, share in budget["sources"].items():
-        figures[f"jitter_{source}_ps"] = share
+        figures[f"jitter_{re.sub(r'[^a-z0-9]+', '_', source.lower()).strip('_')}_ps"] = share
     print("jitter_ps is an estimate from simulated sensitivities and device noise, not a measured figure")
     figures["cpu_s"] = cpu_since(started)
     return figures, None
