@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIG := signoff/empress.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: netlist lock lock-shift loop-behavioural tuning plots params synth rtl-check plain-temp unit test clean
+.PHONY: netlist lock lock-shift loop-behavioural tuning plots params synth rtl-check plain-temp crossings crossings-blocks unit test clean
 
 netlist: $(NETLISTS)
 
@@ -68,6 +68,49 @@ plots:
 plain-temp: netlist
 	@mkdir -p build
 	python3 benches/plain.py --jobs 3 benches/cp_gain.sp benches/lpf_preset.sp benches/ring_held.sp | tee build/plain_temp.log
+
+# CROSSINGS (outside CI)
+# Each leaf block's shortest bench that judges it, at the crossings of the specification's ranges, then the
+# loop model at the two temperature crossings. Runs are named BLOCK-BENCH-CORNER, two at a time, each with
+# its own folder and log under build/crossings. A bench with no locked row passes when it prints its figures.
+CROSSINGS := build/crossings
+CROSSING_CONFIG := benches/crossings.toml
+CROSSING_CORNERS := slow_cold fast_hot slow_lowrc fast_highrc
+CROSSING_BENCHES := bias-start pfd-pfd cp-gain lpf-preset v2i-v2i ring-bands outbuf-drive div23-ratio
+CROSSING_ROWLESS := start v2i drive ratio
+CROSSING_BLOCK_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(bench)-$(corner)))
+CROSSING_MODEL_RUNS := model-model-slow_cold model-model-fast_hot
+
+crossings: RUNS = $(CROSSING_BLOCK_RUNS) $(CROSSING_MODEL_RUNS)
+crossings-blocks: RUNS = $(CROSSING_BLOCK_RUNS)
+
+crossings crossings-blocks: netlist
+	@mkdir -p $(CROSSINGS)
+	@rm -f $(RUNS:%=$(CROSSINGS)/%.verdict)
+	@$(MAKE) --no-print-directory -k -j 2 $(RUNS:%=$(CROSSINGS)/%.verdict) || true
+	@failed=0; for run in $(RUNS); do \
+	  verdict=$$(cat $(CROSSINGS)/$$run.verdict 2>/dev/null || echo "FAILED: no verdict"); \
+	  case "$$verdict" in pass*) ;; *) failed=$$((failed + 1));; esac; \
+	  echo "$$run: $$verdict"; \
+	done; \
+	echo "crossings: $$failed of $(words $(RUNS)) runs failed or missed a row"; [ $$failed -eq 0 ]
+
+# The verdict file is written last, so that a run that stops leaves none.
+$(CROSSINGS)/%.verdict:
+	@block=$(word 1,$(subst -, ,$*)); bench=$(word 2,$(subst -, ,$*)); corner=$(word 3,$(subst -, ,$*)); \
+	log=$(CROSSINGS)/$*.log; out=$(CROSSINGS)/runs/$*; rm -rf $$out; mkdir -p $(CROSSINGS)/runs; \
+	if ! signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --out $$out > $$log 2>&1; then \
+	  verdict="FAILED: signoff sim stopped, see $$log"; \
+	elif ! grep -q "^$$bench $$corner: .*=" $$log; then \
+	  verdict="FAILED: no figures in $$log"; \
+	elif echo " $(CROSSING_ROWLESS) " | grep -q " $$bench "; then \
+	  verdict="pass: figures printed, no locked row on $$bench"; \
+	elif python3 benches/rows.py $$out/spec/table.md $(CROSSING_CONFIG) $$bench >> $$log 2>&1; then \
+	  verdict="pass: every row met"; \
+	else \
+	  verdict="MISSED: $$(grep -E '^(MISSED|NOT MEASURED|rows:)' $$log | tr '\n' ' ')"; \
+	fi; \
+	echo "$$verdict" > $@.part && mv $@.part $@; echo "$*: $$verdict"
 
 # BLOCK BENCHES: make bench-BLOCK-BENCH CORNER=tt
 bench-%:
