@@ -95,18 +95,20 @@ crossings crossings-blocks: netlist
 	done; \
 	echo "crossings: $$failed of $(words $(RUNS)) runs failed or missed a row"; [ $$failed -eq 0 ]
 
+# signoff sim exits non-zero on a missed row too, so a run counts as stopped only when it printed no figures.
 # The verdict file is written last, so that a run that stops leaves none.
 $(CROSSINGS)/%.verdict:
-	@block=$(word 1,$(subst -, ,$*)); bench=$(word 2,$(subst -, ,$*)); corner=$(word 3,$(subst -, ,$*)); \
+	@bench=$(word 2,$(subst -, ,$*)); corner=$(word 3,$(subst -, ,$*)); \
 	log=$(CROSSINGS)/$*.log; out=$(CROSSINGS)/runs/$*; rm -rf $$out; mkdir -p $(CROSSINGS)/runs; \
-	if ! signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --out $$out > $$log 2>&1; then \
-	  verdict="FAILED: signoff sim stopped, see $$log"; \
-	elif ! grep -q "^$$bench $$corner: .*=" $$log; then \
-	  verdict="FAILED: no figures in $$log"; \
+	signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --out $$out > $$log 2>&1; status=$$?; \
+	if ! grep -Eq "^$$bench $$corner( [^:]*)?: [a-z][a-z0-9_]*=[-+0-9.eE]+(,|$$)" $$log; then \
+	  verdict="FAILED: no figures (signoff sim exit $$status), see $$log"; \
 	elif echo " $(CROSSING_ROWLESS) " | grep -q " $$bench "; then \
-	  verdict="pass: figures printed, no locked row on $$bench"; \
+	  if [ $$status -eq 0 ]; then verdict="pass: figures printed, no locked row on $$bench"; \
+	  else verdict="FAILED: signoff sim exit $$status, see $$log"; fi; \
 	elif python3 benches/rows.py $$out/spec/table.md $(CROSSING_CONFIG) $$bench >> $$log 2>&1; then \
-	  verdict="pass: every row met"; \
+	  if [ $$status -eq 0 ]; then verdict="pass: every row met"; \
+	  else verdict="FAILED: every row met but signoff sim exit $$status, see $$log"; fi; \
 	else \
 	  verdict="MISSED: $$(grep -E '^(MISSED|NOT MEASURED|rows:)' $$log | tr '\n' ' ')"; \
 	fi; \
