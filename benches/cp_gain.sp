@@ -282,7 +282,9 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran tp2 when v(p3)=v(n3) rise=8 > /dev/null
     let fprobe = 5/(tp2-tp1)
     let tstep = 1/(50*fprobe)
-    let tstop = 46/fprobe
+    * The stop is rounded up to a whole 0.1 ns. At 46 periods exactly, band 0 at fast_hot
+    * ended on a step of 5e-23 s, which ngspice reports as too small and signoff voids.
+    let tstop = 1e-10*ceil(46/fprobe/1e-10)
     set tstep = $&tstep
     set tstop = $&tstop
     destroy all
