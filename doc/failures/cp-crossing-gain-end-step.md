@@ -1,4 +1,4 @@
-# cp gain bench: voided at fast_hot by a time step at the run's end
+# cp gain bench: end step at fast_hot
 
 The gain bench at fast_hot (`make crossings`, bands 0, 8 and 15) printed every figure, but signoff voided the run and left the three gain rows unmeasured. ngspice had stopped band 0's run at vctrl = 0.875 V with "Timestep too small; time = 1.01158e-07, timestep = 5.49774e-23". The same deck with band 0 alone stopped at the same point.
 
@@ -10,6 +10,6 @@ The stop is now rounded up to a whole 0.1 ns, which adds at most one step. ngspi
 |---|---|
 | `make crossings`, fast_hot, stop at 46 probe periods | voided: time step too small at the stop, 1.01158e-07 s |
 | the same bench with band 0 alone (`--at band_mask=1`) | the same stop, at the same time |
-| stop rounded up to 0.1 ns (`make build/crossings/cp-gain-fast_hot.verdict`) | completes, figures in the crossings note |
+| stop rounded up to 0.1 ns (`make build/crossings/cp-gain-fast_hot.verdict`) | completes, figures in the note 'Crossings' |
 | stop rounded up, `signoff sim signoff/empress.toml gain` at tt, slow and fast | ratio 0.959 to 1.022, 0.761 to 0.898 and 1.058 to 1.125, icp_low_min_ua 95.4, 84.2 and 117.7 |
 | the deck before the change at fast, through a scratch configuration with the same band mask | every printed figure equal to the run above at fast |

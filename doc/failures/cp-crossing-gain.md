@@ -1,4 +1,4 @@
-# cp: loop gain outside its window at three crossings
+# cp: loop gain at the crossings
 
 The gain bench (bands 0, 8 and 15 at the table's codes, schematic with wire loads) was run at the four crossings by `make crossings`. The rows gain_ratio_min (at least 0.70), gain_ratio_max (at most 1.27) and icp_floor (at least 120 µA) give:
 
@@ -9,11 +9,11 @@ The gain bench (bands 0, 8 and 15 at the table's codes, schematic with wire load
 | slow_lowrc | 3378 | 157.0 | 0.562 (15) | 0.716 (0) | 105.2 | gain_ratio_min, icp_floor |
 | fast_highrc | 4701 | 158.8 | 1.311 (15) | 1.429 (8) | 99.2 | gain_ratio_max, icp_floor |
 
-icp_floor is missed at tt, slow and fast too and stands in the pending list. The Icp table note has the reason.
+icp_floor is missed at tt, slow and fast too and stands in the pending list. The failure note 'Icp table: gain window and current floor' has the reason.
 
 ## Temperature crossings
 
-slow_cold and fast_hot give the same figures as the runs behind the Icp table (the loop-gain note). Band 0 at slow_cold is 0.9 % over the window, and band 15 at fast_hot is inside by 0.4 %. At one temperature the ratio holds process well, but from -40 to 125 °C the ring's α falls in the low bands and the V2I's transconductance falls with the native tuning device's mobility, so a band's gain spreads by × 1.69 to × 1.74 over tt, slow, fast and these two corners in bands 0, 1, 2 and 15, against × 1.81 for the window. A code step is × 1.07 to × 1.09 there, and band 0 would need a code between 3 and 4 to fit both ends. No ratio uses band 0 at slow_cold, which reaches 260.8 MHz at vctrl = 1.2 V there (the bands bench in the same run), but the row judges it.
+slow_cold and fast_hot give the same figures as the runs behind the Icp table ('Loop gain and the Icp table'). Band 0 at slow_cold is 0.9 % over the window, and band 15 at fast_hot is inside by 0.4 %. At one temperature the ratio holds process well, but from -40 to 125 °C the ring's α falls in the low bands and the V2I's transconductance falls with the native tuning device's mobility, so a band's gain spreads by × 1.69 to × 1.74 over tt, slow, fast and these two corners in bands 0, 1, 2 and 15, against × 1.81 for the window. A code step is × 1.07 to × 1.09 there, and band 0 would need a code between 3 and 4 to fit both ends. No ratio uses band 0 at slow_cold, which reaches 260.8 MHz at vctrl = 1.2 V there (the bands bench in the same run), but the row judges it.
 
 ## Resistor crossings
 
@@ -22,4 +22,4 @@ The resistor crossings miss by far more. Band by band, the gain at slow_lowrc is
 - R is the explicit xhigh_po resistor plus R_mult = 1/((M+1)·gm1), and gm1 is biased from the beta multiplier, whose resistor is xhigh_po too, so both parts move with the corner;
 - Kvco/f = α·gm_v2i/itail and Icp follows itail, so the gain goes as α·gm_v2i·R. The ratio would hold if gm_v2i were 1/R_v2i, but the native tuning device's 1/gm is about 1.4 times R_v2i, so gm_v2i follows the device and not the resistor.
 
-A fix needs the V2I's transconductance set by R_v2i, which means a tuning device with 1/gm well under R_v2i (several times wider, at lower current density) and a check of the V2I's window and headroom at every corner. That is a redesign of the V2I and of the Icp table, not a small change, so the three crossings stay listed with their figures.
+A fix needs the V2I's transconductance set by R_v2i, which means a tuning device with 1/gm well under R_v2i (several times wider, at lower current density) and a check of the V2I's window and headroom at every corner. That is a redesign of the V2I and of the Icp table, not a small change, so the three crossings stay open with their figures.

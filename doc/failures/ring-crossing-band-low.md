@@ -1,4 +1,4 @@
-# ring: band 0 over 400 MHz at fast_hot
+# ring: band 0 at fast_hot
 
 The bands bench at fast_hot (ff, 1.71 V, 125 °C, low resistors and capacitors, `make crossings`, schematic with wire loads) gives band 0 at vctrl = 0.5 V at 411.3 MHz, and band_low asks for 400 MHz or less. band_high (1525.7 MHz) and band_overlap (6.25 %) are met there, and every band row is met at the other three crossings. At fast (ff, 1.89 V, -40 °C) band 0 runs at 383.8 MHz.
 
@@ -29,4 +29,4 @@ The 3.13 µm unit at the locked corners (the same scratch runs):
 
 The committed figures are those of `make bench-ring-bands` in the README. Every band row holds at the locked corners with the larger unit.
 
-We did not keep it. Band 0 moves by 5.5 to 6 % and every band but 15 moves, so the loop's band at N = 30, the Icp table's gains, the model's parameter files and the lock runs at tt, slow and fast would all have to be made again. The overlap at slow_lowrc would be 5.20 %, 0.2 points over the row, on estimated wire loads. The item stays in the pending list with the 3.13 µm unit as the candidate fix.
+We did not keep it. Band 0 moves by 5.5 to 6 % and every band but 15 moves, so the loop's band at N = 30, the Icp table's gains, the model's parameter files and the lock runs at tt, slow and fast would all have to be made again. The overlap at slow_lowrc would be 5.20 %, 0.2 points over the row, on estimated wire loads. The item stays open, with the 3.13 µm unit as the candidate fix.
