@@ -101,7 +101,7 @@ $(CROSSINGS)/%.verdict:
 	@bench=$(word 2,$(subst -, ,$*)); corner=$(word 3,$(subst -, ,$*)); \
 	log=$(CROSSINGS)/$*.log; out=$(CROSSINGS)/runs/$*; rm -rf $$out; mkdir -p $(CROSSINGS)/runs; \
 	signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --out $$out > $$log 2>&1; status=$$?; \
-	if ! grep -Eq "^$$bench $$corner( [^:]*)?: [a-z][a-z0-9_]*=[-+0-9.eE]+(,|$$)" $$log; then \
+	if ! grep -Eq "^$$bench $$corner( [^:]*)?: (.*, )?[a-z][a-z0-9_]*=[-+]?[0-9]" $$log; then \
 	  verdict="FAILED: no figures (signoff sim exit $$status), see $$log"; \
 	elif echo " $(CROSSING_ROWLESS) " | grep -q " $$bench "; then \
 	  if [ $$status -eq 0 ]; then verdict="pass: figures printed, no locked row on $$bench"; \
@@ -110,7 +110,8 @@ $(CROSSINGS)/%.verdict:
 	  if [ $$status -eq 0 ]; then verdict="pass: every row met"; \
 	  else verdict="FAILED: every row met but signoff sim exit $$status, see $$log"; fi; \
 	else \
-	  verdict="MISSED: $$(grep -E '^(MISSED|NOT MEASURED|rows:)' $$log | tr '\n' ' ')"; \
+	  verdict="$$(grep -E '^(MISSED|NOT MEASURED|rows:)' $$log | tr '\n' ' ')"; \
+	  [ -n "$$verdict" ] || verdict="FAILED: no verdict from benches/rows.py, see $$log"; \
 	fi; \
 	echo "$$verdict" > $@.part && mv $@.part $@; echo "$*: $$verdict"
 
