@@ -1,6 +1,6 @@
 # cp: loop gain at the crossings
 
-The gain bench (bands 0, 8 and 15 at the table's codes, schematic with wire loads) was run at the four crossings by `make crossings`. The rows gain_ratio_min (at least 0.70), gain_ratio_max (at most 1.27) and icp_floor (at least 120 µA) give:
+The gain bench (bands 0, 8 and 15 at the table's codes, schematic with wire loads) was run at the four crossings by `make crossings-blocks`. The rows gain_ratio_min (at least 0.70), gain_ratio_max (at most 1.27) and icp_floor (at least 120 µA) give:
 
 | corner | R (Ω) | Icp at icp 7 (µA) | ratio, lowest (band) | ratio, highest (band) | lowest Icp at 0.5 V (µA) | rows missed |
 |---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # ring: band 0 at fast_hot
 
-The bands bench at fast_hot (ff, 1.71 V, 125 °C, low resistors and capacitors, `make crossings`, schematic with wire loads) gives band 0 at vctrl = 0.5 V at 411.3 MHz, and band_low asks for 400 MHz or less. band_high (1525.7 MHz) and band_overlap (6.25 %) are met there, and every band row is met at the other three crossings. At fast (ff, 1.89 V, -40 °C) band 0 runs at 383.8 MHz.
+The bands bench at fast_hot (ff, 1.71 V, 125 °C, low resistors and capacitors, `make crossings-blocks`, schematic with wire loads) gives band 0 at vctrl = 0.5 V at 411.3 MHz, and band_low asks for 400 MHz or less. band_high (1525.7 MHz) and band_overlap (6.25 %) are met there, and every band row is met at the other three crossings. At fast (ff, 1.89 V, -40 °C) band 0 runs at 383.8 MHz.
 
 With Kvco/f of band 0 at 0.265 /V, 400 MHz needs vctrl near 0.40 V at fast_hot, below the pump's compliance (0.45 V), so N = 16 cannot lock there.
 
