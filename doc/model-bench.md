@@ -79,4 +79,4 @@ The bandwidth at slow_cold is over 1.4 MHz, and N = 16 at fast_hot locks below t
 
 ## Planted fault
 
-`tests/faults/multiplier_mirror_7.patch` draws the multiplier's x15 mirror (MM2) with 7 units. The matched source still gives 15 units. The lpf .ac run then sees 8 C1 in place of 16 C1 and R_mult near twice its value. The parameter script fits the impedance with the drawn ratio of 15, so it gives C1 13.2 pF and R_mult 3.19 kΩ at tt, against 26.2 pF and 1.90 kΩ, and the multiplier's impedance is carried over as measured. The model bench on the patched copy at tt printed bw_min_mhz 1.585, bw_max_mhz 1.734 and peaking_db 1.045, so bw_high fails.
+`tests/faults/multiplier_mirror_7.patch` draws the multiplier's x15 mirror (MM2) with 7 units. The matched source still gives 15 units. The lpf .ac run then sees 8 C1 in place of 16 C1 and R_mult near twice its value. The parameter script fits the impedance with the drawn ratio of 15, so it gives C1 13.2 pF and R_mult 3.19 kΩ at tt, against 26.2 pF and 1.90 kΩ, and the multiplier's impedance is carried over as measured. The model bench on the patched copy at tt printed bw_min_mhz 1.585, bw_max_mhz 1.734 and peaking_db 1.045, so bw_high fails, and with it bw_high_typical, the typical-corner row that the fault is tried on (its run is the model bench at tt alone).
