@@ -52,7 +52,7 @@ ERROR_LINE = re.compile(r"\berror\b|timestep too small|aborted|no such|cannot|ca
 
 
 # The ring's tail mirror as it loads itail: the diode, the four tail gates and the wire.
-TAIL_LOAD = """xtaildiode itail itail vss vss sky130_fd_pr__nfet_01v8 W=32 L=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+TAIL_LOAD = """xtaildiode itail itail vss vss sky130_fd_pr__nfet_01v8 W=320 L=1 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.38
 xtailgates vss itail vss vss sky130_fd_pr__nfet_01v8 W=192 L=1 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22 m=4
 ctailwire itail vss 10f"""
 
@@ -417,7 +417,7 @@ def pump_and_filter(corner, icp, level):
     for copy in (1, 2, 3):
         copies.append(f"""xbias{copy} vdd vss en ib_lpf{copy} ib_v2i{copy} {corner.block('bias')}
 xv2i{copy} vdd vss level ib_v2i{copy} vss itail{copy} iref{copy} {corner.block('v2i')}
-xtail{copy} itail{copy} itail{copy} vss vss sky130_fd_pr__nfet_01v8 W=32 L=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16""")
+xtail{copy} itail{copy} itail{copy} vss vss sky130_fd_pr__nfet_01v8 W=320 L=1 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.38""")
         if copy < 3:
             copies.append(f"xloadlpf{copy} ib_lpf{copy} ib_lpf{copy} vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58")
     nodesets = "\n".join(v2i_nodeset(f"xv2i{copy}.", level) for copy in (1, 2, 3)) if corner.block("v2i") == "v2i" else ""

@@ -21,14 +21,14 @@ xbuf0 bit0_in 0 0 vdd vdd icp0 sky130_fd_sc_hd__buf_1
 
 * PUMP REFERENCES FROM THE V2I AT THE PRESET
 * vctrl comes through the filter's output resistance, and the ring's tail
-* mirror input (W 32 L 1 diode) stands in for the ring. Each pump has its own
+* mirror input (W 320 L 1 diode) stands in for the ring. Each pump has its own
 * V2I, fed from one of the bias's two alike outputs.
 vset vset 0 0.85
 rset vset vctrl 6k
 xv2i_up vdd 0 vctrl ib_up low itail_up iref_up v2i
-xring_up itail_up itail_up 0 0 sky130_fd_pr__nfet_01v8 W=32 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 m=1
+xring_up itail_up itail_up 0 0 sky130_fd_pr__nfet_01v8 W=320 L=1 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.38 m=1
 xv2i_dn vdd 0 vctrl ib_dn low itail_dn iref_dn v2i
-xring_dn itail_dn itail_dn 0 0 sky130_fd_pr__nfet_01v8 W=32 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 m=1
+xring_dn itail_dn itail_dn 0 0 sky130_fd_pr__nfet_01v8 W=320 L=1 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.38 m=1
 
 * UP ALONE AND DN ALONE, OUTPUT RAMPED OVER THE COMPLIANCE RANGE
 xcp_up vdd 0 high low low high icp3 icp2 icp1 icp0 iref_up vcp_up cp

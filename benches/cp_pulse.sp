@@ -23,14 +23,14 @@ xbuf0 bit0_in 0 0 vdd vdd icp0 sky130_fd_sc_hd__buf_1
 
 * PUMP REFERENCE FROM THE V2I
 * vctrl comes through the filter's output resistance, and the ring's tail
-* mirror input (W 32 L 1 diode) stands in for the ring. The second V2I feeds the
+* mirror input (W 320 L 1 diode) stands in for the ring. The second V2I feeds the
 * reference pump from the bias's other output, a copy alike to the first.
 vset vset 0 {vcontrol}
 rset vset vctrl 6k
 xv2i vdd 0 vctrl ib_main low itail iref_main v2i
-xring_in itail itail 0 0 sky130_fd_pr__nfet_01v8 W=32 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 m=1
+xring_in itail itail 0 0 sky130_fd_pr__nfet_01v8 W=320 L=1 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.38 m=1
 xv2i_ref vdd 0 vctrl ib_ref low itail_ref iref_ref v2i
-xring_ref itail_ref itail_ref 0 0 sky130_fd_pr__nfet_01v8 W=32 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 m=1
+xring_ref itail_ref itail_ref 0 0 sky130_fd_pr__nfet_01v8 W=320 L=1 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.38 m=1
 
 * DETECTOR STAND-IN
 * In lock both pulses are 300 ps wide every cycle. With dnon = 0 the dn input

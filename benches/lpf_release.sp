@@ -61,11 +61,11 @@ xv2i3 vdd 0 vctrl3 ib_v2i3 preset3 itail3 iref3 v2i
 * LOADS
 * itail feeds a copy of the ring's tail mirror (its diode and four tail gates), so
 * the ring's switching, which does not reach vctrl, is left out of the run.
-xtd1 itail1 itail1 0 0 sky130_fd_pr__nfet_01v8 W=32 L=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 m=1
+xtd1 itail1 itail1 0 0 sky130_fd_pr__nfet_01v8 W=320 L=1 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.38 m=1
 xtg1 0 itail1 0 0 sky130_fd_pr__nfet_01v8 W=192 L=1 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22 m=4
-xtd2 itail2 itail2 0 0 sky130_fd_pr__nfet_01v8 W=32 L=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 m=1
+xtd2 itail2 itail2 0 0 sky130_fd_pr__nfet_01v8 W=320 L=1 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.38 m=1
 xtg2 0 itail2 0 0 sky130_fd_pr__nfet_01v8 W=192 L=1 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22 m=4
-xtd3 itail3 itail3 0 0 sky130_fd_pr__nfet_01v8 W=32 L=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 m=1
+xtd3 itail3 itail3 0 0 sky130_fd_pr__nfet_01v8 W=320 L=1 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.38 m=1
 xtg3 0 itail3 0 0 sky130_fd_pr__nfet_01v8 W=192 L=1 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22 m=4
 xlate1 late1 0 0 vtb vtb late_load1 sky130_fd_sc_hd__inv_1
 xlate2 late2 0 0 vtb vtb late_load2 sky130_fd_sc_hd__inv_1

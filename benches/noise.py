@@ -39,6 +39,7 @@ CHECKS = 4                      # phases kicked again with twice the charge, for
 KICK_CHARGE = 1e-15             # about 1 % of the node's charge swing
 KICK_WIDTH = 10e-12             # sigma of each kick's Gaussian
 SETTLE_CYCLES = 1.5             # edges this soon after a kick are not used for its phase
+KICK_GUARD = 4 * KICK_WIDTH     # nor edges this soon before a kick
 LINEARITY = 0.1                 # largest departure of the doubled kicks from the ISF, over its peak
 
 # .NOISE
@@ -337,11 +338,12 @@ def kick_run(corner, band, vctrl):
     return ring_run(corner, band, vctrl, "kicks", schedule, schedule[-1][0] + KICK_SPACING / TARGET), schedule
 
 
-def segment_offsets(edges, centres, settle, start):
+def segment_offsets(edges, centres, settle, start, guard=0.0):
     """Common period and the edges' offset between kicks, from a least-squares line with one offset a segment.
 
     Edges before start, and from each kick's centre to settle periods after it, are left out: the
-    ring's amplitude is still settling there.
+    ring's amplitude is still settling there. So is an edge within guard before a kick's centre, which
+    the kick's leading part has already moved.
     """
     edges = np.asarray(edges, dtype=float)
     centres = np.asarray(centres, dtype=float)
@@ -350,7 +352,8 @@ def segment_offsets(edges, centres, settle, start):
     guess = float(np.median(np.diff(edges)))
     segment = np.searchsorted(centres, edges)
     after = np.concatenate(([-np.inf], centres))[segment]
-    used = (edges > after + settle * guess) & (edges > start)
+    following = np.concatenate((centres, [np.inf]))[segment]
+    used = (edges > after + settle * guess) & (edges > start) & (edges < following - guard)
     counts = np.bincount(segment[used], minlength=centres.size + 1)
     if np.any(counts < 2):
         raise measure.MeasureError("a stretch between kicks holds fewer than two settled edges")
@@ -372,7 +375,7 @@ def impulse_sensitivity(wave, schedule):
     edges = measure.crossings(time, wave["v(p0)"] - wave["v(n0)"], 0.0)
     centres = np.array([centre for centre, _ in schedule])
     charges = np.array([charge for _, charge in schedule])
-    period, offsets = segment_offsets(edges, centres, SETTLE_CYCLES, KICK_START - 8 / TARGET)
+    period, offsets = segment_offsets(edges, centres, SETTLE_CYCLES, KICK_START - 8 / TARGET, KICK_GUARD)
     shifts = -2 * np.pi * np.diff(offsets) / period
     before = np.array([edges[edges < centre][-1] for centre in centres])
     phases = 2 * np.pi * ((centres - before) / period % 1)

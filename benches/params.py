@@ -484,8 +484,8 @@ ren en_src en 1k
 
 
 def ring_input(net):
-    """The ring's tail input device (W 32, L 1, diode), which stands in for the ring where a run would need picosecond steps."""
-    return f"xring_in {net} {net} 0 0 sky130_fd_pr__nfet_01v8 W=32 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 m=1"
+    """The ring's tail input device (W 320, L 1, diode), which stands in for the ring where a run would need picosecond steps."""
+    return f"xring_in {net} {net} 0 0 sky130_fd_pr__nfet_01v8 W=320 L=1 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.38 m=1"
 
 
 def v2i_and_ring(corner, suffix, vctrl_net, band=8, preset="vss", iref_used=False, oscillating=True):

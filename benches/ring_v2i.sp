@@ -19,19 +19,29 @@ vpre pre_in 0 0
 rpre pre_in preset 2k
 
 * DEVICE UNDER TEST AND THE RING INPUT
-* The ring's tail mirror input (W 32 L 1 diode) stands in for the ring.
+* The ring's tail mirror input (W 320 L 1 diode) stands in for the ring.
 xv2i vdd 0 vctrl ib_v2i preset itail iref v2i
 * The pump's reference diode, 4 units of W 2 / L 2, loads iref.
 viref iref iref_d 0
 xd_iref iref_d iref_d 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 vitail itail ring_in 0
-xring_in ring_in ring_in 0 0 sky130_fd_pr__nfet_01v8 W=32 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 m=1
+xring_in ring_in ring_in 0 0 sky130_fd_pr__nfet_01v8 W=320 L=1 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.38 m=1
 
 * R_V2I REPLICA
-* Same resistor as RV, at 1 V, so that the tuning current can be read
-* from the voltage on tune_src.
+* The same ten units as RV, at 1 V, so that the tuning current can be read
+* from the voltage on tune_src. The kit's xhigh_po ignores m, so each unit
+* is its own instance.
 vrref rref 0 1
-xrref rref 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=9 mult=1 m=1
+xrref0 rref 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=9 mult=1 m=1
+xrref1 rref 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=9 mult=1 m=1
+xrref2 rref 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=9 mult=1 m=1
+xrref3 rref 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=9 mult=1 m=1
+xrref4 rref 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=9 mult=1 m=1
+xrref5 rref 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=9 mult=1 m=1
+xrref6 rref 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=9 mult=1 m=1
+xrref7 rref 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=9 mult=1 m=1
+xrref8 rref 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=9 mult=1 m=1
+xrref9 rref 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=9 mult=1 m=1
 
 .control
 set num_threads=1

@@ -130,6 +130,19 @@ class KickedEdges(unittest.TestCase):
         self.assertAlmostEqual((offsets[1] - offsets[0]) * 1e12, 2.0, places=6)
         self.assertAlmostEqual((offsets[2] - offsets[1]) * 1e12, -5.0, places=6)
 
+    def test_edge_just_before_a_kick_is_left_out(self):
+        # the edge 5 ps before the second kick is moved by 1 ps, and the guard leaves it out
+        period = 1.3e-9
+        edges = np.arange(40) * period + 0.1e-9
+        centres = np.array([10.5 * period, 25.0 * period + 0.1e-9 + 5e-12])
+        edges[11:] += 2e-12
+        edges[25] += 1e-12
+        edges[26:] -= 5e-12
+        _, guarded = noise.segment_offsets(edges, centres, 1.5, 0.0, 40e-12)
+        self.assertAlmostEqual((guarded[1] - guarded[0]) * 1e12, 2.0, places=6)
+        _, unguarded = noise.segment_offsets(edges, centres, 1.5, 0.0)
+        self.assertGreater(abs((unguarded[1] - unguarded[0]) * 1e12 - 2.0), 0.05)
+
     def test_a_stretch_without_edges_fails(self):
         edges = np.arange(20) * 1e-9
         with self.assertRaises(measure.MeasureError):
