@@ -43,6 +43,12 @@ xrref7 rref 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=9 mult=1 m=1
 xrref8 rref 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=9 mult=1 m=1
 xrref9 rref 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=9 mult=1 m=1
 
+* START
+* The xhigh_po body also has a solution with tune_src near 65 V and no tuning
+* current, which plain Newton can reach. The node sets start every operating
+* point near the true one, and the transfer counts any that misses it.
+.nodeset v(xv2i.tune_src)=0.3 v(xv2i.sense)=1.1 v(xv2i.tune_top)=1.4
+
 .control
 set num_threads=1
 
@@ -64,6 +70,7 @@ let vlist[5] = $vddv
 let itl = vector(6)
 let itu = vector(6)
 let irf = vector(6)
+let missed = 0
 foreach k 0 1 2 3 4 5
   setplot const
   let vk = vlist[$k]
@@ -72,16 +79,20 @@ foreach k 0 1 2 3 4 5
   let a = i(vitail)*1e6
   let b = v(xv2i.tune_src)/$rv*1e6
   let c = i(viref)*1e6
+  let d = (v(xv2i.tune_src) lt 0.02) + (v(xv2i.tune_src) gt v(vctrl))
   set a = $&a
   set b = $&b
   set c = $&c
+  set d = $&d
   setplot const
+  let missed = missed + $d
   let itl[$k] = $a
   let itu[$k] = $b
   let irf[$k] = $c
   destroy all
 end
 setplot const
+set missedcount = $&missed
 let kvi_per_v = ln(itl[3]/itl[1])/0.1
 let clamp_ratio = itu[5]/itu[4]
 let itail_lo_ua = itl[0]
@@ -161,5 +172,6 @@ echo "fc_khz = $fck"
 echo "fc_preset_mhz = $fcpm"
 echo "settle_ns = $settle"
 echo "ioff_ua = $ioff"
+echo "false_points = $missedcount"
 .endc
 .end
