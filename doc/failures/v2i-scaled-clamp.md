@@ -12,4 +12,4 @@ Plain operating points of the bias, V2I and the ring's tail diode at vctrl 0.3 t
 
 With MCP at ten units, `make bench-ring-v2i CORNER=slow` gave itail_mid_ua = 526.4 and kvi_per_v = −6.02: its operating points at 0.85 and 0.9 V had tune_src at 65.29 V, no tuning current and itail equal to I_fix. The first cut has the same point. The plain operating points above found it on the first cut at slow (gmin stepping, 0.7 and 1.15 V) and at tt (plain Newton, 0.3 and 1.0 V), at 65.29 and 66.03 V, and the first-cut V2I bench only missed it by its order of analyses. The body's resistance falls through zero near 62 V on an L 9 unit, so just above that voltage it can supply whatever MCP's junction draws, and no clamp on tune_src removes that solution. MCP only removes the points at hundreds of volts and above.
 
-The V2I bench now sets tune_src, sense and tune_top near their true levels for every operating point, as the pump benches do, and prints false_points, the count of its transfer points with tune_src outside 0.02 V to vctrl. It gives 0 at tt, slow and fast, and the figures at slow are those of the earlier run on the same V2I before MCP was scaled, within 0.02 %. A clamp that removes the point, for example by bounding the voltage across each unit of RV, has not been built.
+The V2I bench now sets tune_src, sense and tune_top near their true levels for every operating point, as the pump benches do, and prints false_points, the count of its transfer points with tune_src outside 0.02 V to vctrl. It gives 0 at tt, slow and fast, and its transfer figures at slow (itail, iref, kvi_per_v, clamp_ratio) are within 0.03 % of the run made before MCP was scaled. A clamp that removes the point, for example by bounding the voltage across each unit of RV, has not been built.
