@@ -104,8 +104,8 @@ module logic_tb;
   endtask
 
   // FEEDBACK AGAINST THE REFERENCE, FROM THE MODEL
-  // A cycle is in step when exactly one feedback edge fell within it, within IN_STEP of the nearest
-  // reference edge.
+  // A cycle is in step when exactly one feedback edge fell within half a period of its reference edge,
+  // and within IN_STEP of it.
   real t_ref = -1e9;
   real last_offset;
   int  fb_edges = 0;
@@ -126,7 +126,11 @@ module logic_tb;
   // largest feedback offset of a cycle with locked high, in ns
   real locked_offset_max = 0.0;
 
+  // Each cycle is judged half a period after its reference edge, so that a feedback edge that drifts
+  // across the reference edge at a zero offset stays with that edge's cycle.
   always @(posedge ref_clk) begin
+    t_ref = $realtime;
+    #(PERIOD / 2.0);
     if (locked === 1'b1 && fb_edges == 1 && $abs(last_offset) > locked_offset_max) locked_offset_max = $abs(last_offset);
     if (fb_edges == 1 && $abs(last_offset) <= IN_STEP) begin
       in_step_run++;
@@ -136,7 +140,6 @@ module logic_tb;
       out_step_run++;
     end
     fb_edges = 0;
-    t_ref = $realtime;
     if (watching && locked === 1'b1 && out_step_run > HELD_OUT && !reported_held) begin
       reported_held = 1'b1;
       check(1'b0, $sformatf("locked stays high with the loop out of step for %0d cycles", out_step_run));
