@@ -22,7 +22,7 @@ The kit models the xhigh_po body as a resistor whose value depends on its voltag
 
 ## The ring
 
-The kick run has the V2I, ring and output buffer on transistors at the lock level, in the kept band, with the buffer loaded by 100 fF and mon by a kit inverter (trap, 200 steps a cycle). A 50 ns run first measures the period, and the kicks are planned on it from 60 ns, where the period has settled within 0.02 ps. Each of 16 phases gets a 1 fC kick into p0 and then a −1 fC kick, 4 cycles apart, and every fourth phase is kicked again at ±2 fC: 40 kicks in all. The kicks are Gaussian current pulses (σ 10 ps) written as an expression of time, because a PWL source would add breakpoints at every kick. The edges of p0 − n0 are fitted with one period and one offset between kicks, leaving out 1.5 cycles after each kick, and each pair's phase shift per charge is half the difference of its two shifts. That cancels whatever does not change sign with the charge, which is 0.06 to 0.28 mrad a kick against 2 to 6 mrad/fC of sensitivity.
+The kick run has the V2I, ring and output buffer on transistors at the lock level, in the kept band, with the buffer loaded by 100 fF and mon by a kit inverter (trap, 200 steps a cycle). A 50 ns run first measures the period, and the kicks are planned on it from 60 ns, where the period has settled within 0.02 ps. Each of 16 phases gets a 1 fC kick into p0 and then a −1 fC kick, 4 cycles apart, and every fourth phase is kicked again at ±2 fC: 40 kicks in all. The kicks are Gaussian current pulses (σ 10 ps) written as an expression of time, because a PWL source would add breakpoints at every kick. The edges of p0 − n0 are fitted with one period and one offset between kicks, leaving out 1.5 cycles after each kick and any edge within 40 ps before one, which the kick's leading part has already moved. Each pair's phase shift per charge is half the difference of its two shifts. That cancels whatever does not change sign with the charge, which is 0.05 to 0.22 mrad a kick against 2 to 7 mrad/fC of sensitivity.
 
 The device noise comes from the ring alone with its eight nodes and itail held at their levels at 16 points of an unkicked cycle. At each point `.noise` gives every device's current into the sources that hold p0 and n0 at 10 kHz, split into its white part and its flicker coefficient. The node n0 has p0's sensitivity half a cycle later. Following the impulse sensitivity model of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee, the sections on the impulse response model for excess phase and on cyclostationary noise sources), each device's effective sensitivity is Γ_p(x) a_p(x) ± Γ_n(x) a_n(x), where a is the square root of its density into that node at phase x. The sign is + for the tails, whose current leaves both nodes alike, and − for the pair and the bank switches. The white part is weighted by the mean square of the effective sensitivity, the flicker part by the square of its mean, and the four stages add alike.
 
@@ -30,29 +30,29 @@ The ring's tail diode (XMD) carries the same current change to all four stages a
 
 Two checks are printed:
 
-- linearity: the ±2 fC pairs against the ±1 fC pair of the same phase, at most 2.0 % of the sensitivity's peak (the run fails above 10 %);
-- tail gain: the sensitivity with the tails' steering shares gives d ln f / d ln itail of 0.49, 0.43 and 0.51 at tt, slow and fast, against 0.56, 0.56 and 0.58 from the ring runs, so the two ways of counting tail current noise agree within 13 to 22 %.
+- linearity: the ±2 fC pairs against the ±1 fC pair of the same phase, at most 1.7 % of the sensitivity's peak (the run fails above 10 %);
+- tail gain: the sensitivity with the tails' steering shares gives d ln f / d ln itail of 0.52, 0.47 and 0.53 at tt, slow and fast, against 0.56, 0.56 and 0.58 from the ring runs, so the two ways of counting tail current noise agree within 6 to 16 %.
 
 ## Results
 
-From `make noise CORNER=X` on the schematic with wire loads, the corner's committed parameter file, and the loop built from it. Every figure is a model estimate.
+From `make noise CORNER=X` on the schematic with wire loads, the corner's parameter file remade by `make params CORNER=X` on the same circuit, and the loop built from it. Every figure is a model estimate. The tail path runs at ten times the current that the ring's tails need (see the failure note on noise in the ring's tail current, which also has the first cut's figures).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band, lock level | 11, 957.3 mV | 14, 660.1 mV | 8, 821.9 mV |
-| loop: Icp, Kvco/f, bandwidth, peaking | 149.4 µA, 0.327 /V, 0.99 MHz, 0.94 dB | 100.3 µA, 0.328 /V, 0.76 MHz, 0.94 dB | 159.3 µA, 0.382 /V, 1.04 MHz, 1.10 dB |
-| jitter, 10 kHz to 12.5 MHz (jitter_ps) | **27.4 ps** | **37.6 ps** | **26.6 ps** |
+| band, lock level | 11, 955.4 mV | 14, 660.0 mV | 8, 818.1 mV |
+| loop: Icp, Kvco/f, bandwidth, peaking | 149.4 µA, 0.327 /V, 0.99 MHz, 0.94 dB | 100.4 µA, 0.328 /V, 0.76 MHz, 0.95 dB | 159.0 µA, 0.382 /V, 1.03 MHz, 1.10 dB |
+| jitter, 10 kHz to 12.5 MHz (jitter_ps) | **10.99 ps** | **14.95 ps** | **10.52 ps** |
 | pump | 1.28 ps | 1.32 ps | 1.33 ps |
-| multiplier | 3.04 ps | 4.29 ps | 3.02 ps |
+| multiplier | 3.04 ps | 4.28 ps | 3.03 ps |
 | resistors (R, R3) | 0.93 ps | 1.31 ps | 0.85 ps |
-| bias and V2I | 16.8 ps | 25.4 ps | 15.8 ps |
-| ring (its tail diode alone) | 21.3 ps (20.6 ps) | 27.4 ps (26.6 ps) | 21.1 ps (20.4 ps) |
-| with every flicker term left out (white_jitter_ps) | 16.1 ps | 24.6 ps | 14.1 ps |
-| ring at 750 MHz in the kick run, node capacitance, swing | 750.9 MHz, 212 fF, 1.00 V | 752.5 MHz, 165 fF, 0.92 V | 750.7 MHz, 245 fF, 0.99 V |
-| Γ_rms, Γ_dc (q_max = node capacitance × swing) | 0.566, −0.037 | 0.480, −0.019 | 0.607, −0.043 |
-| CPU | 89 s | 87 s | 90 s |
+| bias and V2I | 5.79 ps | 9.12 ps | 5.40 ps |
+| ring (its tail diode alone) | 8.69 ps (6.52 ps) | 10.88 ps (8.41 ps) | 8.35 ps (6.47 ps) |
+| with every flicker term left out (white_jitter_ps) | 7.84 ps | 11.31 ps | 6.98 ps |
+| ring at 750 MHz in the kick run, node capacitance, swing | 750.8 MHz, 210 fF, 1.00 V | 752.3 MHz, 162 fF, 0.92 V | 750.7 MHz, 242 fF, 0.99 V |
+| Γ_rms, Γ_dc (q_max = node capacitance × swing) | 0.565, −0.053 | 0.479, −0.033 | 0.615, −0.053 |
+| CPU | 99 s | 112 s | 96 s |
 
-The row jitter (15 ps) and the stretch row (12 ps) are missed at every corner (see the failure note on noise in the ring's tail current). The pump, the filter and the ring's own stage devices together give 6.3 to 7.9 ps. Almost all of the rest is noise in the ring's tail current, which moves all four stages at once. The largest devices at tt are the ring's tail diode XMD (20.6 ps), the V2I's output mirror PS and PO (7.9 and 5.5 ps), its I_fix sinks MFR and MFX (7.8 and 6.8 ps), the tuning device MT (7.2 ps) and MNB (4.3 ps). The I_fix filter resistor gives 3.1 ps, and the bias behind that filter 0.6 ps (1.1 ps at slow). Flicker is about two thirds of the power at tt, but the white part alone is over 15 ps at tt and slow, so the tail path needs less noise current per ampere as well as more area.
+The row jitter (15 ps) is met at all three corners, at slow by 0.05 ps. The stretch row (12 ps) is met at tt and fast and missed at slow. The largest devices at slow are the ring's tail diode XMD (8.41 ps), the ring's own tails (5.96 ps a stage's tail, counted through the impulse sensitivity), the I_fix filter resistor RF (4.56 ps), and the V2I's MFR, PS, MT and MFX (3.4 to 3.8 ps each). At tt the tail diode gives 6.52 ps and the ring's tails 5.10 ps, and every V2I device 2.5 ps or less. RF and the ring's tails did not scale with the tail path, so they are next in line at slow, and the filter's corner on ibf sets RF's share.
 
 ![phase noise by source at tt](phase_noise_tt.png)
 

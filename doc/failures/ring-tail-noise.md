@@ -19,11 +19,38 @@ Raising the bandwidth does not close it either. On the same runs, the loop model
 
 ## Fix
 
-To meet 15 ps at slow with the other sources as they are, the tail path must fall from 36.7 to about 12.8 ps, a factor of 8 in noise power (16 for the 12 ps stretch row). Candidates, in the order we would try them, each to be rerun with `make noise` at the three corners:
-
-- Lower gm/I in XMD and the tail transistors (longer, narrower devices at the same current), which cuts the white part per ampere in proportion and the flicker part as its square. The tail node's headroom bounds it (see the failure note "Ring tails starved of headroom").
-- Source degeneration in the V2I's output mirror PS, PO and PR, and in the I_fix sinks MFR and MFX, with xhigh_po, and more area for MT.
+The tail path now runs at ten times its current at the same current densities (attempt 1 below). Every device that carries itail or a share of it in the V2I (MT, R_v2i, PS, PO, PCG, MFX, MFR, MNB, PB, and the clamp MCP) is ten units of its first cut in parallel, R_v2i is ten 13 kΩ units, and the ring's tail diode is W 320 instead of W 32, so each tail carries the current it did before. PR stays one unit, so iref and Icp did not move. White noise power relative to the current falls by ten, and so does flicker, because the area grows with the current. Kvco/f, the gain ratio and the pump table hold by construction, and the runs below confirm it.
 
 ## Attempts
 
-No circuit was changed in this work. The figures above are the as-built starting point at commit 84fbf52 of the circuits, made by the noise bench of this commit.
+The jitter figures are from `make noise CORNER=X` (model, estimate from `.noise` of the schematic and the ring's impulse sensitivity) with the corner's parameter file remade by `make params CORNER=X` on the same circuit. The first cut's figures are those above.
+
+### 1. The tail path at ten times the current (kept)
+
+Changed as in the fix above.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| jitter_ps, 10 kHz to 12.5 MHz | **10.99 ps** (27.4) | **14.95 ps** (37.6) | **10.52 ps** (26.6) |
+| tail path (bias and V2I, ring's tail diode) | 5.79, 6.52 ps | 9.12, 8.41 ps | 5.40, 6.47 ps |
+| white_jitter_ps | 7.84 ps (16.1) | 11.31 ps (24.6) | 6.98 ps (14.1) |
+| largest devices after the tail diode | ring tail MTAIL0 5.10, PS 2.49, MFR 2.47, RF 2.39 ps | MTAIL0 5.96, RF 4.56, MFR 3.83, PS 3.75 ps | MTAIL0 4.72, MFR 2.32, MT 2.15, PS 2.13 ps |
+| itail at vctrl 0.85 V (`make bench-ring-v2i`) | 1141.2 µA (114.0) | 987.6 µA (98.7) | 1402.1 µA (140.1) |
+| power of the ring and V2I at band 8 and the preset (`make bench-ring-bands`, power_mw) | 7.94 mW | 6.56 mW | 10.21 mW |
+
+The first cut's figures are in parentheses. The row (15 ps) is met at all three corners, at slow by 0.05 ps. The stretch row (12 ps) is met at tt and fast and missed at slow. At slow the bias and V2I group and the tail diode still give 12.4 ps together. Within them the I_fix filter resistor RF (4.56 ps) did not scale, and neither did the ring's own tails (5.96 ps). The I_fix filter's corner fell from 8.4 to 6.5 kHz at tt with the larger gate load on ibf, which is why RF fell from 3.1 to 2.4 ps there.
+
+What the change had to keep, on the same circuit:
+
+| check | tt | slow | fast |
+|---|---|---|---|
+| bands: fmin, fmax, overlap (`make bench-ring-bands`) | 265.6 MHz, 1268.0 MHz, 12.94 % | 201.1 MHz, 987.2 MHz, 7.60 % | 384.4 MHz, 1686.0 MHz, 14.38 % |
+| Kvco/f of bands 0, 8, 15 at the preset (same run) | 0.388, 0.366, 0.343 /V | 0.340, 0.334, 0.283 /V | 0.401, 0.373, 0.351 /V |
+| gain ratio, min and max (`signoff sim signoff/empress.toml gain`) | 0.958, 1.023 (0.959, 1.022) | 0.761, 0.898 (0.761, 0.898) | 1.056, 1.121 (1.058, 1.124) |
+| icp_low_min_ua (icp_floor, pending) | 95.5 µA (95.4) | 84.3 µA (84.2) | 117.8 µA (117.7) |
+| Icp at code 7 (same run) | 150.0 µA | 128.3 µA | 187.2 µA |
+| itail over iref at 0.85 V (`make bench-ring-v2i`) | 116.6 (11.66) | 117.9 (11.79) | 115.2 (11.52) |
+| kvi_per_v, clamp_ratio (same run) | 0.615, 1.51 (0.616, 1.51) | 0.533, 1.39 (0.533, 1.39) | 0.649, 1.61 (0.649, 1.61) |
+| I_fix filter corner fc_khz, settling from bias enable settle_ns (same run) | 6.54 kHz, 597 ns (8.45, 506) | 5.78 kHz, 703 ns (7.47, 596) | 7.58 kHz, 499 ns (9.79, 427) |
+
+The V2I's operating points were checked in every parameter run (every analysis with a V2I counts those off the true point and is repeated from the next start) and in the noise runs. The loop bench's own node sets (the preset levels at every code and the pump runs) found the true point at tt, slow and fast, with tune_src at 0.18 to 0.49 V. Plain operating points of the V2I on a sweep of vctrl found no false point on the scaled V2I where the first cut had four (see the note on the V2I clamp and its ten units).
