@@ -53,4 +53,6 @@ What the change had to keep, on the same circuit:
 | kvi_per_v, clamp_ratio (same run) | 0.615, 1.51 (0.616, 1.51) | 0.533, 1.39 (0.533, 1.39) | 0.649, 1.61 (0.649, 1.61) |
 | I_fix filter corner fc_khz, settling from bias enable settle_ns (same run) | 6.54 kHz, 597 ns (8.45, 506) | 5.78 kHz, 703 ns (7.47, 596) | 7.58 kHz, 499 ns (9.79, 427) |
 
-The V2I's operating points were checked in every parameter run (every analysis with a V2I counts those off the true point and is repeated from the next start) and in the noise runs. The loop bench's own node sets (the preset levels at every code and the pump runs) found the true point at tt, slow and fast, with tune_src at 0.18 to 0.49 V. Plain operating points of the V2I on a sweep of vctrl found no false point on the scaled V2I where the first cut had four (see the note on the V2I clamp and its ten units).
+The V2I's operating points were checked in every parameter run (every analysis with a V2I counts those off the true point and is repeated from the next start) and in the noise runs. The loop bench's own node sets were run alone through its preset-level and pump functions at tt, slow and fast: tune_src sat at 0.18 to 0.54 V at every preset code, inside its window. In the pump run at fast the three bias copies sat off their point (ib_v2i at 1.21 V, ibf at 0.63 V), and the first cut's V2I does the same there (0.70 V), so the pump_up_ua and filter figures that the loop bench prints at fast rest on that point on either circuit. Plain operating points of the V2I on a sweep of vctrl found no point off the true one on the scaled V2I where the first cut had four (see the note on the V2I clamp and its ten units).
+
+The whole loop at tt (`make lock`, schematic and fitted oscillator) meets every row it judges with the scaled tail path: settle_us 7.28 µs, lock_wander_ps 1.47 ps, phase_error_ps 1.22 ps, count 30 in every feedback cycle, correction_sign +1, cycles_walk_ps 13.5 ps, monitor_error 0, and power_mw 11.29 mW against 8.35 mW on the first cut (limit 28 mW). The logic bench (`python3 benches/logic.py`) on the five remade parameter files gives failures = 0 in 24 cases, after a fix to its own counting of cycles in step (see the note on the logic bench at zero offset).
