@@ -36,16 +36,16 @@ Changed as in the fix above.
 | white_jitter_ps | 7.84 ps (16.1) | 11.31 ps (24.6) | 6.98 ps (14.1) |
 | largest devices after the tail diode | ring tail MTAIL0 5.10, PS 2.49, MFR 2.47, RF 2.39 ps | MTAIL0 5.96, RF 4.56, MFR 3.83, PS 3.75 ps | MTAIL0 4.72, MFR 2.32, MT 2.15, PS 2.13 ps |
 | itail at vctrl 0.85 V (`make bench-ring-v2i`) | 1141.2 µA (114.0) | 987.6 µA (98.7) | 1402.1 µA (140.1) |
-| power of the ring and V2I at band 8 and the preset (`make bench-ring-bands`, power_mw) | 7.94 mW | 6.56 mW | 10.21 mW |
+| power of the ring and V2I at band 8 and the preset (`make bench-ring-bands`, power_mw) | 7.94 mW (5.17) | 6.56 mW (4.24) | 10.21 mW (6.70) |
 
-The first cut's figures are in parentheses. The row (15 ps) is met at all three corners, at slow by 0.05 ps. The stretch row (12 ps) is met at tt and fast and missed at slow. At slow the bias and V2I group and the tail diode still give 12.4 ps together. Within them the I_fix filter resistor RF (4.56 ps) did not scale, and neither did the ring's own tails (5.96 ps). The I_fix filter's corner fell from 8.4 to 6.5 kHz at tt with the larger gate load on ibf, which is why RF fell from 3.1 to 2.4 ps there.
+The first cut's figures are in parentheses, the bench figures from the same benches run on a copy of the first cut's commit. The row (15 ps) is met at all three corners, at slow by 0.05 ps. The stretch row (12 ps) is met at tt and fast and missed at slow. At slow the bias and V2I group and the tail diode still give 12.4 ps together. Within them the I_fix filter resistor RF (4.56 ps) did not scale, and neither did the ring's own tails (5.96 ps). The I_fix filter's corner fell from 8.4 to 6.5 kHz at tt with the larger gate load on ibf, which is why RF fell from 3.1 to 2.4 ps there.
 
 What the change had to keep, on the same circuit:
 
 | check | tt | slow | fast |
 |---|---|---|---|
-| bands: fmin, fmax, overlap (`make bench-ring-bands`) | 265.6 MHz, 1268.0 MHz, 12.94 % | 201.1 MHz, 987.2 MHz, 7.60 % | 384.4 MHz, 1686.0 MHz, 14.38 % |
-| Kvco/f of bands 0, 8, 15 at the preset (same run) | 0.388, 0.366, 0.343 /V | 0.340, 0.334, 0.283 /V | 0.401, 0.373, 0.351 /V |
+| bands: fmin, fmax, overlap (`make bench-ring-bands`) | 265.6 MHz, 1268.0 MHz, 12.94 % (265.4, 1270.1, 12.81) | 201.1 MHz, 987.2 MHz, 7.60 % (201.1, 989.8, 7.56) | 384.4 MHz, 1686.0 MHz, 14.38 % (383.8, 1688.0, 14.33) |
+| Kvco/f of bands 0, 8, 15 at the preset (same run) | 0.388, 0.366, 0.343 /V (0.389, 0.368, 0.343) | 0.340, 0.334, 0.283 /V (0.341, 0.334, 0.280) | 0.401, 0.373, 0.351 /V (0.402, 0.374, 0.350) |
 | gain ratio, min and max (`signoff sim signoff/empress.toml gain`) | 0.958, 1.023 (0.959, 1.022) | 0.761, 0.898 (0.761, 0.898) | 1.056, 1.121 (1.058, 1.124) |
 | icp_low_min_ua (icp_floor, pending) | 95.5 µA (95.4) | 84.3 µA (84.2) | 117.8 µA (117.7) |
 | Icp at code 7 (same run) | 150.0 µA | 128.3 µA | 187.2 µA |
