@@ -38,7 +38,7 @@ Changed as in the fix above.
 | itail at vctrl 0.85 V (`make bench-ring-v2i`) | 1141.2 µA (114.0) | 987.6 µA (98.7) | 1402.1 µA (140.1) |
 | power of the ring and V2I at band 8 and the preset (`make bench-ring-bands`, power_mw) | 7.94 mW (5.17) | 6.56 mW (4.24) | 10.21 mW (6.70) |
 
-The first cut's figures are in parentheses, the bench figures from the same benches run on a copy of the first cut's commit. The row (15 ps) is met at all three corners, at slow by 0.05 ps. The stretch row (12 ps) is met at tt and fast and missed at slow. At slow the bias and V2I group and the tail diode still give 12.4 ps together. Within them the I_fix filter resistor RF (4.56 ps) did not scale, and neither did the ring's own tails (5.96 ps). The I_fix filter's corner fell from 8.4 to 6.5 kHz at tt with the larger gate load on ibf, which is why RF fell from 3.1 to 2.4 ps there.
+The first cut's figures are in parentheses. The row (15 ps) is met at all three corners, at slow by 0.05 ps. The stretch row (12 ps) is met at tt and fast and missed at slow. At slow the bias and V2I group and the tail diode still give 12.4 ps together. Within them the I_fix filter resistor RF (4.56 ps) did not scale, and neither did the ring's own tails (5.96 ps). The I_fix filter's corner fell from 8.4 to 6.5 kHz at tt with the larger gate load on ibf, which is why RF fell from 3.1 to 2.4 ps there.
 
 What the change had to keep, on the same circuit:
 
@@ -52,6 +52,8 @@ What the change had to keep, on the same circuit:
 | itail over iref at 0.85 V (`make bench-ring-v2i`) | 116.6 (11.66) | 117.9 (11.79) | 115.2 (11.52) |
 | kvi_per_v, clamp_ratio (same run) | 0.615, 1.51 (0.616, 1.51) | 0.533, 1.39 (0.533, 1.39) | 0.649, 1.61 (0.649, 1.61) |
 | I_fix filter corner fc_khz, settling from bias enable settle_ns (same run) | 6.54 kHz, 597 ns (8.45, 506) | 5.78 kHz, 703 ns (7.47, 596) | 7.58 kHz, 499 ns (9.79, 427) |
+
+In parentheses are the first cut's figures: the bands, power and V2I figures from the same benches run on a copy of the first cut's commit, and the gain figures as the project's results table records them.
 
 The V2I's operating points were checked in every parameter run (every analysis with a V2I counts those off the true point and is repeated from the next start) and in the noise runs. The loop bench's own node sets were run alone through its preset-level and pump functions at tt, slow and fast: tune_src sat at 0.18 to 0.54 V at every preset code, inside its window. In the pump run at fast the three bias copies sat off their point (ib_v2i at 1.21 V, ibf at 0.63 V), and the first cut's V2I does the same there (0.70 V), so the pump_up_ua and filter figures that the loop bench prints at fast rest on that point on either circuit. Plain operating points of the V2I on a sweep of vctrl found no point off the true one on the scaled V2I where the first cut had four (see the note on the V2I clamp and its ten units).
 
