@@ -32,7 +32,7 @@ Changed as in the fix above.
 | figure | tt | slow | fast |
 |---|---|---|---|
 | jitter_ps, 10 kHz to 12.5 MHz | **10.99 ps** (27.4) | **14.95 ps** (37.6) | **10.52 ps** (26.6) |
-| tail path (bias and V2I, ring's tail diode) | 5.79, 6.52 ps | 9.12, 8.41 ps | 5.40, 6.47 ps |
+| tail path (bias and V2I, ring's tail diode) | 5.79, 6.52 ps (16.8, 20.6) | 9.12, 8.41 ps (25.4, 26.6) | 5.40, 6.47 ps (15.8, 20.4) |
 | white_jitter_ps | 7.84 ps (16.1) | 11.31 ps (24.6) | 6.98 ps (14.1) |
 | largest devices after the tail diode | ring tail MTAIL0 5.10, PS 2.49, MFR 2.47, RF 2.39 ps | MTAIL0 5.96, RF 4.56, MFR 3.83, PS 3.75 ps | MTAIL0 4.72, MFR 2.32, MT 2.15, PS 2.13 ps |
 | itail at vctrl 0.85 V (`make bench-ring-v2i`) | 1141.2 µA (114.0) | 987.6 µA (98.7) | 1402.1 µA (140.1) |
