@@ -40,10 +40,10 @@ TOLERANCE = 2e-12
 # current, gain and filter, so the hold is that time constant times HOLD_FACTOR.
 HOLD_FACTOR = 1.1
 
-# ngspice cuts trtol from 7 to 1 as soon as an XSPICE instance is present, which more than doubles the
+# ngspice cuts trtol from 7 to 1 as soon as an XSPICE instance is present, which nearly doubles the
 # time points of the transistor blocks. trtol goes back to 7, and chgtol comes down from 10 fC to 0.1 fC
-# in its place: the static offset rests on the pump's net charge each cycle, 0.1 fC a picosecond at
-# 95 uA, and a sample run with the default chgtol ended 25 ps from one with chgtol at 0.1 fC and trtol 1.
+# in its place, because the static offset rests on the pump's net charge each cycle (0.1 fC a picosecond
+# at 95 uA). With trtol at 7 and the default chgtol, a mismatch sample at tt was 26 ps off after 3 us.
 OPTIONS = ".options xtrtol=7 chgtol=1e-16"
 
 
@@ -173,6 +173,29 @@ def oscillator_at_lock(gain):
     }
 
 
+def reference_pwl(delay, stop):
+    """The reference source as a listed waveform: 200 ps edges, 19.8 ns high, every 40 ns from delay to stop.
+
+    ngspice's pulse source loses the breakpoint at the start of a rising edge in some periods (at tt,
+    the periods near 1.92, 2.40 and 3.84 us), which moves that buffered edge 5 to 7 ps early and starts a
+    chatter in the closed run. Listed corners are breakpoints in every period.
+    """
+    points = ["0 0"] if delay > 0 else []
+    start = delay
+    while start < stop:
+        points.append(f"{start:.12e} 0 {start + 200e-12:.12e} {{vdd}} {start + 20e-9:.12e} {{vdd}} {start + 20.2e-9:.12e} 0")
+        start += 1 / FREF
+    return "vref refsource 0 pwl(" + "\n+ ".join(points) + ")"
+
+
+def with_reference(deck, delay, stop):
+    """A deck from characterise.circuit with its pulse reference replaced by the listed one."""
+    pulse = re.findall(r"^vref refsource 0 pulse\(.*\)$", deck, re.M)
+    if len(pulse) != 1:
+        raise RunError("the deck holds no single pulse reference to replace")
+    return deck.replace(pulse[0], reference_pwl(delay, stop))
+
+
 def closed_run(corner, band, icp, plev, oscillator, hold):
     """From the lock point with no phase error, closed until the settling rule holds or the limit is reached."""
     save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)"]
@@ -183,8 +206,10 @@ def closed_run(corner, band, icp, plev, oscillator, hold):
 
     # feedback edges with the detector off
     probes = [*save, "v(xcore.xv2i.tune_src)"]
-    check = (characterise.circuit(band, icp, plev, None, None, 0.0, start, ring=False, extra=extra)
-             + characterise.transient(COMPARED_AFTER + 1 / FREF + 5e-9, probes, STEP))
+    length = COMPARED_AFTER + 1 / FREF + 5e-9
+    check = (with_reference(characterise.circuit(band, icp, plev, None, None, 0.0, start, ring=False, extra=extra),
+                            0.0, length)
+             + characterise.transient(length, probes, STEP))
     wave = measure.read_wrdata(corner.run("check", check, oscillator), probes)
     characterise.v2i_checked({"tune_src": wave["v(xcore.xv2i.tune_src)"][0]}, LOCK_VCTRL, "check")
     feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
@@ -195,7 +220,8 @@ def closed_run(corner, band, icp, plev, oscillator, hold):
     enable = compared - 5e-9
     delay = measure.reference_delay(compared, latency, 1 / FREF)
     end = compared + LIMIT
-    body = (characterise.circuit(band, icp, plev, None, enable, delay, start, ring=False, extra=extra)
+    body = (with_reference(characterise.circuit(band, icp, plev, None, enable, delay, start, ring=False, extra=extra),
+                           delay, end + 1 / FREF)
             + f".save {' '.join(save)}\n")
     with characterise.PipedRun(corner, "closed", body, oscillator) as piped:
         for command in ("set wr_vecnames", "set wr_singlescale", "option numdgt=12"):

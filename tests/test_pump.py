@@ -199,6 +199,34 @@ class Oscillator(unittest.TestCase):
         self.assertEqual(fit["n"], 16)
 
 
+class Reference(unittest.TestCase):
+    def corners(self, line):
+        numbers = line.replace("\n+", " ").split("pwl(")[1].rstrip(")").replace("{vdd}", "1.8").split()
+        pairs = np.array(numbers, dtype=float).reshape(-1, 2)
+        return pairs[:, 0], pairs[:, 1]
+
+    def test_every_period_is_listed(self):
+        times, levels = self.corners(pump.reference_pwl(1.2e-9, 401e-9))
+        self.assertTrue(np.all(np.diff(times) > 0))
+        rising = times[1:][np.diff(levels) > 0]
+        np.testing.assert_allclose(rising, 1.2e-9 + 40e-9 * np.arange(11), atol=1e-18)
+        falling = times[1:][np.diff(levels) < 0]
+        np.testing.assert_allclose(falling - rising - 200e-12, 20e-9, atol=1e-18)
+
+    def test_no_delay_starts_on_an_edge(self):
+        times, levels = self.corners(pump.reference_pwl(0.0, 100e-9))
+        self.assertEqual((times[0], levels[0]), (0.0, 0.0))
+        self.assertTrue(np.all(np.diff(times) > 0))
+
+    def test_a_deck_without_its_pulse_reference_fails(self):
+        deck = "vref refsource 0 pulse(0 {vdd} 1e-09 200p 200p 19.8n 40n)\nrref refsource refpad 50\n"
+        self.assertIn("pwl(", pump.with_reference(deck, 1e-9, 100e-9))
+        with self.assertRaises(RunError):
+            pump.with_reference(deck.replace("pulse", "sin"), 1e-9, 100e-9)
+        with self.assertRaises(RunError):
+            pump.with_reference(deck + deck, 1e-9, 100e-9)
+
+
 class Command(unittest.TestCase):
     def test_outside_signoff_it_fails(self):
         environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
