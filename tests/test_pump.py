@@ -208,10 +208,11 @@ class Reference(unittest.TestCase):
     def test_every_period_is_listed(self):
         times, levels = self.corners(pump.reference_pwl(1.2e-9, 401e-9))
         self.assertTrue(np.all(np.diff(times) > 0))
-        rising = times[1:][np.diff(levels) > 0]
-        np.testing.assert_allclose(rising, 1.2e-9 + 40e-9 * np.arange(11), atol=1e-18)
-        falling = times[1:][np.diff(levels) < 0]
-        np.testing.assert_allclose(falling - rising - 200e-12, 20e-9, atol=1e-18)
+        rising = times[:-1][np.diff(levels) > 0]
+        np.testing.assert_allclose(rising, 1.2e-9 + 40e-9 * np.arange(10), rtol=0, atol=1e-18)
+        falling = times[:-1][np.diff(levels) < 0]
+        np.testing.assert_allclose(falling - rising, 20e-9, rtol=0, atol=1e-18)
+        self.assertAlmostEqual(times[2] - times[1], 200e-12, delta=1e-18)
 
     def test_no_delay_starts_on_an_edge(self):
         times, levels = self.corners(pump.reference_pwl(0.0, 100e-9))
