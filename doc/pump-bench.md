@@ -72,6 +72,6 @@ Mismatch samples at tt (the same command). signoff runs the samples at tt alone,
 | 9 | -159.44 | -61.3 | 5.64 µs | 232 s | 19 | 202.61 | -60.2 | 5.76 µs | 216 s |
 | 10 | -134.24 | -62.6 | 5.32 µs | 214 s | 20 | -42.28 | -70.3 | 3.52 µs | 137 s |
 
-Every sample settled. The offsets run from -159.4 to +202.6 ps (a spread of 362 ps, mean -9.2 ps, standard deviation 99.4 ps), so phase_error_mismatch (-250 to 250 ps, every sample) is met, with 47 ps to spare at seed 19. The design review put σ at 97 ps for 77 µA, and 99.4 ps at 88 to 103 µA is of that order. Mismatch also brings the spur up to -60.2 dBc (seed 19), still 25 dB inside ref_spur.
+Every sample settled. The offsets run from -159.4 to +202.6 ps (a spread of 362 ps, mean -9.2 ps, standard deviation 99.4 ps), so phase_error_mismatch (-250 to 250 ps, every sample) is met, with 47 ps to spare at seed 19. The design review put σ at 97 ps for 77 µA, and 99.4 ps at 86 to 103 µA is of that order. Mismatch also brings the spur up to -60.2 dBc (seed 19), still 25 dB inside ref_spur.
 
 The samples took 124 to 234 CPU-seconds, 3544 s (59 minutes) for the row, against about 75 s a sample (`doc/failures/pump-sample-cpu.md`).
