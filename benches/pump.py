@@ -107,7 +107,7 @@ def lock_figures(reference, offsets, hold, tolerance=TOLERANCE, cycles=CYCLES_JU
     """The static figures of a closed run, or only the settling state while the offsets still move.
 
     phase_error_ps (the mean offset of the last cycles, feedback late positive) and lock_wander_ps come
-    out only once the settling rule has held for hold; a run that has not settled has no static figure.
+    out only once the settling rule has held for hold, because a run that has not settled has no static figure.
     """
     settled = measure.settling(reference, offsets, tolerance, hold, cycles)
     figures = {"settled": int(settled is not None)}
