@@ -196,13 +196,63 @@ def with_reference(deck, delay, stop):
     return deck.replace(pulse[0], reference_pwl(delay, stop))
 
 
-def closed_run(corner, band, icp, plev, oscillator, hold):
-    """From the lock point with no phase error, closed until the settling rule holds or the limit is reached."""
+def hold_lines(resistance):
+    """vcp tied to the lock level through a resistor: 1 Ohm holds it, 1e13 Ohm leaves the loop free."""
+    return f"vhold hold 0 {LOCK_VCTRL}\nrhold hold xcore.vcp {resistance:g}"
+
+
+def equilibrium(corner, band, icp, plev, oscillator, extra):
+    """The filter's state with vcp held at the lock level and the pump idle, and the current it draws.
+
+    The run has the same devices in the same order as the closed run, so a mismatch sample draws the
+    same devices, and its operating point gives node A where the multiplier's own offset puts it. The
+    current that vcp needs there is what the pump must deliver in lock.
+    """
+    body = characterise.circuit(band, icp, plev, None, None, 0.0, None, ring=False,
+                                extra=f"{extra}\n{hold_lines(1.0)}") + """
+.control
+op
+let tune = v(xcore.xv2i.tune_src)
+let need = -i(vhold)
+let held_vctrl = v(xcore.vctrl)
+let held_vcp = v(xcore.vcp)
+let held_a = v(xcore.xlpf.a)
+echo "hold_vctrl = $&held_vctrl"
+echo "hold_vcp = $&held_vcp"
+echo "hold_a = $&held_a"
+echo "hold_tune = $&tune"
+echo "hold_need = $&need"
+wrdata {data} held_vctrl held_vcp held_a need
+quit
+.endc
+"""
+    corner.run("hold", body, oscillator)
+    values = characterise.printed(corner, "hold", ["hold_vctrl", "hold_vcp", "hold_a", "hold_tune", "hold_need"])
+    characterise.v2i_checked({"tune_src": values["hold_tune"]}, LOCK_VCTRL, "hold")
+    if abs(values["hold_vctrl"] - LOCK_VCTRL) > 5e-3 or abs(values["hold_a"] - LOCK_VCTRL) > 0.1:
+        raise RunError(f"the held filter sits at vctrl {values['hold_vctrl']:.4f} V and node A {values['hold_a']:.4f} V, "
+                       f"not at the lock level {LOCK_VCTRL} V")
+    return values
+
+
+def closed_run(corner, band, icp, plev, oscillator, hold, pump_current):
+    """From the held filter's state and the offset that its current needs, closed until the settling rule
+    holds or the limit is reached.
+
+    Starting there, a mismatch sample has almost nothing left to settle, so the run is about as long as
+    the settling rule's hold. Where the start is off, the run only settles later.
+    """
     save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)"]
-    start = {"xcore.vctrl": LOCK_VCTRL, "xcore.vcp": LOCK_VCTRL, "xcore.xlpf.a": LOCK_VCTRL}
     # The V2I's source is only set near its true point, because a source held by .ic would start the
     # pump's reference away from its own level. The check run shows where the operating point put it.
     extra = f"{OPTIONS}\n{characterise.v2i_nodeset('xcore.xv2i.', LOCK_VCTRL)}"
+    held = equilibrium(corner, band, icp, plev, oscillator, extra)
+    extra += f"\n{hold_lines(1e13)}"
+    start = {"xcore.vctrl": held["hold_vctrl"], "xcore.vcp": held["hold_vcp"], "xcore.xlpf.a": held["hold_a"]}
+    # feedback late by this much makes the pump's mean current what the held filter draws
+    offset = held["hold_need"] / pump_current / FREF
+    if not abs(offset) < 1 / FREF / 4:
+        raise RunError(f"the held filter draws {held['hold_need'] * 1e6:.3f} uA, a start offset of {offset * 1e12:.0f} ps")
 
     # feedback edges with the detector off
     probes = [*save, "v(xcore.xv2i.tune_src)"]
@@ -217,8 +267,8 @@ def closed_run(corner, band, icp, plev, oscillator, hold):
     latency = characterise.first_edge(measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2), "check")
 
     # closed on the compared edge, in pieces, the first as long as the settling rule needs at the least
-    enable = compared - 5e-9
-    delay = measure.reference_delay(compared, latency, 1 / FREF)
+    enable = compared - offset - 5e-9
+    delay = measure.reference_delay(compared - offset, latency, 1 / FREF)
     end = compared + LIMIT
     body = (with_reference(characterise.circuit(band, icp, plev, None, enable, delay, start, ring=False, extra=extra),
                            delay, end + 1 / FREF)
@@ -236,6 +286,8 @@ def closed_run(corner, band, icp, plev, oscillator, hold):
                 break
             pause = min(pause + PIECE, end)
             piped.advance(pause)
+    figures.update({"start_offset_ps": offset * 1e12, "held_need_na": held["hold_need"] * 1e9,
+                    "held_node_a_mv": held["hold_a"] * 1e3})
     return wave, reference, offsets, figures
 
 
@@ -292,7 +344,7 @@ def pump(corner, name):
     spent("pump")
 
     # CLOSED RUN FROM THE LOCK POINT
-    wave, reference, offsets, settling = closed_run(corner, band, icp, plev, oscillator, hold)
+    wave, reference, offsets, settling = closed_run(corner, band, icp, plev, oscillator, hold, (up + down) / 2)
     (corner.folder / "offsets.csv").write_text("".join(f"{t:.6e},{o:.6e}\n" for t, o in zip(reference, offsets)))
     last = reference[-CYCLES_JUDGED - 1:]
     ripple = fundamental(wave["time"], wave["v(xcore.vctrl)"], last)

@@ -46,3 +46,18 @@ trtol 7 alone halved the time but left the offset 26 ps off. The bench runs with
 Both were `signoff sim signoff/empress.toml pump --samples 20 -j 2`, two runs at a time beside other simulations on the machine. The three nominal runs took 108.5, 136.1 and 92.0 s at tt, slow and fast, inside their 4 minutes.
 
 The row stays over its CPU. What is left to cut is the hold, whose length the rule needs, and the deck's cost a microsecond, which the pump's charge sets.
+
+## Start at the sample's own equilibrium
+
+Each run now first finds its filter's operating point with vcp tied to the lock level through 1 Ω and the pump idle, in a deck with the same devices in the same order as the closed run, so that a sample draws the same mismatch in both. Node A then sits where the multiplier's own offset puts it, and the current that vcp needs there gives the offset at which the pump's mean current supplies it. The closed run starts from that state and offset, with the tie left at 1e13 Ω. The offset that the start leaves to settle is the pump's own imbalance during the reset overlap, a few picoseconds.
+
+`signoff sim signoff/empress.toml pump --corner tt --samples 3 -j 3`, against the same samples started at the lock point with no offset:
+
+| run | start offset | phase_error_ps | run length | CPU |
+|---|---|---|---|---|
+| nominal | -0.8 ps | 6.63 (6.56) | 2.36 µs (2.36) | 121.6 s (108.5) |
+| sample 1 | -54.0 ps | -42.33 (-40.85) | 2.80 µs | 141.8 s (160.5) |
+| sample 2 | -88.2 ps | -84.24 (-82.48) | 2.56 µs | 127.9 s (171.4) |
+| sample 3 | -83.2 ps | -79.76 (-80.91) | 2.52 µs | 111.8 s (180.5) |
+
+The figures of the earlier runs are in parentheses. The samples now stop after the two ten-cycle means and the hold, about 2.4 to 2.8 µs at tt, so the shortest run that the settling rule allows sets their CPU. At about 45 CPU-seconds a microsecond a sample still takes over 100 s, and the 20 samples about 40 CPU-minutes, against the 25 that the bench was sized for.
