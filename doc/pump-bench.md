@@ -13,7 +13,7 @@ The pump bench (`benches/pump.py`, the bench `pump` of `signoff/empress.toml`) c
 
 Bias, detector, pump, filter and V2I are on transistors, and the pump takes its reference from the V2I's iref. The V2I's itail feeds a copy of the ring's tail mirror. The reference reaches the core through 50 Ω and a kit buffer, and the logic levels through kit buffers. The deck holds no monitor and no output buffer.
 
-The run starts at the lock point. vctrl, vcp and node A are held at 0.5 V by .ic for the operating point, and the V2I's source is only node-set, so that the pump's reference starts at its own level. A short check run with the detector off places the first feedback edge after 20 ns, and the reference source is delayed so that its buffered edge meets it. The detector is enabled 5 ns before that edge.
+The run starts at its own equilibrium. A first operating point, with vcp tied to 0.5 V through 1 Ω and the pump idle, gives vctrl, vcp and node A where the sample's multiplier puts them, and the current that vcp needs there. The closed run holds those three by .ic for its operating point, with the tie left at 1e13 Ω, and starts with the feedback late by that current's share of the pump current times the reference period, so that the pump's mean current supplies it. Both decks have the same devices in the same order, so a mismatch sample draws the same devices in each. The V2I's source is only node-set, so that the pump's reference starts at its own level. A short check run with the detector off places the first feedback edge after 20 ns, and the reference source is delayed so that its buffered edge meets it at that offset. The detector is enabled 5 ns before that edge.
 
 The reference source lists the corners of every period as a PWL source. ngspice's pulse source loses a breakpoint in some periods, which moved those edges 5 to 7 ps early and kept two mismatch samples from settling (`doc/failures/pump-reference-breakpoint.md`).
 
