@@ -13,16 +13,12 @@ import numpy as np
 import characterise
 import measure
 from characterise import RunError
+from logic import BENCH, MODELS, PARAMS, RTL
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 from loop import Loop  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["rtl/pll_ctrl_pkg.sv", "rtl/pll_monitor.sv", "rtl/pll_ctrl.sv"]
-MODELS = ["model/model_params.sv", *(f"model/{block}.sv" for block in
-                                      ("bias", "pfd", "cp", "lpf", "v2i", "ring", "outbuf", "mmd", "pll_analog"))]
-BENCH = "model/logic_tb.sv"
-PARAMS = "tests/cases/params_{}.txt"
 OSCILLATOR_MODEL = "benches/models/oscillator_beh.sp"
 
 FREF = characterise.FREF
