@@ -63,6 +63,10 @@ class RunError(RuntimeError):
     """A simulation that failed or gave no usable answer."""
 
 
+class FalsePoint(RunError):
+    """An operating point that put the V2I on one of its false solutions."""
+
+
 # DECKS
 
 def kit_cell(name):
@@ -375,7 +379,7 @@ def v2i_nodeset(prefix, vctrl):
 def v2i_checked(values, vctrl, name):
     """Refuse a V2I operating point whose source has left the window between vss and vctrl."""
     if not 0.02 < values["tune_src"] < vctrl:
-        raise RunError(f"the {name} run found the V2I at a false point (tune_src {values['tune_src']:.3f} V"
+        raise FalsePoint(f"the {name} run found the V2I at a false point (tune_src {values['tune_src']:.3f} V"
                        f" with vctrl {vctrl:.3f} V)")
 
 

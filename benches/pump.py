@@ -40,6 +40,12 @@ HOLD_FACTOR = 1.1
 # time points of the transistor blocks. trtol goes back to 7, and chgtol comes down from 10 fC to 0.1 fC
 # in its place, because the static offset rests on the pump's net charge each cycle (0.1 fC a picosecond
 # at 95 uA). With trtol at 7 and the default chgtol, a mismatch sample at tt was 26 ps off after 3 us.
+# ways of finding the operating point: (options, whether the V2I's node sets are given)
+V2I_STARTS = (
+    ("", True),                         # gmin stepping from the node sets, as the core's bench sets it
+    (".option gminsteps=0", True),      # source stepping from the node sets
+    ("", False),                        # gmin stepping from no node sets
+)
 OPTIONS = ".options xtrtol=7 chgtol=1e-16"
 
 
@@ -239,25 +245,38 @@ def closed_run(corner, band, icp, plev, oscillator, hold, pump_current):
     the settling rule's hold. Where the start is off, the run only settles later.
     """
     save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)"]
+    probes = [*save, "v(xcore.xv2i.tune_src)"]
+    length = COMPARED_AFTER + 1 / FREF + 5e-9
+
     # The V2I's source is only set near its true point, because a source held by .ic would start the
-    # pump's reference away from its own level. The check run shows where the operating point put it.
-    extra = f"{OPTIONS}\n{characterise.v2i_nodeset('xcore.xv2i.', LOCK_VCTRL)}"
-    held = equilibrium(corner, band, icp, plev, oscillator, extra)
-    extra += f"\n{hold_lines(1e13)}"
-    start = {"xcore.vctrl": held["hold_vctrl"], "xcore.vcp": held["hold_vcp"], "xcore.xlpf.a": held["hold_a"]}
+    # pump's reference away from its own level. Its xhigh_po degeneration has false solutions, which a
+    # mismatch sample can reach from one start and not from another, so each start below is tried in
+    # turn until the hold run and the check run both find the true point.
+    for attempt, (way, nodes) in enumerate(V2I_STARTS):
+        nodeset = characterise.v2i_nodeset("xcore.xv2i.", LOCK_VCTRL) if nodes else ""
+        extra = f"{OPTIONS}\n{nodeset}\n{way}"
+        try:
+            held = equilibrium(corner, band, icp, plev, oscillator, extra)
+            extra += f"\n{hold_lines(1e13)}"
+            start = {"xcore.vctrl": held["hold_vctrl"], "xcore.vcp": held["hold_vcp"], "xcore.xlpf.a": held["hold_a"]}
+
+            # feedback edges with the detector off
+            check = (with_reference(characterise.circuit(band, icp, plev, None, None, 0.0, start, ring=False,
+                                                         extra=extra), 0.0, length)
+                     + characterise.transient(length, probes, STEP))
+            wave = measure.read_wrdata(corner.run("check", check, oscillator), probes)
+            characterise.v2i_checked({"tune_src": wave["v(xcore.xv2i.tune_src)"][0]}, LOCK_VCTRL, "check")
+            break
+        except characterise.FalsePoint as error:
+            if attempt == len(V2I_STARTS) - 1:
+                raise
+            print(f"V2I start {attempt + 1} of {len(V2I_STARTS)} missed: {error}; the next start is tried")
+    figures_start = {"v2i_start": attempt + 1}
+
     # feedback late by this much makes the pump's mean current what the held filter draws
     offset = held["hold_need"] / pump_current / FREF
     if not abs(offset) < 1 / FREF / 4:
         raise RunError(f"the held filter draws {held['hold_need'] * 1e6:.3f} uA, a start offset of {offset * 1e12:.0f} ps")
-
-    # feedback edges with the detector off
-    probes = [*save, "v(xcore.xv2i.tune_src)"]
-    length = COMPARED_AFTER + 1 / FREF + 5e-9
-    check = (with_reference(characterise.circuit(band, icp, plev, None, None, 0.0, start, ring=False, extra=extra),
-                            0.0, length)
-             + characterise.transient(length, probes, STEP))
-    wave = measure.read_wrdata(corner.run("check", check, oscillator), probes)
-    characterise.v2i_checked({"tune_src": wave["v(xcore.xv2i.tune_src)"][0]}, LOCK_VCTRL, "check")
     feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
     compared = characterise.first_edge(feedback, "check", COMPARED_AFTER)
     latency = characterise.first_edge(measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2), "check")
@@ -268,14 +287,15 @@ def closed_run(corner, band, icp, plev, oscillator, hold, pump_current):
     end = compared + LIMIT
     body = (with_reference(characterise.circuit(band, icp, plev, None, enable, delay, start, ring=False, extra=extra),
                            delay, end + 1 / FREF)
-            + f".save {' '.join(save)}\n")
+            + f".save {' '.join(probes)}\n")
     with characterise.PipedRun(corner, "closed", body, oscillator) as piped:
         for command in ("set wr_vecnames", "set wr_singlescale", "option numdgt=12"):
             piped.command(command)
         pause = min(compared + (2 * CYCLES_JUDGED + 1) / FREF + hold, end)
         piped.advance(pause, f"tran {STEP / 20:.4e} {end + 1 / FREF:.6e} 0 {STEP:.4e}")
         while True:
-            wave = measure.read_wrdata(piped.write(save), save)
+            wave = measure.read_wrdata(piped.write(probes), probes)
+            characterise.v2i_checked({"tune_src": wave["v(xcore.xv2i.tune_src)"][0]}, LOCK_VCTRL, "closed")
             reference, offsets = characterise.offsets_between(wave, corner.vdd, compared, pause - 1 / FREF)
             figures = lock_figures(reference, offsets, hold)
             if figures["settled"] or pause >= end:
@@ -283,7 +303,7 @@ def closed_run(corner, band, icp, plev, oscillator, hold, pump_current):
             pause = min(pause + PIECE, end)
             piped.advance(pause)
     figures.update({"start_offset_ps": offset * 1e12, "held_need_na": held["hold_need"] * 1e9,
-                    "held_node_a_mv": held["hold_a"] * 1e3})
+                    "held_node_a_mv": held["hold_a"] * 1e3, **figures_start})
     return wave, reference, offsets, figures
 
 
