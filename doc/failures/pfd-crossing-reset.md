@@ -1,6 +1,6 @@
 # pfd: reset overlap at the temperature crossings
 
-The plan's budget for the detector's reset overlap is 250 to 400 ps. The timing bench at the crossings (`make crossings-blocks`, schematic with wire loads) gives:
+The plan's budget for the detector's reset overlap is 250 to 400 ps. The timing bench at the crossings (`make crossings` on the circuits of commit 07f169f, schematic with wire loads) gives the same figures as the earlier `make crossings-blocks` run:
 
 | corner | reset_ps |
 |---|---|

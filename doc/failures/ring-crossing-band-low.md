@@ -1,14 +1,14 @@
 # ring: band 0 at fast_hot
 
-The bands bench at fast_hot (ff, 1.71 V, 125 °C, low resistors and capacitors, `make crossings-blocks`, schematic with wire loads) gives band 0 at vctrl = 0.5 V at 411.3 MHz, and band_low asks for 400 MHz or less. band_high (1525.7 MHz) and band_overlap (6.25 %) are met there, and every band row is met at the other three crossings. At fast (ff, 1.89 V, -40 °C) band 0 runs at 383.8 MHz.
+The bands bench at fast_hot (ff, 1.71 V, 125 °C, low resistors and capacitors, `make crossings` on the circuits of commit 07f169f, schematic with wire loads) gives band 0 at vctrl = 0.5 V at 411.9 MHz, and band_low asks for 400 MHz or less. band_high (1524.8 MHz) and band_overlap (6.27 %) are met there, and every band row is met at the other three crossings. At fast (ff, 1.89 V, -40 °C) band 0 runs at 384.4 MHz (`make bench-ring-bands`). The earlier `make crossings-blocks` run, before the V2I's tail path was scaled to ten units, gave 411.3 MHz, 1525.7 MHz and 6.25 %.
 
-With Kvco/f of band 0 at 0.265 /V, 400 MHz needs vctrl near 0.40 V at fast_hot, below the pump's compliance (0.45 V), so N = 16 cannot lock there.
+With Kvco/f of band 0 at 0.265 /V, 400 MHz needs vctrl near 0.40 V at fast_hot (the loop model in the same run puts N = 16's lock point at 0.405 V), below the pump's compliance (0.45 V), so N = 16 cannot lock there.
 
 Band 0 is fastest at fast_hot because everything that sets its frequency is at its fast end at once: ff devices, the low MIM corner on every node, and the largest I_fix, which follows the bias current (16.4 µA at fast_hot against 6.9 µA at fast_highrc). The locked fast corner is cold, where the bias current is lowest.
 
 ## Attempts
 
-Band 0 must fall by at least 2.8 %, while the least overlap at the crossings is 6.25 % (fast_hot) and 5.95 % (slow_lowrc), both between bands 14 and 15. Each attempt is the bands bench through `signoff sim` on a scratch copy of the ring's netlist.
+Band 0 must fall by at least 2.9 %, while the least overlap at the crossings is 6.27 % (fast_hot) and 6.00 % (slow_lowrc), both between bands 14 and 15. Each attempt below is the bands bench through `signoff sim` on a scratch copy of the ring's netlist, made on the circuits before the tail path was scaled, where band 0 at fast_hot was 411.3 MHz. The scaled tail path moves the bands by 0.5 % at most, so the attempts still rank the same, but the candidate must be run again on the current circuits before it is taken.
 
 | change | band 0 at fast_hot (MHz) | least overlap at fast_hot | least overlap at slow_lowrc | result |
 |---|---|---|---|---|
