@@ -116,6 +116,13 @@ set rexp = $&rexp
 set rtot = $&rtot
 destroy all
 
+* The holding inductors are cut to 1 uH once R is read, because at 1 MH they make
+* the transient's matrix too stiff for the short steps after the ring's kick (band 0
+* at fast_hot stopped at 0.1 ps). Only the filter copies hang on them.
+alter lhold1 = 1e-6
+alter lfix1 = 1e-6
+alter lfix2 = 1e-6
+
 * ICP AT CODE 7 AT THE PRESET
 setplot const
 alter vicp3 dc = 0
