@@ -11,7 +11,7 @@ CI judges every bench at three corners: tt, slow (ss, 1.71 V, 125 °C, high resi
 
 The corners live in benches/corners.toml, which every block's bench configuration includes, so `make bench-BLOCK-BENCH CORNER=slow_cold` runs any block bench at a crossing.
 
-Every figure on this page is schematic with estimated wire loads, from `make crossings-blocks` (the block part of `make crossings`) unless a line says otherwise. Through signoff the xhigh_po body has no temperature coefficient (the note 'Plain models over temperature'), so the figures at -40 and 125 °C that rest on the bias, V2I and filter resistors carry none either.
+Every figure on this page is schematic with estimated wire loads, from one whole run of `make crossings` on the circuits of commit 07f169f, unless a line says otherwise. That run came after the V2I's tail path was scaled to ten units and the ring's tail diode widened (failure note 'Jitter: noise in the ring's tail current'). The page was first written from a `make crossings-blocks` run on the circuits before that change, called the earlier run below, and a line under each table says where a figure moved from it by more than its rounding. Through signoff the xhigh_po body has no temperature coefficient (the note 'Plain models over temperature'), so the figures at -40 and 125 °C that rest on the bias, V2I and filter resistors carry none either.
 
 ## The run
 
@@ -40,14 +40,15 @@ The target exits non-zero when any run did not pass. Its configuration, benches/
 |---|---|---|---|---|
 | bias | pass | pass | pass | pass |
 | pfd | pass | pass | pass | pass |
-| cp | MISSED gain_ratio_max, icp_floor | pass | MISSED gain_ratio_min, icp_floor | MISSED gain_ratio_max, icp_floor |
+| cp | MISSED gain_ratio_max, icp_floor | FAILED, no figures (pass with the mended deck) | MISSED gain_ratio_min, icp_floor | MISSED gain_ratio_max, icp_floor |
 | lpf | pass | pass | pass | pass |
 | v2i | pass | pass | pass | pass |
 | ring | pass | MISSED band_low | pass | pass |
 | outbuf | pass | pass | pass | pass |
 | div23 | pass | pass | pass | pass |
+| model | MISSED bw_high, bw_high_typical | pass | not run | not run |
 
-Two of the plan's budgets, which no row judges, are missed too: the detector's reset overlap at slow_cold and fast_hot, and the divide-by-8's rate at slow_cold with the bench's smallest input swing, which holds with the swing that the ring gives. Each miss is described under its block, and each one that is open has a failure note.
+28 of the 34 runs passed. Three of the plan's budgets and checks, which no row judges, are missed too: the detector's reset overlap at slow_cold and fast_hot, the V2I's current with no bias at fast_hot, and the divide-by-8's rate at slow_cold with the bench's smallest input swing, which holds with the swing that the ring gives. Each miss is described under its block, and each one that is open has a failure note.
 
 ## bias
 
@@ -65,6 +66,8 @@ Start-up from a supply ramp and from en, with the consumers' diodes as loads. Bo
 | compliance_pct | 0.2563 | 0.2106 | 0.1764 | 0.2321 |  |
 
 The bias starts and settles within 427 ns at every crossing. Its current runs from 6.73 µA at slow_cold to 16.39 µA at fast_hot, × 2.4, which is the spread that the pump's replica of itail and the tap-string preset were built to avoid. ib_off_na is the leakage with en low, 23.7 nA at fast_hot.
+
+No figure moved from the earlier run.
 
 ## pfd
 
@@ -105,48 +108,52 @@ The detector with the pump as its load, the clocks through 50 Ω and a kit buffe
 
 Every locked row is met at all four corners. The reset overlap (reset_ps) is 459.6 ps at slow_cold and 244.8 ps at fast_hot, outside the plan's 250 to 400 ps at both ends. The ramp that sets it is a weak PMOS whose current rises with temperature at its low overdrive. The locked corners set temperature against process, and the crossings set them together (failure note 'pfd: reset overlap at the temperature crossings'). It stays above zero, so there is no dead zone. The difference of the pulse widths is 101.5 to 107.5 ps at a 100 ps offset and 999.7 to 1009.5 ps at 1 ns, lag or lead, at every crossing, so the gain stays linear through zero.
 
+No figure moved from the earlier run.
+
 ## cp
 
 The gain bench with the V2I, ring, output buffer and filter around the pump, at the table's codes for bands 0, 8 and 15.
 
 | figure | slow_cold | fast_hot | slow_lowrc | fast_highrc | row or budget |
 |---|---|---|---|---|---|
-| r_ohm | 4631 | 3413.7 | 3377.6 | 4701 |  |
-| rexp_ohm | 2041.8 | 1504.6 | 1504.6 | 2041.8 |  |
-| rmult_ohm | 2589.2 | 1909.1 | 1873 | 2659.2 |  |
-| icp_code7_ua | 124.5 | 189.3 | 157 | 158.8 |  |
+| r_ohm | 4622 | 3413.7 | 3377.6 | 4701 |  |
+| rexp_ohm | 2034.5 | 1504.6 | 1504.6 | 2041.8 |  |
+| rmult_ohm | 2587.4 | 1909.1 | 1873 | 2659.2 |  |
+| icp_code7_ua | 124.5 | 189.4 | 157.1 | 159.1 |  |
 | code_b00 | 4 | 4 | 4 | 4 |  |
-| kvco_b00 | 0.5154 | 0.2641 | 0.3129 | 0.4316 |  |
-| icp_b00_ua | 99.88 | 152.1 | 126 | 127.4 |  |
-| icp_low_b00_ua | 75.85 | 127.5 | 105.2 | 99.18 |  |
-| gain_b00 | 0.2384 | 0.1371 | 0.1332 | 0.2584 |  |
-| ratio_b00 | 1.282 | 0.7371 | 0.7161 | 1.389 |  |
+| kvco_b00 | 0.5147 | 0.2635 | 0.3127 | 0.4301 |  |
+| icp_b00_ua | 99.89 | 152.2 | 126.1 | 127.6 |  |
+| icp_low_b00_ua | 75.86 | 127.6 | 105.2 | 99.36 |  |
+| gain_b00 | 0.2376 | 0.1369 | 0.1331 | 0.2579 |  |
+| ratio_b00 | 1.278 | 0.7362 | 0.7159 | 1.387 |  |
 | code_b08 | 5 | 5 | 5 | 5 |  |
-| kvco_b08 | 0.3826 | 0.2562 | 0.2471 | 0.4101 |  |
-| icp_b08_ua | 108.1 | 164.5 | 136.4 | 137.9 |  |
-| icp_low_b08_ua | 82.09 | 137.9 | 113.8 | 107.4 |  |
-| gain_b08 | 0.1916 | 0.1439 | 0.1138 | 0.2658 |  |
-| ratio_b08 | 1.03 | 0.7736 | 0.6119 | 1.429 |  |
+| kvco_b08 | 0.3814 | 0.2562 | 0.2473 | 0.4098 |  |
+| icp_b08_ua | 108.1 | 164.7 | 136.4 | 138.1 |  |
+| icp_low_b08_ua | 82.09 | 138 | 113.9 | 107.6 |  |
+| gain_b08 | 0.1906 | 0.144 | 0.1139 | 0.266 |  |
+| ratio_b08 | 1.025 | 0.7744 | 0.6126 | 1.43 |  |
 | code_b15 | 5 | 5 | 5 | 5 |  |
-| kvco_b15 | 0.4407 | 0.2327 | 0.2268 | 0.3761 |  |
-| icp_b15_ua | 108.1 | 164.5 | 136.4 | 137.9 |  |
-| icp_low_b15_ua | 82.09 | 137.9 | 113.8 | 107.4 |  |
-| gain_b15 | 0.2206 | 0.1307 | 0.1045 | 0.2438 |  |
-| ratio_b15 | 1.186 | 0.7026 | 0.5616 | 1.311 |  |
-| ratio_min | 1.03 | 0.7026 | 0.5616 | 1.311 | gain_ratio_min: at least 0.70 |
-| ratio_max | 1.282 | 0.7736 | 0.7161 | 1.429 | gain_ratio_max: at most 1.27 |
-| icp_low_min_ua | 75.85 | 127.5 | 105.2 | 99.18 | icp_floor: at least 120 |
-| icp_top_max_ua | 177.3 | 226.6 | 190 | 235.6 |  |
+| kvco_b15 | 0.4434 | 0.2322 | 0.2269 | 0.3747 |  |
+| icp_b15_ua | 108.1 | 164.7 | 136.4 | 138.1 |  |
+| icp_low_b15_ua | 82.09 | 138 | 113.9 | 107.6 |  |
+| gain_b15 | 0.2216 | 0.1305 | 0.1046 | 0.2432 |  |
+| ratio_b15 | 1.191 | 0.7018 | 0.5621 | 1.308 |  |
+| ratio_min | 1.025 | 0.7018 | 0.5621 | 1.308 | gain_ratio_min: at least 0.70 |
+| ratio_max | 1.278 | 0.7744 | 0.7159 | 1.43 | gain_ratio_max: at most 1.27 |
+| icp_low_min_ua | 75.86 | 127.6 | 105.2 | 99.36 | icp_floor: at least 120 |
+| icp_top_max_ua | 177.3 | 226.8 | 190 | 235.9 |  |
 
-The target's first run at fast_hot was voided by ngspice stopping at the run's last point. The bench's stop is now rounded up to 0.1 ns (failure note 'cp gain bench: end step at fast_hot'), and the run completes. The gain bench at tt, slow and fast through the loop's configuration (`signoff sim signoff/empress.toml gain --corner X`) gave ratio 0.959 to 1.022, 0.761 to 0.898 and 1.058 to 1.125 and icp_low_min_ua 95.4, 84.2 and 117.7 after the change. The deck before the change, run at fast in the same way, printed every figure the same.
+The fast_hot column is not from the `make crossings` run. There the run stopped at the start of band 0's first transient (ngspice: time step too small at 0.1 ps) and printed no figures, so the three gain rows were unmeasured. The deck's holding inductors made that step fail, not the circuit (failure note 'cp gain bench: start at fast_hot'). The column is from the mended deck on the same circuits (`make build/crossings/cp-gain-fast_hot.verdict`, the same command that `make crossings` runs), which meets every row. With the mended deck, `signoff sim signoff/empress.toml gain --corner X` gives ratio 0.958 to 1.022, 0.761 to 0.898 and 1.056 to 1.121 and icp_low_min_ua 95.5, 84.3 and 117.8 at tt, slow and fast, the figures of the deck before the change but for ratio_max at tt (1.023 before), which moved by the bench's resolution on Kvco/f.
 
 Three crossings miss a gain row (failure note 'cp: loop gain at the crossings'):
 
-- slow_cold: band 0 at × 1.282, 0.9 % over the window, as in the Icp table's own runs;
+- slow_cold: band 0 at × 1.278, 0.6 % over the window, as in the Icp table's own runs;
 - slow_lowrc: band 15 at × 0.562, 20 % under it;
-- fast_highrc: band 8 at × 1.429, 12.5 % over it.
+- fast_highrc: band 8 at × 1.430, 12.6 % over it.
 
-The resistor crossings show that the loop gain follows R. The V2I's transconductance is set by its native tuning device more than by R_v2i, so R/R_v2i does not cancel the resistor corner. icp_floor is missed at three crossings as at tt, slow and fast.
+fast_hot meets the window with band 15 at × 0.702, 0.3 % inside it. The resistor crossings show that the loop gain follows R. The V2I's transconductance is set by its native tuning device more than by R_v2i, so R/R_v2i does not cancel the resistor corner. icp_floor is missed at slow_cold, slow_lowrc and fast_highrc, as at tt, slow and fast, and met at fast_hot.
+
+Moved from the earlier run: at slow_cold R fell from 4631 to 4622 Ω (rexp_ohm 2041.8 to 2034.5 Ω), ratio_max from 1.282 to 1.278 and ratio_min from 1.030 to 1.025, with kvco_b15 up 0.6 %. At the other crossings every ratio moved by 0.24 % at most (fast_hot ratio_min 0.7026 to 0.7018) and every current by 0.18 % at most.
 
 ## lpf
 
@@ -183,30 +190,37 @@ The preset driver and its tap string, with the V2I's input device on vctrl.
 
 Every row is met. Code 15 is lowest at fast_hot (1215.6 mV), and code 8 is within 4.1 mV of 0.85 V × vdd / 1.8 at every crossing.
 
+No figure moved from the earlier run.
+
 ## v2i
 
 The V2I with the ring's tail mirror input and the pump's reference diode as loads.
 
 | figure | slow_cold | fast_hot | slow_lowrc | fast_highrc | row or budget |
 |---|---|---|---|---|---|
-| itail_lo_ua | 74.53 | 118 | 100.9 | 91.81 |  |
-| itail_mid_ua | 98.28 | 141.4 | 121.2 | 118.6 |  |
-| itail_hi_ua | 123.6 | 164.7 | 141.8 | 147.1 |  |
-| itail_top_ua | 161.5 | 195.7 | 169.6 | 204.9 |  |
-| itune_lo_ua | 10.16 | 17.73 | 13.44 | 14.33 |  |
-| iref_mid_ua | 8.269 | 12.3 | 10.3 | 10.3 |  |
-| itail_per_iref_lo | 11.91 | 11.5 | 11.79 | 11.52 |  |
-| itail_per_iref_mid | 11.88 | 11.5 | 11.77 | 11.52 |  |
-| itail_per_iref_hi | 11.86 | 11.49 | 11.76 | 11.52 |  |
-| itail_per_iref_top | 11.83 | 11.49 | 11.75 | 11.51 |  |
+| itail_lo_ua | 745.4 | 1181.9 | 1009.8 | 919.8 |  |
+| itail_mid_ua | 982.9 | 1414.9 | 1213 | 1188.3 |  |
+| itail_hi_ua | 1236 | 1648.7 | 1418.7 | 1472.7 |  |
+| itail_top_ua | 1614.7 | 1959.5 | 1696.4 | 2051.6 |  |
+| itune_lo_ua | 101.6 | 177.3 | 134.4 | 143.3 |  |
+| iref_mid_ua | 8.27 | 12.31 | 10.3 | 10.32 |  |
+| itail_per_iref_lo | 119.1 | 115 | 117.9 | 115.2 |  |
+| itail_per_iref_mid | 118.8 | 115 | 117.7 | 115.2 |  |
+| itail_per_iref_hi | 118.6 | 114.9 | 117.6 | 115.2 |  |
+| itail_per_iref_top | 118.3 | 114.9 | 117.5 | 115.1 |  |
 | clamp_ratio | 1.494 | 1.356 | 1.389 | 1.606 | budget: about 1.3 |
-| kvi_per_v | 0.7188 | 0.4752 | 0.4857 | 0.6691 |  |
-| fc_khz | 7.288 | 9.98 | 9.988 | 7.27 |  |
-| fc_preset_mhz | 2.193 | 8.648 | 3.186 | 26.91 |  |
-| settle_ns | 811.3 | 422.5 | 586 | 497.1 |  |
-| ioff_ua | 1.557e-06 | 2.263 | 0.01961 | 1.379e-05 |  |
+| kvi_per_v | 0.7187 | 0.4749 | 0.4854 | 0.6683 |  |
+| fc_khz | 5.645 | 7.713 | 7.706 | 5.628 |  |
+| fc_preset_mhz | 1.7 | 6.679 | 2.457 | 20.84 |  |
+| settle_ns | 970.9 | 493.1 | 701.4 | 591.5 |  |
+| ioff_ua | 1.554e-05 | 1545.4 | 0.4043 | 0.0001391 |  |
+| false_points | 0 | 0 | 0 | 0 |  |
 
-The V2I works at every crossing. itail / iref stays within 11.49 to 11.91, so the pump's replica holds. The clamp ratio is 1.36 to 1.61, against the plan's 1.3, as at tt, slow and fast (1.51, 1.39 and 1.61, failure note 'Tuning current limit'). With no bias, ioff_ua is 2.26 µA at fast_hot, leakage of the off devices at 125 °C, under 2 % of itail.
+With bias, the V2I works at every crossing. itail / iref stays within 114.9 to 119.1, so the pump's replica holds, and no analysis ended off the true operating point (false_points). The clamp ratio is 1.36 to 1.61, against the plan's 1.3, as at tt, slow and fast (1.51, 1.39 and 1.61, failure note 'Tuning current limit'). The bias filter's corner is lower and the settling from bias enable longer than before, because the ten-unit devices load ibf. settle_ns is 971 ns at slow_cold, inside the 1.3 µs preset step.
+
+With no bias, the V2I is not off at fast_hot: ioff_ua is 1545 µA, more than itail at the preset, where the earlier run gave 2.26 µA. The fault of the failure note 'Full current into the ring without bias' is back at that corner (failure note 'v2i: current without bias at fast_hot'). The other crossings give 0.40 µA or less.
+
+Moved from the earlier run: every itail and itune figure and itail / iref by × 10 (the earlier run had 74.5 to 204.9 µA and 11.49 to 11.91), as the scaled tail path intends. fc_khz fell from 7.27 to 9.99 kHz to 5.63 to 7.71 kHz, fc_preset_mhz from 2.19 to 26.9 MHz to 1.70 to 20.8 MHz, settle_ns rose from 423 to 811 ns to 493 to 971 ns, and ioff_ua rose at every crossing (fast_hot 2.263 to 1545 µA, slow_lowrc 0.0196 to 0.404 µA). kvi_per_v moved by 0.12 % at most (0.6691 to 0.6683 at fast_highrc) and iref_mid_ua by about 0.15 %. The clamp ratio did not move.
 
 ## ring
 
@@ -214,51 +228,53 @@ The V2I and ring with the pump's reference diode and the output buffer's input, 
 
 | figure | slow_cold | fast_hot | slow_lowrc | fast_highrc | row or budget |
 |---|---|---|---|---|---|
-| kvco_b0 | 0.5157 | 0.2653 | 0.3122 | 0.4333 |  |
-| kvco_b8 | 0.3859 | 0.2576 | 0.249 | 0.412 |  |
-| kvco_b15 | 0.4446 | 0.2331 | 0.2301 | 0.3743 |  |
-| f_lo_b00_mhz | 183.1 | 411.3 | 314 | 253.8 |  |
-| f_hi_b00_mhz | 260.8 | 495.8 | 388.4 | 344.8 |  |
-| f_lo_b01_mhz | 195.4 | 434.4 | 332.2 | 269.9 |  |
-| f_hi_b01_mhz | 277.5 | 523.1 | 409.8 | 365.8 |  |
-| f_lo_b02_mhz | 210.1 | 459.3 | 353.3 | 287.6 |  |
-| f_hi_b02_mhz | 296.5 | 552.6 | 433.7 | 389 |  |
-| f_lo_b03_mhz | 226.4 | 487.5 | 375.7 | 307.9 |  |
-| f_hi_b03_mhz | 317.1 | 585.9 | 459 | 415.5 |  |
-| f_lo_b04_mhz | 244.5 | 515.6 | 399.7 | 329.1 |  |
-| f_hi_b04_mhz | 339.9 | 619.9 | 486.1 | 443.9 |  |
-| f_lo_b05_mhz | 266.2 | 550.6 | 427.3 | 355.4 |  |
-| f_hi_b05_mhz | 365.2 | 661 | 516 | 477.9 |  |
-| f_lo_b06_mhz | 291.5 | 589 | 458.4 | 385.4 |  |
-| f_hi_b06_mhz | 394 | 706.5 | 549.6 | 516.8 |  |
-| f_lo_b07_mhz | 320.3 | 633.3 | 492.2 | 420.9 |  |
-| f_hi_b07_mhz | 425.1 | 758.1 | 585.3 | 561.8 |  |
-| f_lo_b08_mhz | 348.2 | 672.2 | 526 | 459.3 |  |
-| f_hi_b08_mhz | 460.6 | 805.8 | 625 | 614.5 |  |
-| f_lo_b09_mhz | 383.3 | 728 | 567.5 | 508.9 |  |
-| f_hi_b09_mhz | 500.4 | 870.5 | 669.6 | 677.2 |  |
-| f_lo_b10_mhz | 421.2 | 791.3 | 614.5 | 568.3 |  |
-| f_hi_b10_mhz | 548.1 | 944.9 | 722 | 753.1 |  |
-| f_lo_b11_mhz | 461.8 | 864.2 | 666.1 | 639.4 |  |
-| f_hi_b11_mhz | 601.4 | 1028.8 | 779.5 | 841.7 |  |
-| f_lo_b12_mhz | 507.8 | 947.1 | 726 | 726.3 |  |
-| f_hi_b12_mhz | 670.9 | 1127.7 | 851.2 | 954.6 |  |
-| f_lo_b13_mhz | 562.6 | 1044.6 | 793.9 | 829.9 |  |
-| f_hi_b13_mhz | 750.8 | 1239.5 | 929.9 | 1084.9 |  |
-| f_lo_b14_mhz | 635.2 | 1161.5 | 877.5 | 960.3 |  |
-| f_hi_b14_mhz | 861 | 1375.3 | 1030.4 | 1255.3 |  |
-| f_lo_b15_mhz | 730.2 | 1294.5 | 972.6 | 1115.5 |  |
-| f_hi_b15_mhz | 999.4 | 1525.7 | 1142.8 | 1454.8 |  |
-| fmin_mhz | 183.1 | 411.3 | 314 | 253.8 | band_low: at most 400 |
-| fmax_mhz | 999.4 | 1525.7 | 1142.8 | 1454.8 | band_high: at least 750 |
-| overlap_pct | 17.91 | 6.25 | 5.951 | 12.53 | band_overlap: at least 5 |
-| power_mw | 4.097 | 6.115 | 5.162 | 5.691 |  |
-| fclamp_mhz | 1133.8 | 1659 | 1213.8 | 1727.6 |  |
-| cm_min_mv | 1097.8 | 1140.4 | 1090.1 | 1320.7 |  |
-| cm_max_mv | 1198.9 | 1231 | 1193 | 1424.3 |  |
-| swing_min_mv | 997.4 | 798.5 | 959.9 | 865.6 |  |
+| kvco_b0 | 0.5152 | 0.2648 | 0.3138 | 0.4323 |  |
+| kvco_b8 | 0.3861 | 0.2572 | 0.2497 | 0.4109 |  |
+| kvco_b15 | 0.4444 | 0.2329 | 0.2288 | 0.3744 |  |
+| f_lo_b00_mhz | 182.8 | 411.9 | 313.8 | 254.4 |  |
+| f_hi_b00_mhz | 260.4 | 496.3 | 388 | 345.4 |  |
+| f_lo_b01_mhz | 195 | 434.9 | 331.9 | 270.5 |  |
+| f_hi_b01_mhz | 277 | 523.6 | 409.4 | 366.5 |  |
+| f_lo_b02_mhz | 209.8 | 459.9 | 353 | 288.3 |  |
+| f_hi_b02_mhz | 296 | 553.1 | 433.3 | 389.7 |  |
+| f_lo_b03_mhz | 226 | 488.1 | 375.4 | 308.6 |  |
+| f_hi_b03_mhz | 316.6 | 586.4 | 458.5 | 416.2 |  |
+| f_lo_b04_mhz | 244.1 | 516.2 | 399.3 | 329.9 |  |
+| f_hi_b04_mhz | 339.4 | 620.5 | 485.6 | 444.6 |  |
+| f_lo_b05_mhz | 265.7 | 551.2 | 426.9 | 356.3 |  |
+| f_hi_b05_mhz | 364.6 | 661.6 | 515.5 | 478.7 |  |
+| f_lo_b06_mhz | 291 | 589.7 | 458 | 386.3 |  |
+| f_hi_b06_mhz | 393.4 | 707.1 | 549.1 | 517.6 |  |
+| f_lo_b07_mhz | 319.7 | 634 | 491.7 | 421.8 |  |
+| f_hi_b07_mhz | 424.5 | 758.7 | 584.8 | 562.7 |  |
+| f_lo_b08_mhz | 347.5 | 672.9 | 525.5 | 460.3 |  |
+| f_hi_b08_mhz | 459.9 | 806.4 | 624.3 | 615.5 |  |
+| f_lo_b09_mhz | 382.6 | 728.7 | 566.8 | 509.9 |  |
+| f_hi_b09_mhz | 499.7 | 871.1 | 668.9 | 678.2 |  |
+| f_lo_b10_mhz | 420.3 | 792 | 613.8 | 569.4 |  |
+| f_hi_b10_mhz | 547.2 | 945.4 | 721.2 | 754.1 |  |
+| f_lo_b11_mhz | 460.8 | 864.8 | 665.2 | 640.6 |  |
+| f_hi_b11_mhz | 600.4 | 1029.2 | 778.5 | 842.7 |  |
+| f_lo_b12_mhz | 506.6 | 947.6 | 724.8 | 727.3 |  |
+| f_hi_b12_mhz | 669.7 | 1128 | 849.8 | 955.5 |  |
+| f_lo_b13_mhz | 561 | 1044.9 | 792.3 | 830.7 |  |
+| f_hi_b13_mhz | 749.2 | 1239.5 | 928.2 | 1085.6 |  |
+| f_lo_b14_mhz | 632.9 | 1161.5 | 875.5 | 960.5 |  |
+| f_hi_b14_mhz | 858.3 | 1375 | 1028 | 1255.4 |  |
+| f_lo_b15_mhz | 726.4 | 1294 | 969.8 | 1114.6 |  |
+| f_hi_b15_mhz | 994.9 | 1524.8 | 1139.3 | 1453.8 |  |
+| fmin_mhz | 182.8 | 411.9 | 313.8 | 254.4 | band_low: at most 400 |
+| fmax_mhz | 994.9 | 1524.8 | 1139.3 | 1453.8 | band_high: at least 750 |
+| overlap_pct | 18.16 | 6.266 | 5.999 | 12.63 | band_overlap: at least 5 |
+| power_mw | 6.285 | 9.461 | 8.055 | 8.619 |  |
+| fclamp_mhz | 1128.7 | 1657.6 | 1210.5 | 1726.6 |  |
+| cm_min_mv | 1102.8 | 1141.9 | 1095 | 1322.9 |  |
+| cm_max_mv | 1199.3 | 1230.5 | 1193.3 | 1423.7 |  |
+| swing_min_mv | 996.7 | 798.6 | 958.7 | 866.5 |  |
 
-band_low is missed at fast_hot: band 0 at 0.5 V runs at 411.3 MHz, 2.8 % over 400 MHz, so N = 16 would need vctrl near 0.4 V there, below the pump's compliance. At fast (ff, -40 °C, 1.89 V) it runs at 383.8 MHz. The least overlap is 6.25 % at fast_hot and 5.95 % at slow_lowrc, both between bands 14 and 15. Three changes to the bank were tried on scratch netlists (failure note 'ring: band 0 at fast_hot'). A bank unit 3.13 µm square in place of 3.01 µm meets every band row at fast_hot, slow_lowrc, tt, slow and fast, but it moves every band but 15 and so the loop's runs and the model's parameters, and it was not kept.
+band_low is missed at fast_hot: band 0 at 0.5 V runs at 411.9 MHz, 3.0 % over 400 MHz, so N = 16 would need vctrl near 0.4 V there, below the pump's compliance. At fast (ff, -40 °C, 1.89 V) it runs at 384.4 MHz on the same circuits (`make bench-ring-bands`, failure note 'Jitter: noise in the ring's tail current'). The least overlap is 6.27 % at fast_hot and 6.00 % at slow_lowrc, both between bands 14 and 15. Three changes to the bank were tried on scratch copies of the earlier circuits' netlist (failure note 'ring: band 0 at fast_hot'). A bank unit 3.13 µm square in place of 3.01 µm met every band row at fast_hot, slow_lowrc, tt, slow and fast there, but it moves every band but 15 and so the loop's runs and the model's parameters, and it was not kept.
+
+Moved from the earlier run: power_mw rose by × 1.51 to × 1.56 (4.10 to 6.12 mW before), because the V2I now carries ten times its current. The band frequencies moved by -0.52 to +0.24 % (band 15 at slow_cold the most, 999.4 to 994.9 MHz at 1.2 V), fclamp_mhz by -0.45 % at most, the least overlap by +0.02 to +0.25 points, and cm_min_mv by up to 5 mV.
 
 ## outbuf
 
@@ -273,7 +289,9 @@ The buffer driven by sine phases through the ring's 2 kΩ output resistance, loa
 | power_mw | 0.5755 / 0.6399 | 0.7778 / 0.7345 | 0.6909 / 0.6825 | 0.8555 / 0.8289 |  |
 | fmax_mhz | 859.4 | 2500 | 1718.8 | 2812.5 | budget: above the ring's fclamp_mhz |
 
-mon runs at exactly f/8 at every crossing. At slow_cold the divide-by-8 follows the smallest swing only up to 859 MHz, under the ring's highest frequency there (fclamp_mhz 1133.8 MHz, and 999.4 MHz at vctrl 1.2 V in band 15). The ring's own swing at slow_cold is at least 997 mV (swing_min_mv), 2.5 times the bench's smallest. A copy of the deck with the bisection at 0.4 V amplitude (`signoff sim` at slow_cold on a scratch configuration) gave 1484 MHz, above the clamp, so the budget holds with the swing that the ring gives. The duty cycle at slow_cold with the smallest swing at 1.0 V is 63.5 %.
+mon runs at exactly f/8 at every crossing. At slow_cold the divide-by-8 follows the smallest swing only up to 859 MHz, under the ring's highest frequency there (fclamp_mhz 1128.7 MHz, and 994.9 MHz at vctrl 1.2 V in band 15). The ring's own swing at slow_cold is at least 997 mV (swing_min_mv), 2.5 times the bench's smallest. A copy of the deck with the bisection at 0.4 V amplitude (`signoff sim` at slow_cold on a scratch configuration) gave 1484 MHz, above the clamp, so the budget holds with the swing that the ring gives. The duty cycle at slow_cold with the smallest swing at 1.0 V is 63.5 %.
+
+No figure moved from the earlier run.
 
 ## div23
 
@@ -295,26 +313,45 @@ The MMD of four cells, clocked by the output buffer from sine phases at 750 MHz,
 
 The divider counts right at every crossing, and its first fb edge comes exactly N clock edges after release. tclk_fb_ps is printed once a ratio, in the order 16, 23, 31 and 30.
 
+No figure moved from the earlier run.
+
 ## Model bench
 
-The loop model (`python3 benches/characterise.py model`) is run at slow_cold and fast_hot by `make crossings`, and alone by `signoff sim benches/crossings.toml model --corner slow_cold` (or fast_hot). It has not been run at the crossings yet.
+The loop model (`python3 benches/characterise.py model`) is run at slow_cold and fast_hot by `make crossings`, and alone by `signoff sim benches/crossings.toml model --corner slow_cold` (or fast_hot). It measures every block at the corner from the schematic with wire loads, closes pll_ctrl around the fitted models and builds the linear loop for each (band, N) that the cold starts kept, so its figures are model figures on parameters from that run's own schematic runs. The (band, N) of each worst is from the run's command.log.
 
 | row | figure | limit | slow_cold | fast_hot |
 |---|---|---|---|---|
-| bw_low | model.bw_min_mhz | at least 0.7 MHz | not run yet | not run yet |
-| bw_high | model.bw_max_mhz | at most 1.4 MHz | not run yet | not run yet |
-| peaking | model.peaking_db | at most 2 dB | not run yet | not run yet |
-| ratio_coverage | model.ratios | at least 15 | not run yet | not run yet |
-| cold_start | model.lock_time_us | at most 30 µs | not run yet | not run yet |
-| jitter | model.jitter_ps | at most 15 ps | not run yet | not run yet |
+| bw_low | model.bw_min_mhz (band, N) | at least 0.7 MHz | 0.988 (10, 20) | 0.735 (3, 21) |
+| bw_high | model.bw_max_mhz (band, N) | at most 1.4 MHz | 1.439 (13, 25 and 26) | 0.796 (8, 30) |
+| peaking | model.peaking_db (band, N) | at most 2 dB | 0.758 (10, 20) | 1.349 (3, 21) |
+| ratio_coverage | model.ratios | at least 15 | 15 | 15 |
+| cold_start | model.lock_time_us (runs that set it) | at most 30 µs | 24.02 (release phase ±0.85 at N = 16, 23 and 30) | 25.34 (release phase ±0.85 at N = 23) |
+| jitter | model.jitter_ps | at most 15 ps | 11.53 | 11.52 |
+| jitter_stretch | model.jitter_ps | at most 12 ps (stretch) | 11.53 | 11.52 |
+| | jitter_pump_ps | | 1.966 | 0.982 |
+| | jitter_multiplier_ps | | 3.336 | 3.211 |
+| | jitter_resistors_ps | | 1.147 | 0.846 |
+| | jitter_v2i_ps | | 6.857 | 6.032 |
+| | jitter_ring_ps | | 8.344 | 9.178 |
+| | runs_unlocked | | 0 | 0 |
+| | cpu_s, of which the parameter runs | | 356, 251 | 344, 240 |
+
+bw_high_typical repeats bw_high's limit for the planted multiplier fault and belongs to tt. `make crossings` judges it with the rest, so the slow_cold run shows it missed with bw_high.
+
+bw_high is missed at slow_cold by 0.039 MHz, in band 13 at N = 25 and 26, where the loop locks low in the band (0.71 and 0.80 V) and Kvco/f is 0.485 and 0.455 /V (failure note 'Loop model: bandwidth over 1.4 MHz at slow_cold'). At fast_hot the bandwidth is 0.735 to 0.796 MHz, met with 5 % over the lower limit. jitter_ps is the budget's estimate from simulated sensitivities and device noise, not a measured figure. It meets the stretch row at both crossings.
+
+Every ratio locks and holds at both corners, with no failed check in the sweep of N = 16 to 30. At fast_hot, N = 16 keeps band 0 with its lock point at 0.405 V, below the window, and is released from code 1, 67.9 mV above it. One of the twelve extra starts, N = 16 with node A at vdd, locks in 21.1 µs but ends with cal_error in STATUS (0x4025), which fails one of its ten checks (failure note 'Loop model: N = 16 locks below the preset window at fast_hot'). No row judges the checks.
 
 ## Open at the crossings
 
 | block | corner | row or budget | figure | failure note |
 |---|---|---|---|---|
-| cp | slow_cold | gain_ratio_max | 1.282 (band 0) | cp: loop gain at the crossings |
+| cp | slow_cold | gain_ratio_max | 1.278 (band 0) | cp: loop gain at the crossings |
 | cp | slow_lowrc | gain_ratio_min | 0.562 (band 15) | cp: loop gain at the crossings |
-| cp | fast_highrc | gain_ratio_max | 1.429 (band 8) | cp: loop gain at the crossings |
-| cp | slow_cold, slow_lowrc, fast_highrc | icp_floor | 75.8, 105.2, 99.2 µA | Icp table: gain window and current floor |
-| ring | fast_hot | band_low | 411.3 MHz | ring: band 0 at fast_hot |
+| cp | fast_highrc | gain_ratio_max | 1.430 (band 8) | cp: loop gain at the crossings |
+| cp | slow_cold, slow_lowrc, fast_highrc | icp_floor | 75.9, 105.2, 99.4 µA | Icp table: gain window and current floor |
+| ring | fast_hot | band_low | 411.9 MHz | ring: band 0 at fast_hot |
+| v2i | fast_hot | current with no bias | 1545 µA | v2i: current without bias at fast_hot |
 | pfd | slow_cold, fast_hot | reset overlap, 250 to 400 ps | 459.6, 244.8 ps | pfd: reset overlap at the temperature crossings |
+| model | slow_cold | bw_high | 1.439 MHz (band 13, N = 25 and 26) | Loop model: bandwidth over 1.4 MHz at slow_cold |
+| model | fast_hot | STATUS check of the start N = 16, node A at vdd | cal_error (lock point 0.405 V) | Loop model: N = 16 locks below the preset window at fast_hot |
