@@ -153,7 +153,7 @@ Three crossings miss a gain row (failure note 'cp: loop gain at the crossings'):
 
 fast_hot meets the window with band 15 at × 0.702, 0.3 % inside it. The resistor crossings show that the loop gain follows R. The V2I's transconductance is set by its native tuning device more than by R_v2i, so R/R_v2i does not cancel the resistor corner. icp_floor is missed at slow_cold, slow_lowrc and fast_highrc, as at tt, slow and fast, and met at fast_hot.
 
-Moved from the earlier run: at slow_cold R fell from 4631 to 4622 Ω (rexp_ohm 2041.8 to 2034.5 Ω), ratio_max from 1.282 to 1.278 and ratio_min from 1.030 to 1.025, with kvco_b15 up 0.6 %. At the other crossings every ratio moved by 0.24 % at most (fast_hot ratio_min 0.7026 to 0.7018) and every current by 0.18 % at most.
+Against the earlier run, R at slow_cold fell from 4631 to 4622 Ω (rexp_ohm 2041.8 to 2034.5 Ω), ratio_max from 1.282 to 1.278 and ratio_min from 1.030 to 1.025, with kvco_b15 up 0.6 %. At the other crossings every ratio moved by 0.24 % at most (fast_hot ratio_min 0.7026 to 0.7018) and every current by 0.18 % at most.
 
 ## lpf
 
@@ -220,7 +220,7 @@ With bias, the V2I works at every crossing. itail / iref stays within 114.9 to 1
 
 With no bias, the V2I is not off at fast_hot: ioff_ua is 1545 µA, more than itail at the preset, where the earlier run gave 2.26 µA. The fault of the failure note 'Full current into the ring without bias' is back at that corner (failure note 'v2i: current without bias at fast_hot'). The other crossings give 0.40 µA or less.
 
-Moved from the earlier run: every itail and itune figure and itail / iref by × 10 (the earlier run had 74.5 to 204.9 µA and 11.49 to 11.91), as the scaled tail path intends. fc_khz fell from 7.27 to 9.99 kHz to 5.63 to 7.71 kHz, fc_preset_mhz from 2.19 to 26.9 MHz to 1.70 to 20.8 MHz, settle_ns rose from 423 to 811 ns to 493 to 971 ns, and ioff_ua rose at every crossing (fast_hot 2.263 to 1545 µA, slow_lowrc 0.0196 to 0.404 µA). kvi_per_v moved by 0.12 % at most (0.6691 to 0.6683 at fast_highrc) and iref_mid_ua by about 0.15 %. The clamp ratio did not move.
+Against the earlier run, every itail and itune figure and itail / iref grew × 10 (74.5 to 204.9 µA and 11.49 to 11.91 before), as the scaled tail path intends. fc_khz fell from 7.27 to 9.99 kHz to 5.63 to 7.71 kHz, fc_preset_mhz from 2.19 to 26.9 MHz to 1.70 to 20.8 MHz, settle_ns rose from 423 to 811 ns to 493 to 971 ns, and ioff_ua rose at every crossing (fast_hot 2.263 to 1545 µA, slow_lowrc 0.0196 to 0.404 µA). kvi_per_v moved by 0.12 % at most (0.6691 to 0.6683 at fast_highrc) and iref_mid_ua by about 0.15 %. The clamp ratio did not move.
 
 ## ring
 
@@ -274,7 +274,7 @@ The V2I and ring with the pump's reference diode and the output buffer's input, 
 
 band_low is missed at fast_hot: band 0 at 0.5 V runs at 411.9 MHz, 3.0 % over 400 MHz, so N = 16 would need vctrl near 0.4 V there, below the pump's compliance. At fast (ff, -40 °C, 1.89 V) it runs at 384.4 MHz on the same circuits (`make bench-ring-bands`, failure note 'Jitter: noise in the ring's tail current'). The least overlap is 6.27 % at fast_hot and 6.00 % at slow_lowrc, both between bands 14 and 15. Three changes to the bank were tried on scratch copies of the earlier circuits' netlist (failure note 'ring: band 0 at fast_hot'). A bank unit 3.13 µm square in place of 3.01 µm met every band row at fast_hot, slow_lowrc, tt, slow and fast there, but it moves every band but 15 and so the loop's runs and the model's parameters, and it was not kept.
 
-Moved from the earlier run: power_mw rose by × 1.51 to × 1.56 (4.10 to 6.12 mW before), because the V2I now carries ten times its current. The band frequencies moved by -0.52 to +0.24 % (band 15 at slow_cold the most, 999.4 to 994.9 MHz at 1.2 V), fclamp_mhz by -0.45 % at most, the least overlap by +0.02 to +0.25 points, and cm_min_mv by up to 5 mV.
+Against the earlier run, power_mw rose by × 1.51 to × 1.56 (4.10 to 6.12 mW before), because the V2I now carries ten times its current. The band frequencies moved by -0.52 to +0.24 % (band 15 at slow_cold the most, 999.4 to 994.9 MHz at 1.2 V), fclamp_mhz by -0.45 % at most, the least overlap by +0.02 to +0.25 points, and cm_min_mv by up to 5 mV.
 
 ## outbuf
 
