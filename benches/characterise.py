@@ -376,6 +376,21 @@ def v2i_nodeset(prefix, vctrl):
             f" v({prefix}tune_top)={{vdd - 0.4}}")
 
 
+def bias_nodeset(prefix):
+    """Node sets that keep the bias off the false solution of its xhigh_po degeneration.
+
+    From plain node sets the pump benches found the bias at fast with its degeneration node at 5e8 V and
+    pbias 0.68 V, sourcing several times its current, while the pump's figures looked plausible.
+    """
+    return f".nodeset v({prefix}degen)=0.09 v({prefix}nbias)=0.65 v({prefix}pbias)={{vdd - 0.7}}"
+
+
+def bias_checked(degen, name):
+    """Refuse a bias operating point whose degeneration node has left its true level (about 0.08 to 0.1 V)."""
+    if not 0.02 < degen < 0.3:
+        raise FalsePoint(f"the {name} run found the bias at a false point (degeneration node at {degen:.4g} V)")
+
+
 def v2i_checked(values, vctrl, name):
     """Refuse a V2I operating point whose source has left the window between vss and vctrl."""
     if not 0.02 < values["tune_src"] < vctrl:
@@ -427,7 +442,14 @@ xtail{copy} itail{copy} itail{copy} vss vss sky130_fd_pr__nfet_01v8 W=320 L=1 nf
         if copy < 3:
             copies.append(f"xloadlpf{copy} ib_lpf{copy} ib_lpf{copy} vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58")
     nodesets = "\n".join(v2i_nodeset(f"xv2i{copy}.", level) for copy in (1, 2, 3)) if corner.block("v2i") == "v2i" else ""
-    checks = "\n".join(f"let tune{copy} = v(xv2i{copy}.tune_src)\necho \"tune_src{copy} = $&tune{copy}\"" for copy in (1, 2, 3))
+    checks = ""
+    if corner.block("v2i") == "v2i":
+        checks = "\n".join(f"let tune{copy} = v(xv2i{copy}.tune_src)\necho \"tune_src{copy} = $&tune{copy}\"" for copy in (1, 2, 3))
+    transistor_bias = corner.block("bias") == "bias"
+    if transistor_bias:
+        nodesets += "\n" + "\n".join(bias_nodeset(f"xbias{copy}.") for copy in (1, 2, 3))
+        checks += "\n" + "\n".join(f"let degen{copy} = v(xbias{copy}.degen)\necho \"degen{copy} = $&degen{copy}\""
+                                     for copy in (1, 2, 3))
     body = f"""
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
@@ -460,7 +482,7 @@ let up = i(vmeterup)
 let dn = i(vmeterdn)
 echo "pump_up = $&up"
 echo "pump_dn = $&dn"
-{checks if corner.block("v2i") == "v2i" else ""}
+{checks}
 ac dec 8 10k 50meg
 let vcp_re = real(v(vcp))
 let vcp_im = imag(v(vcp))
@@ -475,6 +497,9 @@ quit
     if corner.block("v2i") == "v2i":
         for copy, value in printed(corner, "pump", [f"tune_src{copy}" for copy in (1, 2, 3)]).items():
             v2i_checked({"tune_src": value}, level, f"pump ({copy})")
+    if transistor_bias:
+        for copy, value in printed(corner, "pump", [f"degen{copy}" for copy in (1, 2, 3)]).items():
+            bias_checked(value, f"pump ({copy})")
     for name, current in currents.items():
         if not current > 0:
             raise RunError(f"the pump's {name} current flows the wrong way ({current:.3e} A)")
