@@ -25,8 +25,9 @@ First review of the plan
      - The V2I adds a fixed current from the bias to a degenerated tuning current (``v2i``). The ring's frequency
        goes as roughly the 0.5 to 0.7 power of itail, so the tuning share had to be about half of itail, not 15 %,
        and Kvco/f came out at 0.35 to 0.40 /V. The pump code follows the measured gain.
-     - ``make bench-ring-bands`` prints kvco_b0, kvco_b8 and kvco_b15 at each corner (exists). The model's
-       bandwidth rows are *not built*.
+     - ``make bench-ring-bands`` prints kvco_b0, kvco_b8 and kvco_b15 at each corner (exists). The model bench's
+       rows bw_low, bw_high and peaking over every band and ratio that the logic keeps (exist, met: 0.843 to
+       1.211 MHz and at most 1.01 dB at tt, slow and fast in CI).
    * - 2
      - Judging bands only at the preset leaves the end bands unreachable at some corners and ratios.
      - serious
@@ -34,7 +35,8 @@ First review of the plan
        has a 4-bit code in ``lpf`` so that the window's ends can be preset, and ``pll_ctrl`` counts an end band
        again at plev 1 or plev 15 before it raises cal_error.
      - Band rows at every corner through the ``bands`` bench (exists). Logic bench cases below_band_0_fast and
-       above_band_15_slow (exist). Model ratio coverage *not built*.
+       above_band_15_slow (exist). The model bench's ratio_coverage locks and holds every N from 16 to 30 at tt,
+       slow and fast (exists, met: 15).
    * - 3
      - A binary search can end a whole band step from the target with too little tuning left, and the part then
        neither locks nor reports.
@@ -43,7 +45,7 @@ First review of the plan
        the preset code nearest the lock point in that band. cal_error is raised if no lock is declared within 32
        windows of release.
      - Logic bench cases boundary_tt, boundary_slow and boundary_fast, and the nine cold starts (exist). The
-       N = 16 to 30 sweep at every corner is the model's ratio coverage, *not built*.
+       N = 16 to 30 sweep at every corner is the model bench's ratio_coverage (exists, met: 15 at each).
    * - 4
      - A lock run started from a vctrl taken from block fits carries a slow tail that swamps the figures.
      - serious
@@ -62,7 +64,9 @@ First review of the plan
        ×4.17 during acquisition. The divider's reset is released in step with its clock.
      - ``make bench-lpf-pulse`` prints node B's excursion and recovery for ±230 µA pulses of 10 ns and 1 µs
        (exists). ``model/lpf.sv`` carries the class-A limit and its recovery, and every case of the logic bench
-       runs with it. Cold starts at the worst divider phase of each sign are *not built*.
+       runs with it. The model bench starts N = 16, 23 and 30 with the divider's first edge 0.85 of a reference
+       period late and early, the largest offsets of each sign short of a slip (exists, worst lock 25.34 µs at
+       slow; the phase sweep is in ``doc/model-bench.md``).
    * - 6
      - A preset from a bias replica cannot charge the 420 pF node in time for the first count.
      - serious
@@ -72,13 +76,14 @@ First review of the plan
        output resistance per code.
      - ``make bench-lpf-powerup`` prints the time for vctrl to come within 5 mV and node A within 10 mV: 606, 724
        and 846 ns at tt, slow and slow_cold (exists). The output resistance per code is in the parameter files
-       (``make params``). Model cold starts from node A at 0 V and at vdd are *not
-       built*.
+       (``make params``). The model bench starts N = 16, 23 and 30 with node A at 0 V against the other nodes at
+       vdd, and at vdd against 0 V (exists, every start locks at tt, slow and fast).
    * - 7
      - The static phase error over mismatch is set by the multiplier's ΔVT, about 100 ps per mV.
      - serious
      - Multiplier devices of 80 µm², σ(ΔVT) referred to M1 of 0.42 mV over 200 samples.
-     - ``lpf`` mismatch bench (exists). The pump bench of 20 samples is *not built*.
+     - ``lpf`` mismatch bench (exists). The pump bench's 20 samples at tt at the table's lowest code, lock at
+       0.5 V, row phase_error_mismatch (exists, met; the spread is in the results table of the README).
    * - 8
      - A count-only lock detector calls a slipping loop locked.
      - serious
@@ -120,8 +125,10 @@ that shows it. They are lettered, because the review of the build below continue
      - serious
      - ``v2i`` low-passes the I_fix bias line at 8.4 kHz (4 MΩ of xhigh_po and a MOS capacitor) and bypasses the
        filter while preset is high, so that it settles within the preset step.
-     - The jitter budget, which must refer the bias and V2I ``.noise`` to itail, is *not built*; its row is
-       pending with that rule.
+     - The jitter budget (``benches/noise.py``, run by the model bench) refers the bias and V2I ``.noise`` to
+       itail. It first gave 27.4, 37.6 and 26.6 ps at tt, slow and fast (``make noise``), almost all of it the
+       tail path's own devices. With the tail path at ten times the current it gives 10.79, 14.47 and 10.05 ps
+       in CI (row jitter met; the 12 ps stretch row missed at slow, ``doc/failures/ring-tail-noise.md``).
    * - B
      - A band chosen at one temperature has too little tuning range left to hold lock at the other, and every
        bench calibrates and runs at one temperature.
@@ -130,7 +137,7 @@ that shows it. They are lettered, because the review of the build below continue
        and 15 from slow_cold to slow, and by +1.4, -2.1 and -6.4 % from fast to fast_hot, against about 3 % of
        room (``make bench-ring-held`` at those four corners, ring with its plate resistors).
      - ``make bench-ring-held`` at slow, slow_cold, fast and fast_hot (exists). The lock check with codes held
-       from the other extreme needs the model and the logic, *not built*.
+       from the other extreme is the logic bench's held-band cases (exist, lock held).
    * - C
      - The late flag samples up and dn only after the reference edge, so a leading feedback is never reported
        and lock can be declared while the loop slips.
@@ -177,7 +184,10 @@ checked against the CI run or the netlist, or with a short block run. The number
        × 1.270) and band 15 at fast_hot (× 0.703) sit on or past the window's edge, in bands that no ratio uses
        there. Temperature still moves the gain, because the native tuning device's 1/gm is about 1.4 R_v2i.
      - ``make bench-cp-gain`` at tt, slow, fast, slow_cold and fast_hot (exists, all 16 bands; figures in
-       ``doc/loop-gain.md``). Rows gain_ratio_min and gain_ratio_max judge bands 0, 8 and 15 at tt, slow and fast (exist, met). The model's bandwidth rows are *not built*.
+       ``doc/loop-gain.md``). Rows gain_ratio_min and gain_ratio_max judge bands 0, 8 and 15 at tt, slow and fast
+       (exist, met). The model bench's bandwidth rows (exist, met at tt, slow and fast) and ``make crossings``,
+       which gives 0.988 to 1.439 MHz at slow_cold (bw_high missed in band 13, pending) and 0.735 to 0.796 MHz at
+       fast_hot.
    * - 12
      - The preset level was a code current through a high_po resistor: code 8 gave 1.097 V at slow, so the band
        search counted near the pump's compliance and the window's 0.5 V end could not be preset.
@@ -261,7 +271,8 @@ checked against the CI run or the netlist, or with a short block run. The number
        fast, slow_cold and fast_hot, and meeting it would put the gain at × 1.4 to × 2.0 at slow_cold. The
        bandwidth was kept (``doc/failures/cp-loop-gain-table.md``), and the floor stands in ``signoff/pending``.
      - ``make bench-cp-pulse`` (exists). Row icp_floor at tt, slow and fast (exists, missed: 95.4, 84.2 and
-       117.7 µA). The pump bench of 20 samples at the lowest Icp is *not built*.
+       117.7 µA). The pump bench runs at the lowest code that the table emits at each corner, locked at 0.5 V,
+       and its 20 mismatch samples at tt meet phase_error_mismatch (exists).
    * - 21
      - Automatic relock could loop for ever, a ratio write while locked read as a loss, and a 2-bit relock count
        wrapped.
