@@ -2,7 +2,7 @@
 
 empress-tick is an integer-N clock generator IP on SKY130 (sky130A) at 1.8 V ±5 % and -40 to 125 °C. It multiplies a 25 MHz reference by N = 16 to 30 to give 400 to 750 MHz. The main capacitor of its loop filter is a capacitance multiplier, so the filter is small, and a divide-by-8 tap feeds a frequency monitor so that the chip can report its own output frequency.
 
-The analog loop is built as first-cut transistors: every leaf block is an xschem schematic with the reasons for its sizes beside its devices, and the level above (the MMD and the core) is hand-written SPICE. The logic (pll_ctrl) is synthesisable SystemVerilog, and it is closed around real-number SystemVerilog models of every block, fitted at each corner, in a self-checking bench. The loop model's bandwidth sweeps, the jitter budget, the layout and the datasheet are not built yet.
+The analog loop is built as first-cut transistors: every leaf block is an xschem schematic with the reasons for its sizes beside its devices, and the level above (the MMD and the core) is hand-written SPICE. The logic (pll_ctrl) is synthesisable SystemVerilog, and it is closed around real-number SystemVerilog models of every block, fitted at each corner, in a self-checking bench. The ring's layout, the logic's pass through the stock OpenROAD flow and the datasheet are not built yet.
 
 ```
            ┌──────────────────────── pll_ctrl (ref_clk domain): sequencer, band and preset code search, pump table, ───────────┐
@@ -22,35 +22,43 @@ The pump's reference (iref) is a replica of the V2I's tail current, so the loop 
 
 ## Results
 
-Every row of the specification that is not met, and every part not yet built, stands with its reason in `signoff/pending`, which CI prints. The figures below come from the schematic (transistors with estimated wire loads, no layout) unless marked model. Each names its run and the row that judges it.
+Every row of the specification that is not met, and every part not yet built, stands with its reason in `signoff/pending`, which CI prints. The figures below come from the schematic (transistors with estimated wire loads, no layout) unless marked model. Each names the row that judges it. Unless a line names another run, every figure is from one `.ci/run` on a clean clone of commit {COMMIT}, read from signoff's `build/signoff/empress/spec/values.csv` and the benches' logs.
 
-| figure | value at tt / slow / fast | limit | run and row | kind |
+| figure | value at tt / slow / fast | limit | bench and row | kind |
 |---|---|---|---|---|
-| lowest frequency, band 0 (fmin) | 265.4 / 201.1 / 383.8 MHz | under 400 MHz | `make bench-ring-bands`; band_low | schematic |
-| highest frequency, band 15 (fmax) | 1270.1 / 990.2 / 1688.0 MHz | over 750 MHz | same; band_high | schematic |
-| least band overlap | 12.81 / 7.59 / 14.26 % | at least 5 % | same; band_overlap | schematic |
-| settling from the logic's start code (settle_us) | 7.44 / 8.88 / 7.08 µs, from codes 10 / 5 / 7 (-9.7 / +4.6 / +16.3 mV from the lock point) | settled by 12 µs | the lock runs, settling run | schematic and fitted oscillator |
-| lock wander, last 10 cycles (lock_wander_ps) | 1.45 / 0.95 / 2.10 ps | at most 30 ps | same; lock_typical, lock_corners | schematic and fitted oscillator |
-| static phase error (phase_error_ps) | 1.18 / 17.24 / 2.45 ps | within ±150 ps | same; phase_error | schematic and fitted oscillator |
-| oscillator cycles per feedback cycle (count_min, count_max) | 30, 30 at every corner | N = 30 | the lock runs, 32 transistor cycles; loop_count_min, loop_count_max | schematic |
+| lowest frequency, band 0 (fmin) | 265.6 / 201.1 / 384.4 MHz | under 400 MHz | bands; band_low | schematic |
+| highest frequency, band 15 (fmax) | 1268.0 / 987.2 / 1686.0 MHz | over 750 MHz | bands; band_high | schematic |
+| least band overlap | 12.94 / 7.60 / 14.38 % | at least 5 % | bands; band_overlap | schematic |
+| loop bandwidth over every band and ratio that the logic keeps (bw_min_mhz to bw_max_mhz) | 1.025 to 1.135 / 0.843 to 0.979 / 1.094 to 1.211 MHz | 0.7 to 1.4 MHz | model; bw_low, bw_high, bw_high_typical | model on parameters measured at the corner |
+| closed-loop peaking (peaking_db) | 0.88 / 0.85 / 1.01 dB | under 2 dB | model; peaking | model |
+| ratios 16 to 30 that lock and hold (ratios) | 15 / 15 / 15 | 15 | model; ratio_coverage | model and RTL |
+| cold start to the lock flag, worst of 27 starts (lock_time_us) | 24.02 / 25.34 / 24.02 µs | under 30 µs | model; cold_start | model and RTL |
+| integrated jitter at 750 MHz, 10 kHz to 12.5 MHz (jitter_ps) | 10.79 / 14.47 / 10.05 ps | under 15 ps; stretch 12 ps (missed at slow) | model; jitter, jitter_stretch | model, estimate from `.noise` and the ring's impulse sensitivity |
+| reference spur at the table's lowest code, lock at 0.5 V (spur_dbc) | {SPUR} dBc | under -35 dBc; stretch -40 dBc | pump; ref_spur, ref_spur_stretch | schematic, oscillator fitted to ring runs |
+| static phase error over 20 mismatch samples at tt, lowest code (phase_error_ps) | {SAMPLES} | within ±250 ps, every sample | pump; phase_error_mismatch | schematic, oscillator fitted to ring runs |
+| static phase error at the lowest code, no mismatch | {PUMP_NOMINAL} ps | no row | pump | schematic, oscillator fitted to ring runs |
+| settling from the logic's start code (settle_us) | 7.28 / 8.80 / 7.08 µs, from codes 10 / 5 / 7 (-8.3 / +4.2 / +20.0 mV from the lock point) | settled by 12 µs | loop, settling run | schematic and fitted oscillator |
+| lock wander, last 10 cycles (lock_wander_ps) | 1.47 / 1.06 / 2.05 ps | at most 30 ps | loop; lock_typical, lock_corners | schematic and fitted oscillator |
+| static phase error in lock (phase_error_ps) | 1.22 / 17.30 / 2.47 ps | within ±150 ps | loop; phase_error | schematic and fitted oscillator |
+| model against the settling run, from the same start (step_error_pct) | {STEP} % | at most 20 % | loop; model_agreement | model and schematic |
+| oscillator cycles per feedback cycle (count_min, count_max) | 30, 30 at every corner | N = 30 | loop, 32 transistor cycles; loop_count_min, loop_count_max | schematic |
 | correction of a 20 ps test step (correction_sign) | +1 at every corner | +1 | same; loop_correction | schematic |
-| largest distance of the cycles from the linear model (cycles_walk_ps) | 12.5 / 15.8 / 5.0 ps | at most 30 ps | same; loop_walk | schematic and model |
+| largest distance of the cycles from the linear model (cycles_walk_ps) | {WALK} ps | at most 30 ps | same; loop_walk | schematic and model |
 | 32-cycle monitor count less 4N (monitor_error) | 0 (count 120) at every corner | -1 to 1 | same, pll_monitor in Icarus through d_cosim; monitor_count | schematic and RTL |
-| supply power at 750 MHz (power_mw) | 8.35 mW at tt | under 28 mW | same; power | schematic |
-| preset level error at code 8 (code8_error_mv) | -1.61 / -1.45 / -2.85 mV | within ±30 mV | `signoff sim signoff/empress.toml preset`; preset_code8 | schematic |
-| preset level at code 0 and code 15 (plev0_mv, plev15_mv) | 449.2 / 426.9 / 471.0 mV; 1284.9 / 1220.7 / 1347.6 mV | at most 500 mV; at least 1200 mV | same; preset_low, preset_high | schematic |
-| loop gain at the preset over nominal, bands 0, 8, 15 (ratio_min, ratio_max) | 0.959 to 1.022 / 0.761 to 0.898 / 1.058 to 1.124 | 0.70 to 1.27 | `signoff sim signoff/empress.toml gain`; gain_ratio_min, gain_ratio_max | schematic |
-| lowest Icp at vctrl 0.5 V (icp_low_min_ua) | 95.4 / 84.2 / 117.7 µA | at least 120 µA (not met, pending) | same; icp_floor | schematic |
-| detector reset overlap (reset_ps) | 307 / 334 / 282 ps | 250 to 400 ps | `make bench-pfd-timing` | schematic |
-| late flag for a 3 ns lag, a 3 ns lead, a 5 ns lead; for a 1 ns lag or lead | 1, 1, 1; 0 at every corner | 1; 0 | same; late_lead, late_constant_lead, late_lag, late_quiet_lag, late_quiet_lead | schematic |
-| up and dn with en low (en_low_up_max_mv, en_low_dn_max_mv) | under 0.06 mV at every corner | under 50 mV | same; pump_off_up, pump_off_dn | schematic |
-| logic bench (failures, cases, reset_unknowns) | 0, 24, 0 | 0, at least 5, 0 | `signoff sim signoff/empress.toml logic`; logic_failures, logic_cases, reset_unknowns | model and RTL |
-| cold start to the lock flag, N = 16, 23, 30 | 19.42 to 22.70 µs over the three corner files | under 30 µs (the row cold_start belongs to the model bench, not built) | same | model and RTL |
-| band held over a 200 µs ramp, slow_cold to slow and fast to fast_hot, N = 30 | lock held, 0 relocks, largest offset 0.246 and 0.161 ns | locked never high for over 40 cycles with the feedback beyond 2 ns | same | model and RTL |
-| latches in pll_ctrl | 0 | 0 | same (Yosys with read_slang), and `make synth` | synthesis |
-| loop bandwidth and peaking at the plan's values | 1.015 MHz, 0.84 dB | 0.7 to 1.4 MHz, under 2 dB | `python3 model/loop.py` | model (linear, not fitted; bw_low, bw_high and peaking are pending) |
+| supply power at 750 MHz (power_mw) | 11.29 mW at tt | under 28 mW | same; power | schematic |
+| preset level error at code 8 (code8_error_mv) | -1.45 to -2.85 mV over the three corners | within ±30 mV | preset; preset_code8 | schematic |
+| preset level at code 0 and code 15 (plev0_mv, plev15_mv) | at most 471.0 mV; at least 1220.7 mV | at most 500 mV; at least 1200 mV | preset; preset_low, preset_high | schematic |
+| loop gain at the preset over nominal, bands 0, 8, 15 (ratio_min to ratio_max) | {GAIN} | 0.70 to 1.27 | gain; gain_ratio_min, gain_ratio_max | schematic |
+| lowest Icp at vctrl 0.5 V (icp_low_min_ua) | 95.5 / 84.3 / 117.8 µA | at least 120 µA (not met, pending) | gain; icp_floor | schematic |
+| detector reset overlap (reset_ps) | 307.1 / 333.6 / 281.7 ps | plan: 250 to 400 ps | pfd | schematic |
+| late flag for a 3 ns lag, a 3 ns lead, a 5 ns lead; for a 1 ns lag or lead | 1, 1, 1; 0 at every corner | 1; 0 | pfd; late_lead, late_constant_lead, late_lag, late_quiet_lag, late_quiet_lead | schematic |
+| up and dn with en low (en_low_up_max_mv, en_low_dn_max_mv) | under 0.06 mV at every corner | under 50 mV | pfd; pump_off_up, pump_off_dn | schematic |
+| logic bench (failures, cases, reset_unknowns) | 0, 24, 0 | 0, at least 5, 0 | logic; logic_failures, logic_cases, reset_unknowns | model and RTL |
+| latches in pll_ctrl | 0 | 0 | logic (Yosys with read_slang), and `make synth` | synthesis |
+| planted faults | lock_without_late fails logic_failures; multiplier_mirror_7 fails bw_high_typical | caught | faults | RTL; schematic into the model |
+| the crossings (slow_cold, fast_hot, slow_lowrc, fast_highrc) | 28 of 34 runs pass; the misses stand in `signoff/pending` under crossing-* | each bench's rows | `make crossings` on the circuits of commit 07f169f (`doc/crossings.md`) | schematic and model |
 
-The lock runs are `make lock` at tt and `signoff sim signoff/empress.toml loop --corner X` at slow and fast, on the circuits as committed here. The gain rows and the first preset run were made before the preset's release gate was resized. The preset bench was run again after it at all five corners and gave the same levels (doc/preset-levels.md). The gain bench was not run again, because the gate is off outside the preset. CI runs both benches.
+The jitter figure is an estimate from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent in transient, so no transient run gives random jitter. `doc/jitter-budget.md` gives the method and each source's share, and the phase noise by source at 750 MHz is in `doc/phase_noise_tt.png` (`make noise`, tt). The cold start of the real-number run at N = 30 is in `doc/cold_start_tt.png` (the model bench at tt).
 
 ## The lock run
 
@@ -60,12 +68,21 @@ The loop bench (`benches/characterise.py loop`, the bench `loop` of `signoff/emp
 2. Two fit runs of the whole core, open loop with the preset low and the I_fix filter in place, 15 mV either side of the lock point's estimate and with the transistor run's time step and loads, give the line of ln f against vctrl. On that line and each code's measured level the bench repeats the logic's preset code search and keeps its code (start_code, start_error_mv).
 3. The settling run has bias, detector, pump, filter and V2I on transistors, and the ring, output buffer and divider as a model fitted to the two fit runs. It starts from the kept code's own level with the feedback 1 ns late. It ends once the mean offset of every ten reference cycles has stayed within 2 ps of the ten before for 2 µs, and fails at 12 µs. It gives lock_wander_ps and phase_error_ps.
 4. 32 reference cycles then run on transistors alone, from the settled state with a 20 ps test step. They give the count of oscillator cycles in each feedback cycle, the sign of the correction (each cycle's vctrl kick against its phase offset), the largest distance of the offsets from the linear model's response to the same step, and the power. pll_monitor runs unchanged in Icarus through ngspice's d_cosim on the buffered reference and mon, with a window of 32 cycles, and its count less 4N is monitor_error.
+5. The linear loop, with the pump current and filter measured at the lock point and the fitted oscillator's gain, starts from the settling run's first offset with every filter node at the start code's level, and its response is compared with the settling run's offsets edge by edge. The largest difference over the step's size is step_error_pct.
 
 The reference reaches the core through 50 Ω and a kit buffer, every block is loaded by its next stage, and clk_out drives 100 fF.
 
-The figures that show a claim are judged by rows, and `make lock` fails on a missed one: lock_wander_ps by lock_typical (tt) and lock_corners, phase_error_ps by phase_error, monitor_error by monitor_count, power_mw by power, count_min and count_max by loop_count_min and loop_count_max (N), correction_sign by loop_correction (+1), and cycles_walk_ps by loop_walk (at most 30 ps). model_agreement needs the loop model and is pending. The start figures, the fit and the CPU of each part are printed for the record.
+The figures that show a claim are judged by rows, and `make lock` fails on a missed one: lock_wander_ps by lock_typical (tt) and lock_corners, phase_error_ps by phase_error, monitor_error by monitor_count, power_mw by power, count_min and count_max by loop_count_min and loop_count_max (N), correction_sign by loop_correction (+1), cycles_walk_ps by loop_walk (at most 30 ps), and step_error_pct by model_agreement (at most 20 %). The start figures, the fit and the CPU of each part are printed for the record.
 
-The bench took 1339, 1274 and 1504 CPU-seconds at tt, slow and fast, with the three corners run at once (the lock runs), against 30 CPU-minutes a corner. In `.ci/run`, with every bench of the configuration running at once, it took 1629, 1548 and 1806 s, so fast is 6 s over there, and that item stands in `signoff/pending`. `make lock-shift` starts the settling run from the codes either side of the kept one. At tt neither settles within 12 µs (code 11, 40.2 mV above the lock point, and code 9, 59.6 mV below), while the logic's search can release up to about 38 mV away, so that item stands in `signoff/pending`.
+In `.ci/run` on a clean clone of commit {COMMIT}, with the other benches of the configuration running beside it, the bench took {LOOPCPU} CPU-seconds at tt, slow and fast, against 30 CPU-minutes a corner. `make lock-shift` starts the settling run from the codes either side of the kept one. At tt neither settles within 12 µs (code 11, 40.2 mV above the lock point, and code 9, 59.6 mV below, on the first cut's tail path), while the logic's search can release up to about 38 mV away, so that item stands in `signoff/pending`.
+
+## The model and pump benches
+
+The model bench (`benches/characterise.py model`, the bench `model`) measures every block at its corner with the parameter script's runs, writes that corner's parameter file, and closes pll_ctrl around the real-number models in Icarus from 27 cold starts: every N from 16 to 30 from power-up, and at N = 16, 23 and 30 with node A against the other filter nodes at 0 V and at vdd and with the divider's first edge 0.85 of a reference period late and early. The linear loop (`model/loop.py`, with the multiplier's fitted impedance and its pole) is then solved for every (band, N) that the logic kept, with Icp from the RTL's table as the pump model computes it, and the jitter budget (`benches/noise.py`, `doc/jitter-budget.md`) runs at N = 30. `doc/model-bench.md` gives the starts and the method.
+
+The pump bench (`benches/pump.py`, the bench `pump`) closes the detector, pump and filter on transistors, with the bias and V2I that give the pump its reference, through an oscillator model whose gain is fitted to two ring runs at that corner. It runs at the lowest code that the table emits there (the band that the logic keeps at N = 16), with the lock at 0.5 V, where that code's current is lowest. Each run starts from its own filter's equilibrium and ends when the ten-cycle mean offset has stayed within 2 ps of the ten before for 1.1 times the loop's slowest time constant. signoff runs it once at each corner and 20 times at tt with fixed mismatch seeds. `doc/pump-bench.md` gives the method.
+
+The planted circuit fault `tests/faults/multiplier_mirror_7.patch` draws the multiplier's x15 mirror with 7 units. The model bench measures the smaller multiplier and its bandwidth leaves the row (1.734 MHz at tt on the patched copy, `doc/model-bench.md`).
 
 ## The logic and the models
 
@@ -111,6 +128,9 @@ Other targets:
 | `make synth` | Yosys (read_slang) synthesis of pll_ctrl, failing on a latch |
 | `make rtl-check` | the directed Icarus benches of pll_monitor and pll_ctrl |
 | `make plain-temp` | the loop gain, preset levels and held band on the kit's plain ngspice models at -40 and 125 °C (`doc/plain-models.md`) |
+| `make noise CORNER=X` | the jitter budget alone on the committed parameter file of a corner (`doc/jitter-budget.md`), model, estimate |
+| `make crossings`, `make crossings-blocks` | each leaf block's shortest judging bench at slow_cold, fast_hot, slow_lowrc and fast_highrc, then the model bench at slow_cold and fast_hot (`doc/crossings.md`), outside CI |
+| `make model-crossings` | the model's cold starts and bandwidth on the committed slow_cold and fast_hot parameter files, with no block runs |
 | `make tuning`, `make plots` | the tuning curves, and the PNGs in doc/, which `doc/plots.py` generates from the runs that their titles name |
 
 ## Sign-off
@@ -126,8 +146,8 @@ It also needs ngspice, xschem, Icarus Verilog (iverilog, vvp), Yosys with read_s
 | xschem/ | leaf blocks: bias, pfd, cp, lpf, v2i, ring, outbuf, div23 |
 | spice/ | mmd (four div23 cells) and pll_core |
 | rtl/ | pll_ctrl, pll_monitor and their package, the Yosys script, the directed benches |
-| model/ | real-number block models, the logic bench, and the linear loop model (loop.py) |
-| benches/ | block benches (plain ngspice decks) and their configurations, the loop bench and its measurements, the parameter and logic scripts, behavioural block models in benches/models/ |
+| model/ | real-number block models, the logic bench, the linear loop model (loop.py) and the jitter budget's numpy part (jitter.py) |
+| benches/ | block benches (plain ngspice decks) and their configurations, the characterisation script (model and loop benches) and its measurements, the pump bench, the jitter budget's runs (noise.py), the parameter and logic scripts, the crossing configuration, behavioural block models in benches/models/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, notes, design failures, plots |
 | tests/ | unit tests of the scripts, test inputs in tests/cases/, planted faults in tests/faults/ |

@@ -56,6 +56,8 @@ The row jitter (15 ps) is met at all three corners, at slow by 0.05 ps. The stre
 
 ![phase noise by source at tt](phase_noise_tt.png)
 
+The model bench calls the same budget at every corner with that corner's freshly measured parameters and its own linear loop, which adds the multiplier's fitted impedance. In `.ci/run` on a clean clone of commit 07f169f it gave 10.79, 14.47 and 10.05 ps at tt, slow and fast (model, estimate), within 0.5 ps of the figures above.
+
 ## What the estimate leaves out
 
 - the reference buffer, the detector's own delay noise, the divider and the output buffer;

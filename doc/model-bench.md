@@ -47,7 +47,7 @@ Icp follows itail and Kvco/f follows 1/itail, so within one segment of a band's 
 
 ## Results
 
-From `signoff sim signoff/empress.toml model --corner X`, on the circuits as committed here. The figures are model figures on parameters from schematic runs.
+From `signoff sim signoff/empress.toml model --corner X`, on the circuits before the tail path was scaled to ten times its current. The figures are model figures on parameters from schematic runs.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -61,6 +61,21 @@ From `signoff sim signoff/empress.toml model --corner X`, on the circuits as com
 Every run locked and held, with no failed check, at all three corners. The CPU was measured with other simulations sharing the machine. At fast the parameter runs alone take 649 s, so the bench is about 90 s over its share there, and the cold starts and the linear loop take 87 to 103 s at every corner.
 
 `doc/cold_start_tt.png` shows the power-up start at N = 30, tt, from the run's `lock.csv`.
+
+With the tail path at ten times its current (`doc/failures/ring-tail-noise.md`), `.ci/run` on a clean clone of commit 07f169f gave, on the same rows:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| bw_min_mhz (band, N) | 1.025 (4, 16) | 0.843 (13, 28) | 1.094 (4, 23) |
+| bw_max_mhz (band, N) | 1.135 (10, 26) | 0.979 (10, 20) | 1.211 (5, 24) |
+| peaking_db (band, N) | 0.879 (4, 16) | 0.853 (13, 28) | 1.009 (4, 23) |
+| ratios | 15 | 15 | 15 |
+| lock_time_us | 24.02 | 25.34 | 24.02 |
+| jitter_ps (model, estimate) | 10.79 | 14.47 | 10.05 |
+| jitter by source: pump, multiplier, resistors, bias and V2I, ring | 1.29, 2.92, 0.89, 5.70, 8.55 | 1.34, 4.15, 1.28, 8.82, 10.54 | 1.35, 2.90, 0.83, 5.17, 7.96 |
+| cpu_s, of which the parameter runs | 595, 414 | 482, 319 | 735, 560 |
+
+The jitter row is met at every corner and its 12 ps stretch row is missed at slow.
 
 ## Crossings
 
