@@ -38,3 +38,5 @@ Every corner is within the 30 CPU-minutes (1800 s), fast by 71 s. The cycles run
 Run again on the same bench after the preset's release gate was resized (`make lock CORNER=tt`, and the bench through `signoff sim` at slow and fast, the three at once, with the logic's sweep in Icarus beside them), it took 1339, 1274 and 1504 CPU-seconds at tt, slow and fast, of which the transistor cycles took 782, 725 and 875 s.
 
 In `.ci/run` on a clean clone, where signoff runs every bench of the configuration at once on eight cores (129 CPU-minutes for the whole of CI, 36 minutes of wall time), the bench took 1629, 1548 and 1806 CPU-seconds at tt, slow and fast. The transistor cycles took 919, 840 and 1011 s, and the fit runs 220, 216 and 253 s against 137 to 158 s with the three corners alone. fast is 6 s over its 30 CPU-minutes there, so the item stays open. The transistor cycles are the part to shorten. Their first 80 ns hold the divider's release and its first feedback edge, so they cannot simply be cut, and nothing was changed for this.
+
+In the first `.ci/run` on a clean clone after the model and pump benches joined the configuration (commit 07f169f, 36 minutes of wall time and 173 CPU-minutes for the whole of CI), signoff started the loop bench after the shorter benches, so that it ran beside fewer of them. It took 1044, 991 and 1139 CPU-seconds at tt, slow and fast, of which the transistor cycles took 545, 500 and 600 s. Every corner is within its 30 CPU-minutes there. Nothing in the bench was changed for this; the figure follows the load that it shares the machine with.
