@@ -12,6 +12,7 @@ C {devices/ipin.sym} -300 -580 0 0 {name=p5 lab=preset}
 C {devices/opin.sym} -300 -550 0 0 {name=p6 lab=itail}
 C {devices/opin.sym} -300 -520 0 0 {name=p7 lab=iref}
 T {BIAS INPUT AND FILTER} 0 -760 0 0 0.4 0.4 {}
+T {The tail path (MT, PS, PO, PCG, MFX, MFR, MNB, PB, MCP and RV0 to RV9) is ten units of its first cut, so that its current noise, the largest jitter term, is a tenth in power against itail. PR stays one unit so that iref does not move.} 0 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -640 0 0 {name=MB
 L=2
 W=4
