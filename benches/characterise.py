@@ -447,9 +447,25 @@ xtail{copy} itail{copy} itail{copy} vss vss sky130_fd_pr__nfet_01v8 W=320 L=1 nf
         checks = "\n".join(f"let tune{copy} = v(xv2i{copy}.tune_src)\necho \"tune_src{copy} = $&tune{copy}\"" for copy in (1, 2, 3))
     transistor_bias = corner.block("bias") == "bias"
     if transistor_bias:
-        nodesets += "\n" + "\n".join(bias_nodeset(f"xbias{copy}.") for copy in (1, 2, 3))
         checks += "\n" + "\n".join(f"let degen{copy} = v(xbias{copy}.degen)\necho \"degen{copy} = $&degen{copy}\""
                                      for copy in (1, 2, 3))
+
+    # The bias copies are first left to find their own point, and given node sets only if that point is
+    # false: the node sets reach the true point at fast, where the plain start did not, but they move
+    # Newton's path in every run, and on some mismatch samples the filter's response then came out flat.
+    for attempt, bias_sets in enumerate((False, True) if transistor_bias else (False,)):
+        extra_sets = "\n".join(bias_nodeset(f"xbias{copy}.") for copy in (1, 2, 3)) if bias_sets else ""
+        try:
+            return pump_and_filter_run(corner, icp, level, copies, f"{nodesets}\n{extra_sets}", checks, transistor_bias)
+        except FalsePoint as error:
+            if bias_sets or not transistor_bias:
+                raise
+            print(f"pump and filter run: {error}; run again with node sets on the bias copies", file=sys.stderr)
+            (corner.folder / "pump.log").rename(corner.folder / f"pump_start{attempt}.log")
+
+
+def pump_and_filter_run(corner, icp, level, copies, nodesets, checks, transistor_bias):
+    """One pump and filter run from one set of node sets."""
     body = f"""
 vsupply vdd 0 {{vdd}}
 vground vss 0 0

@@ -8,7 +8,7 @@ The run has three copies of the bias, and at fast each found its operating point
 
 ## Fix
 
-The run now sets node sets on each bias copy (degeneration node 0.09 V, nbias 0.65 V, pbias vdd - 0.7 V) and refuses a point whose degeneration node lies outside 0.02 to 0.3 V. On the CI run's own header and netlist, with the CI run's settling offsets (`pump_and_filter` called by hand with the run's code and lock level, and the model started as the bench starts it):
+The run now refuses a point whose degeneration node lies outside 0.02 to 0.3 V, and then runs again with node sets on each bias copy (degeneration node 0.09 V, nbias 0.65 V, pbias vdd - 0.7 V). The node sets are not given from the start: with them in every run, five of the pump bench's 20 mismatch samples at tt gave a flat filter response that the fit could not use ("the fit lost every element's influence on the responses", in the second CI run, commit e630501), while the plain start had served those samples. With the plain start first, those samples fit again (seeds 1, 7 and 14 run by hand from that CI run's headers) and the fast corner takes the second start. On the CI run's own header and netlist, with the CI run's settling offsets (`pump_and_filter` called by hand with the run's code and lock level, and the model started as the bench starts it):
 
 | corner | pump current (up, dn) | step_error_pct |
 |---|---|---|
