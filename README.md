@@ -22,7 +22,7 @@ The pump's reference (iref) is a replica of the V2I's tail current, so the loop 
 
 ## Results
 
-Every row of the specification that is not met, and every part not yet built, stands with its reason in `signoff/pending`, which CI prints. The figures below come from the schematic (transistors with estimated wire loads, no layout) unless marked model. Each names the row that judges it. Unless a line names another run, every figure is from one `.ci/run` on a clean clone of commit {COMMIT}, read from signoff's `build/signoff/empress/spec/values.csv` and the benches' logs.
+Every row of the specification that is not met, and every part not yet built, stands with its reason in `signoff/pending`, which CI prints. The figures below come from the schematic (transistors with estimated wire loads, no layout) unless marked model. Each names the row that judges it. Unless a line names another run, every figure is from one `.ci/run` on a clean clone of commit c23dc7e, read from signoff's `build/signoff/empress/spec/values.csv` and the benches' logs.
 
 | figure | value at tt / slow / fast | limit | bench and row | kind |
 |---|---|---|---|---|
@@ -34,21 +34,21 @@ Every row of the specification that is not met, and every part not yet built, st
 | ratios 16 to 30 that lock and hold (ratios) | 15 / 15 / 15 | 15 | model; ratio_coverage | model and RTL |
 | cold start to the lock flag, worst of 27 starts (lock_time_us) | 24.02 / 25.34 / 24.02 µs | under 30 µs | model; cold_start | model and RTL |
 | integrated jitter at 750 MHz, 10 kHz to 12.5 MHz (jitter_ps) | 10.79 / 14.47 / 10.05 ps | under 15 ps; stretch 12 ps (missed at slow) | model; jitter, jitter_stretch | model, estimate from `.noise` and the ring's impulse sensitivity |
-| reference spur at the table's lowest code, lock at 0.5 V (spur_dbc) | {SPUR} dBc | under -35 dBc; stretch -40 dBc | pump; ref_spur, ref_spur_stretch | schematic, oscillator fitted to ring runs |
-| static phase error over 20 mismatch samples at tt, lowest code (phase_error_ps) | {SAMPLES} | within ±250 ps, every sample | pump; phase_error_mismatch | schematic, oscillator fitted to ring runs |
-| static phase error at the lowest code, no mismatch | {PUMP_NOMINAL} ps | no row | pump | schematic, oscillator fitted to ring runs |
+| reference spur at the table's lowest code, lock at 0.5 V (spur_dbc) | -107.5 / -109.6 / -98.0 dBc | under -35 dBc; stretch -40 dBc | pump; ref_spur, ref_spur_stretch | schematic, oscillator fitted to ring runs |
+| static phase error over 20 mismatch samples at tt, lowest code (phase_error_ps) | -149.5 to +203.7 ps over the 20 samples (σ 97.4 ps) | within ±250 ps, every sample | pump; phase_error_mismatch | schematic, oscillator fitted to ring runs |
+| static phase error at the lowest code, no mismatch | 6.63 / 17.41 / -1.20 ps | no row | pump | schematic, oscillator fitted to ring runs |
 | settling from the logic's start code (settle_us) | 7.28 / 8.80 / 7.08 µs, from codes 10 / 5 / 7 (-8.3 / +4.2 / +20.0 mV from the lock point) | settled by 12 µs | loop, settling run | schematic and fitted oscillator |
 | lock wander, last 10 cycles (lock_wander_ps) | 1.47 / 1.06 / 2.05 ps | at most 30 ps | loop; lock_typical, lock_corners | schematic and fitted oscillator |
 | static phase error in lock (phase_error_ps) | 1.22 / 17.30 / 2.47 ps | within ±150 ps | loop; phase_error | schematic and fitted oscillator |
-| model against the settling run, from the same start (step_error_pct) | {STEP} % | at most 20 % | loop; model_agreement | model and schematic |
+| model against the settling run, from the same start (step_error_pct) | 3.87 / 2.76 / 10.20 % | at most 20 % | loop; model_agreement | model and schematic |
 | oscillator cycles per feedback cycle (count_min, count_max) | 30, 30 at every corner | N = 30 | loop, 32 transistor cycles; loop_count_min, loop_count_max | schematic |
 | correction of a 20 ps test step (correction_sign) | +1 at every corner | +1 | same; loop_correction | schematic |
-| largest distance of the cycles from the linear model (cycles_walk_ps) | {WALK} ps | at most 30 ps | same; loop_walk | schematic and model |
+| largest distance of the cycles from the linear model (cycles_walk_ps) | 13.5 / 26.3 / 3.8 ps | at most 30 ps | same; loop_walk | schematic and model |
 | 32-cycle monitor count less 4N (monitor_error) | 0 (count 120) at every corner | -1 to 1 | same, pll_monitor in Icarus through d_cosim; monitor_count | schematic and RTL |
 | supply power at 750 MHz (power_mw) | 11.29 mW at tt | under 28 mW | same; power | schematic |
 | preset level error at code 8 (code8_error_mv) | -1.45 to -2.85 mV over the three corners | within ±30 mV | preset; preset_code8 | schematic |
 | preset level at code 0 and code 15 (plev0_mv, plev15_mv) | at most 471.0 mV; at least 1220.7 mV | at most 500 mV; at least 1200 mV | preset; preset_low, preset_high | schematic |
-| loop gain at the preset over nominal, bands 0, 8, 15 (ratio_min to ratio_max) | {GAIN} | 0.70 to 1.27 | gain; gain_ratio_min, gain_ratio_max | schematic |
+| loop gain at the preset over nominal, bands 0, 8, 15 (ratio_min to ratio_max) | 0.958 to 1.022 / 0.761 to 0.898 / 1.056 to 1.121 | 0.70 to 1.27 | gain; gain_ratio_min, gain_ratio_max | schematic |
 | lowest Icp at vctrl 0.5 V (icp_low_min_ua) | 95.5 / 84.3 / 117.8 µA | at least 120 µA (not met, pending) | gain; icp_floor | schematic |
 | detector reset overlap (reset_ps) | 307.1 / 333.6 / 281.7 ps | plan: 250 to 400 ps | pfd | schematic |
 | late flag for a 3 ns lag, a 3 ns lead, a 5 ns lead; for a 1 ns lag or lead | 1, 1, 1; 0 at every corner | 1; 0 | pfd; late_lead, late_constant_lead, late_lag, late_quiet_lag, late_quiet_lead | schematic |
@@ -74,7 +74,7 @@ The reference reaches the core through 50 Ω and a kit buffer, every block is lo
 
 The figures that show a claim are judged by rows, and `make lock` fails on a missed one: lock_wander_ps by lock_typical (tt) and lock_corners, phase_error_ps by phase_error, monitor_error by monitor_count, power_mw by power, count_min and count_max by loop_count_min and loop_count_max (N), correction_sign by loop_correction (+1), cycles_walk_ps by loop_walk (at most 30 ps), and step_error_pct by model_agreement (at most 20 %). The start figures, the fit and the CPU of each part are printed for the record.
 
-In `.ci/run` on a clean clone of commit {COMMIT}, with the other benches of the configuration running beside it, the bench took {LOOPCPU} CPU-seconds at tt, slow and fast, against 30 CPU-minutes a corner. `make lock-shift` starts the settling run from the codes either side of the kept one. At tt neither settles within 12 µs (code 11, 40.2 mV above the lock point, and code 9, 59.6 mV below, on the first cut's tail path), while the logic's search can release up to about 38 mV away, so that item stands in `signoff/pending`.
+In `.ci/run` on a clean clone of commit c23dc7e, with the other benches of the configuration running beside it, the bench took 999, 953 and 1141 CPU-seconds at tt, slow and fast, against 30 CPU-minutes a corner. `make lock-shift` starts the settling run from the codes either side of the kept one. At tt neither settles within 12 µs (code 11, 40.2 mV above the lock point, and code 9, 59.6 mV below, on the first cut's tail path), while the logic's search can release up to about 38 mV away, so that item stands in `signoff/pending`.
 
 ## The model and pump benches
 
