@@ -22,7 +22,7 @@ The pump's reference (iref) is a replica of the V2I's tail current, so the loop 
 
 ## Results
 
-Every row of the specification that is not met, and every part not yet built, stands with its reason in `signoff/pending`, which CI prints. The figures below come from the schematic (transistors with estimated wire loads, no layout) unless marked model. Each names the row that judges it. Unless a line names another run, every figure is from one `.ci/run` on a clean clone of commit c23dc7e, read from signoff's `build/signoff/empress/spec/values.csv` and the benches' logs.
+Every row of the specification that is not met, and every part not yet built, stands with its reason in `signoff/pending`, which CI prints. The figures below come from the schematic (transistors with estimated wire loads, no layout) unless marked model. Each names the row that judges it. Unless a line names another run, every figure is from one `.ci/run` on a clean clone of commit c23dc7e, read from signoff's `build/signoff/empress/spec/values.csv` and the benches' logs. That run ended SIGNOFF OPEN with every failing row in `signoff/pending`, in 31 minutes of wall time and 149 CPU-minutes on this machine's eight cores, with both planted faults caught.
 
 | figure | value at tt / slow / fast | limit | bench and row | kind |
 |---|---|---|---|---|
