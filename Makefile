@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIG := signoff/empress.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: netlist lock lock-shift loop-behavioural tuning noise plots params synth rtl-check plain-temp model-crossings crossings crossings-blocks unit test clean
+.PHONY: netlist layout floorplan lock lock-shift loop-behavioural tuning noise plots params synth rtl-check plain-temp model-crossings crossings crossings-blocks unit test clean
 
 netlist: $(NETLISTS)
 
@@ -16,6 +16,25 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* for $<"; rm -f $@; exit 1; }
+
+# LAYOUT
+# Magic draws the ring from layout/ring.tcl; a Tcl error in the script ends it with a non-zero status.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	RING_OUT=$(@D) $(MAGIC) layout/ring.tcl </dev/null >$(@D)/magic.log 2>&1 || { tail -n 20 $(@D)/magic.log; exit 1; }
+	@! grep -Ei "^(error|.*: error)" $(@D)/magic.log || { echo "Magic reported an error"; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# One stage and its bank alone, extracted for capacitance only (build/floorplan/stage.spice)
+floorplan: layout/ring.tcl layout/extract.tcl
+	@rm -rf build/floorplan && mkdir -p build/floorplan
+	RING_OUT=build/floorplan RING_PART=stage $(MAGIC) layout/ring.tcl </dev/null >build/floorplan/magic.log 2>&1
+	RING_OUT=build/floorplan RING_CELL=stage $(MAGIC) layout/extract.tcl </dev/null >build/floorplan/extract.log 2>&1
+	@test -s build/floorplan/stage.spice || { echo "Magic wrote no build/floorplan/stage.spice"; exit 1; }
 
 # LOCK RUNS
 # Each row's verdict is read from the table that signoff sim leaves, and a missed row fails the target.
@@ -164,7 +183,7 @@ rtl-check: $(RTL) rtl/pll_monitor_tb.sv rtl/pll_ctrl_tb.sv rtl/pll_monitor_cosim
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-test: netlist unit rtl-check
+test: netlist layout unit rtl-check
 	@mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff.log
 	@echo "== signoff/pending"; cat signoff/pending
