@@ -1,0 +1,28 @@
+# Ring layout: wire on the stage outputs
+
+The schematic carried 6 fF of route on each stage output (6 um at 0.5 fF/um and three gates). The floorplan of one stage with its bank (`make floorplan`, one stage of `layout/ring.tcl` extracted by Magic, capacitance only) put far more than that on p and n, because each output reaches a bank of 15 MIM units and the fixed MIM as well as its loads, its pair and the next stage.
+
+Band 15 at slow has room for about 39 fF a node before the ring_band_high row (750 MHz) is missed, so every cut was judged by the output's wire to everything but its own plates (its load at band 15, where every switch is open) and by the wire on the plates, which appears in series with the units there.
+
+## Attempts
+
+| cut | p to all but its plates | p to its own plates | p to n | plates to ground, bits 0 to 3 |
+|---|---|---|---|---|
+| 1. bank in four rows, each row's top plates on its own metal-4 bar to a strap beside the bank, cross-coupled loads beside the diode loads, no link | 21.3 fF | 28.1 fF | 2.7 fF | 1.8, 2.5, 3.3, 7.0 fF |
+| 1 with links of 70 um to the next stage, p and n 0.9 um apart | 30.3 fF | 28.1 fF | 8.1 fF | as above |
+| 1 with the same links 3 um apart | 25.0 fF | 28.1 fF | 4.3 fF | as above |
+| 2. the 4 and 8 units in one array whose top plates run in columns to one bar at the core's edge, the outer row under the same columns, the cross-coupled loads in the centre column beside each other (kept) | 24.7 fF | 21.9 fF | 2.9 fF | 2.0, 2.9, 3.5, 7.1 fF |
+
+Magic extracts 1.05 fF from each unit's top plate to its own bottom plate beside the device, so 15.8 fF of the plate figure comes with the units in any arrangement. It lies in parallel with the units and barely loads the output at band 15.
+
+In the drawn ring the links between the rows run in their own metal-4 tracks, 1.8 to 2.0 um apart for a stage's long p and n links.
+
+## Result
+
+On the extracted ring, ring_band_high (`signoff sim signoff/ring.toml ring --corner slow`, band 15 at vctrl 1.2 V through the V2I) is 765.9 MHz against at least 750 MHz, a margin of 2 %. The schematic with its estimated wire loads gave 990 MHz for band 15 at slow in the bands bench, so the wire cost about a quarter of the top band.
+
+## Rules met on the way
+
+- A MIM unit must stay 1.34 um from any other net's metal 3 (capm.11), so the hop of the 2-unit plate between the outer row and the array sits in a 2.6 um gap, 1.34 um from both rows.
+- Metal 3 wider than 3 um needs 0.4 um to other metal 3 (met3.3d), which the merged plates are.
+- Every N diffusion must be within 15 um of a P tap (LU.2). The band switches have no guard ring, so a tap sits between the switches of bits 2 and 3.
