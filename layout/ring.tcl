@@ -1,7 +1,4 @@
-# Magic batch script: the ring oscillator and its band bank (cell ring).
-# Run from the project root with the kit's magicrc; RING_OUT names the output folder and
-# RING_PART=stage draws one stage with its bank alone (the floorplan).
-
+# Output folder, and the part drawn: the ring, or one stage with its bank (the floorplan)
 set out [expr {[info exists env(RING_OUT)] ? $env(RING_OUT) : "build/layout"}]
 set part [expr {[info exists env(RING_PART)] ? $env(RING_PART) : "ring"}]
 file mkdir $out/cells
@@ -33,8 +30,7 @@ proc run {layer w x0 y0 x1 y1} {
     }
 }
 
-# Wire widths and via pads, each pad wide enough for the enclosure rules of both metals.
-array set width {m1 0.2 m2 0.2 m3 0.4 m4 0.6}
+# Via cuts and pads, each pad wide enough for the enclosure rules of both metals
 array set cut {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
 array set pad {li 0.29 m1 0.32 m2 0.4 m3 0.5 m4 0.5}
 set stack {li mcon m1 via1 m2 via2 m3 via3 m4}
@@ -70,10 +66,9 @@ proc netlabel {name layer x y} {
 proc device {type args} {
     global out
     set params [magic::gencell_defaults $type sky130 [dict create {*}$args]]
-    catch {set params [sky130::${type}_check $params]}
+    set params [sky130::${type}_check $params]
     set name ${type}_[magic::get_gencell_hash $params]
     if {[lsearch -exact [cellname list allcells] $name] < 0} {
-        set top [cellname list self]
         cellname create $name
         pushstack $name
         sky130::${type}_draw $params
@@ -183,18 +178,6 @@ proc mos {cell x y {orient 0}} {
     set guard {}
     foreach r [dict get $t guard] { lappend guard [tx $at $r] }
     return [dict create sd [lsort -real -index 0 $sd] gates [lsort -real -index 0 $gates] guard $guard]
-}
-
-# A placed MIM array: the outline of its bottom plates, its top-plate contacts and its
-# bottom-plate via columns, in tile coordinates.
-proc mim {cell x y} {
-    set at [place $cell $x $y]
-    set d [shapes $cell]
-    set plates [tx $at [bbox [dict get $d metal3]]]
-    set tops {}
-    foreach r [dict get $d mimcapcontact] { lappend tops [tx $at $r] }
-    set edge [tx $at [bbox [concat [dict get $d metal3] [dict get $d metal4]]]]
-    return [dict create plates $plates tops $tops edge $edge]
 }
 
 # MIRRORED DRAWING
