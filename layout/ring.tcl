@@ -240,7 +240,7 @@ proc top_bar {array strap_x} {
 # STAGE GEOMETRY (um, stage coordinates: x across, y from the bank's outer edge inwards)
 set lift 1.7                 ;# core rows above the bank
 set tile_h [expr {62.0 + $lift}]
-set row_gap 6.0              ;# between the two rows of stages, for the links
+set row_gap 9.0              ;# between the two rows of stages, for the links
 # The other row's resistors end on this half's vss bar, so its height follows the row pitch.
 set vss_bar_y [expr {2.0 * $tile_h + $row_gap - 81.75}]
 set strap_x 24.5             ;# the half's own node strap, metal 4
@@ -577,7 +577,7 @@ proc ring {} {
     # Output taps are at 33.1 (p) and 38.1 (n) in stage coordinates, input landings at 35.045
     # (MINB, the previous n) and 36.155 (MINA, the previous p); stage 0 takes n3 on MINA and
     # p3 on MINB.
-    set tracks [dict create p2 62.9 n2 64.9 p3 66.1 p1 66.1 n3 67.0 n1 67.0 n0 68.6 p0 70.4]
+    set tracks [dict create p2 62.9 n2 66.3 p3 67.2 p1 67.2 n3 68.1 n1 68.1 n0 70.0 p0 73.4]
     foreach {net k_from x_from k_to x_to} {
         p0 0 33.1 1 36.155
         n0 0 38.1 1 35.045
