@@ -41,7 +41,12 @@ cwire_n n3 0 5f
 
 * START
 * A 10 fC kick on p0 starts the ring from its balanced operating point.
+* The V2I's xhigh_po body also has a solution with tune_src near 65 V and no
+* tuning current, which plain Newton can reach; the node sets start the
+* operating point near the true one, and a run that still misses it prints
+* no figure.
 ikick 0 p0 pwl(0 0 10p 200u 50p 200u 60p 0)
+.nodeset v(xv2i.tune_src)=0.3 v(xv2i.sense)=1.1 v(xv2i.tune_top)=1.4
 
 .control
 set num_threads=1
@@ -70,12 +75,20 @@ meas tran t3 when v(p3)=v(n3) rise=30
 let fa = 10/(t2-t1)
 let fb = 10/(t3-t2)
 let drift_pct = 100*abs(fb-fa)/fb
+meas tran tune_src avg v(xv2i.tune_src) from=t1 to=t3
+meas tran vc avg v(vctrl) from=t1 to=t3
+let off_point = (tune_src lt 0.02) + (tune_src gt vc)
 let fmax_mhz = 20/(t3-t1)/1e6
 print drift_pct
-if drift_pct gt 0.2
-  echo "ring: not settled, rises 10 to 20 and 20 to 30 differ by more than 0.2 %, so fmax_mhz is not printed"
+print tune_src
+if off_point gt 0
+  echo "ring: the V2I is off its true operating point (tune_src outside 0.02 V to vctrl), so fmax_mhz is not printed"
 else
-  print fmax_mhz
+  if drift_pct gt 0.2
+    echo "ring: not settled, rises 10 to 20 and 20 to 30 differ by more than 0.2 %, so fmax_mhz is not printed"
+  else
+    print fmax_mhz
+  end
 end
 .endc
 .end
