@@ -219,24 +219,6 @@ proc fmim {cell x y} {
         edge [tx $at [bbox [concat [dict get $d metal3] [dict get $d metal4]]]]]
 }
 
-# Top plates of an array's lowest row joined by a metal-4 bar below it, run out to the node's strap.
-proc top_bar {array strap_x} {
-    set edge [dict get $array edge]
-    set top [expr {[lindex $edge 1] - 0.3}]
-    set bottom [expr {$top - 0.5}]
-    set low 1e9
-    foreach r [dict get $array tops] { set low [expr {min($low, [lindex $r 1])}] }
-    set left 1e9
-    foreach r [dict get $array tops] {
-        if {abs([lindex $r 1] - $low) > 0.01} continue
-        set x [cx $r]
-        frect m4 [expr {$x - 0.26}] $bottom [expr {$x + 0.26}] [expr {[lindex $r 1] + 0.1}]
-        set left [expr {min($left, $x - 0.26)}]
-    }
-    frect m4 $left $bottom [expr {$strap_x + 0.4}] $top
-    return [expr {($top + $bottom) / 2.0}]
-}
-
 # STAGE GEOMETRY (um, stage coordinates: x across, y from the bank's outer edge inwards)
 set lift 1.7                 ;# core rows above the bank
 set tile_h [expr {62.0 + $lift}]
@@ -548,10 +530,10 @@ proc at {k x y} {
 }
 
 # Links between stages: vertical runs on metal 3 from each output tap and input landing, joined
-# by one metal-4 track each in the channel between the rows. Each track is used once; the order
-# keeps every vertical clear of the one that meets it from the other row and puts the long
-# links of one stage's p and n two tracks apart.
-proc link {from k_from x_from to k_to x_to track} {
+# by one metal-4 track each in the channel between the rows. Tracks are shared only by short
+# links at opposite ends; the order keeps every vertical clear of the one that meets it from the
+# other row and puts the long p and n links of one stage 3.4 um apart.
+proc link {k_from x_from k_to x_to track} {
     global tile_w tile_h
     lassign [at $k_from $x_from [expr {60.7 + 1.7}]] xa ya
     lassign [at $k_to $x_to [expr {60.2 + 1.7}]] xb yb
@@ -588,7 +570,7 @@ proc ring {} {
         p3 3 33.1 0 35.045
         n3 3 38.1 0 36.155
     } {
-        link $net $k_from $x_from $net $k_to $x_to [dict get $tracks $net]
+        link $k_from $x_from $k_to $x_to [dict get $tracks $net]
     }
 
     # Port labels on the stages' output straps
