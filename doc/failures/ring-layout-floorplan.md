@@ -19,7 +19,9 @@ In the drawn ring the links between the rows run in their own metal-4 tracks, 1.
 
 ## Result
 
-On the extracted ring, ring_band_high (`signoff sim signoff/ring.toml ring --corner slow`, band 15 at vctrl 1.2 V through the V2I) is 765.9 MHz against at least 750 MHz, a margin of 2 %. The schematic with its estimated wire loads gave 990 MHz for band 15 at slow in the bands bench, so the wire cost about a quarter of the top band.
+The drawn ring (`make layout`, `signoff run signoff/ring.toml`, extracted ring with the schematic bias and V2I) gives ring_band_high, band 15 at vctrl 1.2 V, of 977.7, 769.2 and 1289.0 MHz at tt, slow and fast against at least 750 MHz, a margin of 2.6 % at slow. The same bench on the schematic, which no longer carries wire loads, gave 1061.7 MHz at slow (`signoff sim signoff/ring.toml ring --corner slow --schematic`), so the drawn wire costs 28 % of the top band there.
+
+In the drawn ring each output carries 25.2 to 31.0 fF besides its own plates, the outputs with a long link to the other side of the ring being the larger, and 2.9 to 4.4 fF of that is to its own stage's other output. Each bit-3 plate carries 6.9 fF to ground.
 
 ## Rules met on the way
 
