@@ -1,0 +1,14 @@
+# Loop benches on the drawn ring
+
+Once the ring's schematic lost its wire loads, the loop's configuration had two choices, and each broke a bench in runs at one corner:
+
+- Without the ring's layout key, the bands bench runs the schematic with no wiring at all. At slow it stopped with a zero time step (`signoff sim signoff/empress.toml bands --corner slow`): its first measuring run was too short for rise 30 and every later guess came from that run. At fast it gave band_low 397.2 MHz, 0.7 % under the row's 400 MHz.
+- With the key, the bands bench meets every band row on the extracted ring (table below), and so does the gain window, but the model bench stops at once (`signoff sim signoff/empress.toml model --corner tt`): benches/noise.py copies the ring's tail diode and tail by their schematic names (xmd, xmtail0) and sorts the held ring's device noise by name, and extraction renumbers every device. In the pump bench at tt, mismatch sample 4 measured band 4 at 649.35 MHz at the low control voltage and 313.29 MHz at the high one, so that sample gave no figure.
+
+| extracted ring (`signoff sim signoff/empress.toml bands`, `gain`) | tt | slow | fast |
+|---|---|---|---|
+| fmin_mhz, fmax_mhz, overlap_pct | 245.4, 977.6, 15.68 | 187.2, 769.3, 10.21 | 351.2, 1289.0, 17.56 |
+| Kvco/f of bands 0, 8, 15 | 0.387, 0.366, 0.355 /V | 0.336, 0.324, 0.292 /V | 0.402, 0.377, 0.364 /V |
+| gain_ratio min, max | 0.990, 1.019 | 0.786, 0.873 | 1.097, 1.134 |
+
+The configuration keeps the key, which the plan asks for a drawn block. The noise script has to find the tail devices by their connections in the extracted netlist before the model bench can run on it, and the pump sample's double frequency is not explained yet.
