@@ -460,11 +460,12 @@ quit
 .endc
 """
     corner.run("held", body)
+    names = ring_names(corner.netlist.read_text())
     found = {}
     for k in range(HELD_PHASES):
         for side in ("p0", "n0"):
             vectors = read_raw(files[2 * k + (side == "n0")])
-            for path, (total, flicker) in device_noise(vectors).items():
+            for path, (total, flicker) in merged(device_noise(vectors), names).items():
                 if not path.startswith("xring."):
                     continue
                 white = max(float(total[0] - flicker[0]), 0.0)
@@ -476,6 +477,18 @@ quit
     return {path: (phases, record["p0"][0], record["n0"][0], record["p0"][1], record["n0"][1],
                    1.0 if "tail" in path else -1.0)
             for path, record in found.items()}
+
+
+def merged(devices, names):
+    """Device noise with the fingers that names maps to one device added into it."""
+    result = {}
+    for path, (total, flicker) in devices.items():
+        key = names.get(path, path)
+        if key in result:
+            result[key] = (result[key][0] + total, result[key][1] + flicker)
+        else:
+            result[key] = (total, flicker)
+    return result
 
 
 def tail_gain_from_isf(devices, sensitivity, current, tail="xring.xmtail0", points=512):
@@ -500,28 +513,72 @@ def tail_gain_from_isf(devices, sensitivity, current, tail="xring.xmtail0", poin
 
 # LOOP SOURCES BY .NOISE
 
+def ring_mirror(text):
+    """{role: [(device, model, parameters)]} of the ring's tail diode (xmd) and tails (xmtail0 to 3).
+
+    A device is found by its connections, so that the drawn ring's extraction, which renumbers every
+    device and draws each finger as its own, gives the same roles as the schematic.
+    """
+    match = re.search(r"^\.subckt ring .*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise RunError("the netlist has no ring")
+    body = re.sub(r"\n\+", " ", match.group(0))
+    roles = {}
+    pattern = r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__nfet\S*)\s*(.*)$"
+    for device, drain, gate, source, bulk, model, rest in re.findall(pattern, body, re.M | re.I):
+        ends = {drain.lower(), source.lower()}
+        if gate.lower() != "itail" or bulk.lower() != "vss" or "vss" not in ends:
+            continue
+        other = (ends - {"vss"}) or {"vss"}
+        net = other.pop()
+        if net == "itail":
+            role = "xmd"
+        elif re.fullmatch(r"tail\d", net):
+            role = f"xm{net}"
+        else:
+            continue
+        parameters = re.sub(r"\b(mult|m)\s*=\s*\S+", "", rest, flags=re.I).strip()
+        roles.setdefault(role, []).append((device.lower(), model, parameters))
+    for role in ("xmd", *(f"xmtail{k}" for k in range(STAGES))):
+        if role not in roles:
+            raise RunError(f"the ring has no {role} (a device with its gate on itail and its drain on "
+                           f"{'itail' if role == 'xmd' else role[2:]})")
+        if len({(model.lower(), *size(parameters)) for _, model, parameters in roles[role]}) != 1:
+            raise RunError(f"the ring's {role} is drawn from unlike devices")
+    return roles
+
+
+def size(parameters):
+    """(W, L, nf) of a transistor's parameter string; each is needed."""
+    found = []
+    for key in ("w", "l", "nf"):
+        match = re.search(rf"\b{key}\s*=\s*([0-9.eE+-]+)", parameters, re.I)
+        if not match and key != "nf":
+            raise RunError(f"a ring transistor has no {key}: {parameters}")
+        found.append(float(match.group(1)) if match else 1.0)
+    return tuple(found)
+
+
 def ring_tail(corner):
     """The ring's tail mirror as it loads itail, copied from the netlist.
 
     It is the diode, the other stages' tail gates, and one tail whose drain is held at tail_meter, where
-    its current is measured.
+    its current is measured. A device drawn as several fingers is copied as one finger times their count.
     """
-    match = re.search(r"^\.subckt ring .*?^\.ends", corner.netlist.read_text(), re.M | re.S | re.I)
-    if not match:
-        raise RunError("the netlist has no ring")
-    text = re.sub(r"\n\+", " ", match.group(0))
-    devices = {}
-    for name in ("xmd", "xmtail0"):
-        found = re.search(rf"^{name}\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__\S+)\s+(.*)$", text, re.M | re.I)
-        if not found:
-            raise RunError(f"the ring has no {name}")
-        devices[name] = (found.group(1), re.sub(r"\b(mult|m)\s*=\s*\S+", "", found.group(2), flags=re.I).strip())
-    diode, tail = devices["xmd"], devices["xmtail0"]
+    roles = ring_mirror(corner.netlist.read_text())
+    (_, diode, diode_size), count = roles["xmd"][0], len(roles["xmd"])
+    (_, tail, tail_size), fingers = roles["xmtail0"][0], len(roles["xmtail0"])
     return "\n".join([
-        f"xtaildiode itail itail vss vss {diode[0]} {diode[1]} m=1",
-        f"xtailgates vss itail vss vss {tail[0]} {tail[1]} m={STAGES - 1}",
-        f"xtailcopy tail_meter itail vss vss {tail[0]} {tail[1]} m=1",
+        f"xtaildiode itail itail vss vss {diode} {diode_size} m={count}",
+        f"xtailgates vss itail vss vss {tail} {tail_size} m={(STAGES - 1) * fingers}",
+        f"xtailcopy tail_meter itail vss vss {tail} {tail_size} m={fingers}",
     ])
+
+
+def ring_names(text):
+    """{xring.device: xring.role} for the tail fingers of an extracted ring, whose devices are renumbered."""
+    return {f"xring.{device}": f"xring.{role}" for role, devices in ring_mirror(text).items()
+            for device, _, _ in devices if device != role}
 
 
 BIAS_NETS = {"vdd": "vdd", "vss": "vss", "en": "en", "ib_lpf": "ib_lpf", "ib_v2i": "ib_v2i"}

@@ -330,3 +330,58 @@ class LockPoint(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RingMirror(unittest.TestCase):
+    SCHEMATIC = """.subckt ring vdd vss itail band3 band2 band1 band0 p3 p2 p1 p0 n3 n2 n1 n0
+XMD itail itail vss vss sky130_fd_pr__nfet_01v8 L=1 W=320 nf=20 ad=1 as=1
++ pd=2 ps=2 mult=1 m=1
+XMLDP0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=14 nf=2 mult=1 m=1
+""" + "".join(f"XMTAIL{k} tail{k} itail vss vss sky130_fd_pr__nfet_01v8 L=1 W=192 nf=16 mult=1 m=1\n"
+              for k in range(4)) + """XMSW00 plate_p0_0 sel0 plate_n0_0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 m=1
+.ends
+"""
+    # The drawn ring: every finger its own device, renumbered, with source and drain either way round.
+    EXTRACTED = (".subckt ring vdd vss itail band3 band2 band1 band0 p3 p2 p1 p0 n3 n2 n1 n0\n"
+                 + "".join(f"X{i} itail itail vss vss sky130_fd_pr__nfet_01v8 ad=2.32 pd=16.29 as=2.32 ps=16.29 w=16 l=1\n"
+                           for i in range(20))
+                 + "".join(f"X{20 + 16 * k + i} {'vss itail tail%d' % k if i % 2 else 'tail%d itail vss' % k} vss "
+                           f"sky130_fd_pr__nfet_01v8 ad={1.74 * (1 + i % 2)} w=12 l=1\n"
+                           for k in range(4) for i in range(16))
+                 + "X99 plate_p0_0 sel0 plate_n0_0 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15\n.ends\n")
+
+    def test_schematic_names_map_to_themselves(self):
+        roles = noise.ring_mirror(self.SCHEMATIC)
+        self.assertEqual([device for device, _, _ in roles["xmd"]], ["xmd"])
+        self.assertEqual([device for device, _, _ in roles["xmtail2"]], ["xmtail2"])
+        self.assertEqual(noise.size(roles["xmd"][0][2]), (320.0, 1.0, 20.0))
+        self.assertEqual(noise.ring_names(self.SCHEMATIC), {})
+
+    def test_extracted_fingers_are_counted(self):
+        roles = noise.ring_mirror(self.EXTRACTED)
+        self.assertEqual(len(roles["xmd"]), 20)
+        self.assertEqual(len(roles["xmtail0"]), 16)
+        self.assertEqual(len(roles["xmtail3"]), 16)
+        names = noise.ring_names(self.EXTRACTED)
+        self.assertEqual(names["xring.x0"], "xring.xmd")
+        self.assertEqual(names["xring.x21"], "xring.xmtail0")
+        self.assertEqual(names["xring.x83"], "xring.xmtail3")
+        self.assertNotIn("xring.x99", names)
+
+    def test_fingers_add_their_noise(self):
+        names = {"xring.x1": "xring.xmtail0", "xring.x2": "xring.xmtail0"}
+        devices = {"xring.x1": (np.array([1.0]), np.array([0.5])), "xring.x2": (np.array([3.0]), np.array([0.25])),
+                   "xring.x9": (np.array([7.0]), np.array([1.0]))}
+        found = noise.merged(devices, names)
+        self.assertEqual(float(found["xring.xmtail0"][0][0]), 4.0)
+        self.assertEqual(float(found["xring.xmtail0"][1][0]), 0.75)
+        self.assertEqual(float(found["xring.x9"][0][0]), 7.0)
+
+    def test_missing_or_unlike_devices_fail(self):
+        with self.assertRaises(noise.RunError):
+            noise.ring_mirror(self.SCHEMATIC.replace("XMTAIL3 tail3", "XMTAIL3 tailx"))
+        with self.assertRaises(noise.RunError):
+            noise.ring_mirror(self.EXTRACTED.replace("X5 itail itail vss vss sky130_fd_pr__nfet_01v8 ad=2.32 pd=16.29 as=2.32 ps=16.29 w=16",
+                                                     "X5 itail itail vss vss sky130_fd_pr__nfet_01v8 ad=2.32 pd=16.29 as=2.32 ps=16.29 w=8"))
+        with self.assertRaises(noise.RunError):
+            noise.ring_mirror("* no ring here\n")

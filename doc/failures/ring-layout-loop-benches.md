@@ -3,7 +3,7 @@
 Once the ring's schematic lost its wire loads, the loop's configuration had two choices, and each broke a bench in runs at one corner:
 
 - Without the ring's layout key, the bands bench runs the schematic with no wiring at all. At slow it stopped with a zero time step (`signoff sim signoff/empress.toml bands --corner slow`): its first measuring run was too short for rise 30 and every later guess came from that run. At fast it gave band_low 397.2 MHz, 0.7 % under the row's 400 MHz.
-- With the key, the bands bench meets every band row on the extracted ring (table below), and so does the gain window, but the model bench stops at once (`signoff sim signoff/empress.toml model --corner tt`): benches/noise.py copies the ring's tail diode and tail by their schematic names (xmd, xmtail0) and sorts the held ring's device noise by name, and extraction renumbers every device. In the pump bench at tt, mismatch sample 4 measured band 4 at 649.35 MHz at the low control voltage and 313.29 MHz at the high one, so that sample gave no figure.
+- With the key, the bands bench meets every band row on the extracted ring (table below), and so does the gain window, but the model bench stops at once (`signoff sim signoff/empress.toml model --corner tt`): benches/noise.py copies the ring's tail diode and tail by their schematic names (xmd, xmtail0) and sorts the held ring's device noise by name, and extraction renumbers every device. In the pump bench at tt, mismatch sample 4 measured band 4 at 649.35 MHz at the low control voltage and 313.29 MHz at the high one, so that sample gave no figure. Its low run had started on the V2I's false point below vss (xv2i.tune_src at -46.6 V, itail at 1.13 V), which the pump bench's ring runs do not guard against.
 
 | extracted ring (`signoff sim signoff/empress.toml bands`, `gain`) | tt | slow | fast |
 |---|---|---|---|
@@ -11,4 +11,4 @@ Once the ring's schematic lost its wire loads, the loop's configuration had two 
 | Kvco/f of bands 0, 8, 15 | 0.387, 0.366, 0.355 /V | 0.336, 0.324, 0.292 /V | 0.402, 0.377, 0.364 /V |
 | gain_ratio min, max | 0.990, 1.019 | 0.786, 0.873 | 1.097, 1.134 |
 
-The configuration keeps the key, which the plan asks for a drawn block. The noise script has to find the tail devices by their connections in the extracted netlist before the model bench can run on it, and the pump sample's double frequency is not explained yet.
+The configuration keeps the key, which the plan asks for a drawn block. The noise script now finds the ring's tail diode and tails by their connections (gate on itail, drain on itail or on a stage's tail node), copies a device drawn as several fingers as one finger times their count, and adds the fingers' noise into the schematic device's name, so that the model bench can run on the extraction. The pump sample's false point stays open with the V2I's other false points.
