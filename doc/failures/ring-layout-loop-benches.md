@@ -11,4 +11,6 @@ Once the ring's schematic lost its wire loads, the loop's configuration had two 
 | Kvco/f of bands 0, 8, 15 | 0.387, 0.366, 0.355 /V | 0.336, 0.324, 0.292 /V | 0.402, 0.377, 0.364 /V |
 | gain_ratio min, max | 0.990, 1.019 | 0.786, 0.873 | 1.097, 1.134 |
 
+With the noise script's change below, the model bench at tt meets every row it judges on the extracted ring (`signoff sim signoff/empress.toml model --corner tt`): bw_min_mhz 1.046, bw_max_mhz 1.148, peaking_db 0.87, 15 ratios, jitter_ps 10.43 (model, estimate), lock_time_us 24.02. The whole loop at tt (`signoff sim signoff/empress.toml loop --corner tt`) keeps band 13 at N = 30 with its lock at 0.985 V, and its 32 transistor cycles meet their rows (count 30 in every cycle, correction_sign +1, cycles_walk_ps 12.3, model agreement 9.87 %), but the settling run, started 13.4 mV above the lock point from code 11, had not settled when it ended at 11.96 us, so lock_typical, lock_corners and phase_error have no figure there. On the schematic with its wire loads it settled in 7.28 us.
+
 The configuration keeps the key, which the plan asks for a drawn block. The noise script now finds the ring's tail diode and tails by their connections (gate on itail, drain on itail or on a stage's tail node), copies a device drawn as several fingers as one finger times their count, and adds the fingers' noise into the schematic device's name, so that the model bench can run on the extraction. The pump sample's false point stays open with the V2I's other false points.
