@@ -17,6 +17,18 @@ Magic extracts 1.05 fF from each unit's top plate to its own bottom plate beside
 
 In the drawn ring the links between the rows run in their own metal-4 tracks, 1.8 to 2.0 um apart for a stage's long p and n links.
 
+## Bands with the floorplan's loads
+
+Before the whole ring was drawn, the floorplan's loads were put into a scratch copy of the ring's netlist: on every stage p with 12.72 fF to vss, 5.34 fF to vdd, 2.92 fF to n, 2.85 fF to the tail and 1.13, 2.69, 5.47 and 12.64 fF to its plates (n alike, 11.80 fF to vss), the plates with 2.00, 2.85, 3.49 and 7.13 fF to vss, the tail with 17.62 fF to vss and 12.19 fF to itail, and 1.42 fF of the next stage's gate wire on each output, in place of every cw_* on the ring nodes and tails. The select and itail lines kept their estimates. The bands bench then gave through `signoff sim benches/ring.toml bands`:
+
+| corner | fmin_mhz (at most 400) | fmax_mhz (at least 750) | overlap_pct (at least 5) |
+|---|---|---|---|
+| tt | 244.9 | 1000.3 | 15.72 |
+| slow | 187.1 | 789.1 | 9.93 |
+| fast | 349.8 | 1316.0 | 17.54 |
+
+Against the schematic with the old loads (265.6 / 201.1 / 384.4, 1268.0 / 987.2 / 1686.0 and 12.94 / 7.60 / 14.38), band 15 falls by 20 to 22 % and band 0 by 7 to 9 %, so the span is narrower but still covers. Every band row holds, and band_high keeps 5.2 % at slow. The bank was not widened. Two rougher scratch runs before the floorplan bound the room: 10 fF more a node and 1.5 fF on every plate gave 887.0 MHz at slow, and 25 fF and 3 fF gave 780.0 MHz.
+
 ## Result
 
 The drawn ring (`make layout`, `signoff run signoff/ring.toml`, extracted ring with the schematic bias and V2I) gives ring_band_high, band 15 at vctrl 1.2 V, of 977.7, 769.2 and 1289.0 MHz at tt, slow and fast against at least 750 MHz, a margin of 2.6 % at slow. The same bench on the schematic, which no longer carries wire loads, gave 1061.7 MHz at slow (`signoff sim signoff/ring.toml ring --corner slow --schematic`), so the drawn wire costs 28 % of the top band there.
