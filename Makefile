@@ -41,7 +41,7 @@ floorplan: layout/ring.tcl layout/extract.tcl
 LOCK_TABLE := build/signoff/empress.sim.loop/spec/table.md
 SHIFT_TABLE := build/signoff/shift.sim.loop/spec/table.md
 
-lock: netlist
+lock: netlist layout
 	@mkdir -p build
 	@rm -f $(LOCK_TABLE)
 	signoff sim $(CONFIG) loop --corner $(CORNER) | tee build/lock.log || true
@@ -49,7 +49,7 @@ lock: netlist
 
 # The settling run starts from the preset codes either side of the one that the level search keeps.
 # The shifted runs use their own configuration, so that their folders do not clash with make lock.
-lock-shift: netlist
+lock-shift: netlist layout
 	@mkdir -p build
 	failed=0; for shift in -1 1; do \
 	  rm -f $(SHIFT_TABLE); \
@@ -61,7 +61,7 @@ lock-shift: netlist
 # The run has its own folder, so that it can go beside make lock.
 BEHAVIOURAL_LOG := build/signoff/loop_behavioural/spec/loop/tt/command.log
 
-loop-behavioural: netlist
+loop-behavioural: netlist layout
 	@mkdir -p build
 	@rm -f $(BEHAVIOURAL_LOG)
 	EMPRESS_BEHAVIOURAL=all signoff sim $(CONFIG) loop --corner tt --out build/signoff/loop_behavioural \
@@ -69,10 +69,10 @@ loop-behavioural: netlist
 	@grep -q '^cycles_walk_ps = ' $(BEHAVIOURAL_LOG) || { echo "the behavioural run printed no figures"; exit 1; }
 
 # TUNING CURVES, JITTER BUDGET AND PLOTS (run after make lock, make tuning, make noise and the model bench at tt)
-tuning: netlist
+tuning: netlist layout
 	signoff sim benches/tuning.toml tuning --corner $(CORNER)
 
-noise: netlist
+noise: netlist layout
 	signoff sim benches/noise.toml noise --corner $(CORNER)
 
 plots:
@@ -93,7 +93,7 @@ model-crossings:
 # PLAIN MODELS OVER TEMPERATURE (outside CI)
 # The combined models that signoff loads give xhigh_po no temperature coefficient, so the figures
 # that rest on it are run once more on the kit's plain models at -40 and 125 C.
-plain-temp: netlist
+plain-temp: netlist layout
 	@mkdir -p build
 	python3 benches/plain.py --jobs 3 benches/cp_gain.sp benches/lpf_preset.sp benches/ring_held.sp | tee build/plain_temp.log
 
@@ -112,7 +112,7 @@ CROSSING_MODEL_RUNS := model-model-slow_cold model-model-fast_hot
 crossings: RUNS = $(CROSSING_BLOCK_RUNS) $(CROSSING_MODEL_RUNS)
 crossings-blocks: RUNS = $(CROSSING_BLOCK_RUNS)
 
-crossings crossings-blocks: netlist
+crossings crossings-blocks: netlist layout
 	@mkdir -p $(CROSSINGS)
 	@rm -f $(RUNS:%=$(CROSSINGS)/%.verdict)
 	@$(MAKE) --no-print-directory -k -j 2 $(RUNS:%=$(CROSSINGS)/%.verdict) || true
@@ -152,7 +152,7 @@ bench-%:
 # MODEL PARAMETERS: make params CORNER=slow writes tests/cases/params_slow.txt
 PARAMS_RUN = build/signoff/params.sim.params/spec/params/$(CORNER)
 
-params: netlist
+params: netlist layout
 	rm -f $(PARAMS_RUN)/params.txt
 	signoff sim benches/params.toml params --corner $(CORNER)
 	cp $(PARAMS_RUN)/params.txt tests/cases/params_$(CORNER).txt
