@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIG := signoff/empress.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: netlist layout floorplan lock lock-shift loop-behavioural tuning noise plots params synth rtl-check plain-temp model-crossings crossings crossings-blocks unit test clean
+.PHONY: netlist layout layout-plot floorplan lock lock-shift loop-behavioural tuning noise plots params synth rtl-check plain-temp model-crossings crossings crossings-blocks unit test clean
 
 netlist: $(NETLISTS)
 
@@ -28,6 +28,10 @@ build/layout/ring.gds: layout/ring.tcl
 	RING_OUT=$(@D) $(MAGIC) layout/ring.tcl </dev/null >$(@D)/magic.log 2>&1 || { tail -n 20 $(@D)/magic.log; exit 1; }
 	@! grep -Ei "^(error|.*: error)" $(@D)/magic.log || { echo "Magic reported an error"; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# The plot of the drawn ring in the README, with the kit's KLayout colours
+layout-plot: build/layout/ring.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/ring.gds doc/layout_ring.png
 
 # One stage and its bank alone, extracted for capacitance only (build/floorplan/stage.spice)
 floorplan: layout/ring.tcl layout/extract.tcl
@@ -79,7 +83,7 @@ plots:
 	python3 doc/plots.py lock build/signoff/empress.sim.loop/spec/loop/tt doc/lock_tt.png \
 	  --label "make lock, tt, settling run: bias, detector, pump and filter on transistors, oscillator and divider fitted to open-loop runs of the whole core"
 	python3 doc/plots.py tuning build/signoff/tuning.sim.tuning/spec/tuning/tt/tuning.csv doc/tuning_tt.png \
-	  --label "make tuning, tt: V2I, ring and output buffer on transistors, schematic with wire loads"
+	  --label "make tuning, tt: V2I and output buffer schematic, ring extracted from its layout (capacitance only)"
 	python3 doc/plots.py noise build/signoff/noise.sim.noise/spec/noise/tt/noise.csv doc/phase_noise_tt.png \
 	  --label "make noise, tt: phase noise at 750 MHz by source, model, estimate from .noise of the schematic at the locked cycle's bias points and the ring's impulse sensitivity"
 	python3 doc/plots.py cold_start build/signoff/empress.sim.model/spec/model/tt/lock.csv doc/cold_start_tt.png \
@@ -183,11 +187,16 @@ rtl-check: $(RTL) rtl/pll_monitor_tb.sv rtl/pll_ctrl_tb.sv rtl/pll_monitor_cosim
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
+# The ring's row is read once more by benches/extracted.py, which stands in for signoff's verdict on it:
+# signoff calls that run schematic because the bias and V2I that feed the ring are not drawn.
 test: netlist layout unit rtl-check
 	@mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff.log
+	signoff run signoff/ring.toml | tee build/signoff_ring.log
+	python3 benches/extracted.py build/signoff/ring signoff/ring.toml ring ring tt slow fast
 	@echo "== signoff/pending"; cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@tail -n 1 build/signoff_ring.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 clean:
 	rm -rf build

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+import extracted
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -1117,11 +1118,22 @@ def characterise(corner, jobs):
         raise measure.MeasureError("no ring run was long enough to check that mon divides by 8")
     steps = [point["steps"] for point in ring.values()]
     notes = [f"corner {corner.name}: {os.environ.get('SIGNOFF_PROCESS', '?')}, {corner.vdd} V, "
-             f"{os.environ.get('SIGNOFF_TEMP', '?')} C, schematic with wire loads",
+             f"{os.environ.get('SIGNOFF_TEMP', '?')} C, {netlist_kind(corner.netlist)}",
              f"ring runs: vctrl {', '.join(str(v) for v in RING_VCTRL)} V, "
              f"{min(steps):.1f} to {max(steps):.1f} steps a cycle, trap",
              f"transistor CPU {corner.cpu:.0f} s in {jobs} parallel runs"]
     return params, notes
+
+
+def netlist_kind(netlist):
+    """Whether the run's ring is its extraction (it then carries wiring capacitors) or its schematic."""
+    try:
+        ring = extracted.subcircuit(Path(netlist).read_text(), "ring")
+    except extracted.ExtractionError as error:
+        raise RunError(f"{netlist}: {error}") from None
+    if extracted.wiring_capacitors(ring):
+        return "extracted ring, the other blocks schematic"
+    return "schematic"
 
 
 def main():

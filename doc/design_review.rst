@@ -95,8 +95,13 @@ First review of the plan
      - The band span leaves no room for extraction.
      - moderate
      - Bank unit of 20 fF against 123 fF of band-15 node capacitance (0.16), and 13 fF of fixed capacitance per
-       node to keep the top bands' overlap.
-     - Band rows now. The ring with doubled wire loads and the extracted ring are *not built*.
+       node to keep the top bands' overlap. The drawn ring's wire takes 25 to 31 fF a node and 2 to 7 fF a plate,
+       and its band 15 runs at 0.72 to 0.79 of the schematic without wire loads, inside the 0.45 to 0.8 of known
+       rings, while the span still covers: band 0 falls by 8 to 9 %, band 15 by 20 to 24 %.
+     - Band rows on the extracted ring at tt, slow and fast (exist, met in CI: fmin 245.4 / 187.2 / 351.2 MHz,
+       fmax 977.6 / 769.3 / 1289.0 MHz, overlap 15.68 / 10.21 / 17.56 %), and ring_band_high in ``signoff/ring.toml``
+       (exists, 977.7 / 769.2 / 1289.0 MHz; pending as a tool row, see finding 19). The doubled-load run was
+       replaced by the floorplan's loads, finding 19.
    * - 10
      - Mirror devices sized for mismatch put the ×M mirror pole below the loop bandwidth.
      - moderate
@@ -259,8 +264,16 @@ checked against the CI run or the netlist, or with a short block run. The number
      - The ring's wire loads assume 6 µm of route on a node that also reaches 15 MIM units and the fixed MIM, and
        band 15 at slow has room for only about 39 fF a node.
      - serious
-     - *Not built*: the wire loads from a floorplan of one stage and its bank come with the ring's layout.
-     - Band rows with the floorplan's loads, then on the extracted ring, *not built*.
+     - One stage with its bank was floorplanned first (``make floorplan``): 24.7 fF on each output besides its
+       plates and 2.0 to 7.1 fF on the plates, against the 6 fF estimate. With those loads in a scratch netlist the
+       bands held at tt, slow and fast (band 15 at 789.1 MHz at slow), so the bank was not widened. The ring is
+       drawn by ``layout/ring.tcl`` with the kit's generators in a 2 x 2 arrangement, each bank mirrored so that p
+       and n see equal wire, and it loses its cw_* loads. DRC has no error and LVS matches (131 devices). Band 15 at
+       slow is 769.2 MHz on the extraction, 2.6 % over the row.
+     - The bands bench with the floorplan's loads at tt, slow and fast (run once, ``doc/failures/ring-layout-floorplan.md``).
+       The band rows, the gain window, the model, loop and pump benches on the extracted ring at every corner in
+       CI, and ring_band_high through ``signoff/ring.toml`` (exists; signoff fails it because the bias and V2I that
+       feed the ring are not drawn, so ``benches/extracted.py`` stands in and the row is pending as a tool row).
    * - 20
      - With Icp following itail, one code's current moves about ±20 % across the window: up to 365 µA at the V2I
        clamp against a 250 µA follower, and as low as 77 µA at 0.5 V cold, where the offset over mismatch exceeds

@@ -303,3 +303,17 @@ class Files(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class NetlistKind(unittest.TestCase):
+    def test_extracted_and_schematic_rings(self):
+        self.assertEqual(params.netlist_kind(ROOT / "tests/cases/extracted/netlists/ring.spice"),
+                         "extracted ring, the other blocks schematic")
+        self.assertEqual(params.netlist_kind(ROOT / "tests/cases/extracted/spec/ring/slow/cells.spice"), "schematic")
+
+    def test_netlist_without_the_ring_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cells.spice"
+            path.write_text(".subckt v2i a b\n.ends\n")
+            with self.assertRaisesRegex(params.RunError, "0 definitions of .subckt ring"):
+                params.netlist_kind(path)
