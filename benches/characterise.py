@@ -63,6 +63,15 @@ class RunError(RuntimeError):
     """A simulation that failed or gave no usable answer."""
 
 
+# The V2I's xhigh_po degeneration has false operating points, which a mismatch sample can reach from
+# one start and not from another, so each start is tried in turn until the true point is found.
+V2I_STARTS = (
+    ("", True),                         # gmin stepping from the node sets
+    (".option gminsteps=0", True),      # source stepping from the node sets
+    ("", False),                        # gmin stepping from no node sets
+)
+
+
 class FalsePoint(RunError):
     """An operating point that put the V2I on one of its false solutions."""
 
@@ -310,7 +319,27 @@ TRANSISTOR_STEP = 1 / (TARGET * STEPS_PER_CYCLE)
 # OSCILLATOR PROBES
 
 def ring_frequency(corner, band, vctrl, name):
-    """Frequency of the V2I and ring, loaded by the output buffer, at one band and control voltage."""
+    """Frequency of the V2I and ring, loaded by the output buffer, at one band and control voltage.
+
+    A transistor V2I is started from each of V2I_STARTS in turn until its source lies in the window, and
+    the run fails where none finds it: one pump-bench sample on the extracted ring found tune_src at
+    -46.6 V from a plain start and ran at twice its frequency.
+    """
+    transistor = corner.block("v2i") == "v2i"
+    probe = "v(xv2i.tune_src)" if transistor else ""
+    starts = V2I_STARTS if transistor else (("", False),)
+    for attempt, (way, nodes) in enumerate(starts):
+        nodeset = v2i_nodeset("xv2i.", vctrl) if nodes else ""
+        try:
+            return ring_run(corner, band, vctrl, name, f"{nodeset}\n{way}", probe)
+        except FalsePoint as error:
+            if attempt == len(starts) - 1:
+                raise
+            print(f"{name}: V2I start {attempt + 1} of {len(starts)} missed: {error}; the next start is tried")
+
+
+def ring_run(corner, band, vctrl, name, start, probe):
+    """One run of ring_frequency from one V2I start; a probe on tune_src is checked against the window."""
     body = f"""
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
@@ -325,21 +354,24 @@ xring vdd vss itail {bits(band)} p3 p2 p1 p0 n3 n2 n1 n0 {corner.block('ring')}
 xout vdd vss p3 n3 clk_out clk mon {corner.block('outbuf')}
 cload clk_out 0 100f
 .ic v(p0)={corner.vdd - 0.1:.3f} v(n0)={corner.vdd - 0.6:.3f}
+{start}
 .options method=trap
-.save v(p3) v(n3)
+.save v(p3) v(n3) {probe}
 .control
 set wr_vecnames
 set wr_singlescale
 option numdgt=12
 tran 20p 60n 0 20p
 let diff = v(p3) - v(n3)
-wrdata {{data}} diff
+wrdata {{data}} diff {probe}
 rusage all
 quit
 .endc
 """
     data = corner.run(name, body)
-    wave = measure.read_wrdata(data, ["diff"])
+    wave = measure.read_wrdata(data, ["diff", probe] if probe else ["diff"])
+    if probe:
+        v2i_checked({"tune_src": float(wave[probe][0])}, vctrl, name)
     edges = measure.crossings(wave["time"], wave["diff"], 0.0)
     return measure.frequency(edges, 20e-9, 60e-9)
 

@@ -41,11 +41,6 @@ HOLD_FACTOR = 1.1
 # in its place, because the static offset rests on the pump's net charge each cycle (0.1 fC a picosecond
 # at 95 uA). With trtol at 7 and the default chgtol, a mismatch sample at tt was 26 ps off after 3 us.
 # ways of finding the operating point: (options, whether the V2I's node sets are given)
-V2I_STARTS = (
-    ("", True),                         # gmin stepping from the node sets, as the core's bench sets it
-    (".option gminsteps=0", True),      # source stepping from the node sets
-    ("", False),                        # gmin stepping from no node sets
-)
 OPTIONS = ".options xtrtol=7 chgtol=1e-16"
 
 
@@ -252,7 +247,7 @@ def closed_run(corner, band, icp, plev, oscillator, hold, pump_current):
     # pump's reference away from its own level. Its xhigh_po degeneration has false solutions, which a
     # mismatch sample can reach from one start and not from another, so each start below is tried in
     # turn until the hold run and the check run both find the true point.
-    for attempt, (way, nodes) in enumerate(V2I_STARTS):
+    for attempt, (way, nodes) in enumerate(characterise.V2I_STARTS):
         nodeset = characterise.v2i_nodeset("xcore.xv2i.", LOCK_VCTRL) if nodes else ""
         extra = f"{OPTIONS}\n{nodeset}\n{way}"
         try:
@@ -268,9 +263,9 @@ def closed_run(corner, band, icp, plev, oscillator, hold, pump_current):
             characterise.v2i_checked({"tune_src": wave["v(xcore.xv2i.tune_src)"][0]}, LOCK_VCTRL, "check")
             break
         except characterise.FalsePoint as error:
-            if attempt == len(V2I_STARTS) - 1:
+            if attempt == len(characterise.V2I_STARTS) - 1:
                 raise
-            print(f"V2I start {attempt + 1} of {len(V2I_STARTS)} missed: {error}; the next start is tried")
+            print(f"V2I start {attempt + 1} of {len(characterise.V2I_STARTS)} missed: {error}; the next start is tried")
     figures_start = {"v2i_start": attempt + 1}
 
     # feedback late by this much makes the pump's mean current what the held filter draws

@@ -274,6 +274,16 @@ The V2I and ring with the pump's reference diode and the output buffer's input, 
 
 band_low is missed at fast_hot: band 0 at 0.5 V runs at 411.9 MHz, 3.0 % over 400 MHz, so N = 16 would need vctrl near 0.4 V there, below the pump's compliance. At fast (ff, -40 °C, 1.89 V) it runs at 384.4 MHz on the same circuits (`make bench-ring-bands`, failure note 'Jitter: noise in the ring's tail current'). The least overlap is 6.27 % at fast_hot and 6.00 % at slow_lowrc, both between bands 14 and 15. Three changes to the bank were tried on scratch copies of the earlier circuits' netlist (failure note 'ring: band 0 at fast_hot'). A bank unit 3.13 µm square in place of 3.01 µm met every band row at fast_hot, slow_lowrc, tt, slow and fast there, but it moves every band but 15 and so the loop's runs and the model's parameters, and it was not kept.
 
+Once the ring was drawn, the bands bench was run again at the four crossings on its extraction (`signoff sim benches/ring.toml bands --corner X`, commit e8a86b2, the V2I and bias schematic). Every band row is met there, band 0 at fast_hot included, because the drawn wire lowers band 0 by 8 to 9 %:
+
+| figure | slow_cold | fast_hot | slow_lowrc | fast_highrc | row |
+|---|---|---|---|---|---|
+| fmin_mhz | 169.4 | 375.3 | 283.8 | 238.4 | band_low: at most 400 |
+| fmax_mhz | 764.3 | 1181.9 | 882.9 | 1120.9 | band_high: at least 750 |
+| overlap_pct | 20.55 | 8.32 | 8.24 | 16.40 | band_overlap: at least 5 |
+
+band_high at slow_cold keeps 1.9 %. The other benches of this page were not run again on the extracted ring.
+
 Against the earlier run, power_mw rose by × 1.51 to × 1.56 (4.10 to 6.12 mW before), because the V2I now carries ten times its current. The band frequencies moved by -0.52 to +0.24 % (band 15 at slow_cold the most, 999.4 to 994.9 MHz at 1.2 V), fclamp_mhz by -0.45 % at most, the least overlap by +0.02 to +0.25 points, and cm_min_mv by up to 5 mV.
 
 ## outbuf

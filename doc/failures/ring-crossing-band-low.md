@@ -30,3 +30,7 @@ The 3.13 µm unit at the locked corners (the same scratch runs):
 The committed figures are those of `make bench-ring-bands` in the README. Every band row holds at the locked corners with the larger unit.
 
 We did not keep it. Band 0 moves by 5.5 to 6 % and every band but 15 moves, so the loop's band at N = 30, the Icp table's gains, the model's parameter files and the lock runs at tt, slow and fast would all have to be made again. The overlap at slow_lowrc would be 5.20 %, 0.2 points over the row, on estimated wire loads. The item stays open, with the 3.13 µm unit as the candidate fix.
+
+## On the drawn ring
+
+The drawn ring's wire (25 to 31 fF on each output) lowers band 0 more than band 15 in proportion, and the bands bench on its extraction gives band 0 at fast_hot at 375.3 MHz, with every band row met at the four crossings (least overlap 8.24 % at slow_lowrc, `signoff sim benches/ring.toml bands --corner X` on commit e8a86b2). The bank was left at 3.01 µm.
