@@ -272,7 +272,7 @@ checked against the CI run or the netlist, or with a short block run. The number
        slow is 769.2 MHz on the extraction, 2.6 % over the row.
      - The bands bench with the floorplan's loads at tt, slow and fast (run once, ``doc/failures/ring-layout-floorplan.md``).
        The band rows, the gain window, the model, loop and pump benches on the extracted ring at every corner in
-       CI, and ring_band_high through ``signoff/ring.toml`` (exists; signoff fails it because the bias and V2I that
+       CI on commit 8c70719 (every band row met; the loop's settling run at tt is pending), and ring_band_high through ``signoff/ring.toml`` (exists; signoff fails it because the bias and V2I that
        feed the ring are not drawn, so ``benches/extracted.py`` stands in and the row is pending as a tool row).
    * - 20
      - With Icp following itail, one code's current moves about ±20 % across the window: up to 365 µA at the V2I

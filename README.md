@@ -2,7 +2,7 @@
 
 empress-tick is an integer-N clock generator IP on SKY130 (sky130A) at 1.8 V ±5 % and -40 to 125 °C. It multiplies a 25 MHz reference by N = 16 to 30 to give 400 to 750 MHz. The main capacitor of its loop filter is a capacitance multiplier, so the filter is small, and a divide-by-8 tap feeds a frequency monitor so that the chip can report its own output frequency.
 
-The analog loop is built as first-cut transistors: every leaf block is an xschem schematic with the reasons for its sizes beside its devices, and the level above (the MMD and the core) is hand-written SPICE. The logic (pll_ctrl) is synthesisable SystemVerilog, and it is closed around real-number SystemVerilog models of every block, fitted at each corner, in a self-checking bench. The ring's layout, the logic's pass through the stock OpenROAD flow and the datasheet are not built yet.
+The analog loop is built as first-cut transistors: every leaf block is an xschem schematic with the reasons for its sizes beside its devices, and the level above (the MMD and the core) is hand-written SPICE. The ring oscillator and its band bank are drawn in Magic by a short script, and every bench simulates their extraction; the other blocks are simulated from their schematics. The logic (pll_ctrl) is synthesisable SystemVerilog, and it is closed around real-number SystemVerilog models of every block, fitted at each corner, in a self-checking bench. The logic's pass through the stock OpenROAD flow and the datasheet are not built yet.
 
 ```
            ┌──────────────────────── pll_ctrl (ref_clk domain): sequencer, band and preset code search, pump table, ───────────┐
@@ -22,40 +22,42 @@ The pump's reference (iref) is a replica of the V2I's tail current, so the loop 
 
 ## Results
 
-Every row of the specification that is not met, and every part not yet built, stands with its reason in `signoff/pending`, which CI prints. The figures below come from the schematic (transistors with estimated wire loads, no layout) unless marked model. Each names the row that judges it. Unless a line names another run, every figure is from one `.ci/run` on a clean clone of commit c23dc7e, read from signoff's `build/signoff/empress/spec/values.csv` and the benches' logs. That run ended SIGNOFF OPEN with every failing row in `signoff/pending`, in 31 minutes of wall time and 149 CPU-minutes on this machine's eight cores, with both planted faults caught.
+Every row of the specification that is not met, and every part not yet built, stands with its reason in `signoff/pending`, which CI prints. The figures below come from transistors: the ring as extracted from its layout (Magic, capacitance only) and the other blocks as schematics, unless marked model. signoff's table calls every such run schematic, because only the ring is drawn. Each figure names the row that judges it. Unless a line names another run, every figure is from one `.ci/run` on a clean clone of commit 8c70719, read from signoff's `build/signoff/empress/spec/values.csv`, `build/signoff/ring/` and the benches' logs. That run ended SIGNOFF OPEN for both configurations with every failing row in `signoff/pending`, with all three planted faults caught, in 60 minutes of wall time and 278 CPU-minutes on this machine's eight cores, over the project's budget of 200 CPU-minutes (see `signoff/pending`, ci-cpu-budget).
 
 | figure | value at tt / slow / fast | limit | bench and row | kind |
 |---|---|---|---|---|
-| lowest frequency, band 0 (fmin) | 265.6 / 201.1 / 384.4 MHz | under 400 MHz | bands; band_low | schematic |
-| highest frequency, band 15 (fmax) | 1268.0 / 987.2 / 1686.0 MHz | over 750 MHz | bands; band_high | schematic |
-| least band overlap | 12.94 / 7.60 / 14.38 % | at least 5 % | bands; band_overlap | schematic |
-| loop bandwidth over every band and ratio that the logic keeps (bw_min_mhz to bw_max_mhz) | 1.025 to 1.135 / 0.843 to 0.979 / 1.094 to 1.211 MHz | 0.7 to 1.4 MHz | model; bw_low, bw_high, bw_high_typical | model on parameters measured at the corner |
-| closed-loop peaking (peaking_db) | 0.88 / 0.85 / 1.01 dB | under 2 dB | model; peaking | model |
+| lowest frequency, band 0 (fmin) | 245.4 / 187.2 / 351.2 MHz | under 400 MHz | bands; band_low | extracted ring |
+| highest frequency, band 15 (fmax) | 977.6 / 769.3 / 1289.0 MHz | over 750 MHz | bands; band_high | extracted ring |
+| least band overlap | 15.68 / 10.21 / 17.56 % | at least 5 % | bands; band_overlap | extracted ring |
+| band 15 at vctrl 1.2 V through the V2I (fmax_mhz) | 977.7 / 769.2 / 1289.0 MHz | over 750 MHz | ring (`signoff/ring.toml`); ring_band_high, pending as a tool row, judged by `benches/extracted.py` | extracted ring, V2I and bias schematic |
+| the ring's area and wiring (ring.area_um2, ring.wiring_fF) | 22210 µm², 1087 fF | no row | `signoff/ring.toml`, lvs and pex; DRC no error, LVS 131 devices and 15 ports match | layout |
+| loop bandwidth over every band and ratio that the logic keeps (bw_min_mhz to bw_max_mhz) | 1.046 to 1.148 / 0.790 to 0.974 / 1.107 to 1.226 MHz | 0.7 to 1.4 MHz | model; bw_low, bw_high, bw_high_typical | model on parameters measured at the corner |
+| closed-loop peaking (peaking_db) | 0.87 / 0.89 / 1.00 dB | under 2 dB | model; peaking | model |
 | ratios 16 to 30 that lock and hold (ratios) | 15 / 15 / 15 | 15 | model; ratio_coverage | model and RTL |
 | cold start to the lock flag, worst of 27 starts (lock_time_us) | 24.02 / 25.34 / 24.02 µs | under 30 µs | model; cold_start | model and RTL |
-| integrated jitter at 750 MHz, 10 kHz to 12.5 MHz (jitter_ps) | 10.79 / 14.47 / 10.05 ps | under 15 ps; stretch 12 ps (missed at slow) | model; jitter, jitter_stretch | model, estimate from `.noise` and the ring's impulse sensitivity |
-| reference spur at the table's lowest code, lock at 0.5 V (spur_dbc) | -107.5 / -109.6 / -98.0 dBc | under -35 dBc; stretch -40 dBc | pump; ref_spur, ref_spur_stretch | schematic, oscillator fitted to ring runs |
-| static phase error over 20 mismatch samples at tt, lowest code (phase_error_ps) | -149.5 to +203.7 ps over the 20 samples (σ 97.4 ps) | within ±250 ps, every sample | pump; phase_error_mismatch | schematic, oscillator fitted to ring runs |
-| static phase error at the lowest code, no mismatch | 6.63 / 17.41 / -1.20 ps | no row | pump | schematic, oscillator fitted to ring runs |
-| settling from the logic's start code (settle_us) | 7.28 / 8.80 / 7.08 µs, from codes 10 / 5 / 7 (-8.3 / +4.2 / +20.0 mV from the lock point) | settled by 12 µs | loop, settling run | schematic and fitted oscillator |
-| lock wander, last 10 cycles (lock_wander_ps) | 1.47 / 1.06 / 2.05 ps | at most 30 ps | loop; lock_typical, lock_corners | schematic and fitted oscillator |
-| static phase error in lock (phase_error_ps) | 1.22 / 17.30 / 2.47 ps | within ±150 ps | loop; phase_error | schematic and fitted oscillator |
-| model against the settling run, from the same start (step_error_pct) | 3.87 / 2.76 / 10.20 % | at most 20 % | loop; model_agreement | model and schematic |
-| oscillator cycles per feedback cycle (count_min, count_max) | 30, 30 at every corner | N = 30 | loop, 32 transistor cycles; loop_count_min, loop_count_max | schematic |
-| correction of a 20 ps test step (correction_sign) | +1 at every corner | +1 | same; loop_correction | schematic |
-| largest distance of the cycles from the linear model (cycles_walk_ps) | 13.5 / 26.3 / 3.8 ps | at most 30 ps | same; loop_walk | schematic and model |
-| 32-cycle monitor count less 4N (monitor_error) | 0 (count 120) at every corner | -1 to 1 | same, pll_monitor in Icarus through d_cosim; monitor_count | schematic and RTL |
-| supply power at 750 MHz (power_mw) | 11.29 mW at tt | under 28 mW | same; power | schematic |
+| integrated jitter at 750 MHz, 10 kHz to 12.5 MHz (jitter_ps) | 10.43 / 12.00 / 9.46 ps | under 15 ps; stretch 12 ps (met at slow by 0.002 ps) | model; jitter, jitter_stretch | model, estimate from `.noise` and the ring's impulse sensitivity |
+| reference spur at the table's lowest code, lock at 0.5 V (spur_dbc) | -106.1 / -110.3 / -98.3 dBc | under -35 dBc; stretch -40 dBc | pump; ref_spur, ref_spur_stretch | schematic, oscillator fitted to runs of the extracted ring |
+| static phase error over 20 mismatch samples at tt, lowest code (phase_error_ps) | -137.1 to +188.6 ps over the 20 samples | within ±250 ps, every sample | pump; phase_error_mismatch | schematic, oscillator fitted to runs of the extracted ring |
+| static phase error at the lowest code, no mismatch | 7.43 / 17.52 / -1.27 ps | no row | pump | schematic, oscillator fitted to runs of the extracted ring |
+| settling from the logic's start code (settle_us) | not settled / 6.76 / 6.60 µs, from codes 11 / 14 / 7 (+13.4 / -4.5 / -23.0 mV from the lock point); at tt the quiet stretch held 1.96 of 2 µs at the 12 µs limit (pending) | settled by 12 µs | loop, settling run | transistors, oscillator fitted to runs of the extracted ring |
+| lock wander, last 10 cycles (lock_wander_ps) | no figure / 1.14 / 0.74 ps | at most 30 ps | loop; lock_typical, lock_corners | transistors, oscillator fitted to runs of the extracted ring |
+| static phase error in lock (phase_error_ps) | no figure / -10.97 / 1.95 ps | within ±150 ps | loop; phase_error | transistors, oscillator fitted to runs of the extracted ring |
+| model against the settling run, from the same start (step_error_pct) | 9.87 / 6.19 / 8.56 % | at most 20 % | loop; model_agreement | model and transistors |
+| oscillator cycles per feedback cycle (count_min, count_max) | 30, 30 at every corner | N = 30 | loop, 32 transistor cycles; loop_count_min, loop_count_max | extracted ring, other blocks schematic |
+| correction of a 20 ps test step (correction_sign) | +1 at every corner | +1 | same; loop_correction | extracted ring, other blocks schematic |
+| largest distance of the cycles from the linear model (cycles_walk_ps) | 12.3 / 16.4 / 8.6 ps | at most 30 ps | same; loop_walk | extracted ring and model |
+| 32-cycle monitor count less 4N (monitor_error) | 0 (count 120) at every corner | -1 to 1 | same, pll_monitor in Icarus through d_cosim; monitor_count | extracted ring and RTL |
+| supply power at 750 MHz (power_mw) | 11.45 mW at tt | under 28 mW | same; power | extracted ring, other blocks schematic |
 | preset level error at code 8 (code8_error_mv) | -1.45 to -2.85 mV over the three corners | within ±30 mV | preset; preset_code8 | schematic |
 | preset level at code 0 and code 15 (plev0_mv, plev15_mv) | at most 471.0 mV; at least 1220.7 mV | at most 500 mV; at least 1200 mV | preset; preset_low, preset_high | schematic |
-| loop gain at the preset over nominal, bands 0, 8, 15 (ratio_min to ratio_max) | 0.958 to 1.022 / 0.761 to 0.898 / 1.056 to 1.121 | 0.70 to 1.27 | gain; gain_ratio_min, gain_ratio_max | schematic |
-| lowest Icp at vctrl 0.5 V (icp_low_min_ua) | 95.5 / 84.3 / 117.8 µA | at least 120 µA (not met, pending) | gain; icp_floor | schematic |
+| loop gain at the preset over nominal, bands 0, 8, 15 (ratio_min to ratio_max) | 0.990 to 1.019 / 0.786 to 0.873 / 1.097 to 1.134 | 0.70 to 1.27 | gain; gain_ratio_min, gain_ratio_max | extracted ring, other blocks schematic |
+| lowest Icp at vctrl 0.5 V (icp_low_min_ua) | 95.5 / 84.3 / 117.8 µA | at least 120 µA (not met, pending) | gain; icp_floor | extracted ring, other blocks schematic |
 | detector reset overlap (reset_ps) | 307.1 / 333.6 / 281.7 ps | plan: 250 to 400 ps | pfd | schematic |
 | late flag for a 3 ns lag, a 3 ns lead, a 5 ns lead; for a 1 ns lag or lead | 1, 1, 1; 0 at every corner | 1; 0 | pfd; late_lead, late_constant_lead, late_lag, late_quiet_lag, late_quiet_lead | schematic |
 | up and dn with en low (en_low_up_max_mv, en_low_dn_max_mv) | under 0.06 mV at every corner | under 50 mV | pfd; pump_off_up, pump_off_dn | schematic |
 | logic bench (failures, cases, reset_unknowns) | 0, 24, 0 | 0, at least 5, 0 | logic; logic_failures, logic_cases, reset_unknowns | model and RTL |
 | latches in pll_ctrl | 0 | 0 | logic (Yosys with read_slang), and `make synth` | synthesis |
-| planted faults | lock_without_late fails logic_failures; multiplier_mirror_7 fails bw_high_typical | caught | faults | RTL; schematic into the model |
+| planted faults | lock_without_late fails logic_failures; multiplier_mirror_7 fails bw_high_typical; ring_switch_gate fails the ring's LVS | caught | faults of both configurations | RTL; schematic into the model; layout |
 | the crossings (slow_cold, fast_hot, slow_lowrc, fast_highrc) | 28 of 34 runs pass; the misses stand in `signoff/pending` under crossing-* | each bench's rows | `make crossings` on the circuits of commit 07f169f (`doc/crossings.md`) | schematic and model |
 
 The jitter figure is an estimate from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent in transient, so no transient run gives random jitter. `doc/jitter-budget.md` gives the method and each source's share, and the phase noise by source at 750 MHz is in `doc/phase_noise_tt.png` (`make noise`, tt). The cold start of the real-number run at N = 30 is in `doc/cold_start_tt.png` (the model bench at tt).
@@ -74,7 +76,7 @@ The reference reaches the core through 50 Ω and a kit buffer, every block is lo
 
 The figures that show a claim are judged by rows, and `make lock` fails on a missed one: lock_wander_ps by lock_typical (tt) and lock_corners, phase_error_ps by phase_error, monitor_error by monitor_count, power_mw by power, count_min and count_max by loop_count_min and loop_count_max (N), correction_sign by loop_correction (+1), cycles_walk_ps by loop_walk (at most 30 ps), and step_error_pct by model_agreement (at most 20 %). The start figures, the fit and the CPU of each part are printed for the record.
 
-In `.ci/run` on a clean clone of commit c23dc7e, with the other benches of the configuration running beside it, the bench took 999, 953 and 1141 CPU-seconds at tt, slow and fast, against 30 CPU-minutes a corner. `make lock-shift` starts the settling run from the codes either side of the kept one. At tt neither settles within 12 µs (code 11, 40.2 mV above the lock point, and code 9, 59.6 mV below, on the first cut's tail path), while the logic's search can release up to about 38 mV away, so that item stands in `signoff/pending`.
+In `.ci/run` on a clean clone of commit 8c70719, with the other benches of the configuration running beside it, the bench took 1802, 1607 and 1894 CPU-seconds at tt, slow and fast on the extracted ring (999, 953 and 1141 on the schematic with wire loads before), against 30 CPU-minutes a corner, so fast is over it; the 32 transistor cycles alone took 990 to 1156 CPU-seconds. `make lock-shift` starts the settling run from the codes either side of the kept one. At tt neither settles within 12 µs (code 11, 40.2 mV above the lock point, and code 9, 59.6 mV below, on the first cut's tail path), while the logic's search can release up to about 38 mV away, so that item stands in `signoff/pending`.
 
 ## The model and pump benches
 
@@ -106,9 +108,19 @@ The models in `model/` are real-number SystemVerilog, one a block (bias, pfd wit
 
 The planted fault `tests/faults/lock_without_late.patch` (a lock detector that ignores late) must make logic_failures fail.
 
+## The ring's layout
+
+![layout](doc/layout_ring.png)
+
+`layout/ring.tcl` draws the ring with its bank in Magic (`make layout`, build/layout/ring.gds), every device from the kit's own generators and every wire painted by the script. The four stages sit in two rows, stages 0 and 1 turned through 180° above stages 3 and 2, so that the links 1 to 2 and 3 to 0 are short and the other two run in their own metal-4 tracks along the channel between the rows. In each stage the p and n halves mirror each other about a centre column that holds the cross-coupled loads, the pair, the band switches and the plate resistors, so both outputs see the same wire. Each bank is a 4 x 3 array of MIM units (the 4- and 8-unit groups) and an outer row with the fixed MIM and the 1- and 2-unit groups, whose top plates run in columns to one metal-4 bar. The tail diode, the select inverters (drawn at the kit inverter's sizes) and the ports sit at the left. The drawn ring has no wire loads in its schematic; the extraction (capacitance only) supplies them.
+
+One stage with its bank was floorplanned first (`make floorplan`): 24.7 fF on each output besides its own plates and 2.0 to 7.1 fF on each plate, against the 6 fF that the schematic had assumed. With those loads the bands held at every locked corner (band 15 at 789.1 MHz at slow), so the bank was not widened (`doc/failures/ring-layout-floorplan.md`). The plot above is `make layout-plot` (KLayout through `$PYTHON_EXE` with the kit's layer colours).
+
+`signoff/ring.toml` judges the drawn ring alone: DRC, LVS and extraction, and the locked row ring_band_high (band 15 at vctrl 1.2 V through the V2I, `benches/ring_fmax.sp`). signoff fails that row as simulated on the schematic, because a row of an analog configuration must hold on extracted netlists only and the bias and V2I that feed the ring are not drawn. Its figure is the extracted ring's, and `benches/extracted.py`, which `make test` runs after signoff, checks that each corner's run simulated the extraction and that the row is met; the item stands in `signoff/pending` as a tool row. The planted layout fault `tests/faults/ring_switch_gate.patch` joins every bit-0 band switch's gate to the bit-1 select line, and LVS must catch it.
+
 ## Commands
 
-The test command, as `.ci/run` calls it (the unit tests of the measurement scripts, the directed logic benches, then `signoff run signoff/empress.toml` whole, then the pending list):
+The test command, as `.ci/run` calls it (the netlists and the ring's layout, the unit tests of the measurement scripts, the directed logic benches, then `signoff run signoff/empress.toml` and `signoff run signoff/ring.toml` whole, the check that stands in for the ring's row, and the pending list):
 
     make test
 
@@ -121,6 +133,7 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make netlist` | netlists from the schematics into build/ |
+| `make layout`, `make layout-plot`, `make floorplan` | the ring's layout in build/layout, its plot in doc/, and one stage with its bank extracted alone |
 | `make bench-BLOCK-BENCH CORNER=tt` | a block bench listed in `benches/BLOCK.toml` |
 | `make lock-shift` | the lock run started from the preset codes either side of the one that the search keeps |
 | `make loop-behavioural` | the loop bench on the behavioural block models in `benches/models/`, which checks the bench and judges no row |
@@ -137,7 +150,7 @@ Other targets:
 
 The project needs `signoff`, the sign-off command installed on the build machine. It judges the benches against the specification's locked limits (`signoff/empress.limits.toml` and `signoff/ring.limits.toml`, exact copies of the locked files). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-It also needs ngspice, xschem, Icarus Verilog (iverilog, vvp), Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy (and matplotlib for the plots).
+It also needs ngspice, xschem, Magic, Icarus Verilog (iverilog, vvp), Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy (and matplotlib for the plots, and KLayout's Python module in `$PYTHON_EXE` for the layout plot).
 
 ## Repository
 
@@ -145,6 +158,7 @@ It also needs ngspice, xschem, Icarus Verilog (iverilog, vvp), Yosys with read_s
 |---|---|
 | xschem/ | leaf blocks: bias, pfd, cp, lpf, v2i, ring, outbuf, div23 |
 | spice/ | mmd (four div23 cells) and pll_core |
+| layout/ | the ring's Magic script, the floorplan's extraction script and the layout plot |
 | rtl/ | pll_ctrl, pll_monitor and their package, the Yosys script, the directed benches |
 | model/ | real-number block models, the logic bench, the linear loop model (loop.py) and the jitter budget's numpy part (jitter.py) |
 | benches/ | block benches (plain ngspice decks) and their configurations, the characterisation script (model and loop benches) and its measurements, the pump bench, the jitter budget's runs (noise.py), the parameter and logic scripts, the crossing configuration, behavioural block models in benches/models/ |
