@@ -16,3 +16,7 @@ signoff's extraction is flat: every finger of a multi-finger device and every MI
 ## Next
 
 Not done yet. Parallel fingers and parallel MIM units with the same nets and sizes can be merged into one instance with m, which is exact, and signoff can take such a netlist through the cell's extracted key if it still matches the schematic and keeps Magic's capacitance. The multiplier fault could also be caught by a cheaper row than the model bench at tt. Neither was run.
+
+## First attempt: the merged extraction (branch merge, not landed)
+
+On branch merge (commit 22ef055), `make layout` runs `signoff extract` on the drawn ring, `layout/merge.py` merges its parallel identical instances into one with m each (322 instances into 136, exact), and every configuration simulates that netlist through its extracted key. The bands bench at tt gave the same figures to every digit in 193 CPU-seconds against 338. `.ci/run` on a clean clone of that commit took 13,399 CPU-seconds (223 CPU-minutes) and 43.8 minutes of wall time: the loop bench 1404 / 1236 / 1474 CPU-seconds and the model bench 721 / 596 / 924, every row as before. The run was red, because the layout fault's build (`make layout`) now ran the extraction, which refuses a layout that LVS does not match, and signoff counts a failed build as no catch. The next commit on the branch builds the GDS alone for that fault; it has not been run. 223 CPU-minutes is still over the budget: the pump bench's closed runs (about 140 CPU-seconds each, 21 of them, with no ring inside) and the multiplier fault's model run are the next items.
