@@ -7,27 +7,46 @@ CORNER ?= tt
 CONFIG := signoff/empress.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: netlist layout layout-plot floorplan lock lock-shift loop-behavioural tuning noise plots params synth rtl-check plain-temp model-crossings crossings crossings-blocks unit test clean
+.PHONY: netlist layout layout-gds layout-plot floorplan lock lock-shift loop-behavioural tuning noise plots params synth rtl-check plain-temp model-crossings crossings crossings-blocks unit test clean
 
 netlist: $(NETLISTS)
 
 # NETLISTS
+# The kit's xschemrc reads PDK, and without it xschem exits with status 10 and prints nothing.
+export PDK ?= sky130A
+
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
-	$(XSCHEM) -o $(@D) -N $(@F) $< >/dev/null
+	@test -f "$(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc" \
+	  || { echo "no xschemrc under PDK_ROOT/PDK ($(PDK_ROOT)/$(PDK)/libs.tech/xschem), needed for $<"; exit 1; }
+	@echo "xschem $< > $@"
+	@$(XSCHEM) -o $(@D) -N $(@F) $< >$(@D)/$*.log 2>&1 || { status=$$?; rm -f $@; \
+	  echo "xschem could not netlist $< (exit status $$status, PDK=$(PDK)), the end of its output:"; \
+	  if [ -s $(@D)/$*.log ]; then tail -n 20 $(@D)/$*.log; else echo "(xschem printed nothing)"; fi; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* for $<"; rm -f $@; exit 1; }
 
 # LAYOUT
 # Magic draws the ring from layout/ring.tcl; a Tcl error in the script ends it with a non-zero status.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/ring.gds
+layout: build/layout/ring_merged.spice
+
+layout-gds: build/layout/ring.gds
 
 build/layout/ring.gds: layout/ring.tcl
 	@rm -rf $(@D) && mkdir -p $(@D)
 	RING_OUT=$(@D) $(MAGIC) layout/ring.tcl </dev/null >$(@D)/magic.log 2>&1 || { tail -n 20 $(@D)/magic.log; exit 1; }
 	@! grep -Ei "^(error|.*: error)" $(@D)/magic.log || { echo "Magic reported an error"; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# signoff's extraction of the ring is flat, one instance a finger or MIM unit. The parallel ones are merged
+# into one instance with m, and every configuration simulates that netlist through the ring's extracted key.
+# signoff extract refuses a layout that LVS does not match, so the layout fault builds the GDS alone.
+build/layout/ring_merged.spice: build/layout/ring.gds build/netlist/ring.spice layout/merge.py
+	@rm -rf build/layout/flat $@
+	signoff extract signoff/ring.toml ring -D ring_netlist= --to build/layout/flat >build/layout/extract.log 2>&1 \
+	  || { tail -n 20 build/layout/extract.log; exit 1; }
+	python3 layout/merge.py build/layout/flat/ring.spice $@ --cell ring
 
 # The plot of the drawn ring in the README, with the kit's KLayout colours
 layout-plot: build/layout/ring.gds

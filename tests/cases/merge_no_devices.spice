@@ -1,0 +1,4 @@
+* amp, extracted by Magic
+.subckt amp vdd vss in out
+Cw0 out vss 1.5e-15
+.ends amp

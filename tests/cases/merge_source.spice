@@ -1,0 +1,5 @@
+* amp, extracted by Magic
+.subckt amp vdd vss in out
+X0 out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+V0 vdd vss 1.8
+.ends amp
