@@ -114,9 +114,11 @@ The planted fault `tests/faults/lock_without_late.patch` (a lock detector that i
 
 `layout/ring.tcl` draws the ring with its bank in Magic (`make layout`, build/layout/ring.gds), every device from the kit's own generators and every wire painted by the script. The four stages sit in two rows, stages 0 and 1 turned through 180° above stages 3 and 2, so that the links 1 to 2 and 3 to 0 are short and the other two run in their own metal-4 tracks along the channel between the rows. In each stage the p and n halves mirror each other about a centre column that holds the cross-coupled loads, the pair, the band switches and the plate resistors, so both outputs see the same wire. Each bank is a 4 x 3 array of MIM units (the 4- and 8-unit groups) and an outer row with the fixed MIM and the 1- and 2-unit groups, whose top plates run in columns to one metal-4 bar. The tail diode, the select inverters (drawn at the kit inverter's sizes) and the ports sit at the left. The drawn ring has no wire loads in its schematic; the extraction (capacitance only) supplies them.
 
+signoff's own extraction of the ring is flat, with every finger and every MIM unit an instance of its own (322 devices against 131 in the schematic), and every transient run of it took about twice its schematic run. So `make layout` goes on from the GDS to `signoff extract` and `layout/merge.py`, which joins the devices that have the same model, nets and sizes into one instance with m, and writes build/layout/ring_merged.spice. A MOS of the 1.8 V families may join with its drain and source exchanged, along with their areas and perimeters, since the kit's cards for them are symmetric. Wiring capacitors between the same two nets are added. The port order and net names stay as signoff writes them. The 322 devices become 136 instances, five more than the schematic's because the end fingers of the four tails and of the tail diode carry more drain or source area than the inner ones. Every configuration that gives the ring its layout names that netlist as the ring's extracted key, and signoff takes it only while it matches the schematic and holds Magic's capacitance. The merge is exact at a static point. The bands bench at tt gave the same figures as on the flat extraction within 0.006 % (kvco_b15 within 0.17 %), in 149 CPU-seconds against 305 (`doc/failures/ci-time-extracted-ring.md`).
+
 One stage with its bank was floorplanned first (`make floorplan`): 24.7 fF on each output besides its own plates and 2.0 to 7.1 fF on each plate, against the 6 fF that the schematic had assumed. With those loads the bands held at every locked corner (band 15 at 789.1 MHz at slow), so the bank was not widened (`doc/failures/ring-layout-floorplan.md`). The plot above is `make layout-plot` (KLayout through `$PYTHON_EXE` with the kit's layer colours).
 
-`signoff/ring.toml` judges the drawn ring alone: DRC, LVS and extraction, and the locked row ring_band_high (band 15 at vctrl 1.2 V through the V2I, `benches/ring_fmax.sp`). signoff fails that row as simulated on the schematic, because a row of an analog configuration must hold on extracted netlists only and the bias and V2I that feed the ring are not drawn. Its figure is the extracted ring's, and `benches/extracted.py`, which `make test` runs after signoff, checks that each corner's run simulated the extraction and that the row is met; the item stands in `signoff/pending` as a tool row. The planted layout fault `tests/faults/ring_switch_gate.patch` joins every bit-0 band switch's gate to the bit-1 select line, and LVS must catch it.
+`signoff/ring.toml` judges the drawn ring alone: DRC, LVS and extraction, and the locked row ring_band_high (band 15 at vctrl 1.2 V through the V2I, `benches/ring_fmax.sp`). signoff fails that row as simulated on the schematic, because a row of an analog configuration must hold on extracted netlists only and the bias and V2I that feed the ring are not drawn. Its figure is the extracted ring's, and `benches/extracted.py`, which `make test` runs after signoff, checks that each corner's run simulated the extraction and that the row is met; the item stands in `signoff/pending` as a tool row. The planted layout fault `tests/faults/ring_switch_gate.patch` joins every bit-0 band switch's gate to the bit-1 select line, and LVS must catch it. Its build is `make layout-gds`, which draws the GDS alone, because `signoff extract` refuses a layout that LVS does not match and a failed build counts as no catch.
 
 ## Commands
 
@@ -132,8 +134,9 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make netlist` | netlists from the schematics into build/ |
-| `make layout`, `make layout-plot`, `make floorplan` | the ring's layout in build/layout, its plot in doc/, and one stage with its bank extracted alone |
+| `make netlist` | netlists from the schematics into build/, naming any schematic that xschem fails on with its exit status and the end of its output |
+| `make layout` | the ring's layout in build/layout, its extraction by signoff, and the merged netlist that every bench simulates (build/layout/ring_merged.spice) |
+| `make layout-gds`, `make layout-plot`, `make floorplan` | the ring's GDS alone, its plot in doc/, and one stage with its bank extracted alone |
 | `make bench-BLOCK-BENCH CORNER=tt` | a block bench listed in `benches/BLOCK.toml` |
 | `make lock-shift` | the lock run started from the preset codes either side of the one that the search keeps |
 | `make loop-behavioural` | the loop bench on the behavioural block models in `benches/models/`, which checks the bench and judges no row |
@@ -150,7 +153,7 @@ Other targets:
 
 The project needs `signoff`, the sign-off command installed on the build machine. It judges the benches against the specification's locked limits (`signoff/empress.limits.toml` and `signoff/ring.limits.toml`, exact copies of the locked files). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-It also needs ngspice, xschem, Magic, Icarus Verilog (iverilog, vvp), Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy (and matplotlib for the plots, and KLayout's Python module in `$PYTHON_EXE` for the layout plot).
+It also needs ngspice, xschem, Magic, Icarus Verilog (iverilog, vvp), Yosys with read_slang, the sky130A PDK under `$PDK_ROOT` (the Makefile and `.ci/run` take PDK as sky130A when it is unset), and Python 3 with numpy (and matplotlib for the plots, and KLayout's Python module in `$PYTHON_EXE` for the layout plot).
 
 ## Repository
 
