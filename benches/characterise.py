@@ -911,6 +911,11 @@ MODEL_JOBS = 2
 # to 0.9, while at 0.95 a lag at slow, N = 30, slipped into a small lead and locked as from no offset.
 RELEASE_PHASES = (0.85, -0.85)
 LOCK_LIMIT_US = 60.0            # the runs wait this long for the lock flag, so that a slow lock is still timed
+# The logic releases the loop within half a code step and one count of the 64-cycle window of the lock
+# point, about 50 mV at N = 16, so the linear loop is started that far off on either side.
+RELEASE_BOUND = 50e-3
+SETTLE_BOUND_STARTS = (RELEASE_BOUND, -RELEASE_BOUND)
+SETTLE_BOUND_RUN = 20e-6
 RUN_TIMEOUT = 300               # wall seconds before an Icarus run counts as not finished
 MODEL_TRACE = "lock.csv"
 
@@ -1092,6 +1097,36 @@ def worst_pick(rows, key, largest):
     return row[key], row["band"], row["n"]
 
 
+def settle_end(model, start, run=SETTLE_BOUND_RUN):
+    """End of the settling rule's hold after a release with every filter node start volts off the lock level.
+
+    The loop starts with no phase error, and the offsets are read at each reference edge. None when the
+    run ends before the rule is met.
+    """
+    edges = np.arange(round(run * FREF) + 1) / FREF
+    offsets = model.phase_step(0.0, edges, start=start)
+    quiet = measure.settling(edges, offsets, SETTLE_TOLERANCE, SETTLE_HOLD, CYCLES_JUDGED)
+    return None if quiet is None else quiet + SETTLE_HOLD
+
+
+def settle_bound(rows):
+    """(latest end of the hold in seconds, band, N, start) over every row's settle_ends.
+
+    A start that did not settle within its run leaves the bound unmeasured, and is named in the error.
+    """
+    if not rows:
+        raise measure.MeasureError("no (band, N) to judge")
+    ends = [(end, row["band"], row["n"], start) for row in rows for start, end in row["settle_ends"].items()]
+    if not ends:
+        raise measure.MeasureError("no release start was run")
+    unsettled = [f"band {band}, N = {n}, {start * 1e3:+.0f} mV" for end, band, n, start in ends if end is None]
+    if unsettled:
+        raise measure.MeasureError(f"not settled within {SETTLE_BOUND_RUN * 1e6:g} us from {'; '.join(unsettled)}")
+    if any(not math.isfinite(end) for end, _, _, _ in ends):
+        raise measure.MeasureError("a settling time is not finite")
+    return max(ends, key=lambda one: one[0])
+
+
 def jitter_budget(corner, values, model, band, vctrl):
     """The jitter budget at N = 30 from benches/noise.py; without that module the bench fails."""
     import noise
@@ -1141,20 +1176,38 @@ def model_figures(folder, values_path, vdd):
         bandwidth, peaking = model.bandwidth_peaking()
         rows.append({"band": band, "n": n, "code": code, "vctrl": vctrl, "icp": model.icp,
                      "kvco_per_v": model.kvco / (2 * math.pi * model.ratio * FREF),
-                     "bw_mhz": bandwidth / 1e6, "peaking_db": peaking, "model": model})
-    print("band  N   icp code  Icp (uA)  lock (V)  Kvco/f (/V)  bw (MHz)  peaking (dB)")
+                     "bw_mhz": bandwidth / 1e6, "peaking_db": peaking, "model": model,
+                     "settle_ends": {start: settle_end(model, start) for start in SETTLE_BOUND_STARTS}})
+    print("band  N   icp code  Icp (uA)  lock (V)  Kvco/f (/V)  bw (MHz)  peaking (dB)  hold ends (us)")
     for row in rows:
         print(f"{row['band']:4}  {row['n']:2}  {row['code']:8}  {row['icp'] * 1e6:8.1f}  {row['vctrl']:8.4f}  "
-              f"{row['kvco_per_v']:11.4f}  {row['bw_mhz']:8.3f}  {row['peaking_db']:12.3f}")
+              f"{row['kvco_per_v']:11.4f}  {row['bw_mhz']:8.3f}  {row['peaking_db']:12.3f}  {settle_text(row)}")
     for name, key, largest in (("bw_min_mhz", "bw_mhz", False), ("bw_max_mhz", "bw_mhz", True),
                                ("peaking_db", "peaking_db", True)):
         value, band, n = worst_pick(rows, key, largest)
         figures[name] = value
         print(f"{name} at band {band}, N = {n}")
-    (folder / "loop.csv").write_text("band,n,icp_code,icp_ua,lock_vctrl_v,kvco_per_v,bw_mhz,peaking_db\n" + "".join(
-        f"{row['band']},{row['n']},{row['code']},{row['icp'] * 1e6:.3f},{row['vctrl']:.5f},{row['kvco_per_v']:.5f},"
-        f"{row['bw_mhz']:.5f},{row['peaking_db']:.4f}\n" for row in rows))
+
+    # RELEASE BOUND
+    try:
+        end, band, n, start = settle_bound(rows)
+    except measure.MeasureError as error:
+        print(f"settle_bound_us not given: {error}")
+    else:
+        figures["settle_bound_us"] = end * 1e6
+        print(f"settle_bound_us at band {band}, N = {n}, start {start * 1e3:+.0f} mV")
+    (folder / "loop.csv").write_text(
+        "band,n,icp_code,icp_ua,lock_vctrl_v,kvco_per_v,bw_mhz,peaking_db,"
+        + ",".join(f"hold_end_us_{start * 1e3:+.0f}mv" for start in SETTLE_BOUND_STARTS) + "\n" + "".join(
+            f"{row['band']},{row['n']},{row['code']},{row['icp'] * 1e6:.3f},{row['vctrl']:.5f},{row['kvco_per_v']:.5f},"
+            f"{row['bw_mhz']:.5f},{row['peaking_db']:.4f},"
+            + ",".join("none" if row["settle_ends"][start] is None else f"{row['settle_ends'][start] * 1e6:.3f}"
+                       for start in SETTLE_BOUND_STARTS) + "\n" for row in rows))
     return figures, rows
+
+
+def settle_text(row):
+    return " ".join("none" if end is None else f"{end * 1e6:.2f}" for end in row["settle_ends"].values())
 
 
 def cpu_since(started):

@@ -43,10 +43,10 @@ iac4 0 vcp4 dc 0 ac 1
 lideal ideal 0 1e6
 iideal 0 ideal dc 0 ac 1
 rideal ideal ideal_a 4k
-cideal1 ideal_a 0 420p
-cideal2 ideal 0 6p
+cideal1 ideal_a 0 210p
+cideal2 ideal 0 3p
 rideal3 ideal ideal_ctrl 6k
-cideal3 ideal_ctrl 0 2.2p
+cideal3 ideal_ctrl 0 1.1p
 
 * vctrl hangs on R3 alone, so it is pinned at DC through an inductor that is open at the test frequencies.
 vfix fix 0 0.85

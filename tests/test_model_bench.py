@@ -231,6 +231,78 @@ class LockSummary(unittest.TestCase):
             characterise.lock_summary(found)
 
 
+class Decay:
+    """A loop whose lag after a release decays as start x per_volt x exp(-t / tau)."""
+
+    def __init__(self, tau, per_volt=1e-9, garbled=False):
+        self.tau, self.per_volt, self.garbled = tau, per_volt, garbled
+
+    def phase_step(self, error, times, start=0.0):
+        lag = start * self.per_volt * np.exp(-np.asarray(times) / self.tau)
+        if self.garbled:
+            lag[len(lag) // 2] = float("nan")
+        return lag
+
+
+def hand_hold_end(amplitude, tau, period=40e-9, cycles=10, tolerance=2e-12, hold=2e-6):
+    """The settling rule on amplitude x exp(-t / tau), solved by hand: where the ten-cycle means stop moving."""
+    mean = amplitude * sum(math.exp(-k * period / tau) for k in range(cycles)) / cycles
+    change = mean * (1 - math.exp(-cycles * period / tau))
+    first = math.ceil(math.log(change / tolerance) * tau / period)
+    return (first + 2 * cycles - 1) * period + hold
+
+
+class SettleBound(unittest.TestCase):
+    def test_known_decay(self):
+        for tau in (0.5e-6, 1e-6):
+            end = characterise.settle_end(Decay(tau), 0.05)
+            self.assertAlmostEqual(end, hand_hold_end(50e-12, tau), delta=1e-12)
+        self.assertAlmostEqual(hand_hold_end(50e-12, 1e-6), 4.72e-6, delta=1e-12)
+
+    def test_start_sign_and_size(self):
+        self.assertEqual(characterise.settle_end(Decay(1e-6), -0.05), characterise.settle_end(Decay(1e-6), 0.05))
+        self.assertGreater(characterise.settle_end(Decay(1e-6), 0.1), characterise.settle_end(Decay(1e-6), 0.05))
+
+    def test_linear_loop_from_either_side(self):
+        model = Loop(r=4e3, c2=3e-12, c3=1.1e-12, multiplier=Multiplier(13e-12, 32e-6, 4.8e-12, 15))
+        above, below = (characterise.settle_end(model, start, run=12e-6) for start in (0.05, -0.05))
+        self.assertIsNotNone(above)
+        self.assertAlmostEqual(above, below, delta=1e-12)
+        self.assertLess(above, 12e-6)
+        self.assertGreater(above, 2e-6 + 19 * 40e-9)
+
+    def test_run_too_short(self):
+        self.assertIsNone(characterise.settle_end(Decay(5e-6, per_volt=200e-9), 0.05))
+        self.assertIsNone(characterise.settle_end(Decay(1e-6), 0.05, run=4.5e-6))
+
+    def test_garbled_response(self):
+        with self.assertRaises(measure.MeasureError):
+            characterise.settle_end(Decay(1e-6, garbled=True), 0.05)
+
+    @staticmethod
+    def rows(first, second):
+        return [{"band": 4, "n": 16, "settle_ends": {0.05: first, -0.05: 6.0e-6}},
+                {"band": 13, "n": 25, "settle_ends": {0.05: 7.0e-6, -0.05: second}}]
+
+    def test_worst_in_both_orders(self):
+        for rows in (self.rows(7.5e-6, 8.5e-6), self.rows(7.5e-6, 8.5e-6)[::-1]):
+            self.assertEqual(characterise.settle_bound(rows), (8.5e-6, 13, 25, -0.05))
+        for rows in (self.rows(8.5e-6, 7.5e-6), self.rows(8.5e-6, 7.5e-6)[::-1]):
+            self.assertEqual(characterise.settle_bound(rows), (8.5e-6, 4, 16, 0.05))
+
+    def test_unsettled_start_gives_no_figure(self):
+        with self.assertRaisesRegex(measure.MeasureError, r"band 13, N = 25, -50 mV"):
+            characterise.settle_bound(self.rows(7.5e-6, None))
+
+    def test_empty_and_not_finite(self):
+        with self.assertRaises(measure.MeasureError):
+            characterise.settle_bound([])
+        with self.assertRaises(measure.MeasureError):
+            characterise.settle_bound([{"band": 1, "n": 20, "settle_ends": {}}])
+        with self.assertRaises(measure.MeasureError):
+            characterise.settle_bound(self.rows(float("nan"), 7.5e-6))
+
+
 class JitterBudget(unittest.TestCase):
     def test_missing_module_fails(self):
         with mock.patch.dict(sys.modules, {"noise": None}):
