@@ -80,11 +80,11 @@ In `.ci/run` on a clean clone of commit 8c70719, with the other benches of the c
 
 ## The model and pump benches
 
-The model bench (`benches/characterise.py model`, the bench `model`) measures every block at its corner with the parameter script's runs, writes that corner's parameter file, and closes pll_ctrl around the real-number models in Icarus from 27 cold starts: every N from 16 to 30 from power-up, and at N = 16, 23 and 30 with node A against the other filter nodes at 0 V and at vdd and with the divider's first edge 0.85 of a reference period late and early. The linear loop (`model/loop.py`, with the multiplier's fitted impedance and its pole) is then solved for every (band, N) that the logic kept, with Icp from the RTL's table as the pump model computes it, and the jitter budget (`benches/noise.py`, `doc/jitter-budget.md`) runs at N = 30. `doc/model-bench.md` gives the starts and the method.
+The model bench (`benches/characterise.py model`, the bench `model`) measures every block at its corner with the parameter script's runs, writes that corner's parameter file, and closes pll_ctrl around the real-number models in Icarus from 27 cold starts: every N from 16 to 30 from power-up, and at N = 16, 23 and 30 with node A against the other filter nodes at 0 V and at vdd and with the divider's first edge 0.85 of a reference period late and early. The linear loop (`model/loop.py`, with the multiplier's fitted impedance and its pole) is then solved for every (band, N) that the logic kept, with Icp from the RTL's table as the pump model computes it. Each is also started 50 mV above and below its lock level, the bound within which the logic releases the loop, and must reach the end of the settling rule's hold within 10 µs (settle_bound_us). The jitter budget (`benches/noise.py`, `doc/jitter-budget.md`) runs at N = 30. `doc/model-bench.md` gives the starts and the method.
 
 The pump bench (`benches/pump.py`, the bench `pump`) closes the detector, pump and filter on transistors, with the bias and V2I that give the pump its reference, through an oscillator model whose gain is fitted to two ring runs at that corner. It runs at the lowest code that the table emits there (the band that the logic keeps at N = 16), with the lock at 0.5 V, where that code's current is lowest. Each run starts from its own filter's equilibrium and ends when the ten-cycle mean offset has stayed within 2 ps of the ten before for 1.1 times the loop's slowest time constant. signoff runs it once at each corner and 20 times at tt with fixed mismatch seeds. `doc/pump-bench.md` gives the method.
 
-The planted circuit fault `tests/faults/multiplier_mirror_7.patch` draws the multiplier's x15 mirror with 7 units. The model bench measures the smaller multiplier and its bandwidth leaves the row (1.734 MHz at tt on the patched copy, `doc/model-bench.md`).
+The planted circuit fault `tests/faults/multiplier_mirror_7.patch` draws the multiplier's x15 mirror with 7 units. The bench `multiplier` (`benches/lpf_ac.sp`) measures the multiplier's effective capacitance, which falls from 209.7 to 105.6 pF at tt and leaves the row multiplier_c_eff (160 to 260 pF). The model bench also sees it, with a bandwidth of 1.856 MHz at tt on the patched copy (`doc/model-bench.md`).
 
 ## The logic and the models
 

@@ -30,33 +30,35 @@ The ring's tail diode (XMD) carries the same current change to all four stages a
 
 Two checks are printed:
 
-- linearity: the ±2 fC pairs against the ±1 fC pair of the same phase, at most 1.7 % of the sensitivity's peak (the run fails above 10 %);
-- tail gain: the sensitivity with the tails' steering shares gives d ln f / d ln itail of 0.52, 0.47 and 0.53 at tt, slow and fast, against 0.56, 0.56 and 0.58 from the ring runs, so the two ways of counting tail current noise agree within 6 to 16 %.
+- linearity: the ±2 fC pairs against the ±1 fC pair of the same phase, 0.54 to 2.09 % of the sensitivity's peak in the runs below (the run fails above 10 %);
+- tail gain: the sensitivity with the tails' steering shares gives d ln f / d ln itail of 0.49, 0.45 and 0.51 at tt, slow and fast in the runs below, against 0.56, 0.52 and 0.57 from the ring runs, so the two ways of counting tail current noise agree within 10 to 14 %.
 
 ## Results
 
-From `make noise CORNER=X` on the schematic with wire loads, the corner's parameter file remade by `make params CORNER=X` on the same circuit, and the loop built from it. Every figure is a model estimate. The tail path runs at ten times the current that the ring's tails need (see the failure note on noise in the ring's tail current, which also has the first cut's figures).
+From `make noise CORNER=tt`, and from the same bench at slow and fast (`signoff sim benches/noise.toml noise --corner X`), on commit 85b8e56 with C1, C2 and C3 halved, the ring extracted from its layout and the other blocks schematic. Each corner's parameter file was remade by `make params CORNER=X` on that commit first. Every figure is a model estimate.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band, lock level | 11, 955.4 mV | 14, 660.0 mV | 8, 818.1 mV |
-| loop: Icp, Kvco/f, bandwidth, peaking | 149.4 µA, 0.327 /V, 0.99 MHz, 0.94 dB | 100.4 µA, 0.328 /V, 0.76 MHz, 0.95 dB | 159.0 µA, 0.382 /V, 1.03 MHz, 1.10 dB |
-| jitter, 10 kHz to 12.5 MHz (jitter_ps) | **10.99 ps** | **14.95 ps** | **10.52 ps** |
-| pump | 1.28 ps | 1.32 ps | 1.33 ps |
-| multiplier | 3.04 ps | 4.28 ps | 3.03 ps |
-| resistors (R, R3) | 0.93 ps | 1.31 ps | 0.85 ps |
-| bias and V2I | 5.79 ps | 9.12 ps | 5.40 ps |
-| ring (its tail diode alone) | 8.69 ps (6.52 ps) | 10.88 ps (8.41 ps) | 8.35 ps (6.47 ps) |
-| with every flicker term left out (white_jitter_ps) | 7.84 ps | 11.31 ps | 6.98 ps |
-| ring at 750 MHz in the kick run, node capacitance, swing | 750.8 MHz, 210 fF, 1.00 V | 752.3 MHz, 162 fF, 0.92 V | 750.7 MHz, 242 fF, 0.99 V |
-| Γ_rms, Γ_dc (q_max = node capacitance × swing) | 0.565, −0.053 | 0.479, −0.033 | 0.615, −0.053 |
-| CPU | 99 s | 112 s | 96 s |
+| band, lock level | 13, 983.6 mV | 15, 1095.2 mV | 10, 860.7 mV |
+| loop: Icp, Kvco/f | 151.9 µA, 0.325 /V | 126.2 µA, 0.243 /V | 176.0 µA, 0.369 /V |
+| jitter, 10 kHz to 12.5 MHz (jitter_ps) | **9.89 ps** | **11.57 ps** | **9.03 ps** |
+| pump | 1.32 ps | 1.27 ps | 1.35 ps |
+| multiplier | 3.68 ps | 4.12 ps | 3.42 ps |
+| resistors (R, R3) | 0.89 ps | 0.97 ps | 0.77 ps |
+| bias and V2I | 5.03 ps | 6.30 ps | 4.38 ps |
+| ring (its tail diode alone) | 7.51 ps (5.80 ps) | 8.64 ps (6.70 ps) | 6.95 ps (5.35 ps) |
+| with every flicker term left out (white_jitter_ps) | 7.22 ps | 8.70 ps | 6.30 ps |
+| ring at 750 MHz in the kick run, node capacitance, swing | 751.4 MHz, 218 fF, 0.99 V | 752.6 MHz, 198 fF, 0.98 V | 750.6 MHz, 253 fF, 0.97 V |
+| Γ_rms, Γ_dc (q_max = node capacitance × swing) | 0.525, −0.048 | 0.482, −0.023 | 0.585, −0.057 |
+| CPU | 190 s | 230 s | 236 s |
 
-The row jitter (15 ps) is met at all three corners, at slow by 0.05 ps. The stretch row (12 ps) is met at tt and fast and missed at slow. The largest devices at slow are the ring's tail diode XMD (8.41 ps), the ring's own tails (5.96 ps a stage's tail, counted through the impulse sensitivity), the I_fix filter resistor RF (4.56 ps), and the V2I's MFR, PS, MT and MFX (3.4 to 3.8 ps each). At tt the tail diode gives 6.52 ps and the ring's tails 5.10 ps, and every V2I device 2.5 ps or less. RF and the ring's tails did not scale with the tail path, so they are next in line at slow, and the filter's corner on ibf sets RF's share.
+The row jitter (15 ps) and its stretch (12 ps) are met at all three corners, the stretch at slow by 0.43 ps. The largest devices at slow are the ring's tail diode XMD (6.70 ps), a stage's tail in the ring (4.64 ps, counted through the impulse sensitivity), and the V2I's MPS, MFR, MFX, RF and MT with the multiplier's M1 (2.4 to 2.9 ps each). At tt the tail diode gives 5.80 ps and a stage's tail 4.21 ps.
+
+On the schematic ring with wire loads and the first filter (C1 420 pF multiplied), the same command gave 10.99, 14.95 and 10.52 ps, with the ring at 8.69, 10.88 and 8.35 ps and the multiplier at 3.04, 4.28 and 3.03 ps. That run differs in the ring as well as in the filter. The model bench below compares the two filters on the same extracted ring.
 
 ![phase noise by source at tt](phase_noise_tt.png)
 
-The model bench calls the same budget at every corner with that corner's freshly measured parameters and its own linear loop, which adds the multiplier's fitted impedance. In `.ci/run` on a clean clone of commit 07f169f it gave 10.79, 14.47 and 10.05 ps at tt, slow and fast (model, estimate), within 0.5 ps of the figures above.
+The model bench calls the same budget at every corner with that corner's freshly measured parameters and its own linear loop, which adds the multiplier's fitted impedance. With the halved filter, `signoff sim signoff/empress.toml model --corner X` on commit 85b8e56 gave 9.32, 10.76 and 8.42 ps at tt, slow and fast (model, estimate), within 0.8 ps of the figures above, against 10.43, 12.00 and 9.46 ps with the first filter in `.ci/run` on a clean clone of commit 8c70719.
 
 ## What the estimate leaves out
 

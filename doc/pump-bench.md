@@ -75,3 +75,41 @@ Mismatch samples at tt (the same command). signoff runs the samples at tt alone,
 Every sample settled. The offsets run from -159.4 to +202.6 ps (a spread of 362 ps, mean -9.2 ps, standard deviation 99.4 ps), so phase_error_mismatch (-250 to 250 ps, every sample) is met, with 47 ps to spare at seed 19. The design review put σ at 97 ps for 77 µA, and 99.4 ps at 86 to 103 µA is of that order. Mismatch also brings the spur up to -60.2 dBc (seed 19), still 25 dB inside ref_spur.
 
 The samples took 124 to 234 CPU-seconds, 3544 s (59 minutes) for the row, against about 75 s a sample (`doc/failures/pump-sample-cpu.md`).
+
+## With C1, C2 and C3 halved
+
+The filter's capacitors were halved so that the zero sits higher (`doc/failures/lpf-filter-zero.md`). These runs are `signoff sim signoff/empress.toml pump --corner X` on commit 85b8e56, with the ring extracted from its layout and the other blocks schematic, oscillator and divider as the bench model fitted at that corner. At tt the command ran the nominal run and the 20 mismatch samples together, and at fast it ran with `--samples 0`.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band, code | 6, 5 | 9, 5 | 0, 4 |
+| Icp at 0.5 V, up / dn | 103.61 / 103.58 µA | 91.45 / 91.59 µA | 118.01 / 117.66 µA |
+| d ln f / d vctrl, Kvco | 0.4502 /V, 180.1 MHz/V | 0.3777 /V, 151.1 MHz/V | 0.4928 /V, 197.1 MHz/V |
+| R and C1 of the filter run (filter_r_kohm, filter_c1_pf) | 4.50 kΩ, 208.5 pF | 5.01 kΩ, 234.2 pF | 3.94 kΩ, 184.1 pF |
+| slowest time constant, hold | 0.680, 0.748 µs | 0.869, 0.956 µs | 0.455, 0.501 µs |
+| quiet from, run length | 0.76, 1.52 µs | 1.08, 2.12 µs | 0.76, 1.28 µs |
+| phase_error_ps | 7.43 | 17.45 | -1.11 |
+| A1 of vctrl | 2.85 µV | 2.64 µV | 7.19 µV |
+| spur_dbc | -99.8 | -102.0 | -91.0 |
+| CPU | 198.5 s | 266.6 s | 231.0 s |
+
+The slowest time constant is about half the first build's, as the zero moved up. The ripple at fref is about twice as large, because C2 and C3 were halved as well, and the spur stays more than 50 dB inside ref_spur.
+
+Mismatch samples at tt:
+
+| seed | phase_error_ps | spur_dbc | run | CPU | seed | phase_error_ps | spur_dbc | run | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | -38.78 | -62.9 | 1.76 µs | 229 s | 11 | 152.57 | -55.3 | 1.92 µs | 309 s |
+| 2 | -78.83 | -59.1 | 1.56 µs | 203 s | 12 | 123.75 | -54.9 | 1.72 µs | 277 s |
+| 3 | -74.20 | -59.4 | 1.72 µs | 226 s | 13 | -21.03 | -66.3 | 1.72 µs | 258 s |
+| 4 | 65.32 | -63.2 | 1.96 µs | 275 s | 14 | -107.09 | -57.7 | 1.76 µs | 267 s |
+| 5 | -26.46 | -61.8 | 1.96 µs | 252 s | 15 | -56.72 | -60.4 | 1.88 µs | 284 s |
+| 6 | -22.45 | -65.6 | 1.72 µs | 227 s | 16 | 109.32 | -55.8 | 1.76 µs | 255 s |
+| 7 | -22.85 | -67.4 | 1.64 µs | 210 s | 17 | -52.80 | -60.4 | 1.96 µs | 268 s |
+| 8 | -43.66 | -76.1 | 1.84 µs | 270 s | 18 | 62.64 | -65.0 | 1.96 µs | 270 s |
+| 9 | -139.47 | -54.3 | 1.72 µs | 271 s | 19 | 190.97 | -52.2 | 1.92 µs | 273 s |
+| 10 | -126.92 | -54.9 | 1.92 µs | 293 s | 20 | -43.28 | -62.4 | 1.76 µs | 245 s |
+
+Every sample settled. The offsets run from -139.5 to +191.0 ps (mean -7.5 ps, standard deviation 93.6 ps), so phase_error_mismatch is met, with 59 ps to spare at seed 19. The multiplier's offset is M gm1 ΔVT over Icp, and gm1 did not change with C1, so the spread is close to the first build's. Mismatch brings the spur up to -52.2 dBc (seed 19), 17 dB inside ref_spur. The samples took 203 to 309 CPU-seconds, 5160 s for the row, while other simulations shared the machine.
+
+The run at slow also ran 20 samples, since `signoff sim` runs a row's samples at the corner that it is given. They are not judged by the row, which holds at tt, but they gave -128.2 to +195.2 ps (standard deviation 92.8 ps) and every sample settled.
