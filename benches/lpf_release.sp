@@ -1,4 +1,4 @@
-lpf preset release at code 8 and boost's fall, with the filter in its loop place
+lpf preset release at code 8, with boost ended before it, with the filter in its loop place
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -9,14 +9,20 @@ ren en_src en 1k
 * REFERENCE AND LOGIC
 * The logic's registers are kit flip-flops on the buffered reference, set or reset
 * until 5 ns so that the operating point has preset and boost high and en low.
-* Preset falls and en rises on the edge at 100 ns, boost falls on the edge at 2.1 us.
+* Boost falls on the edge at 100 ns, as the code search ends. Preset falls and en
+* rises boost_settle_cycles edges later, which must equal BOOST_SETTLE_CYCLES in
+* the logic's package (release.py fails otherwise).
+.param boost_settle_cycles = 16
+.param t_release = {100n + 40n*boost_settle_cycles}
+.param t_stop = {t_release + 1.1u}
+.csparam t_stop = {t_stop}
 vref refsource 0 pulse(0 {vdd} 20n 200p 200p 19.8n 40n)
 rref refsource refpad 50
 xrefbuf refpad 0 0 vtb vtb refclk sky130_fd_sc_hd__buf_2
 vinit init 0 pwl(0 0 5n 0 5.1n {vdd})
-vpreset_next preset_next 0 pwl(0 {vdd} 70n {vdd} 70.1n 0)
-ven_next en_next 0 pwl(0 0 70n 0 70.1n {vdd})
-vboost_next boost_next 0 pwl(0 {vdd} 2.07u {vdd} 2.0701u 0)
+vpreset_next preset_next 0 pwl(0 {vdd} {t_release - 30n} {vdd} {t_release - 29.9n} 0)
+ven_next en_next 0 pwl(0 0 {t_release - 30n} 0 {t_release - 29.9n} {vdd})
+vboost_next boost_next 0 pwl(0 {vdd} 70n {vdd} 70.1n 0)
 xpreset_reg refclk preset_next init 0 0 vtb vtb preset_q sky130_fd_sc_hd__dfstp_1
 xen_reg refclk en_next init 0 0 vtb vtb en_q sky130_fd_sc_hd__dfrtp_1
 xboost_reg refclk boost_next init 0 0 vtb vtb boost_q sky130_fd_sc_hd__dfstp_1
@@ -44,11 +50,12 @@ xpfd2 vdd 0 low low pfd_en2 up2 upb2 dn2 dnb2 late2 pfd
 xcp2 vdd 0 up2 upb2 dn2 dnb2 low vdd vdd vdd iref2 vcp2 cp
 xdut2 vdd 0 vcp2 ib_lpf2 preset2 low vdd low low low vctrl2 lpf
 xv2i2 vdd 0 vctrl2 ib_v2i2 preset2 itail2 iref2 v2i
-icharge 0 charge pwl(0 0 100n 0 100.1n 10u 150n 10u 150.1n 0)
+icharge 0 charge pwl(0 0 {t_release} 0 {t_release + 0.1n} 10u {t_release + 50n} 10u {t_release + 50.1n} 0)
 vcharge charge vcp2 0
 
 * BOOST
-* Boost is high through the preset and falls alone, 2 us after the release.
+* As the first, with boost high through the preset until its fall before the
+* release. The difference from the first is what boost leaves on vctrl.
 xpreset3 preset_q 0 0 vtb vtb preset3 sky130_fd_sc_hd__buf_2
 xen3 en_q 0 0 vtb vtb pfd_en3 sky130_fd_sc_hd__buf_2
 xboost3 boost_q 0 0 vtb vtb boost3 sky130_fd_sc_hd__buf_2
@@ -82,8 +89,8 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 option numdgt=9
-tran 0.1n 3.2u 0 1n
-wrdata release.data v(preset1) v(vctrl1) v(vcp1) v(vctrl2) i(vcharge) v(boost3) v(vctrl3) v(xdut3.b) v(vcp3) v(xdut1.a) v(xdut1.b)
+tran 0.1n $&t_stop 0 1n
+wrdata release.data v(preset1) v(vctrl1) v(vcp1) v(vctrl2) i(vcharge) v(boost3) v(vctrl3) v(xdut3.b) v(vcp3) v(xdut1.a) v(xdut1.b) v(xdut3.a)
 .endc
 
 .end

@@ -2,6 +2,7 @@
 """Figures of the lpf release bench from the waveforms that its deck wrote."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,9 +10,22 @@ import numpy as np
 
 import measure
 
-COLUMNS = ["v(preset1)", "v(vctrl1)", "v(vcp1)", "v(vctrl2)", "i(vcharge)", "v(boost3)", "v(vctrl3)", "v(xdut3.b)"]
+ROOT = Path(__file__).resolve().parent.parent
+PACKAGE = ROOT / "rtl/pll_ctrl_pkg.sv"
+COLUMNS = ["v(preset1)", "v(vctrl1)", "v(vcp1)", "v(vctrl2)", "i(vcharge)", "v(boost3)", "v(vctrl3)", "v(xdut3.b)",
+           "v(xdut1.b)"]
 BEFORE = 2e-9                   # the level is read this long before the logic edge
 AFTERS = {"": 200e-9, "_1us": 1e-6}
+PERIOD = 40e-9                  # reference cycle
+EDGE_TOLERANCE = 1e-9           # the two flip-flops' edges may differ by their clock-to-output delays
+
+
+def settle_cycles(text):
+    """BOOST_SETTLE_CYCLES from the text of the logic's package."""
+    found = re.findall(r"^\s*localparam\s+int\s+BOOST_SETTLE_CYCLES\s*=\s*(\d+)\s*;", text, re.M)
+    if len(found) != 1:
+        raise measure.MeasureError(f"the package holds {len(found)} BOOST_SETTLE_CYCLES values, not one")
+    return int(found[0])
 
 
 def falling_edge(time, logic, vdd, name):
@@ -43,8 +57,11 @@ def area(time, value):
     return float(np.sum(np.diff(time) * (value[1:] + value[:-1]) / 2))
 
 
-def figures(waves, vdd):
-    """Release and boost figures in mV and pC, from the columns that the deck wrote."""
+def figures(waves, vdd, cycles):
+    """Release and boost figures in mV and pC, from the columns that the deck wrote.
+
+    Boost must fall cycles reference cycles before the release.
+    """
     time = waves["time"]
     release = falling_edge(time, waves["v(preset1)"], vdd, "preset")
     level = at(time, waves["v(vctrl1)"], release - BEFORE)
@@ -70,15 +87,21 @@ def figures(waves, vdd):
         raise measure.MeasureError(f"a charge of {known:.3e} C moved vctrl by {answer:.3e} V: no scale for the step")
     found["release_charge_pc"] = found["release_step_1us_mv"] * 1e-3 * known / answer * 1e12
 
+    # Boost's share is the boost case less the plain release at the same moments, so that the release's
+    # own step cancels.
     fall = falling_edge(time, waves["v(boost3)"], vdd, "boost")
-    if fall < release + AFTERS["_1us"]:
-        raise measure.MeasureError("boost falls less than 1 us after the release")
-    before = at(time, waves["v(vctrl3)"], fall - BEFORE)
-    found["boost_peak_mv"] = excursion(time, waves["v(vctrl3)"], fall, fall + AFTERS["_1us"], before) * 1e3
+    lead = release - fall
+    if abs(lead - cycles * PERIOD) > EDGE_TOLERANCE:
+        raise measure.MeasureError(f"boost falls {lead * 1e9:.2f} ns before the release, not {cycles} cycles")
+    share = waves["v(vctrl3)"] - waves["v(vctrl1)"]
+    bottom = waves["v(xdut3.b)"] - waves["v(xdut1.b)"]
+    found["boost_lead_cycles"] = lead / PERIOD
+    found["boost_before_mv"] = at(time, share, release - BEFORE) * 1e3
+    found["boost_b_left_mv"] = at(time, bottom, release - BEFORE) * 1e3
+    found["boost_peak_mv"] = excursion(time, share, release, release + AFTERS["_1us"], 0.0) * 1e3
     for suffix, after in AFTERS.items():
-        found[f"boost_step{suffix}_mv"] = (at(time, waves["v(vctrl3)"], fall + after) - before) * 1e3
-    bottom = waves["v(xdut3.b)"]
-    found["boost_b_step_1us_mv"] = (at(time, bottom, fall + AFTERS["_1us"]) - at(time, bottom, fall - BEFORE)) * 1e3
+        found[f"boost_step{suffix}_mv"] = at(time, share, release + after) * 1e3
+    found["boost_b_step_1us_mv"] = at(time, bottom, release + AFTERS["_1us"]) * 1e3
     return found
 
 
@@ -90,7 +113,11 @@ def main():
         print(f"release: {missing.args[0]} is not set: run this through signoff, which sets it", file=sys.stderr)
         return 1
     try:
-        found = figures(measure.read_wrdata(folder / "release.data", COLUMNS), vdd)
+        try:
+            package = PACKAGE.read_text()
+        except OSError as error:
+            raise measure.MeasureError(f"cannot read {PACKAGE}: {error.strerror}") from None
+        found = figures(measure.read_wrdata(folder / "release.data", COLUMNS), vdd, settle_cycles(package))
     except measure.MeasureError as error:
         print(f"release: {error}", file=sys.stderr)
         return 1

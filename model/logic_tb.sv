@@ -179,6 +179,7 @@ module logic_tb;
   bit reported_unknown = 1'b0;
   bit reported_fight = 1'b0;
   bit reported_search = 1'b0;
+  bit reported_boost = 1'b0;
   int locked_rises = 0;
   int preset_rises = 0;
 
@@ -196,18 +197,28 @@ module logic_tb;
       reported_search = 1'b1;
       check(1'b0, "locked is high during calibration");
     end
+    if (!reported_boost && boost === 1'b1 && preset !== 1'b1) begin
+      reported_boost = 1'b1;
+      check(1'b0, "boost is high without the preset");
+    end
   end
 
   always @(posedge locked) locked_rises++;
   always @(posedge preset) preset_rises++;
 
-  // code and band on the edge that releases the loop
+  // code and band on the edge that releases the loop, and boost's end before it
   int release_level = -1;
   int release_band = -1;
+  real boost_fall = -1.0;
+  always @(negedge boost) boost_fall = $realtime;
   always @(posedge pfd_en) begin
     release_level = plev;
     release_band = band;
-    if (watching) $display("release %s = band %0d icp %0d code %0d", label, band, icp, plev);
+    if (watching) begin
+      $display("release %s = band %0d icp %0d code %0d", label, band, icp, plev);
+      check(boost === 1'b0 && boost_fall >= 0.0 && $abs($realtime - boost_fall - BOOST_SETTLE_CYCLES * PERIOD) < 1.0,
+            $sformatf("released %0.1f ns after boost's fall, not %0d cycles", $realtime - boost_fall, BOOST_SETTLE_CYCLES));
+    end
   end
 
   // looked at 1 ns after the change, when every output of that edge has settled

@@ -97,7 +97,8 @@ module lpf #(
       for (int col = 0; col < 4; col++) jac[row][col] = 0.0;
 
     if (held_preset) begin
-      // Node A is tied to vctrl and node B held at rest, so C1 loads vctrl directly.
+      // Node A is tied to vctrl and node B held at rest, so C1 loads vctrl directly. The logic ends
+      // boost here, before the release, so node B's fall to its unboosted rest moves no state.
       jac[0][0] = -(1.0 / r + 1.0 / r3) / c2;
       jac[0][1] = (1.0 / r + 1.0 / r3) / c2;
       jac[1][0] = (1.0 / r + 1.0 / r3) / (c3 + c1);

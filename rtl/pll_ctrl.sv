@@ -117,6 +117,12 @@ module pll_ctrl (
                          (!enable || wdata[CTRL_RESTART] || wdata_ratio != divide);
   assign stop_request  = ctrl_write && !wdata[CTRL_ENABLE] && enable;
 
+  // The release follows boost's fall by BOOST_SETTLE_CYCLES, TABLE's cycles and RELEASE's one.
+  localparam logic [5:0] TABLE_CYCLES = 6'(BOOST_SETTLE_CYCLES - 2);
+
+  if (BOOST_SETTLE_CYCLES < 2 || BOOST_SETTLE_CYCLES > 65)
+    $error("BOOST_SETTLE_CYCLES lies outside 2 to 65");
+
   // COUNT AGAINST 4N
   logic [11:0] target;
   logic [11:0] cal_distance;
@@ -307,8 +313,11 @@ module pll_ctrl (
           PRESET:
             if (timer != 6'd0)
               timer <= timer - 6'd1;
-            else if (bypass)
+            else if (bypass) begin
               state <= TABLE;
+              timer <= TABLE_CYCLES;
+              boost <= 1'b0;
+            end
             else begin
               state <= SETTLE;
               timer <= 6'(SETTLE_CYCLES - 1);
@@ -385,6 +394,8 @@ module pll_ctrl (
                     if (level_missed)
                       cal_error <= 1'b1;
                     state <= TABLE;
+                    timer <= TABLE_CYCLES;
+                    boost <= 1'b0;
                   end else begin
                     plev  <= level_above ? plev - 4'd1 : plev + 4'd1;
                     step  <= LEVEL_NEIGHBOUR;
@@ -398,14 +409,24 @@ module pll_ctrl (
                   if (!level_nearer)
                     plev <= trial_level;
                   state <= TABLE;
+                  timer <= TABLE_CYCLES;
+                  boost <= 1'b0;
                 end
 
-                default: state <= TABLE;
+                default: begin
+                  state <= TABLE;
+                  timer <= TABLE_CYCLES;
+                  boost <= 1'b0;
+                end
               endcase
 
+          // Boost is already low here, and the preset holds node A while node B settles.
           TABLE: begin
-            icp   <= icp_ovr ? icp_ovr_value : ICP_TABLE[4*band +: 4];
-            state <= RELEASE;
+            icp <= icp_ovr ? icp_ovr_value : ICP_TABLE[4*band +: 4];
+            if (timer != 6'd0)
+              timer <= timer - 6'd1;
+            else
+              state <= RELEASE;
           end
 
           // The divider reset opens, the detector is enabled and vctrl is freed on one edge, which
@@ -424,7 +445,6 @@ module pll_ctrl (
           ACQUIRE:
             if (cal_window_done) begin
               if (cal_near) begin
-                boost        <= 1'b0;
                 state        <= CHECK;
                 good_windows <= '0;
               end
@@ -452,14 +472,13 @@ module pll_ctrl (
           default: state <= IDLE;
         endcase
 
-        // No lock within the timeout: report it, stop the boost and keep watching for lock.
+        // No lock within the timeout: report it and keep watching for lock.
         if (tracking && cal_window_done && waiting && !(state == CHECK && good_window &&
             good_windows == 2'(LOCK_WINDOWS - 1))) begin
           windows <= windows + 6'd1;
           if (windows == 6'(TIMEOUT_WINDOWS - 1)) begin
             cal_error <= 1'b1;
             waiting   <= 1'b0;
-            boost     <= 1'b0;
             if (state == ACQUIRE)
               state <= CHECK;
           end

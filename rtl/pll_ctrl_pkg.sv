@@ -56,6 +56,9 @@ package pll_ctrl_pkg;
   localparam int LEVEL_SETTLE_CYCLES = 8;     // after a preset code step
   localparam int LEVEL_COUNT_CYCLES  = 64;    // the last two counts of the code search
   localparam int LEVEL_WINDOW_RATIO  = LEVEL_COUNT_CYCLES / COUNT_CYCLES;
+  // Boost falls as the code search ends and the loop is released this many cycles later, so that node B
+  // reaches its unboosted level while the preset still holds node A (make bench-lpf-release). 2 to 65.
+  localparam int BOOST_SETTLE_CYCLES = 16;
   localparam int LOCK_WINDOWS        = 2;     // good windows in a row
   localparam int LATE_LIMIT          = 4;     // late samples in a row that lose lock
   localparam int TIMEOUT_WINDOWS     = 32;    // windows from release to lock

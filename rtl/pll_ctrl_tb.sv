@@ -74,10 +74,25 @@ module pll_ctrl_tb;
     if (late_force > 0) late_force--;
   end
 
-  // RELEASE ON ONE EDGE
-  logic last_div_rst = 1'b1, last_pfd_en = 1'b0, last_preset = 1'b0;
+  // RELEASE ON ONE EDGE, BOOST ENDED BEFORE IT
+  logic last_div_rst = 1'b1, last_pfd_en = 1'b0, last_preset = 1'b0, last_boost = 1'b0;
+  int   boost_low_edges = 0;
+  int   releases = 0;
+  int   boost_faults = 0;
   always @(posedge ref_clk) begin
     #1;
+    boost_low_edges = boost ? 0 : last_boost ? 0 : boost_low_edges + 1;
+    if (!div_rst && last_div_rst) begin
+      releases++;
+      if (boost || boost_low_edges != BOOST_SETTLE_CYCLES) begin
+        boost_faults++;
+        $display("FAIL %t: release with boost %b, %0d edges after its fall", $time, boost, boost_low_edges);
+      end
+    end
+    if (boost && (pfd_en || !preset)) begin
+      boost_faults++;
+      $display("FAIL %t: boost high with pfd_en %b and preset %b", $time, pfd_en, preset);
+    end
     if ((div_rst != last_div_rst) != (pfd_en != last_pfd_en) ||
         (!div_rst && last_div_rst && (preset || !last_preset))) begin
       failures++;
@@ -89,6 +104,7 @@ module pll_ctrl_tb;
     last_div_rst = div_rst;
     last_pfd_en  = pfd_en;
     last_preset  = preset;
+    last_boost   = boost;
   end
 
   // REGISTER PORT
@@ -307,6 +323,9 @@ module pll_ctrl_tb;
     write_reg(ADDR_CTRL, 16'(20 << CTRL_RATIO_LSB));
     @(posedge ref_clk); #1;
     check(!bias_en && !pfd_en && div_rst && !locked && !preset && !boost, "disable turns the core off");
+
+    check(releases >= 10 && boost_faults == 0,
+          $sformatf("boost low %0d cycles before each of %0d releases, and only with preset high", BOOST_SETTLE_CYCLES, releases));
 
     $display("pll_ctrl_tb: %0d failures", failures);
     $finish;
