@@ -61,12 +61,17 @@ First review of the plan
        collapses to the bare MIM during acquisition and preset.
      - serious
      - ``lpf`` holds the ×15 output off and drives both plates during preset, and boosts Ib and its matched source
-       ×4.17 during acquisition. The divider's reset is released in step with its clock.
+       ×4.17 through the band and code searches. ``pll_ctrl`` ends the boost 16 reference cycles before the
+       release, so acquisition runs unboosted from the release error that the code search leaves. The divider's
+       reset is released in step with its clock.
      - ``make bench-lpf-pulse`` prints node B's excursion and recovery for ±230 µA pulses of 10 ns and 1 µs
-       (exists). ``model/lpf.sv`` carries the class-A limit and its recovery, and every case of the logic bench
-       runs with it. The model bench starts N = 16, 23 and 30 with the divider's first edge 0.85 of a reference
-       period late and early, the largest offsets of each sign short of a slip (exists, worst lock 25.34 µs at
-       slow; the phase sweep is in ``doc/model-bench.md``).
+       (exists), and a case of acquisition with boost low from a 50 mV release error (exists: at slow_cold the
+       current through R peaks at 9.8 and 11.6 µA as a cycle mean against a limit of 17.8 µA, and M1 keeps 37 %
+       of its rest current). The rows boost_step and boost_step_1us judge what boost's end leaves on vctrl at
+       tt, slow and fast (exist, met: at most 0.95 mV). ``model/lpf.sv`` carries the class-A limit and its
+       recovery, and every case of the logic bench runs with it. The model bench starts N = 16, 23 and 30 with
+       the divider's first edge 0.85 of a reference period late and early, the largest offsets of each sign short
+       of a slip (exists, worst lock 25.34 µs at slow; the phase sweep is in ``doc/model-bench.md``).
    * - 6
      - A preset from a bias replica cannot charge the 420 pF node in time for the first count.
      - serious

@@ -88,9 +88,9 @@ The planted circuit fault `tests/faults/multiplier_mirror_7.patch` draws the mul
 
 ## The logic and the models
 
-pll_ctrl runs on the reference clock. After the enabling write it turns on the bias, presets vctrl with boost, searches the band in four binary steps of 32-cycle counts of mon against 4N with a neighbour count, then searches the preset code nearest the lock point in that band, sets the pump code from the table, and releases the divider's reset and the detector's en on one reference edge. Lock is declared after two windows of 4N ± 1 with no late sample, and lost on a window outside 4N ± 1 or four late samples in a row. With relock_en a loss starts a new calibration, three relocks within 1024 windows raise cal_error, and RELOCKS saturates. The self-test monitor counts mon over MON_WINDOW reference cycles (32 to 256) and raises mon_fail outside MON_MIN to MON_MAX.
+pll_ctrl runs on the reference clock. After the enabling write it turns on the bias, presets vctrl with boost, searches the band in four binary steps of 32-cycle counts of mon against 4N with a neighbour count, then searches the preset code nearest the lock point in that band. Boost falls as that search ends, while the preset still holds node A, and the pump code is set from the table. 16 reference cycles later (BOOST_SETTLE_CYCLES), once node B has settled to its unboosted level, the divider's reset and the detector's en are released and vctrl is freed on one reference edge. The loop acquires lock without boost. Lock is declared after two windows of 4N ± 1 with no late sample, and lost on a window outside 4N ± 1 or four late samples in a row. With relock_en a loss starts a new calibration, three relocks within 1024 windows raise cal_error, and RELOCKS saturates. The self-test monitor counts mon over MON_WINDOW reference cycles (32 to 256) and raises mon_fail outside MON_MIN to MON_MAX.
 
-The models in `model/` are real-number SystemVerilog, one a block (bias, pfd with late, cp, lpf with the multiplier's class-A limit and recovery and the preset driver's output resistance, v2i, ring bands, mmd, outbuf with the divide-by-8). Each reads one parameter file a corner, `tests/cases/params_CORNER.txt`, which `make params CORNER=X` writes from block runs at that corner (`doc/model-parameters.md`). The logic bench (`benches/logic.py`, `model/logic_tb.sv`, in Icarus) closes pll_ctrl around them with assertions, runs the Yosys latch check, and prints failures, cases and reset_unknowns. Its 24 cases:
+The models in `model/` are real-number SystemVerilog, one a block (bias, pfd with late, cp, lpf with the multiplier's class-A limit and recovery and the preset driver's output resistance, v2i, ring bands, mmd, outbuf with the divide-by-8). Each reads one parameter file a corner, `tests/cases/params_CORNER.txt`, which `make params CORNER=X` writes from block runs at that corner (`doc/model-parameters.md`). The lpf model holds node B at rest while the preset is on, so boost's fall there moves nothing, and the loop starts from node B's unboosted rest. The logic bench (`benches/logic.py`, `model/logic_tb.sv`, in Icarus) closes pll_ctrl around them with assertions, runs the Yosys latch check, and prints failures, cases and reset_unknowns. In every case each release must follow boost's fall by BOOST_SETTLE_CYCLES cycles, and boost must never be high without the preset. Its 24 cases:
 
 | case | corner files | what must happen |
 |---|---|---|

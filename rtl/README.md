@@ -33,10 +33,10 @@ Lengths are in reference cycles.
 | PRESET | preset and boost high, plev 8, band 8 (or the override) | 32 |
 | SETTLE | the band or preset code under test | 2 after a band step, 8 after a code step |
 | COUNT | one window of cal_monitor | 33, or 65 for the last two code counts |
-| TABLE | icp from the table (or the override) | 1 |
+| TABLE | boost low from its first edge, icp from the table (or the override), the preset still on | BOOST_SETTLE_CYCLES − 1 (15) |
 | RELEASE | on its closing edge div_rst falls, pfd_en rises, preset falls and the first window starts | 1 |
-| ACQUIRE | boost high, back-to-back windows of 33 cycles (32 counted) | until a window reads 4N ± 1 |
-| CHECK | boost low | until two windows in a row read 4N ± 1 with no late sample |
+| ACQUIRE | back-to-back windows of 33 cycles (32 counted) | until a window reads 4N ± 1 |
+| CHECK | the same windows, against the lock rule | until two windows in a row read 4N ± 1 with no late sample |
 | LOCKED | locked high | until a loss |
 
 The band search is four binary steps from band 8, each SETTLE then COUNT, where a count above 4N clears the bit under test. The last trial's neighbour (one band down if the trial was above 4N, one up otherwise) is then counted, and the band whose count lies nearer 4N is kept. A tie keeps the trial. Band 15 has no neighbour above it, so a band 15 trial that is not above 4N is kept.
@@ -47,14 +47,24 @@ The preset code search then runs in the kept band, in the same way over plev 1 t
 - A 64-cycle count is one of 8N, so one count is 0.78 % of the frequency at N = 16 and 0.42 % at N = 30 (about 25 and 13 mV at 0.31 /V). Either of the last two counts can be one off, so the code kept is the nearer one unless the lock point lies within one count of the midpoint between the two codes. The level at release is therefore within half a code step and one count of the lock point.
 - A trial at plev 1 that counts above 8N, or at plev 15 below it, has no neighbour on that side and is kept. In band 0 or band 15 that count also decides cal_error, which is raised when plev 1 of band 0 counts above 8N + 2, or plev 15 of band 15 below 8N − 2 (one count of a 32-cycle window). The loop is released either way, from the code kept.
 
-A cold start releases at most 469 cycles (18.8 µs) after the enabling write, 387 cycles when code 8 of the kept band counts exactly 4N, and an ideal loop that settles within the first window locks 99 cycles later, 568 cycles (22.7 µs) in all.
+### Boost
+
+Boost raises the multiplier's bias and its matched source fourfold. It rises with the preset and holds through the band and code searches. It falls on the edge that ends the code search (or the preset, with a band override), and the loop is released BOOST_SETTLE_CYCLES (16) reference cycles later. Meanwhile the preset driver still holds node A and vctrl, so only node B moves, down to its unboosted level, and node A is freed once it has settled. Boost stays low from then on, through acquisition, lock, a loss and the time-out, until the next calibration.
+
+- Node B falls by 63 to 103 mV when boost ends, with a time constant of about 140 ns at slow. After 16 cycles what is left moves vctrl by at most 0.95 mV at tt, slow, fast, slow_cold and fast_hot (the release bench on commit a10486f, schematic), against 16.2 mV at slow after 6 cycles. The rows boost_step and boost_step_1us hold it within ±5 mV at tt, slow and fast, and the failure note on boost's step gives every figure.
+- Acquisition runs unboosted. After the code search the release lies within about 50 mV of the lock point. From there the current through R, as a mean over each reference cycle, peaks at 9.8 µA (vctrl pulled down) and 11.6 µA (up) at slow_cold, against the unboosted class-A limit of 17.8 µA, and M1 keeps 37 % of its rest current (the lpf pulse bench's acquisition case on commit 9717e35, schematic filter in a behavioural loop).
+- BOOST_SETTLE_CYCLES must lie in 2 to 65, and an elaboration check stops the build otherwise.
+
+### Cold start
+
+A cold start releases at most 483 cycles (19.3 µs) after the enabling write, 401 cycles when code 8 of the kept band counts exactly 4N, and an ideal loop that settles within the first window locks 99 cycles later, 582 cycles (23.3 µs) in all.
 
 ## Lock, loss and relock
 
 - late is sampled on the falling edge of ref_clk, and only while pfd_en is high.
 - Lock is lost on a window outside 4N ± 1 or on four late samples in a row, and only from LOCKED. A loss sets lost_lock, drops locked and returns to CHECK, so lock can be declared again.
 - With relock_en set, a loss instead restarts calibration from BIAS (one cycle) and counts one relock in RELOCKS. The third relock within 1024 spans of 32 reference cycles (1.31 ms) still runs, but raises cal_error, and no later loss starts another.
-- If no lock is declared within 32 windows of release, cal_error is raised, boost is dropped and the lock detector keeps watching.
+- If no lock is declared within 32 windows of release, cal_error is raised and the lock detector keeps watching.
 - cal_error stops calibration, never the loop. It is cleared when a write starts a calibration (enable, restart or a new N). locked is low from the start of every calibration until lock is declared again.
 
 ## Self-test
@@ -64,6 +74,6 @@ While enabled, self_monitor counts back-to-back windows of MON_WINDOW cycles (on
 ## Checks
 
 - `make synth` reads the RTL with read_slang, synthesises pll_ctrl in Yosys and prints `latches = N`. It fails on any Yosys error, on a problem found by `check -assert` (a combinational loop among them), or on a latch.
-- `make rtl-check` runs two directed Icarus benches: pll_monitor against clean clocks (4N ± 1 over 32 cycles for N = 16, 23 and 30, and 256-cycle windows up to 200 MHz), and pll_ctrl around an idealised oscillator and loop, where each cold start must release within half a code step and one count of the lock point. Neither replaces the self-checking bench around the fitted models.
+- `make rtl-check` runs two directed Icarus benches: pll_monitor against clean clocks (4N ± 1 over 32 cycles for N = 16, 23 and 30, and 256-cycle windows up to 200 MHz), and pll_ctrl around an idealised oscillator and loop, where each cold start must release within half a code step and one count of the lock point, and every release must come BOOST_SETTLE_CYCLES cycles after boost's fall, with boost never high without the preset. Neither replaces the self-checking bench around the fitted models.
 - The loop bench (`make lock`) runs pll_monitor unchanged inside its transistor run, through ngspice's d_cosim and Icarus. pll_monitor_cosim.sv puts it on one input vector (ref_clk, mon, rst_n, start) and one output vector (done, count) with the window tied to 32, because d_cosim takes one vector each way. `make rtl-check` compiles the two together.
 - The self-checking bench (`signoff sim signoff/empress.toml logic`) prints, for each cold start, the lock time and the start error (start_error_mv_cold_CORNER_N), which is the released code's level less the model's lock vctrl. A start error beyond 30 mV fails, unless no code lies that near or the counts of the two codes either side of the lock point add up to within two of a tie. `python3 benches/logic.py --sweep` repeats the nine cold starts with every band's frequency moved in 20 steps of 0.43 % and prints the worst start error of each.
