@@ -117,7 +117,7 @@ module pll_ctrl (
                          (!enable || wdata[CTRL_RESTART] || wdata_ratio != divide);
   assign stop_request  = ctrl_write && !wdata[CTRL_ENABLE] && enable;
 
-  // The release follows boost's fall by BOOST_SETTLE_CYCLES, TABLE's cycles and RELEASE's one.
+  // TABLE's length, so that with RELEASE's one cycle the release comes BOOST_SETTLE_CYCLES after boost's fall
   localparam logic [5:0] TABLE_CYCLES = 6'(BOOST_SETTLE_CYCLES - 2);
 
   if (BOOST_SETTLE_CYCLES < 2 || BOOST_SETTLE_CYCLES > 65)
@@ -317,8 +317,7 @@ module pll_ctrl (
               state <= TABLE;
               timer <= TABLE_CYCLES;
               boost <= 1'b0;
-            end
-            else begin
+            end else begin
               state <= SETTLE;
               timer <= 6'(SETTLE_CYCLES - 1);
             end
