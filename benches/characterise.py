@@ -33,12 +33,17 @@ SEARCH_CODE = 8                 # the band search counts with the preset at this
 PRESET_CODES = range(1, 16)     # the codes that the logic's level search can keep
 FIT_SPAN = 15e-3                # fit levels either side of the estimated lock point
 FIT_RUN = 0.12e-6
-FIT_WINDOW = 60e-9
+# The ring runs about 40 ppm faster within the listed points than on its plain step, so the window spans
+# whole reference cycles and holds as much of them as the transistor cycles do.
+FIT_WINDOW = 40e-9
+REFERENCE_EDGE = 200e-12        # rise and fall of the reference source
 DIVIDER_RELEASE = 20e-9
 # The divider's first edge comes N clock edges after its release, near 61 ns, so the loop is closed on
 # the second, near 101 ns, and the time that picks it lies 20 ns from either.
 FIRST_COMPARED = 80e-9
 PHASE_ERROR = 1e-9
+RELEASE_AHEAD = 5e-9            # the release comes this long before the first compared reference edge
+OSCILLATOR_OUTPUT = "xcore.xosc.fb_d"   # the behavioural divider's output event, which fb's ramp follows
 TEST_STEP = 20e-12
 CYCLES_JUDGED = 10
 TRANSISTOR_CYCLES = 32
@@ -50,6 +55,18 @@ SETTLE_LIMIT = 12e-6
 SETTLE_TOLERANCE = 2e-12
 SETTLE_HOLD = 2e-6
 PLAN_FILTER = {"r": 4e3, "c1": 420e-12, "c2": 6e-12, "r3": 6e3, "c3": 2.2e-12}
+# ngspice's default chgtol of 10 fC is more charge than the reference buffer's inner nodes swing, so the
+# time step crossed their switching in steps of 20 to 60 ps, and where those steps fell after the source's
+# corner moved the buffered edge by up to 3.3 ps. At 0.1 fC, from a locked start, the offsets stay within
+# 0.1 ps of a run at 0.01 fC. trtol must stay at the 1 that the oscillator model's XSPICE instances set:
+# at 7 the buffered edge still moved by 1.3 ps.
+SETTLE_OPTIONS = ".options chgtol=1e-16"
+# In the whole core the same charge tolerance would slow every node of the ring and the divider, so the
+# fit and cycles runs keep the default and bound the step to 5 ps by listed points of the reference from
+# 400 ps before each rising edge's start to 350 ps after it. That span holds the divider's last stages, the
+# buffered reference and the feedback edge. With it the feedback's delay after the ring's crossing varied
+# by 0.08 ps over eight cycles, against 2.1 ps with the plain time step.
+CYCLES_COMB = (-400e-12, 350e-12, 5e-12)
 ERROR_LINE = re.compile(r"\berror\b|timestep too small|aborted|no such|cannot|can't", re.I)
 
 
@@ -247,15 +264,54 @@ def edge(rising, at):
     return f"pwl(0 {low} {at - 50e-12:.9e} {low} {at + 50e-12:.9e} {high})"
 
 
-def circuit(band, icp, plev, release, pfd_on, ref_delay, start=None, ring=True, extra=""):
+def reference_source(delay, stop, comb=None):
+    """The 25 MHz reference as a PWL source that lists both corners of every edge, and its rising edges' starts.
+
+    The first rising edge starts at delay and the list runs past stop. Each listed corner is a breakpoint,
+    so every edge has a time point at its start and at its end. comb, (first, last, spacing) from each
+    rising edge's start, lists further points on the waveform as it is, which bound the time step there;
+    first may be negative, down to the previous falling edge's end.
+    """
+    fall = 0.5 / FREF
+    if not 0 <= delay < 1 / FREF or not stop > delay:
+        raise RunError(f"a reference from {delay:.4e} s to {stop:.4e} s cannot be listed")
+    starts = delay + np.arange(math.floor((stop - delay) * FREF) + 1) / FREF
+    shape = np.array([[0.0, 0.0], [REFERENCE_EDGE, 1.0], [fall, 1.0], [fall + REFERENCE_EDGE, 0.0]])
+    if comb is not None:
+        first, last, spacing = comb
+        if not fall + REFERENCE_EDGE - 1 / FREF < first < last < fall or not spacing > 0:
+            raise RunError(f"a comb from {first:.3e} to {last:.3e} s every {spacing:.3e} s does not fit a cycle")
+        teeth = np.arange(first, last + spacing / 2, spacing)
+        teeth = teeth[np.min(np.abs(teeth[:, None] - shape[None, :, 0]), axis=1) > 1e-14]
+        teeth = np.column_stack((teeth, np.interp(teeth, shape[:, 0], shape[:, 1])))
+        shape = np.concatenate((shape, teeth))
+        shape = shape[np.argsort(shape[:, 0])]
+    points = ["0 0"] if delay > 0 else []
+    for start in starts:
+        listed = shape[start + shape[:, 0] > (0 if delay > 0 else -1e-15)]
+        points.append(" ".join(f"{start + at:.12e} " + ("{vdd}" if level == 1 else "0" if level == 0 else f"{{{level:.9f}*vdd}}")
+                               for at, level in listed))
+    return "vref refsource 0 pwl(" + "\n+ ".join(points) + ")", starts
+
+
+def circuit(band, icp, plev, release, pfd_on, ref_delay, start=None, ring=True, extra="", stop=None, boost_end=None,
+            divider=DIVIDER_RELEASE, comb=None):
     """The bench around pll_core: supply, reference through 50 Ohm and a kit buffer, logic levels, loads.
 
     The preset is high from the start until release (none: low throughout), the detector is enabled at
-    pfd_on (none: never), and boost stays low. start holds node voltages for .ic, to which a kick that
-    starts the ring is added when the ring is on transistors. extra is placed beside the loads.
+    pfd_on (none: never), and boost is high from the start until boost_end (none: low throughout). The
+    divider leaves its reset at divider. start holds node voltages for .ic, to which a kick that starts
+    the ring is added when the ring is on transistors. extra is placed beside the loads. With stop the
+    reference is listed up to that time; without it, it is a pulse source, for an operating point or for
+    a bench that lists its own.
     """
     preset = edge(False, release) if release is not None else "dc 0"
     enable = edge(True, pfd_on) if pfd_on is not None else "dc 0"
+    boost = edge(False, boost_end) if boost_end is not None else "dc 0"
+    if stop is None:
+        reference = f"vref refsource 0 pulse(0 {{vdd}} {ref_delay:.6e} {REFERENCE_EDGE:.0e} {REFERENCE_EDGE:.0e} 19.8n 40n)"
+    else:
+        reference = reference_source(ref_delay, stop, comb)[0]
     initial = ""
     if start is not None:
         kick = " v(xcore.p0)={vdd - 0.1} v(xcore.n0)={vdd - 0.6}" if ring else ""
@@ -267,16 +323,16 @@ vbench vtb 0 {{vdd}}
 vground vss 0 0
 
 * REFERENCE
-vref refsource 0 pulse(0 {{vdd}} {ref_delay:.6e} 200p 200p 19.8n 40n)
+{reference}
 rref refsource refpad 50
 xrefbuf refpad 0 0 vtb vtb ref sky130_fd_sc_hd__buf_2
 
 * LOGIC LEVELS
 {logic('en', 'dc {vdd}')}
 {logic('pfd_en', enable)}
-{logic('div_rst', edge(False, DIVIDER_RELEASE))}
+{logic('div_rst', edge(False, divider))}
 {logic('preset', preset)}
-{logic('boost', 'dc 0')}
+{logic('boost', boost)}
 {codes('band', band)}
 {codes('icp', icp)}
 {codes('plev', plev)}
@@ -572,7 +628,8 @@ def fit_run(corner, name, band, icp, level):
     """
     save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.p3)", "v(xcore.n3)"]
     start = transistor_start(corner, {"vctrl": level, "vcp": level, "a": level})
-    body = circuit(band, icp, SEARCH_CODE, None, None, 0.0, start) + transient(FIT_RUN, save, TRANSISTOR_STEP)
+    body = (circuit(band, icp, SEARCH_CODE, None, None, 0.0, start, stop=FIT_RUN, comb=CYCLES_COMB)
+            + transient(FIT_RUN, save, TRANSISTOR_STEP))
     wave = measure.read_wrdata(corner.run(name, body), save)
     window = (FIT_RUN - FIT_WINDOW, FIT_RUN)
     oscillator = measure.crossings(wave["time"], wave["v(xcore.p3)"] - wave["v(xcore.n3)"], 0.0)
@@ -608,41 +665,63 @@ def first_edge(edges, name, after=0.0):
     return later[0]
 
 
-def compared_edge(feedback, name):
+def compared_edge(feedback, name, after=FIRST_COMPARED):
     """Index and time of the first feedback edge that the loop is closed on."""
-    index = int(np.searchsorted(feedback, FIRST_COMPARED))
+    index = int(np.searchsorted(feedback, after))
     if index >= feedback.size:
-        raise RunError(f"the {name} run gave no feedback edge after {FIRST_COMPARED * 1e9:.0f} ns")
+        raise RunError(f"the {name} run gave no feedback edge after {after * 1e9:.0f} ns")
     return index, feedback[index]
 
 
-def settling_run(corner, band, icp, code, level, fit):
+def boost_cycles():
+    """Reference cycles from boost's fall to the release, from the logic's package."""
+    try:
+        text = PACKAGE.read_text()
+    except OSError as error:
+        raise RunError(f"cannot read {PACKAGE}: {error.strerror}") from None
+    return measure.package_count(text, "BOOST_SETTLE_CYCLES")
+
+
+def settling_run(corner, band, icp, code, level, fit, boost):
     """From the preset at a code, released with the feedback 1 ns late, until the offsets settle.
 
-    The preset and the detector's enable are released together, 5 ns ahead of the first compared
-    reference edge, as the sequencer releases them. The run goes on in pieces and stops as soon as the
-    settling rule holds, or at its limit, where settled is None. level is the code's own level, which
-    places the V2I's operating point.
+    Boost is high from the operating point and falls boost reference cycles before the release, as the
+    logic ends it on the edge that ends its code search. The preset and the detector's enable are
+    released together, 5 ns ahead of the first compared reference edge, as the sequencer releases them.
+    The run goes on in pieces and stops as soon as the settling rule holds, or at its limit, where
+    settled is None. level is the code's own level, which places the V2I's operating point.
     """
     save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.vcp)", "v(xcore.xlpf.a)"]
     start = v2i_start(corner, level) or None
 
-    # feedback edges with the preset held
+    # The run is longer than one without boost by the boost's reference cycles, and the divider's
+    # release and the compared edge come that much later, so that boost falls where the release was.
+    lead = boost / FREF
+    after = FIRST_COMPARED + lead
+    ahead = PHASE_ERROR + RELEASE_AHEAD
+
+    # feedback edges with the preset held and boost ended within a reference cycle of where the run ends it
     held = 1.0
-    check = (circuit(band, icp, code, held, None, 0.0, start, ring=False)
-             + transient(FIRST_COMPARED + 2 / FREF, save, SETTLE_STEP))
+    length = after + 2 / FREF
+    check = (circuit(band, icp, code, held, None, 0.0, start, ring=False, extra=SETTLE_OPTIONS, stop=length,
+                     boost_end=after - ahead - lead, divider=DIVIDER_RELEASE + lead)
+             + transient(length, save, SETTLE_STEP))
     wave = measure.read_wrdata(corner.run("settle_check", check, fit), save)
     feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
-    _, compared = compared_edge(feedback, "settle_check")
+    _, compared = compared_edge(feedback, "settle_check", after)
     latency = first_edge(measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2), "settle_check")
-    level = wave["v(xcore.vctrl)"][0]
 
     # released and closed at the compared edge, in pieces
     reference_edge = compared - PHASE_ERROR
-    release = reference_edge - 5e-9
+    release = compared - ahead
     delay = measure.reference_delay(reference_edge, latency, 1 / FREF)
     stop = reference_edge + SETTLE_LIMIT + 1 / FREF
-    body = circuit(band, icp, code, release, release, delay, start, ring=False) + f".save {' '.join(save)}\n"
+    body = (circuit(band, icp, code, release, release, delay, start, ring=False, extra=SETTLE_OPTIONS, stop=stop,
+                    boost_end=release - lead, divider=DIVIDER_RELEASE + lead)
+            + f".save {' '.join(save)}\n")
+    sources = reference_source(delay, stop)[1]
+    events = corner.folder / "settle_events.txt"
+    events.unlink(missing_ok=True)
     with PipedRun(corner, "settle", body, fit) as piped:
         for command in ("set wr_vecnames", "set wr_singlescale", "option numdgt=12"):
             piped.command(command)
@@ -655,7 +734,17 @@ def settling_run(corner, band, icp, code, level, fit):
             wave = measure.read_wrdata(piped.write(save), save)
             reference, offsets = offsets_between(wave, corner.vdd, reference_edge, pause - 1 / FREF)
             settled = measure.settling(reference, offsets, SETTLE_TOLERANCE, SETTLE_HOLD, CYCLES_JUDGED)
-    return {"wave": wave, "reference": reference, "offsets": offsets, "settled": settled, "start": level}
+        piped.command(f"eprint {OSCILLATOR_OUTPUT} > {events.name}")
+    try:
+        listing = events.read_text()
+    except OSError as error:
+        raise RunError(f"cannot read the settling run's feedback events: {error.strerror}") from None
+    causes = measure.event_edges(listing, OSCILLATOR_OUTPUT)
+    resolution = measure.offset_resolution(reference, sources, reference + offsets, causes)
+    released = {node: float(np.interp(release, wave["time"], wave[f"v(xcore.{node})"])) for node in ("vctrl", "xlpf.a")}
+    return {"wave": wave, "reference": reference, "offsets": offsets, "settled": settled, "start": released["vctrl"],
+            "boost_step": released["vctrl"] - wave["v(xcore.vctrl)"][0], "start_a": released["xlpf.a"],
+            "resolution": resolution}
 
 
 def offsets_between(wave, vdd, first, last):
@@ -727,15 +816,19 @@ def cycles_run(corner, band, icp, state, fits, lag):
     stop = last + (MONITOR_LAG + 0.5) / FREF
     monitor, outputs = monitor_deck(corner, reference_edge + MONITOR_LAG / FREF)
     save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.vcp)", "v(xcore.xlpf.a)", "i(vsupply)", "v(xcore.clk)",
-            "v(mon)", *outputs]
+            "v(mon)", "v(xcore.p3)", "v(xcore.n3)", *outputs]
     delay = measure.reference_delay(reference_edge, latency, 1 / FREF)
     body = (circuit(band, icp, SEARCH_CODE, None, reference_edge - 5e-9, delay, transistor_start(corner, state),
-                    extra=monitor)
+                    extra=monitor, stop=stop, comb=CYCLES_COMB)
             + transient(stop, save, TRANSISTOR_STEP))
     wave = measure.read_wrdata(corner.run("cycles", body), save)
     reference, offsets = offsets_between(wave, corner.vdd, reference_edge, last + 0.5 / FREF)
     if reference.size != TRANSISTOR_CYCLES + 1:
         raise RunError(f"the cycles run gave {reference.size} compared reference edges, not {TRANSISTOR_CYCLES + 1}")
+
+    # each feedback edge follows the ring's crossing that the output buffer and divider carry to it
+    ring = measure.crossings(wave["time"], wave["v(xcore.p3)"] - wave["v(xcore.n3)"], 0.0)
+    resolution = measure.offset_resolution(reference, reference_source(delay, stop)[1], reference + offsets, ring)
     feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
     feedback = feedback[(feedback > reference[0] - 1e-9) & (feedback < reference[-1] + 5e-9)]
     counts = measure.cycle_counts(measure.crossings(wave["time"], wave["v(xcore.clk)"], corner.vdd / 2), feedback)
@@ -745,7 +838,8 @@ def cycles_run(corner, band, icp, state, fits, lag):
     if np.count_nonzero((mon > 5.1e-9) & (mon < reference[0] - 2e-9)) < 3:
         raise RunError("mon gave fewer than three edges between the monitor's reset and its first sample")
     count = measure.strobed_value(wave["time"], wave["v(mon_done)"], [wave[name] for name in outputs[1:]], corner.vdd)
-    return {"wave": wave, "reference": reference, "offsets": offsets, "counts": counts, "monitor": count}
+    return {"wave": wave, "reference": reference, "offsets": offsets, "counts": counts, "monitor": count,
+            "resolution": resolution}
 
 
 def pump_code(band):
@@ -769,6 +863,8 @@ def loop(corner, shift=0):
         nonlocal cpu
         figures[f"cpu_{part}_s"] = corner.cpu - cpu
         cpu = corner.cpu
+
+    boost = boost_cycles()
 
     # PRESET LEVELS, AND THE BAND AS THE SEARCH KEEPS IT
     states = preset_states(corner)
@@ -833,16 +929,18 @@ def loop(corner, shift=0):
     # SETTLING RUN FROM THE PRESET CODE'S OWN LEVEL
     # A run that reaches its limit unsettled prints no static figure, so the lock rows fail as unmeasured.
     # The transistor cycles still start from its last state, and say so with settled = 0.
-    settling = settling_run(corner, band, icp, start_code, states[start_code]["vctrl"], oscillator)
+    settling = settling_run(corner, band, icp, start_code, states[start_code]["vctrl"], oscillator, boost)
     wave, reference, offsets = settling["wave"], settling["reference"], settling["offsets"]
     wander, mean = measure.lock_figures(offsets, CYCLES_JUDGED)
     final = measure.mean_over(wave["time"], wave["v(xcore.vctrl)"], reference[-CYCLES_JUDGED - 1], reference[-1])
     last = state_at(wave, reference[-1] - 2e-9)
     (corner.folder / "offsets.csv").write_text("".join(f"{t:.6e},{o:.6e}\n" for t, o in zip(reference, offsets)))
     figures.update({
-        "start_vctrl_mv": settling["start"] * 1e3, "first_error_ps": offsets[0] * 1e12,
+        "boost_cycles": boost, "boost_step_mv": settling["boost_step"] * 1e3,
+        "start_vctrl_mv": settling["start"] * 1e3, "start_node_a_mv": settling["start_a"] * 1e3,
+        "first_error_ps": offsets[0] * 1e12,
         "settled": int(settling["settled"] is not None), "settle_run_us": (reference[-1] - reference[0]) * 1e6,
-        "settle_cycles": offsets.size,
+        "settle_cycles": offsets.size, "settle_resolution_ps": settling["resolution"] * 1e12,
     })
     if settling["settled"] is not None:
         figures.update({
@@ -875,6 +973,7 @@ def loop(corner, shift=0):
         "cycles_walk_ps": measure.walk(offsets, predicted) * 1e12,
         "cycles_vctrl_change_mv": measure.level_change(wave["time"], wave["v(xcore.vctrl)"], last["vctrl"],
                                                        reference[-2], reference[-1]) * 1e3,
+        "cycles_resolution_ps": cycles["resolution"] * 1e12,
         "count_min": cycles["counts"].min(), "count_max": cycles["counts"].max(),
         "monitor_count": cycles["monitor"], "monitor_error": cycles["monitor"] - 4 * RATIO,
         "power_mw": 1e3 * measure.supply_power(wave["time"], wave["i(vsupply)"], corner.vdd,

@@ -46,8 +46,12 @@ def crossings(time, value, level, rising=True):
     """Times at which value crosses level in one direction, linearly interpolated."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float) - level
-    if time.shape != value.shape or time.size < 2:
+    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
         raise MeasureError("a waveform needs equal time and value arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a time, value or level is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the times do not increase")
     if rising:
         index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
     else:
@@ -133,6 +137,75 @@ def phase_offsets(reference, feedback, period):
         first = int(np.argmax(np.abs(offsets) > period / 2))
         raise MeasureError(f"reference edge at {reference[first]:.4e} s has no feedback edge within half a period")
     return offsets
+
+
+def delays(edges, causes):
+    """Delay of each edge after the latest cause at or before it."""
+    edges = np.asarray(edges, dtype=float)
+    causes = np.asarray(causes, dtype=float)
+    if edges.ndim != 1 or causes.ndim != 1 or edges.size == 0 or causes.size == 0:
+        raise MeasureError("no edges or no causes")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(causes))):
+        raise MeasureError("an edge or cause is not a number")
+    if np.any(np.diff(causes) <= 0):
+        raise MeasureError("the causes do not increase")
+    index = np.searchsorted(causes, edges, side="right") - 1
+    if np.any(index < 0):
+        first = int(np.argmax(index < 0))
+        raise MeasureError(f"the edge at {edges[first]:.4e} s has no cause before it")
+    return edges - causes[index]
+
+
+def offset_resolution(reference, sources, feedback, causes):
+    """Bound on how much the simulation moves the phase offsets from one edge to the next, in seconds.
+
+    Each reference edge lies a fixed latency after its source's edge, and each feedback edge a fixed delay
+    after the edge that clocks it, so whatever the integration or the interpolation adds to either shows
+    as a spread of that latency or delay. The answer is the sum of the two spreads, largest less smallest.
+    An edge whose delay differs from another's by half the spacing of its causes may have been paired
+    with the wrong cause, which is refused.
+    """
+    spreads = []
+    for edges, start, name in ((reference, sources, "reference"), (feedback, causes, "feedback")):
+        delay = delays(edges, start)
+        spacing = np.min(np.diff(start)) if len(start) > 1 else np.inf
+        if not np.ptp(delay) < spacing / 2:
+            raise MeasureError(f"the {name} edges lie {np.ptp(delay):.3e} s apart in their delays, "
+                               "so no one cause can be paired with each")
+        spreads.append(np.ptp(delay))
+    return float(sum(spreads))
+
+
+def event_edges(text, node):
+    """Times at which an event-driven node rises to 1, from ngspice's eprint listing of that node.
+
+    The listing holds the node's name and then one line of time and state (such as 1s) for each event,
+    up to the messages that ngspice appends. The first line is the node's state at the start.
+    """
+    lines = [line.strip() for line in text.splitlines()]
+    if node not in lines:
+        raise MeasureError(f"the listing holds no events of {node}")
+    times, states = [], []
+    for line in lines[lines.index(node) + 1:]:
+        if line.startswith("****"):
+            break
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 2 or not re.fullmatch(r"[01U][srzu]", fields[1]):
+            raise MeasureError(f"the listing of {node} holds {line!r}, not a time and a state")
+        try:
+            times.append(float(fields[0]))
+        except ValueError:
+            raise MeasureError(f"the listing of {node} holds {line!r}, not a time and a state") from None
+        states.append(fields[1][0])
+    if len(times) < 2:
+        raise MeasureError(f"the listing of {node} holds no event after the start")
+    times = np.array(times)
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) < 0):
+        raise MeasureError(f"the event times of {node} do not increase")
+    rising = [index for index in range(1, len(states)) if states[index] == "1" and states[index - 1] != "1"]
+    return times[rising]
 
 
 def settling(times, offsets, tolerance=2e-12, hold=2e-6, cycles=10):
@@ -367,6 +440,20 @@ def icp_table(text):
             raise MeasureError(f"ICP_TABLE holds {literal!r}, which does not fit four bits")
         table.append(code)
     return table[::-1]
+
+
+def package_count(text, name):
+    """A whole-number localparam of the logic's package, such as BOOST_SETTLE_CYCLES."""
+    found = re.findall(rf"^\s*localparam\s+(?:int\s+(?:unsigned\s+)?|integer\s+)?{name}\s*=\s*([^;]*);", text, re.M)
+    if not found:
+        raise MeasureError(f"the package holds no localparam {name}")
+    if len(found) > 1:
+        raise MeasureError(f"the package holds {len(found)} localparams {name}, not one")
+    literal = found[0].strip()
+    match = re.fullmatch(r"(?:[0-9]*'[dD])?([0-9][0-9_]*)", literal)
+    if not match:
+        raise MeasureError(f"{name} is {literal!r}, not a whole number")
+    return int(match.group(1).replace("_", ""))
 
 
 def preset_level(code, vdd):

@@ -41,6 +41,155 @@ class Crossings(unittest.TestCase):
             measure.crossings([0.0], [1.0], 0.5)
 
 
+def exponential_edges(rises, falls, tau_rise, tau_fall, high=1.8):
+    """A clock made of exponential edges, each starting at a listed time, sampled 0.25 ps apart near its
+    middle crossing and 20 ps apart elsewhere.
+
+    A rising edge is high (1 - exp(-t / tau_rise)) and crosses high / 2 at tau_rise ln 2 after its start, a
+    falling edge likewise with tau_fall, so the crossings are known in closed form and curve unlike a
+    straight line.
+    """
+    crossings = np.concatenate((rises + tau_rise * math.log(2), falls + tau_fall * math.log(2)))
+    coarse = np.arange(0, max(falls.max(), rises.max()) + 20e-9, 20e-12)
+    fine = np.concatenate([edge + np.arange(-40e-12, 40e-12, 0.25e-12) for edge in crossings])
+    time = np.unique(np.concatenate((coarse, fine)))
+    value = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        up = np.clip(time - rise, 0, None)
+        value = np.where(time >= rise, high * (1 - np.exp(-up / tau_rise)), value)
+        down = np.clip(time - fall, 0, None)
+        start = high * (1 - np.exp(-(fall - rise) / tau_rise))
+        value = np.where(time >= fall, start * np.exp(-down / tau_fall), value)
+    return time, value, crossings[:rises.size], crossings[rises.size:]
+
+
+class EdgeTiming(unittest.TestCase):
+    """Edges of unequal slopes in both directions, timed against their closed-form crossings.
+
+    The crossings must come out within 0.02 ps, so an error of 0.1 ps in the timing fails.
+    """
+
+    RISES = np.array([3e-9, 43.0001234e-9, 83.0004321e-9])
+    FALLS = RISES + 20e-9
+
+    def test_both_directions(self):
+        time, value, rising, falling = exponential_edges(self.RISES, self.FALLS, 30e-12, 12e-12)
+        found = measure.crossings(time, value, 0.9)
+        self.assertEqual(found.size, 3)
+        self.assertLess(np.max(np.abs(found - rising)), 0.02e-12)
+        found = measure.crossings(time, value, 0.9, rising=False)
+        self.assertEqual(found.size, 3)
+        self.assertLess(np.max(np.abs(found - falling)), 0.02e-12)
+
+    def test_shift_of_a_tenth_of_a_picosecond_shows(self):
+        time, value, rising, _ = exponential_edges(self.RISES, self.FALLS, 30e-12, 12e-12)
+        shifted = measure.crossings(time + np.where(time > 60e-9, 0.1e-12, 0.0), value, 0.9)
+        error = np.abs(shifted - rising)
+        self.assertLess(error[:2].max(), 0.02e-12)
+        self.assertAlmostEqual(error[2], 0.1e-12, delta=0.02e-12)
+
+    def test_offsets_of_two_clocks(self):
+        time, reference, rising, _ = exponential_edges(self.RISES, self.FALLS, 30e-12, 12e-12)
+        own, feedback, late, _ = exponential_edges(self.RISES + 2.5e-12, self.FALLS, 8e-12, 12e-12)
+        offsets = measure.phase_offsets(measure.crossings(time, reference, 0.9), measure.crossings(own, feedback, 0.9),
+                                        PERIOD)
+        self.assertLess(np.max(np.abs(offsets - (late - rising))), 0.02e-12)
+        self.assertAlmostEqual(offsets[0], 2.5e-12 + (8e-12 - 30e-12) * math.log(2), delta=0.02e-12)
+
+    def test_refuses_garbled_input(self):
+        time, value, _, _ = exponential_edges(self.RISES, self.FALLS, 30e-12, 12e-12)
+        broken = value.copy()
+        broken[10] = np.nan
+        for arguments in ((time, broken), (time[::-1], value), (time, value[:-1]), (time[:1], value[:1]),
+                          (np.stack((time, time)), np.stack((value, value)))):
+            with self.assertRaises(measure.MeasureError):
+                measure.crossings(*arguments, 0.9)
+
+
+class OffsetResolution(unittest.TestCase):
+    SOURCES = np.arange(6) * PERIOD + 1e-9
+    CAUSES = np.arange(6) * PERIOD + 1.1e-9
+
+    def test_steady_edges(self):
+        reference = self.SOURCES + 206.8e-12
+        feedback = self.CAUSES + 25e-12
+        self.assertAlmostEqual(measure.offset_resolution(reference, self.SOURCES, feedback, self.CAUSES), 0.0,
+                               delta=1e-18)
+
+    def test_spreads_add_in_either_order(self):
+        feedback = self.CAUSES + 25e-12
+        for moved in (0, 5):
+            reference = self.SOURCES + 206.8e-12
+            reference[moved] += 0.1e-12
+            late = feedback.copy()
+            late[5 - moved] -= 0.07e-12
+            found = measure.offset_resolution(reference, self.SOURCES, late, self.CAUSES)
+            self.assertAlmostEqual(found, 0.17e-12, delta=1e-16, msg=moved)
+            found = measure.offset_resolution(reference, self.SOURCES, feedback, self.CAUSES)
+            self.assertAlmostEqual(found, 0.1e-12, delta=1e-16, msg=moved)
+
+    def test_latest_cause_before_each_edge(self):
+        # a feedback edge comes 1.2 ns after its clock edge, while the clock runs at 1.33 ns
+        clock = np.arange(200) / 750e6
+        feedback = clock[30::30] + 1.2e-9
+        self.assertTrue(np.allclose(measure.delays(feedback, clock), 1.2e-9, atol=1e-18))
+
+    def test_refuses(self):
+        reference = self.SOURCES + 206.8e-12
+        with self.assertRaises(measure.MeasureError):
+            measure.offset_resolution([], self.SOURCES, reference, self.SOURCES)
+        with self.assertRaises(measure.MeasureError):
+            measure.offset_resolution(reference, self.SOURCES + 1e-9, reference, self.SOURCES)
+        with self.assertRaises(measure.MeasureError):
+            measure.offset_resolution(np.where(reference > 100e-9, np.nan, reference), self.SOURCES, reference,
+                                      self.SOURCES)
+        with self.assertRaises(measure.MeasureError):
+            measure.offset_resolution(reference, self.SOURCES[::-1], reference, self.SOURCES)
+        # edges half a period apart in their delays cannot each be paired with one cause
+        wander = reference + np.arange(6) * 5e-9
+        with self.assertRaises(measure.MeasureError):
+            measure.offset_resolution(wander, self.SOURCES, reference, self.SOURCES)
+
+
+class EventEdges(unittest.TestCase):
+    """An eprint listing of the behavioural divider's output, written by ngspice."""
+
+    NODE = "xcore.xosc.fb_d"
+
+    def test_rising_events(self):
+        text = (ROOT / "tests/cases/eprint_feedback.txt").read_text()
+        rising = measure.event_edges(text, self.NODE)
+        self.assertEqual(list(rising), [7.937213668668634e-10, 4.078637476551722e-08, 8.075766344623841e-08])
+
+    def test_refuses(self):
+        text = (ROOT / "tests/cases/eprint_feedback.txt").read_text()
+        garbled = (ROOT / "tests/cases/eprint_garbled.txt").read_text()
+        reordered = text.replace("4.078637476551722e-08    1s", "4.078637476551722e-07    1s")
+        start_only = "\n".join(text.splitlines()[:8])
+        for listing, node in ((garbled, self.NODE), (text, "xcore.xosc.clk_d"), ("", self.NODE),
+                              (reordered, self.NODE), (start_only, self.NODE)):
+            with self.assertRaises(measure.MeasureError, msg=listing[:200]):
+                measure.event_edges(listing, node)
+
+
+class PackageCount(unittest.TestCase):
+    def test_reads_the_count(self):
+        text = (ROOT / "tests/cases/boost_package.sv").read_text()
+        self.assertEqual(measure.package_count(text, "BOOST_SETTLE_CYCLES"), 4)
+        self.assertEqual(measure.package_count(text, "PRESET_CYCLES"), 32)
+        self.assertEqual(measure.package_count("localparam int BOOST_SETTLE_CYCLES = 6'd12;", "BOOST_SETTLE_CYCLES"), 12)
+
+    def test_refuses(self):
+        text = (ROOT / "tests/cases/boost_package.sv").read_text()
+        missing = text.replace("BOOST_SETTLE_CYCLES", "BOOST_CYCLES")
+        twice = text + "\n  localparam int BOOST_SETTLE_CYCLES = 5;\n"
+        garbled = text.replace("= 4;", "= PRESET_CYCLES / 8;")
+        commented = text.replace("  localparam int BOOST_SETTLE_CYCLES", "  // localparam int BOOST_SETTLE_CYCLES")
+        for package in (missing, twice, garbled, commented, ""):
+            with self.assertRaises(measure.MeasureError):
+                measure.package_count(package, "BOOST_SETTLE_CYCLES")
+
+
 class Frequency(unittest.TestCase):
     def test_known_clock(self):
         edges = np.arange(0, 200e-9, 1 / 750e6)

@@ -1,0 +1,86 @@
+import re
+import sys
+import unittest
+from pathlib import Path
+from unittest import mock
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import characterise  # noqa: E402
+import measure  # noqa: E402
+
+
+def listed_points(line):
+    """(time, value) pairs of a PWL source line, with {vdd} read as 1.8."""
+    body = re.fullmatch(r"vref refsource 0 pwl\((.*)\)", line.replace("\n+ ", " "), re.S)
+    fields = body.group(1).replace("{vdd}", "1.8").split()
+    return np.array(fields, dtype=float).reshape(-1, 2)
+
+
+class ReferenceSource(unittest.TestCase):
+    def test_every_corner_listed(self):
+        line, starts = characterise.reference_source(0.617e-9, 200e-9)
+        points = listed_points(line)
+        self.assertTrue(np.all(np.diff(points[:, 0]) > 0))
+        self.assertEqual(list(points[0]), [0.0, 0.0])
+        self.assertEqual(starts.size, 5)
+        self.assertTrue(np.allclose(np.diff(starts), 40e-9, rtol=0, atol=1e-21))
+        for start in starts:
+            corners = points[np.searchsorted(points[:, 0], start - 1e-15):][:4]
+            expected = [[start, 0], [start + 200e-12, 1.8], [start + 20e-9, 1.8], [start + 20.2e-9, 0]]
+            self.assertTrue(np.allclose(corners, expected, rtol=0, atol=1e-21), msg=start)
+
+    def test_the_list_reaches_past_stop(self):
+        line, starts = characterise.reference_source(0.0, 12.1e-6)
+        points = listed_points(line)
+        self.assertEqual(points[0, 0], 0.0)
+        self.assertTrue(np.all(np.diff(points[:, 0]) > 0))
+        self.assertGreater(points[-1, 0], 12.1e-6)
+        self.assertEqual(starts.size, 303)
+
+    def test_refuses(self):
+        for delay, stop in ((-1e-12, 1e-6), (40e-9, 1e-6), (1e-9, 0.5e-9)):
+            with self.assertRaises(characterise.RunError):
+                characterise.reference_source(delay, stop)
+
+
+class BenchLevels(unittest.TestCase):
+    @staticmethod
+    def source(deck, name):
+        return re.search(rf"^v{name} {name}_logic 0 (.*)$", deck, re.M).group(1)
+
+    def test_boost_falls_once_from_high(self):
+        deck = characterise.circuit(13, 6, 11, 250e-9, 250e-9, 1e-9, ring=False, stop=1e-6, boost_end=90e-9,
+                                    divider=180e-9)
+        self.assertEqual(self.source(deck, "boost"), "pwl(0 {vdd} 8.995000000e-08 {vdd} 9.005000000e-08 0)")
+        self.assertEqual(self.source(deck, "div_rst"), "pwl(0 {vdd} 1.799500000e-07 {vdd} 1.800500000e-07 0)")
+        self.assertIn("vref refsource 0 pwl(", deck)
+
+    def test_boost_low_without_an_end(self):
+        deck = characterise.circuit(13, 6, 8, None, None, 0.0, ring=False)
+        self.assertEqual(self.source(deck, "boost"), "dc 0")
+        self.assertEqual(len(re.findall(r"^vref refsource 0 pulse\(", deck, re.M)), 1)
+
+
+class BoostCycles(unittest.TestCase):
+    def test_read_from_the_package(self):
+        with mock.patch.object(characterise, "PACKAGE", ROOT / "tests/cases/boost_package.sv"):
+            self.assertEqual(characterise.boost_cycles(), 4)
+
+    def test_missing_package(self):
+        with mock.patch.object(characterise, "PACKAGE", ROOT / "tests/cases/no_package.sv"):
+            with self.assertRaises(characterise.RunError):
+                characterise.boost_cycles()
+
+    def test_package_without_the_count(self):
+        with mock.patch.object(characterise, "PACKAGE", ROOT / "tests/cases/package_without_boost.sv"):
+            with self.assertRaises(measure.MeasureError):
+                characterise.boost_cycles()
+
+
+if __name__ == "__main__":
+    unittest.main()
