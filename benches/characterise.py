@@ -700,24 +700,31 @@ def settling_run(corner, band, icp, code, level, fit, boost):
     after = FIRST_COMPARED + lead
     ahead = PHASE_ERROR + RELEASE_AHEAD
 
-    # feedback edges with the preset held and boost ended within a reference cycle of where the run ends it
-    held = 1.0
+    # Feedback edges with the preset held. Boost's fall moves vctrl, and the preset takes it back over some
+    # hundreds of nanoseconds, so the compared edge depends on when boost falls. A first check with boost
+    # ending near its place gives that place, and a second check with boost ending exactly there gives the edge.
     length = after + 2 / FREF
-    check = (circuit(band, icp, code, held, None, 0.0, start, ring=False, extra=SETTLE_OPTIONS, stop=length,
-                     boost_end=after - ahead - lead, divider=DIVIDER_RELEASE + lead)
-             + transient(length, save, SETTLE_STEP))
-    wave = measure.read_wrdata(corner.run("settle_check", check, fit), save)
-    feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
-    _, compared = compared_edge(feedback, "settle_check", after)
-    latency = first_edge(measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2), "settle_check")
+
+    def check(name, boost_end):
+        deck = (circuit(band, icp, code, 1.0, None, 0.0, start, ring=False, extra=SETTLE_OPTIONS, stop=length,
+                        boost_end=boost_end, divider=DIVIDER_RELEASE + lead)
+                + transient(length, save, SETTLE_STEP))
+        wave = measure.read_wrdata(corner.run(name, deck, fit), save)
+        feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
+        latency = first_edge(measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2), name)
+        return compared_edge(feedback, name, after)[1], latency
+
+    placed, _ = check("settle_place", after - ahead - lead)
+    boost_end = placed - ahead - lead
+    compared, latency = check("settle_check", boost_end)
 
     # released and closed at the compared edge, in pieces
     reference_edge = compared - PHASE_ERROR
-    release = compared - ahead
+    release = boost_end + lead
     delay = measure.reference_delay(reference_edge, latency, 1 / FREF)
     stop = reference_edge + SETTLE_LIMIT + 1 / FREF
     body = (circuit(band, icp, code, release, release, delay, start, ring=False, extra=SETTLE_OPTIONS, stop=stop,
-                    boost_end=release - lead, divider=DIVIDER_RELEASE + lead)
+                    boost_end=boost_end, divider=DIVIDER_RELEASE + lead)
             + f".save {' '.join(save)}\n")
     sources = reference_source(delay, stop)[1]
     events = corner.folder / "settle_events.txt"
