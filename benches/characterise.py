@@ -33,8 +33,8 @@ SEARCH_CODE = 8                 # the band search counts with the preset at this
 PRESET_CODES = range(1, 16)     # the codes that the logic's level search can keep
 FIT_SPAN = 15e-3                # fit levels either side of the estimated lock point
 FIT_RUN = 0.12e-6
-# The ring runs about 40 ppm faster within the listed points than on its plain step, so the window spans
-# whole reference cycles and holds as much of them as the transistor cycles do.
+# The ring runs about 40 ppm faster where the reference's listed points hold the step short, so the window
+# spans one whole reference cycle, which holds as much of that as each cycle of the transistor run.
 FIT_WINDOW = 40e-9
 REFERENCE_EDGE = 200e-12        # rise and fall of the reference source
 DIVIDER_RELEASE = 20e-9

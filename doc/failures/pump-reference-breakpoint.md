@@ -12,4 +12,4 @@ A run with method=gear in place of trap gave the same steps and took 330 s again
 
 The pump bench replaces the pulse source by a PWL source that lists the four corners of every period up to the run's limit, with the same 200 ps edges, 50 Ω and kit buffer. The seed 5 deck with the listed reference ran to 2.6 µs with no step above 2 ps from one cycle to the next, where the pulse reference had given +7.1 and -8.3 ps at 1.92 µs and +8.4 and -8.1 ps at 2.40 µs.
 
-The loop bench's settling run and transistor cycles use the same pulse source, with delays placed by their own check runs, and were not checked for this.
+The loop bench's settling run and transistor cycles used the same pulse source. Their time points were later read at every compared edge of short runs at tt and no corner was missing, and they now list their reference in the same way (the loop note on the offset grid).

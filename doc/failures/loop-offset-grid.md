@@ -1,0 +1,55 @@
+# Loop: the settling run's offsets on a grid of about 2.5 ps
+
+In the settling run at tt on the extracted ring, the phase offsets took one of two values about 2.5 ps apart from one cycle to the next while the true offset lay between them (see the note on the settling run at tt on the extracted ring). A ten-cycle mean then moves by up to 0.5 ps on the grid alone, and rounding the linear loop's own tail onto that grid moved its last loud edge from 7.96 to 10.24 µs, so the settling rule's 2 ps could miss on the grid alone.
+
+## Cause
+
+Short runs of the settling deck were made at tt with the oscillator fitted to the extracted ring (band 13, lock at 984.70 mV, the same fit runs as the loop bench), started at the lock point with the detector enabled and run for 1.5 µs, 37 compared edges. The reference edge's latency, from its source edge's start to the buffered crossing at vdd / 2, must be the same in every cycle. With the bench's options it was 201.8 to 202.0 ps in most cycles and 204.3 to 204.4 ps in two of them, 13 cycles apart, and the offset jumped by 2.4 ps in just those cycles.
+
+Both kinds of cycle had time points at the four corners of the source's edges, so no breakpoint was lost. They differed in the step that ngspice took from the ramp's start: 20 ps after a run of 1 ns steps, 13 ps after a shorter one. ngspice's default chgtol of 10 fC is more than the reference buffer's inner nodes hold, so the truncation error barely limited the step there: the source's ramp and the buffer's first stage were crossed in steps of 20 to 60 ps (13 to 53 ps in the two late cycles). The buffered edge's time then depended on where those steps fell. This is an error of the integration, not of the crossing's interpolation: a cubic through the four samples about each crossing moved the reference edges by at most 0.015 ps in the same run. The feedback edge is the behavioural divider's 50 ps ramp, whose crossing fell 25 ps after the divider's output event at every edge, to 0.0001 ps.
+
+The pump bench had lost breakpoints of the pulse source at some delays (see the pump note on the pulse reference). That did not happen in these runs, but the settling run now lists its reference's corners as the pump bench does.
+
+## Fix
+
+The same 1.5 µs run was repeated with tighter tolerances, with the pulse reference except in the last row, and the offsets compared edge by edge with the run at 0.01 fC:
+
+| options | latency spread | largest offset difference from the 0.01 fC run | Newton iterations |
+|---|---|---|---|
+| the bench's (chgtol 10 fC, trtol 1, which the XSPICE oscillator sets) | 3.30 ps | 3.55 ps | 33,026 |
+| chgtol 1 fC | 0.78 ps | 0.79 ps | 54,805 |
+| chgtol 0.3 fC | 0.16 ps | 0.22 ps | 67,035 |
+| chgtol 0.1 fC | 0.063 ps | 0.097 ps | 81,283 |
+| chgtol 0.01 fC | 0.034 ps | | 118,949 |
+| chgtol 0.1 fC, trtol 7 | 1.32 ps | 3.00 ps | 39,038 |
+| chgtol 0.01 fC, trtol 7 | 1.94 ps | 1.44 ps | 49,641 |
+| chgtol 10 fC, time step held to 5 ps from 145 to 265 ps after each source edge | 0.003 ps | 0.46 ps | 44,371 |
+
+The settling run and its check run now have chgtol 0.1 fC, with trtol at 1, and a reference source that lists the corners of every edge. A step held short about the edge alone makes the reference edge the same in every cycle, but leaves the pump's charge each cycle as coarse as before, and the offsets 0.46 ps from the finer run. At 0.1 fC the run takes 2.5 times the Newton iterations of the old options.
+
+The transistor cycles run the whole core, where the same charge tolerance would slow every node of the ring and divider as well. Eight cycles from the lock point (scratch runs of the cycles deck at tt) gave:
+
+| options | reference latency spread | feedback delay spread | Newton iterations |
+|---|---|---|---|
+| the bench's (pulse reference, trtol 7, step held at 26.7 ps by the maximum) | 0.59 ps | 2.07 ps (after the clock edge) | 88,803 |
+| time step held to 5 ps from 100 to 350 ps after each source edge | 0.084 ps | 1.48 ps (after the ring's crossing) | 96,844 |
+| time step held to 5 ps from 400 ps before to 350 ps after each source edge | 0.005 ps | 0.078 ps (after the ring's crossing) | 112,528 |
+
+The feedback edge comes about 520 ps after the ring's crossing that the output buffer and divider carry to it, so the step must be short over the divider's last stages and not only at the edge itself. The fit runs and the cycles run now list points of the reference 5 ps apart from 400 ps before each rising edge's start to 350 ps after it, which costs 27 % more Newton iterations. The ring ran about 40 ppm faster in the run with the listed points than in the one without, at the same vctrl, so the fit runs carry the same points and their frequency window is now 40 ns, a whole reference cycle, instead of 60 ns.
+
+## Whole runs at tt
+
+Both settling runs below start from the same fit runs at tt on the extracted ring (band 13, code 11 at 998.1 mV, 13.4 mV above the lock point) and ran on this machine beside other simulations, so their CPU seconds are read from each run's wall time at one full core.
+
+| run | reference latency spread | settled | last loud edge | settling run's CPU |
+|---|---|---|---|---|
+| old bench (commit a57d2bd), boost low throughout | 8.36 ps over 300 edges, 3.58 ps over the last 100 | no, at the 12 µs limit | 10.00 µs | 822 s for 12.08 µs |
+| this bench (commit 10c5169, `signoff sim signoff/empress.toml loop --corner tt`) | 0.109 ps over 225 edges, 0.089 ps over the last 100 | at 6.36 µs, stopped at 8.96 µs | 6.32 µs | 1656 s for 9.2 µs, the two check runs included |
+
+The second run follows the logic's boost (see the loop note on boost ending before the release), so its path differs from the first. Its feedback delay after the divider's event had no spread to 0.00001 ps, so settle_resolution_ps is the reference's spread, 0.109 ps. Per microsecond simulated, the settling run costs 2.5 times what it did.
+
+signoff stopped that bench at its 60-minute limit during the transistor cycles. They were run alone by the bench's cycles code from the same settled state and fit runs, and gave cycles_resolution_ps 0.081 (0.075 ps of it the feedback's delay) with cycles_walk_ps 18.5, in 321,027 Newton iterations and 1782 s.
+
+## Resolution figure
+
+A cubic against the linear crossing was tried as the resolution figure and rejected, because it read 0.015 ps on a run whose offsets were 3.5 ps off. The bench prints settle_resolution_ps and cycles_resolution_ps instead: the spread over the judged edges of the reference's latency after its source edge, plus the spread of the feedback's delay after the edge that clocks it (the divider model's output event in the settling run, listed by ngspice's eprint, and the ring's crossing in the cycles run). Both delays are fixed by the circuit, so what the simulation adds to either edge shows in its spread. The figure does not see an error that is the same in every cycle, nor an error of the pump's charge, which moves the loop's path. The run at 0.01 fC above bounds those for the settling run. For the cycles run, what is the same in every cycle cancels in cycles_walk_ps, which starts the model from the first offset.
