@@ -52,4 +52,8 @@ signoff stopped that bench at its 60-minute limit during the transistor cycles. 
 
 ## Resolution figure
 
-A cubic against the linear crossing was tried as the resolution figure and rejected, because it read 0.015 ps on a run whose offsets were 3.5 ps off. The bench prints settle_resolution_ps and cycles_resolution_ps instead: the spread over the judged edges of the reference's latency after its source edge, plus the spread of the feedback's delay after the edge that clocks it (the divider model's output event in the settling run, listed by ngspice's eprint, and the ring's crossing in the cycles run). Both delays are fixed by the circuit, so what the simulation adds to either edge shows in its spread. The figure does not see an error that is the same in every cycle, nor an error of the pump's charge, which moves the loop's path. The run at 0.01 fC above bounds those for the settling run. For the cycles run, what is the same in every cycle cancels in cycles_walk_ps, which starts the model from the first offset.
+A cubic against the linear crossing was tried as the resolution figure and rejected, because it read 0.015 ps on a run whose offsets were 3.5 ps off. The bench prints settle_resolution_ps and cycles_resolution_ps instead: the spread over the judged edges of the reference's latency after its source edge, plus the spread of the feedback's delay after the edge that clocks it (the divider model's output event in the settling run, listed by ngspice's eprint, and the ring's crossing in the cycles run). Both delays are fixed by the circuit, so what the simulation adds to either edge shows in its spread. The figure does not see an error that is the same in every cycle, nor an error of the pump's charge, which moves the loop's path. For the settling run, the comparison with the 0.01 fC run above bounds them from a locked start. For the cycles run, what is the same in every cycle cancels in cycles_walk_ps, which starts the model from the first offset.
+
+## The bench models
+
+`make loop-behavioural` (commit 10c5169, every block a bench model) settled at 9.32 µs, where it had not settled within 12 µs before, but printed settle_resolution_ps 25.2 and cycles_resolution_ps 2.49, and no correction_sign. In its settling run nothing shortens the step at the feedback's ramp, and at some edges the next time point after the divider's event came 100 ps later, past the ramp's end, so the crossing fell 50 ps after the event instead of 25. In its cycles run the detector and divider models read their inputs through adc_bridges, which sample at the time points, so their edges fall on the listed points 5 ps apart and the offsets move in steps of 5 ps. The kicks then follow the offsets by 1.47e-05 ± 6.18e-05, and the sign is left out. That run judges no row, and the models were not changed.
