@@ -68,7 +68,7 @@ The loop bench (`benches/characterise.py loop`, the bench `loop` of `signoff/emp
 
 1. It finds the core's operating point at each preset code, finds the band that the band search keeps from short runs of the V2I, ring and output buffer at code 8's level, and reads that band's pump code from ICP_TABLE in `rtl/pll_ctrl_pkg.sv`.
 2. Two fit runs of the whole core, open loop with the preset low and the I_fix filter in place, 15 mV either side of the lock point's estimate and with the transistor run's time step and loads, give the line of ln f against vctrl. On that line and each code's measured level the bench repeats the logic's preset code search and keeps its code (start_code, start_error_mv).
-3. The settling run has bias, detector, pump, filter and V2I on transistors, and the ring, output buffer and divider as a model fitted to the two fit runs. It follows the logic's sequence from the kept code's own level: boost is high from the operating point and falls BOOST_SETTLE_CYCLES reference cycles before the release, a count read from `rtl/pll_ctrl_pkg.sv` as the pump table is, while the preset still holds the level. The run is longer than before by those cycles, and its compared edge comes that much later. The preset and the detector's enable are then released with the feedback 1 ns late. The run ends once the mean offset of every ten reference cycles has stayed within 2 ps of the ten before for 2 µs, and fails at 12 µs. It gives lock_wander_ps and phase_error_ps, and prints boost_step_mv, the move of vctrl from the operating point to the release.
+3. The settling run has bias, detector, pump, filter and V2I on transistors, and the ring, output buffer and divider as a model fitted to the two fit runs. It follows the logic's sequence from the kept code's own level: boost is high from the operating point and falls BOOST_SETTLE_CYCLES reference cycles before the release, a count read from `rtl/pll_ctrl_pkg.sv` as the pump table is, while the preset still holds the level. A package without that count stops the bench with an error. The run is longer than before by those cycles, and its compared edge comes that much later. The preset and the detector's enable are then released with the feedback 1 ns late. The run ends once the mean offset of every ten reference cycles has stayed within 2 ps of the ten before for 2 µs, and fails at 12 µs. It gives lock_wander_ps and phase_error_ps, and prints boost_step_mv, the move of vctrl from the operating point to the release.
 4. 32 reference cycles then run on transistors alone, from the settled state with a 20 ps test step. They give the count of oscillator cycles in each feedback cycle, the sign of the correction (each cycle's vctrl kick against its phase offset), the largest distance of the offsets from the linear model's response to the same step, and the power. pll_monitor runs unchanged in Icarus through ngspice's d_cosim on the buffered reference and mon, with a window of 32 cycles, and its count less 4N is monitor_error.
 5. The linear loop, with the pump current and filter measured at the lock point and the fitted oscillator's gain, starts from the settling run's first offset with every filter node at vctrl's level at the release, and its response is compared with the settling run's offsets edge by edge. The largest difference over the step's size is step_error_pct.
 
@@ -80,7 +80,7 @@ The figures that show a claim are judged by rows, and `make lock` fails on a mis
 
 In `.ci/run` on a clean clone of commit 8c70719, with the other benches of the configuration running beside it, the bench took 1802, 1607 and 1894 CPU-seconds at tt, slow and fast on the extracted ring (999, 953 and 1141 on the schematic with wire loads before), against 30 CPU-minutes a corner, so fast is over it; the 32 transistor cycles alone took 990 to 1156 CPU-seconds.
 
-With the timing above (commit 10c5169) and BOOST_SETTLE_CYCLES = 4 in the package, the bench was run at tt on the extracted ring through `signoff sim signoff/empress.toml loop --corner tt`, beside other simulations on this machine. The settling run started from code 11, 13.4 mV above the lock point, and settled at 6.36 µs with lock_wander_ps 0.29 and phase_error_ps -1.90, and settle_resolution_ps was 0.109 (8.36 ps for the old bench's settling run from the same fit runs, which did not settle within 12 µs). The linear loop missed the run by 73 % of the step, because the run follows the logic's boost (the loop note on boost ending before the release). signoff stopped the bench at its 60-minute limit during the transistor cycles, which were then run alone by the bench's own cycles code from the same settled state and fit runs: count 30 in every cycle, correction +1, cycles_walk_ps 18.5, monitor_error 0, power 11.45 mW and cycles_resolution_ps 0.081. Read from the runs' wall time at one full core, the probes took 104 CPU-seconds, the fit runs 362, the settling run with its two check runs 1656 for 9.2 µs, 2.5 times the old settling run's cost a microsecond, and the cycles 1782, where the listed points cost 27 % more Newton iterations. That is about 3900 CPU-seconds at tt on a loaded machine, well over the 30 CPU-minutes a corner.
+With the timing above (commit 10c5169) and BOOST_SETTLE_CYCLES = 4 written into a working copy of the package, which holds no such count yet, the bench was run at tt on the extracted ring through `signoff sim signoff/empress.toml loop --corner tt`, beside other simulations on this machine. The settling run started from code 11, 13.4 mV above the lock point, and settled at 6.36 µs with lock_wander_ps 0.29 and phase_error_ps -1.90, and settle_resolution_ps was 0.109 (8.36 ps for the old bench's settling run from the same fit runs, which did not settle within 12 µs). The linear loop missed the run by 73 % of the step, because the run follows the logic's boost (the loop note on boost ending before the release). signoff stopped the bench at its 60-minute limit during the transistor cycles, which were then run alone by the bench's own cycles code from the same settled state and fit runs: count 30 in every cycle, correction +1, cycles_walk_ps 18.5, monitor_error 0, power 11.45 mW and cycles_resolution_ps 0.081. Read from the runs' wall time at one full core, the probes took 104 CPU-seconds, the fit runs 362, the settling run with its two check runs 1656 for 9.2 µs, 2.5 times the old settling run's cost a microsecond, and the cycles 1782, where the listed points cost 27 % more Newton iterations. That is about 3900 CPU-seconds at tt on a loaded machine, well over the 30 CPU-minutes a corner.
 
 `make lock-shift` starts the settling run from the codes either side of the kept one. At tt neither settles within 12 µs (code 11, 40.2 mV above the lock point, and code 9, 59.6 mV below, on the first cut's tail path), while the logic's search can release up to about 38 mV away, so that item stands in `signoff/pending`.
 

@@ -1,6 +1,6 @@
 # Loop: the linear model misses the settling run when boost ends before the release
 
-The settling run now follows the logic's sequence: boost is high from the operating point and falls BOOST_SETTLE_CYCLES reference cycles before the release, while the preset still holds the kept code's level. It was run at tt on the extracted ring (`signoff sim signoff/empress.toml loop --corner tt`, commit 10c5169, with BOOST_SETTLE_CYCLES = 4 in the package, the count that the logic's change was to bring). The run settled at 6.36 µs (lock_wander 0.29 ps, phase error -1.90 ps), but the linear loop from the same start missed its offsets by 731 ps, 73 % of the 999 ps step, against the 20 % of model_agreement.
+The settling run now follows the logic's sequence: boost is high from the operating point and falls BOOST_SETTLE_CYCLES reference cycles before the release, while the preset still holds the kept code's level. It was run at tt on the extracted ring (`signoff sim signoff/empress.toml loop --corner tt`, commit 10c5169, with BOOST_SETTLE_CYCLES = 4 written into a working copy of the package for the run, since the committed package holds no such count yet). The run settled at 6.36 µs (lock_wander 0.29 ps, phase error -1.90 ps), but the linear loop from the same start missed its offsets by 731 ps, 73 % of the 999 ps step, against the 20 % of model_agreement.
 
 ## What the run shows
 
