@@ -62,7 +62,6 @@ floorplan: layout/ring.tcl layout/extract.tcl
 # LOCK RUNS
 # Each row's verdict is read from the table that signoff sim leaves, and a missed row fails the target.
 LOCK_TABLE := build/signoff/empress.sim.loop/spec/table.md
-SHIFT_TABLE := build/signoff/shift.sim.loop/spec/table.md
 
 lock: netlist layout
 	@mkdir -p build
@@ -70,15 +69,33 @@ lock: netlist layout
 	signoff sim $(CONFIG) loop --corner $(CORNER) | tee build/lock.log || true
 	python3 benches/rows.py $(LOCK_TABLE) $(CONFIG) loop
 
-# The settling run starts from the preset codes either side of the one that the level search keeps.
-# The shifted runs use their own configuration, so that their folders do not clash with make lock.
+# The settling run starts from the preset codes either side of the one that the level search keeps, at
+# tt, slow and fast. Each run ends after its settling run, so the transistor cycles' rows are not judged.
+# The shifted runs use their own configuration and folders, so that they do not clash with make lock,
+# and each writes its verdict last, so make -j 6 lock-shift runs the six at once.
+SHIFT_CORNERS := tt slow fast
+SHIFT_RUNS := $(foreach corner,$(SHIFT_CORNERS),$(corner).-1 $(corner).1)
+SHIFT := build/lock_shift
+
 lock-shift: netlist layout
-	@mkdir -p build
-	failed=0; for shift in -1 1; do \
-	  rm -f $(SHIFT_TABLE); \
-	  EMPRESS_START_SHIFT=$$shift signoff sim benches/shift.toml loop --corner tt | tee build/lock_shift_$$shift.log; \
-	  python3 benches/rows.py $(SHIFT_TABLE) benches/shift.toml loop || failed=1; \
-	done; exit $$failed
+	@mkdir -p $(SHIFT)
+	@rm -f $(SHIFT_RUNS:%=$(SHIFT)/%.verdict)
+	@$(MAKE) --no-print-directory -k $(SHIFT_RUNS:%=$(SHIFT)/%.verdict) || true
+	@failed=0; for run in $(SHIFT_RUNS); do \
+	  verdict=$$(cat $(SHIFT)/$$run.verdict 2>/dev/null || echo "FAILED: no verdict"); \
+	  case "$$verdict" in met*) ;; *) failed=$$((failed + 1));; esac; \
+	  echo "$$run: $$verdict"; \
+	done; echo "lock-shift: $$failed of $(words $(SHIFT_RUNS)) runs missed a row or failed"; [ $$failed -eq 0 ]
+
+# $* is CORNER.SHIFT, as tt.-1
+$(SHIFT)/%.verdict:
+	@corner=$(basename $*); shift=$(subst .,,$(suffix $*)); out=build/signoff/shift_$${corner}_$$shift; log=$(SHIFT)/$*.log; \
+	rm -rf $$out; \
+	EMPRESS_START_SHIFT=$$shift EMPRESS_SETTLE_ONLY=1 signoff sim benches/shift.toml loop --corner $$corner --out $$out > $$log 2>&1; \
+	if python3 benches/rows.py $$out/spec/table.md benches/shift.toml loop --unmeasured monitor_count power >> $$log 2>&1; then \
+	  verdict="met: every judged row"; \
+	else verdict="$$(grep -E '^(MISSED|NOT MEASURED)' $$log | tr '\n' ' ')"; [ -n "$$verdict" ] || verdict="FAILED: see $$log"; fi; \
+	echo "$$verdict" > $@.part && mv $@.part $@; echo "$*: $$verdict"
 
 # The bench models stand in for every block, so the figures check the bench and no row is judged.
 # The run has its own folder, so that it can go beside make lock.
@@ -104,7 +121,7 @@ plots:
 	python3 doc/plots.py tuning build/signoff/tuning.sim.tuning/spec/tuning/tt/tuning.csv doc/tuning_tt.png \
 	  --label "make tuning, tt: V2I and output buffer schematic, ring extracted from its layout (capacitance only)"
 	python3 doc/plots.py noise build/signoff/noise.sim.noise/spec/noise/tt/noise.csv doc/phase_noise_tt.png \
-	  --label "make noise, tt: phase noise at 750 MHz by source, model, estimate from .noise of the schematic at the locked cycle's bias points and the ring's impulse sensitivity"
+	  --label "make noise, tt: phase noise at 750 MHz by source, model, estimate from .noise of the blocks (ring extracted, the others schematic) at the locked cycle's bias points and the ring's impulse sensitivity"
 	python3 doc/plots.py cold_start build/signoff/empress.sim.model/spec/model/tt/lock.csv doc/cold_start_tt.png \
 	  --label "signoff sim of the model bench, tt, N = 30: pll_ctrl around the real-number block models on the corner's measured parameters (model)"
 

@@ -54,19 +54,23 @@ SETTLE_PIECE = 1e-6
 SETTLE_LIMIT = 12e-6
 SETTLE_TOLERANCE = 2e-12
 SETTLE_HOLD = 2e-6
-PLAN_FILTER = {"r": 4e3, "c1": 420e-12, "c2": 6e-12, "r3": 6e3, "c3": 2.2e-12}
+PLAN_FILTER = {"r": 4e3, "c1": 210e-12, "c2": 3e-12, "r3": 6e3, "c3": 1.1e-12}
 # ngspice's default chgtol of 10 fC is more charge than the reference buffer's inner nodes swing, so the
 # time step crossed their switching in steps of 20 to 60 ps, and where those steps fell after the source's
-# corner moved the buffered edge by up to 3.3 ps. At 0.1 fC, from a locked start, the offsets stay within
-# 0.1 ps of a run at 0.01 fC. trtol must stay at the 1 that the oscillator model's XSPICE instances set:
-# at 7 the buffered edge still moved by 1.3 ps.
-SETTLE_OPTIONS = ".options chgtol=1e-16"
-# In the whole core the same charge tolerance would slow every node of the ring and the divider, so the
-# fit and cycles runs keep the default and bound the step to 5 ps by listed points of the reference from
-# 400 ps before each rising edge's start to 350 ps after it. That span holds the divider's last stages, the
-# buffered reference and the feedback edge. With it the feedback's delay after the ring's crossing varied
-# by 0.08 ps over eight cycles, against 2.1 ps with the plain time step.
-CYCLES_COMB = (-400e-12, 350e-12, 5e-12)
+# corner moved the buffered edge by up to 3.3 ps. Listed points of the reference 10 ps apart, from each
+# rising edge's start to 400 ps after it, hold the step short over the buffer, the detector and its reset
+# in every cycle alike: from a locked start the offsets then moved from edge to edge within 0.05 ps of a
+# run at chgtol 0.01 fC, for 1.6 times the Newton iterations, where chgtol 0.1 fC took 2.5 times.
+SETTLE_COMB = (0.0, 400e-12, 10e-12)
+# In the whole core the comb also spans the divider's last stages, which carry the ring's crossing to the
+# feedback edge about 520 ps later, so it runs from 400 ps before each rising edge's start to 350 ps
+# after it. With points 5 ps apart the feedback's delay after the ring's crossing varied by 0.08 ps over
+# eight cycles, against 2.1 ps with the plain time step; they are 10 ps apart here, which saves most of
+# the 27 % of Newton iterations that the finer comb cost.
+CYCLES_COMB = (-400e-12, 350e-12, 10e-12)
+# ngspice's KLU solver in place of Sparse 1.3: a run of the cycles deck at slow took 68 s against 88 s, and
+# its edges agreed with Sparse's within 0.000001 ps. Most of the rest is the devices' own evaluation.
+SOLVER = ".options klu"
 ERROR_LINE = re.compile(r"\berror\b|timestep too small|aborted|no such|cannot|can't", re.I)
 
 
@@ -165,7 +169,7 @@ xosc vdd vss vctrl fb clk_out mon oscillator_beh {params}
         deck = self.folder / f"{name}.sp"
         data = self.folder / f"{name}.data"
         data.unlink(missing_ok=True)
-        deck.write_text(f"* empress-tick {name}\n{self.cells(oscillator)}\n{body.replace('{data}', str(data))}\n.end\n")
+        deck.write_text(f"* empress-tick {name}\n{SOLVER}\n{self.cells(oscillator)}\n{body.replace('{data}', str(data))}\n.end\n")
         return deck, data
 
     def run(self, name, body, oscillator=None):
@@ -706,7 +710,7 @@ def settling_run(corner, band, icp, code, level, fit, boost):
     length = after + 2 / FREF
 
     def check(name, boost_end):
-        deck = (circuit(band, icp, code, 1.0, None, 0.0, start, ring=False, extra=SETTLE_OPTIONS, stop=length,
+        deck = (circuit(band, icp, code, 1.0, None, 0.0, start, ring=False, stop=length,
                         boost_end=boost_end, divider=DIVIDER_RELEASE + lead)
                 + transient(length, save, SETTLE_STEP))
         wave = measure.read_wrdata(corner.run(name, deck, fit), save)
@@ -723,7 +727,7 @@ def settling_run(corner, band, icp, code, level, fit, boost):
     release = boost_end + lead
     delay = measure.reference_delay(reference_edge, latency, 1 / FREF)
     stop = reference_edge + SETTLE_LIMIT + 1 / FREF
-    body = (circuit(band, icp, code, release, release, delay, start, ring=False, extra=SETTLE_OPTIONS, stop=stop,
+    body = (circuit(band, icp, code, release, release, delay, start, ring=False, stop=stop, comb=SETTLE_COMB,
                     boost_end=boost_end, divider=DIVIDER_RELEASE + lead)
             + f".save {' '.join(save)}\n")
     sources = reference_source(delay, stop)[1]
@@ -748,9 +752,10 @@ def settling_run(corner, band, icp, code, level, fit, boost):
         raise RunError(f"cannot read the settling run's feedback events: {error.strerror}") from None
     causes = measure.event_edges(listing, OSCILLATOR_OUTPUT)
     resolution = measure.offset_resolution(reference, sources, reference + offsets, causes)
-    released = {node: float(np.interp(release, wave["time"], wave[f"v(xcore.{node})"])) for node in ("vctrl", "xlpf.a")}
+    released = {node: float(np.interp(release, wave["time"], wave[f"v(xcore.{node})"])) for node in ("xlpf.a", "vcp", "vctrl")}
     return {"wave": wave, "reference": reference, "offsets": offsets, "settled": settled, "start": released["vctrl"],
             "boost_step": released["vctrl"] - wave["v(xcore.vctrl)"][0], "start_a": released["xlpf.a"],
+            "start_vcp": released["vcp"],
             "resolution": resolution}
 
 
@@ -858,10 +863,11 @@ def pump_code(band):
     return measure.icp_table(text)[band]
 
 
-def loop(corner, shift=0):
+def loop(corner, shift=0, settle_only=False):
     """Band, pump code, fit runs, the settling run and the transistor cycles; the loop figures.
 
     The settling run starts from the preset code that the logic's level search keeps, moved by shift.
+    With settle_only the bench ends after the settling run and its comparison with the model.
     """
     figures = {}
     cpu = corner.cpu
@@ -957,10 +963,11 @@ def loop(corner, shift=0):
 
     # MODEL AGAINST THE SETTLING RUN
     # The linear loop, with the pump's measured current, the filter fitted to its transistor transimpedance
-    # and the model oscillator's gain, starts from the run's first offset with every filter node at the
-    # preset code's level, and is compared edge by edge over the whole run.
+    # and the model oscillator's gain, starts from the run's first offset with node A, vcp and vctrl at
+    # their levels in the run at the release, and is compared edge by edge over the whole run.
     model = Loop(icp=(up + down) / 2, kvco_per_v=gain, f=TARGET, ratio=RATIO, **filter_values)
-    response = model.phase_step(offsets[0], reference - reference[0], start=settling["start"] - fitted)
+    released = [settling[key] - fitted for key in ("start_a", "start_vcp", "start")]
+    response = model.phase_step(offsets[0], reference - reference[0], start=released)
     (corner.folder / "step.csv").write_text("".join(f"{t:.6e},{o:.6e},{p:.6e}\n" for t, o, p in zip(reference, offsets, response)))
     figures.update({
         "step_size_ps": offsets[0] * 1e12,
@@ -968,6 +975,9 @@ def loop(corner, shift=0):
         "step_error_at_us": (reference[int(np.argmax(np.abs(offsets - response)))] - reference[0]) * 1e6,
     })
     spent("settle")
+    if settle_only:
+        figures["cpu_s"] = corner.cpu
+        return figures
 
     # TRANSISTOR CYCLES FROM THE SETTLED STATE, WITH A SMALL TEST STEP
     cycles = cycles_run(corner, band, icp, last, fits, mean + TEST_STEP)
@@ -1392,6 +1402,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=1, help="simulations at once, for the tuning curves")
     parser.add_argument("--start-shift", type=int, default=int(os.environ.get("EMPRESS_START_SHIFT", 0)),
                         help="codes by which the settling run's start is moved from the search's (or EMPRESS_START_SHIFT)")
+    parser.add_argument("--settle-only", action="store_true", default=os.environ.get("EMPRESS_SETTLE_ONLY") == "1",
+                        help="loop job only: stop after the settling run (or EMPRESS_SETTLE_ONLY=1)")
     parser.add_argument("--behavioural", default=os.environ.get("EMPRESS_BEHAVIOURAL", ""),
                         help="blocks to run as bench models, comma-separated, or all (or EMPRESS_BEHAVIOURAL)")
     parser.add_argument("--params", type=Path,
@@ -1418,7 +1430,7 @@ def main():
     try:
         corner = Corner(environment["header"], environment["netlist"], environment["dir"], float(environment["vdd"]), behavioural)
         if arguments.job == "loop":
-            figures = loop(corner, arguments.start_shift)
+            figures = loop(corner, arguments.start_shift, arguments.settle_only)
         else:
             figures = tuning(corner, arguments.jobs)
     except (RunError, measure.MeasureError) as error:

@@ -328,6 +328,9 @@ def read_params(path):
 
 # DECKS
 
+NOISE_ANALYSIS = re.compile(r"^\s*\.?noise\b", re.M | re.I)
+
+
 class Corner:
     """What signoff gives a command bench, and the runs made in its folder."""
 
@@ -400,6 +403,9 @@ class Corner:
     def simulate(self, name, body, mmd):
         deck = self.folder / f"{name}.sp"
         lines = [f"* empress-tick parameters: {name}", f".include {self.header}", f".include {self.netlist}", *self.drivers]
+        # KLU solves as Sparse 1.3 does, faster, but ngspice 45 has no noise analysis with it
+        if not NOISE_ANALYSIS.search(body):
+            lines.insert(1, ".options klu")
         if mmd:
             lines.append(f".include {ROOT}/spice/mmd.sp")
         deck.write_text("\n".join(lines) + "\n" + body + "\n.end\n")

@@ -320,3 +320,116 @@ checked against the CI run or the netlist, or with a short block run. The number
        and lock_corners and phase_error stand in ``signoff/pending`` at that corner.
      - The loop bench at every corner: the walk is 12.5, 15.8 and 5.0 ps at tt, slow and fast, so lock_corners and
        phase_error are judged there.
+
+Review of the lock on the extracted ring
+----------------------------------------
+
+Once the ring was drawn and every bench simulated its extraction, the settling run at tt missed its rule at the
+12 µs limit from a start 13.4 mV above the lock point, and CI took 278 CPU-minutes. The loop's dynamics, the
+settling run's timing, the sequence around the release, the drawn ring and the V2I over temperature were read
+again. The numbering continues. Findings 37 to 40 are changes to the fixes of 25, 34, 32 and 28.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - 25, 37
+     - The filter's zero sat at about a ninth of the crossover, with the loop's slowest closed-loop pole just
+       above it, so the tail after release grew with the start gap: from 50 mV the linear loop reached the end of
+       the settling rule's hold at 12.20, 14.40 and 10.00 µs at tt, slow and fast.
+     - serious
+     - C1, C2 and C3 halved together (9, 2 and 1 MIM units; the multiplied C1 about 210 pF), so that the poles
+       keep their places against the raised zero. The filter's MIM area fell from 17,037 to 8,518 µm². Halving
+       C1 raised the multiplier's series resistance, and with it the gain, past its window at fast (gain_ratio_max
+       1.277), so the explicit R was cut to 1.35 kΩ, which makes R the plan's 4 kΩ again at tt
+       (``doc/failures/lpf-filter-zero.md``, ``doc/failures/lpf-halved-c1-gain.md``).
+     - Row settle_bound (project, at most 10 µs) on the model bench's settle_bound_us, the worst over every
+       (band, N) kept of the time from ±50 mV to the end of the hold, at tt, slow and fast; the bandwidth,
+       peaking, jitter, spur and mismatch rows as before. On the committed parameter files the model gives 7.00,
+       8.04 and 5.72 µs, and at the crossings 8.96 µs at slow_cold and 6.60 µs at fast_hot, where the peaking is
+       2.20 dB against 2 dB (``make model-crossings``; pending as crossing-peaking-hot).
+   * - 26
+     - The settling run's offsets sat on a grid of about 2.5 ps, because ngspice's 10 fC charge tolerance let the
+       time step cross the reference buffer's switching in 20 to 60 ps steps.
+     - serious
+     - The reference is a PWL that lists every edge's corners, and further listed points 10 ps apart hold the
+       step short from each rising edge to 400 ps after it in the settling run, and from 400 ps before to 350 ps
+       after in the fit and cycles runs, which take in the divider's last stages. Every edge is timed where its
+       waveform crosses vdd / 2, by interpolation. From a locked start the settling run's offsets moved from edge
+       to edge within 0.05 ps of a run at chgtol 0.01 fC (``doc/failures/loop-offset-grid.md``).
+     - The loop bench prints settle_resolution_ps and cycles_resolution_ps, the spread over the judged edges of
+       the reference's latency and of the feedback's delay after the edge that clocks it. Unit tests time edges
+       on known waveforms (``tests/test_loop_bench.py``, ``tests/test_measure.py``).
+   * - 27
+     - The release bound is half a code step plus one count of the 64-cycle window, about 50 mV at N = 16, not
+       the 38 mV of a sampled sweep, and the shifted starts ran at tt alone.
+     - serious
+     - The plan's release bound is 50 mV, and the settling rows are shown from it.
+     - Row settle_bound, from +50 and -50 mV (as 25). ``make -j 6 lock-shift`` runs the transistor settling run
+       from the codes either side of the kept one at tt, slow and fast (``doc/lock-shift.md``).
+   * - 28, 40
+     - Boost stayed high through the release and fell after the first acquisition window, stepping node A by
+       75 to 131 mV, while the settling run held boost low. Holding node B through boost instead would have put 48
+       more mirror gates on node B, raised R_mult and with it the mismatch offset past ±250 ps.
+     - serious
+     - Boost falls as the preset code search ends, while the preset still holds node A, and the release follows
+       BOOST_SETTLE_CYCLES = 16 reference cycles later (``rtl/pll_ctrl_pkg.sv``). The settling run follows the
+       logic's sequence, boost included, with the count read from the package. The linear loop that it is
+       compared with starts from node A, vcp and vctrl as the run has them at the release.
+     - Rows boost_step and boost_step_1us (project, within ±5 mV) on the lpf release bench at tt, slow and fast;
+       the same bench at slow_cold and fast_hot gives -0.021 and -0.0001 mV. The lpf pulse bench at slow_cold
+       gives a largest one-cycle mean current through R of 8.83 and 10.74 µA from ±50 mV against the unboosted
+       class-A limit of 17.79 µA (``doc/failures/lpf-boost-step.md``). The logic bench checks that every release
+       follows boost's fall by the count. The pump bench's 20 samples meet phase_error_mismatch.
+   * - 29
+     - The ring's supply returns are 0.2 µm metal-2 straps carrying up to 6.8 mA/µm, and drop 55 to 105 mV at
+       the tails; the extraction has no resistance, so no bench sees it.
+     - serious
+     - Not built yet.
+     - Pending as ring-supply-straps.
+   * - 30
+     - The pair and loads are contacted at one end of each finger, about 430 Ω of gate resistance, unmodelled.
+     - moderate
+     - Not built yet.
+     - Pending as ring-gate-resistance.
+   * - 31
+     - No wired substrate tap lies within about 20 µm of the band switches, whose open plates swing below vss.
+     - serious
+     - Not built yet.
+     - Pending as ring-substrate-taps.
+   * - 32, 39
+     - Open band switches sit with gate and plates at 0 V while the plates swing below vss, so at 125 °C they
+       conduct on the negative peaks; plates biased from a band bit would peak past the device's 1.95 V.
+     - moderate
+     - Not built yet.
+     - Pending as ring-plate-bias.
+   * - 33
+     - The fixed MIM and the unit were sized for 6 fF of wire, against 19 to 25 fF drawn.
+     - moderate
+     - Not built yet.
+     - Pending as ring-fixed-load.
+   * - 34, 38
+     - On the kit's plain models the loop gain runs from × 1.25 to 1.52 cold to × 0.54 to 0.85 hot, and a band
+       held from one end of the range to the other drifts past its tuning room, because the V2I's tuning
+       transconductance is set mostly by its native device and I_fix follows the bias resistor.
+     - serious
+     - Not built yet.
+     - Pending as plain-loop-gain and held-band-drift.
+   * - 35
+     - At fast_hot band 0 bottomed at 411.9 MHz on the schematic, so N = 16 ended in cal_error in the model.
+     - serious
+     - The V2I's change (34) is not built yet. On the extracted ring band 0 at fast_hot reaches 375.8 MHz
+       (``make params CORNER=fast_hot``), and the model's 27 starts at fast_hot lock, N = 16 from node A at vdd
+       included (``make model-crossings``).
+     - ``make crossings``: band_low at fast_hot; the V2I's change must keep it.
+   * - 36
+     - The V2I has false operating points, which the benches steer round with node sets; a power-up from a
+       supply ramp has not been run.
+     - moderate
+     - Not built yet.
+     - Pending as v2i-false-point and v2i-power-up.

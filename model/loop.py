@@ -5,6 +5,14 @@ import numpy as np
 FREF = 25e6
 
 
+def start_levels(start):
+    """The filter's three node levels from one level for all, or from three."""
+    levels = np.broadcast_to(np.asarray(start, dtype=float), (3,)).copy() if np.ndim(start) == 0 else np.asarray(start, dtype=float)
+    if levels.shape != (3,) or not np.all(np.isfinite(levels)):
+        raise ValueError(f"a start is one level or three finite levels (C1's node, vcp, vctrl), not {start}")
+    return levels
+
+
 class Multiplier:
     """The capacitance multiplier at node A: C1 to node B, where M1 (gm) and the x m mirror sit with Cb.
 
@@ -24,7 +32,7 @@ class Multiplier:
 class Loop:
     """Pump, filter (R with C1 or a multiplier, C2, and R3 with C3), oscillator gain and divider."""
 
-    def __init__(self, icp=150e-6, r=4e3, c1=420e-12, c2=6e-12, r3=6e3, c3=2.2e-12, kvco_per_v=0.31, f=750e6, ratio=30,
+    def __init__(self, icp=150e-6, r=4e3, c1=210e-12, c2=3e-12, r3=6e3, c3=1.1e-12, kvco_per_v=0.31, f=750e6, ratio=30,
                  multiplier=None):
         self.icp, self.r, self.c1, self.c2, self.r3, self.c3 = icp, r, c1, c2, r3, c3
         self.kvco = 2 * np.pi * kvco_per_v * f      # rad/s per volt
@@ -68,11 +76,12 @@ class Loop:
     def phase_step(self, error, times, step=2e-10, start=0.0):
         """Feedback lag in seconds after the feedback starts error seconds behind the reference.
 
-        start is the level of every filter node above the lock point when the step begins, as after a preset.
+        start is the level of every filter node above the lock point when the step begins, as after a preset,
+        or the three levels of C1's node, vcp and vctrl in that order.
         """
         if self.multiplier is not None:
             return self.multiplier_step(error, times, step, start)
-        nodes = np.full(3, float(start))             # v(C1), vcp, vctrl
+        nodes = start_levels(start)                  # v(C1), vcp, vctrl
         phase = error * 2 * np.pi * FREF             # reference phase less feedback phase, rad
         end = float(np.max(times))
         trace_t, trace_e = [0.0], [error]
@@ -90,7 +99,7 @@ class Loop:
     def multiplier_step(self, error, times, step, start=0.0):
         """phase_step with the multiplier's two nodes, as the filter's real-number model writes them."""
         mult = self.multiplier
-        nodes = np.array([start, start, start, 0.0])  # v(C1), vcp, vctrl, node B's move from rest
+        nodes = np.append(start_levels(start), 0.0)  # v(C1), vcp, vctrl, node B's move from rest
         phase = error * 2 * np.pi * FREF
         end = float(np.max(times))
         trace_t, trace_e = [0.0], [error]

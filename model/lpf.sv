@@ -1,7 +1,7 @@
 `timescale 1ns/1fs
 
 module lpf #(
-  parameter real STEP = 1e-9,         // longest trapezoidal step, s
+  parameter real STEP = 0.5e-9,       // longest trapezoidal step, s: with C2 and C3 halved, 1 ns left 23 uV of error
   parameter real FINE_SPAN = 16e-9    // after an input changes, steps are a quarter as long for this span
 ) (
   input  real        current,   // pump current into vcp

@@ -444,7 +444,7 @@ class LinearLoop(unittest.TestCase):
     def test_plan_values(self):
         bandwidth, peaking = Loop().bandwidth_peaking()
         self.assertAlmostEqual(bandwidth / 1.0e6, 1, delta=0.05)
-        self.assertAlmostEqual(peaking, 0.84, delta=0.1)
+        self.assertAlmostEqual(peaking, 1.41, delta=0.1)
 
     def test_phase_step_decays_with_its_sign(self):
         times = np.array([0, 0.2e-6, 5e-6, 9e-6])
@@ -465,6 +465,21 @@ class LinearLoop(unittest.TestCase):
         self.assertLess(abs(lag[-1]), 1e-12)
         below = loop.phase_step(0.0, times, step=1e-11, start=-1e-3)
         self.assertTrue(np.allclose(below, -lag, atol=1e-15))
+
+    def test_start_of_each_node(self):
+        # vctrl alone 1 mV up gains phase as a common start does in the first half nanosecond, before R3
+        # and C3 let it fall; C1's node alone up does not move vctrl at once, and the levels are given in order.
+        loop = Loop()
+        times = np.array([0, 0.5e-9, 9e-6])
+        common = loop.phase_step(0.0, times, step=1e-11, start=1e-3)
+        vctrl = loop.phase_step(0.0, times, step=1e-11, start=(0.0, 0.0, 1e-3))
+        node = loop.phase_step(0.0, times, step=1e-11, start=(1e-3, 0.0, 0.0))
+        self.assertAlmostEqual(vctrl[1] / common[1], 1, delta=0.06)
+        self.assertLess(abs(node[1]), 0.05 * abs(common[1]))
+        self.assertTrue(np.allclose(loop.phase_step(0.0, times, step=1e-11, start=(1e-3, 1e-3, 1e-3)), common))
+        for bad in ((1e-3, 0.0), (0.0, float("nan"), 0.0), "high"):
+            with self.assertRaises(ValueError):
+                loop.phase_step(0.0, times, step=1e-11, start=bad)
 
 
 

@@ -70,8 +70,9 @@ class MultiplierLoop(unittest.TestCase):
         self.assertAlmostEqual(found[1], plain[1], delta=0.01)
 
     def test_halved_mirror_raises_the_bandwidth(self):
-        full = Loop(r=2e3, multiplier=Multiplier(26e-12, 32e-6, 4.8e-12, 15)).bandwidth_peaking()
-        half = Loop(r=2e3, multiplier=Multiplier(26e-12, 32e-6, 4.8e-12, 7)).bandwidth_peaking()
+        # the first build's C2 and C3, which suit a 416 pF multiplier
+        full = Loop(r=2e3, c2=6e-12, c3=2.2e-12, multiplier=Multiplier(26e-12, 32e-6, 4.8e-12, 15)).bandwidth_peaking()
+        half = Loop(r=2e3, c2=6e-12, c3=2.2e-12, multiplier=Multiplier(26e-12, 32e-6, 4.8e-12, 7)).bandwidth_peaking()
         self.assertGreater(half[0], 1.2 * full[0])
         self.assertGreater(half[1], full[1])
 

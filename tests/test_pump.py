@@ -95,8 +95,8 @@ class SlowestTimeConstant(unittest.TestCase):
     def test_plan_filter_lies_below_r_c1(self):
         loop = Loop(icp=95e-6, kvco_per_v=0.46, f=400e6, ratio=16)
         found = pump.slowest_time_constant(loop)
-        self.assertLess(found, 4e3 * 420e-12)
-        self.assertGreater(found, 1.2e-6)
+        self.assertLess(found, 4e3 * 210e-12)
+        self.assertGreater(found, 0.4 * 4e3 * 210e-12)
 
     def test_unstable_loop_refuses(self):
         loop = Loop(icp=-95e-6, kvco_per_v=0.46, f=400e6, ratio=16)

@@ -70,11 +70,11 @@ The loop bench (`benches/characterise.py loop`, the bench `loop` of `signoff/emp
 2. Two fit runs of the whole core, open loop with the preset low and the I_fix filter in place, 15 mV either side of the lock point's estimate and with the transistor run's time step and loads, give the line of ln f against vctrl. On that line and each code's measured level the bench repeats the logic's preset code search and keeps its code (start_code, start_error_mv).
 3. The settling run has bias, detector, pump, filter and V2I on transistors, and the ring, output buffer and divider as a model fitted to the two fit runs. It follows the logic's sequence from the kept code's own level: boost is high from the operating point and falls BOOST_SETTLE_CYCLES reference cycles before the release, a count read from `rtl/pll_ctrl_pkg.sv` as the pump table is, while the preset still holds the level. A package without that count stops the bench with an error. The run is longer than before by those cycles, and its compared edge comes that much later. The preset and the detector's enable are then released with the feedback 1 ns late. The run ends once the mean offset of every ten reference cycles has stayed within 2 ps of the ten before for 2 µs, and fails at 12 µs. It gives lock_wander_ps and phase_error_ps, and prints boost_step_mv, the move of vctrl from the operating point to the release.
 4. 32 reference cycles then run on transistors alone, from the settled state with a 20 ps test step. They give the count of oscillator cycles in each feedback cycle, the sign of the correction (each cycle's vctrl kick against its phase offset), the largest distance of the offsets from the linear model's response to the same step, and the power. pll_monitor runs unchanged in Icarus through ngspice's d_cosim on the buffered reference and mon, with a window of 32 cycles, and its count less 4N is monitor_error.
-5. The linear loop, with the pump current and filter measured at the lock point and the fitted oscillator's gain, starts from the settling run's first offset with every filter node at vctrl's level at the release, and its response is compared with the settling run's offsets edge by edge. The largest difference over the step's size is step_error_pct.
+5. The linear loop, with the pump current and filter measured at the lock point and the fitted oscillator's gain, starts from the settling run's first offset with node A, vcp and vctrl at their levels in the run at the release, and its response is compared with the settling run's offsets edge by edge. The largest difference over the step's size is step_error_pct.
 
 The reference reaches the core through 50 Ω and a kit buffer, every block is loaded by its next stage, and clk_out drives 100 fF.
 
-Every reference and feedback edge is timed where its own waveform crosses vdd / 2, by linear interpolation between time points: the buffered reference, and the feedback as the detector sees it. The reference source is a PWL that lists both corners of every edge, so the simulator has a time point at each. The settling run and its check run have chgtol 0.1 fC in place of ngspice's 10 fC, at which the reference buffer's switching was integrated coarsely enough to put the offsets on a grid of about 2.5 ps (the failure note on the offset grid). The whole core of the fit runs and the cycles run keeps the default, and its time step is held to 5 ps from 400 ps before each rising reference edge to 350 ps after it by further listed points of the reference, which take in the divider's last stages and the feedback edge. The fit runs' frequency window spans one whole reference cycle, so that it holds as much of that span as the cycles run does. The bench prints settle_resolution_ps and cycles_resolution_ps: over the judged edges, the spread of the reference's latency after its source edge plus the spread of the feedback's delay after the edge that clocks it (the divider model's output event, and the ring's crossing). Both delays are fixed by the circuit, so the spread is what the simulation adds from one edge to the next. The fit runs' own feedback edges lie outside the listed span and only place the cycles run's first edge.
+Every reference and feedback edge is timed where its own waveform crosses vdd / 2, by linear interpolation between time points: the buffered reference, and the feedback as the detector sees it. The reference source is a PWL that lists both corners of every edge, so the simulator has a time point at each. At ngspice's default charge tolerance of 10 fC the time step crossed the reference buffer's switching coarsely enough to put the offsets on a grid of about 2.5 ps (the failure note on the offset grid), so the reference source also lists points 10 ps apart that hold the step short where the edges are made: in the settling run from each rising edge's start to 400 ps after it, over the buffer, the detector and its reset, and in the fit runs and the cycles run from 400 ps before to 350 ps after, which also takes in the divider's last stages and the feedback edge. The settling run's check runs place the compared edge only and keep the plain step. The fit runs' frequency window spans one whole reference cycle, so that it holds as much of that span as the cycles run does. The bench prints settle_resolution_ps and cycles_resolution_ps: over the judged edges, the spread of the reference's latency after its source edge plus the spread of the feedback's delay after the edge that clocks it (the divider model's output event, and the ring's crossing). Both delays are fixed by the circuit, so the spread is what the simulation adds from one edge to the next. Every run uses ngspice's KLU solver, which gave the same edges as Sparse 1.3 within 0.000001 ps in 23 % less time.
 
 The figures that show a claim are judged by rows, and `make lock` fails on a missed one: lock_wander_ps by lock_typical (tt) and lock_corners, phase_error_ps by phase_error, monitor_error by monitor_count, power_mw by power, count_min and count_max by loop_count_min and loop_count_max (N), correction_sign by loop_correction (+1), cycles_walk_ps by loop_walk (at most 30 ps), and step_error_pct by model_agreement (at most 20 %). The start figures, the fit and the CPU of each part are printed for the record.
 

@@ -346,11 +346,25 @@ The loop model (`python3 benches/characterise.py model`) is run at slow_cold and
 | | runs_unlocked | | 0 | 0 |
 | | cpu_s, of which the parameter runs | | 356, 251 | 344, 240 |
 
-bw_high_typical repeats bw_high's limit for the planted multiplier fault and belongs to tt. `make crossings` judges it with the rest, so the slow_cold run shows it missed with bw_high.
+bw_high_typical repeated bw_high's limit for the planted multiplier fault at tt, so the slow_cold run showed it missed with bw_high. It was removed when the fault went to the row multiplier_c_eff.
 
 bw_high is missed at slow_cold by 0.039 MHz, in band 13 at N = 25 and 26, where the loop locks low in the band (0.71 and 0.80 V) and Kvco/f is 0.485 and 0.455 /V (failure note 'Loop model: bandwidth over 1.4 MHz at slow_cold'). At fast_hot the bandwidth is 0.735 to 0.796 MHz, met with 5 % over the lower limit. jitter_ps is the budget's estimate from simulated sensitivities and device noise, not a measured figure. It meets the stretch row at both crossings.
 
 Every ratio locks and holds at both corners, with no failed check in the sweep of N = 16 to 30. At fast_hot, N = 16 keeps band 0 with its lock point at 0.405 V, below the window, and is released from code 1, 67.9 mV above it. One of the twelve extra starts, N = 16 with node A at vdd, locks in 21.1 µs but ends with cal_error in STATUS (0x4025), which fails one of its ten checks (failure note 'Loop model: N = 16 locks below the preset window at fast_hot'). No row judges the checks.
+
+### The model on the halved filter
+
+The table above is from the schematic with wire loads and the first filter. After the ring was drawn, C1, C2 and C3 were halved and R was brought back to the plan's 4 kΩ at tt, the parameter files of both crossings were remade from the extracted ring and the new filter (`make params CORNER=slow_cold`, `make params CORNER=fast_hot`), and `make model-crossings` ran the cold starts and the linear loop on them (model, no jitter budget, which needs the corner's netlist):
+
+| row | limit | slow_cold | fast_hot |
+|---|---|---|---|
+| bw_low, bw_high (bw_min_mhz to bw_max_mhz) | 0.7 to 1.4 MHz | 1.054 to 1.393 | 0.811 to 0.893 |
+| peaking (peaking_db) | at most 2 dB | 1.19 | 2.20 (band 3, N = 19) |
+| settle_bound (settle_bound_us) | at most 10 µs | 8.96 | 6.60 |
+| cold_start (lock_time_us) | at most 30 µs | 24.58 | 24.58 |
+| ratio_coverage (ratios) | at least 15 | 15 | 15 |
+
+Every one of the 27 starts locks and holds at both crossings with no failed check, so the N = 16 start from node A at vdd at fast_hot no longer ends in cal_error (band 0 reaches 375.8 MHz there on the extracted ring). bw_high is met at slow_cold with 0.007 MHz to spare, and the peaking at fast_hot is over 2 dB: at fast_hot the loop gain is lowest, so the crossover falls towards the raised zero. Both move with the gain's spread over temperature, which the V2I's temperature design is to narrow (the failure note 'Loop filter: halving C1 raised R and put the gain over its window at fast' gives the trade against R).
 
 ## Open at the crossings
 
@@ -360,8 +374,9 @@ Every ratio locks and holds at both corners, with no failed check in the sweep o
 | cp | slow_lowrc | gain_ratio_min | 0.562 (band 15) | cp: loop gain at the crossings |
 | cp | fast_highrc | gain_ratio_max | 1.430 (band 8) | cp: loop gain at the crossings |
 | cp | slow_cold, slow_lowrc, fast_highrc | icp_floor | 75.9, 105.2, 99.4 µA | Icp table: gain window and current floor |
-| ring | fast_hot | band_low | 411.9 MHz | ring: band 0 at fast_hot |
+| ring | fast_hot | band_low | 411.9 MHz on the schematic; 375.8 MHz on the extracted ring, met | ring: band 0 at fast_hot |
 | v2i | fast_hot | current with no bias | 1545 µA | v2i: current without bias at fast_hot |
 | pfd | slow_cold, fast_hot | reset overlap, 250 to 400 ps | 459.6, 244.8 ps | pfd: reset overlap at the temperature crossings |
-| model | slow_cold | bw_high | 1.439 MHz (band 13, N = 25 and 26) | Loop model: bandwidth over 1.4 MHz at slow_cold |
-| model | fast_hot | STATUS check of the start N = 16, node A at vdd | cal_error (lock point 0.405 V) | Loop model: N = 16 locks below the preset window at fast_hot |
+| model | fast_hot | peaking | 2.20 dB (band 3, N = 19), halved filter | Loop filter: halving C1 raised R and put the gain over its window at fast |
+
+The block rows above are from the circuits of commit 07f169f and were not run again on the extracted ring and the halved filter. The first filter's misses at the model (bw_high 1.439 MHz at slow_cold, and the N = 16 start's cal_error at fast_hot) are met on the halved filter (the section above).

@@ -10,6 +10,9 @@ Boost fell at 74.5 ns with the preset at code 11 (998.1 mV). vctrl fell to 974.3
 
 The run does not save node B, so the multiplier's state at the release was not read. The lpf note on boost's fall measured node B 62.9 to 103.1 mV lower 1 µs after boost ends at the five corners, with no preset. If node B is still on its way there when the pump's first 1 ns pulses arrive, the multiplier does not act as the linear model's C1, and the run's slow approach without overshoot is what a smaller integrating capacitor gives. Four reference cycles were also not enough for the preset to bring vctrl back to the code's level (7.4 mV short at the release).
 
-## Not fixed
+## Fix
 
-The count of cycles between boost's end and the release is the logic's, and the filter's behaviour after boost's end is the filter's. Neither was changed here. The model_agreement row at tt needs a run with the count and filter that the logic and filter land with.
+- The logic holds the release BOOST_SETTLE_CYCLES = 16 reference cycles after boost's fall (`rtl/pll_ctrl_pkg.sv`), long enough for node B to reach its unboosted level with the halved filter (the lpf note on boost's step: boost_step_mv within 0.03 mV at five corners).
+- The linear loop starts from node A, vcp and vctrl as the settling run has them at the release, each its own level (`Loop.phase_step` takes one level or the three), instead of every filter node at vctrl's level. A unit test checks that vctrl alone moves the phase at once and node A alone does not (`tests/test_measure.py`).
+
+With both, on the halved filter with R at the plan's 4 kΩ, `signoff sim signoff/empress.toml loop --corner X` (three corners at once, before the KLU solver) gave step_error_pct 9.01, 8.72 and 8.84 % at tt, slow and fast against the 20 % of model_agreement, with boost_step_mv -0.0024, -0.011 and -0.0030 mV from the operating point to the release, and the settling runs settled at 4.40, 3.84 and 3.16 µs from codes 11, 14 and 7 (+13.4, -4.4 and -23.0 mV from the lock point).

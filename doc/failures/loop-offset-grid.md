@@ -57,3 +57,28 @@ A cubic against the linear crossing was tried as the resolution figure and rejec
 ## The bench models
 
 `make loop-behavioural` (commit 10c5169, every block a bench model) settled at 9.32 µs, where it had not settled within 12 µs before, but printed settle_resolution_ps 25.2 and cycles_resolution_ps 2.49, and no correction_sign. In its settling run nothing shortens the step at the feedback's ramp, and at some edges the next time point after the divider's event came 100 ps later, past the ramp's end, so the crossing fell 50 ps after the event instead of 25. In its cycles run the detector and divider models read their inputs through adc_bridges, which sample at the time points, so their edges fall on the listed points 5 ps apart and the offsets move in steps of 5 ps. The kicks then follow the offsets by 1.47e-05 ± 6.18e-05, and the sign is left out. That run judges no row, and the models were not changed.
+
+## Listed points in place of the charge tolerance
+
+chgtol 0.1 fC made the settling run cost 2.5 times as much a microsecond, and with the 5 ps points of the cycles run the loop bench took 2633, 2295 and 2984 CPU-seconds at tt, slow and fast (probes 51, fit runs 321, settling run 871 and cycles 1389 at tt; `signoff sim signoff/empress.toml loop --corner X` on the extracted ring, every lock row met), against 30 CPU-minutes a corner. Scratch copies of the settling deck at tt, 3 µs from the release, with the pulse-free PWL reference:
+
+| options | reference latency spread | Newton iterations |
+|---|---|---|
+| the default (chgtol 10 fC) | 3.5 ps | 63k |
+| chgtol 1 fC | 0.40 ps | 105k |
+| chgtol 0.1 fC | 0.22 ps | 158k |
+| default chgtol, points 10 ps apart from each rising edge's start to 400 ps after it | 0.055 ps | 96k |
+
+From a locked start, against the run at chgtol 0.01 fC, the listed points moved the offsets from edge to edge within about 0.03 ps, with a smooth shift of -0.2 ps that the settling rule, which compares ten-cycle means, does not see; 51.6k Newton iterations against 81k at chgtol 0.1 fC. The settling run now has those points and the default charge tolerance.
+
+Scratch copies of the cycles deck at tt, 0.3 µs: no listed points 51k Newton iterations, points 5 ps apart 64k, points 10 ps apart over a span from 200 ps before to 400 ps after 56k. A longest step of 40 ps instead of 26.7 ps saved only 14 %, and gear integration took more. The fit and cycles runs now list points 10 ps apart over the same span as before.
+
+The three corners at once on this machine, beside other simulations (commit of this note, before the KLU solver):
+
+| corner | probes | fit runs | settling run | cycles | whole bench | settle_resolution_ps | cycles_resolution_ps |
+|---|---|---|---|---|---|---|---|
+| tt | 100 | 339 | 566 | 955 | 1960 | 0.092 | 0.141 |
+| slow | 106 | 321 | 464 | 944 | 1835 | 0.036 | 1.073 |
+| fast | 137 | 322 | 505 | 1059 | 2023 | 0.045 | 0.094 |
+
+Every row of the loop bench was met at the three corners. At slow the cycles run's resolution is 1.07 ps, the spread of the feedback's delay after the ring's crossing with points 10 ps apart, against the 30 ps of loop_walk; the settling run, which carries the 2 ps rule, resolves to under 0.1 ps at every corner. The bench was still over its 30 CPU-minutes, and most of each transistor run was the devices' evaluation (643 of 944 s in the cycles run at slow), with 200 s in the factoring and solving of the matrix. ngspice's KLU solver in place of Sparse 1.3 took a 0.15 µs copy of that cycles deck from 88 to 68 s, with every edge within 0.000001 ps and vctrl within 5 pV, so every run of the loop, pump and parameter scripts now uses KLU (ngspice 45 has no noise analysis with it, so the jitter budget's noise runs keep Sparse). The figures with KLU are the README's CI run.

@@ -10,6 +10,12 @@ Node A, the multiplied C1, starts at the code's level and takes the R·C1 tail t
 
 The offsets also sit on a grid of about 2.5 ps in this run (the value alternates between two levels while the true offset lies between them), which moves a ten-cycle mean by up to 0.5 ps. That is small against the tail but part of the last loud edges.
 
-## Attempts
+## Fix
 
-None yet. The filter's R·C1, the pump table and the preset grid each move every corner's loop, and the pending row stays open until one of them is changed and run at tt, slow and fast.
+Three changes, each in its own note:
+
+- The filter's zero was raised: C1, C2 and C3 halved, and R brought back to the plan's 4 kΩ at tt (the notes on the filter's zero and on the gain after halving C1). The model bench's settle_bound_us, from ±50 mV over every (band, N) kept, is 7.00, 8.04 and 5.72 µs at tt, slow and fast on the committed parameter files, judged by the row settle_bound.
+- The offsets are timed without the grid (the note on the offset grid): settle_resolution_ps 0.092 at tt.
+- The settling run follows the logic's boost, which now ends 16 cycles before the release (the note on boost ending before the release).
+
+The first run with all three at tt (`signoff sim signoff/empress.toml loop --corner tt`, before the KLU solver), from the same code 11, 13.4 mV above the lock point, settled at 4.40 µs within a 6.92 µs run: lock_wander_ps 0.078, phase_error_ps -6.06, step_error_pct 9.01, and the 32 transistor cycles count 30, correction +1, cycles_walk_ps 14.6, monitor_error 0, power 11.45 mW. slow and fast settled at 3.84 and 3.16 µs. The README's CI run gives the figures that land.

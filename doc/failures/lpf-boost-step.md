@@ -52,7 +52,7 @@ We kept 16 cycles, which leaves at most 0.95 mV at slow, a fifth of the 5 mV lim
 | vctrl short of the plain case before the release (boost_before_mv) | -0.071 | -0.405 | -0.006 | -0.286 | -0.018 |
 | release_step_mv of the plain case | 0.270 | 0.546 | 0.074 | 0.237 | 0.188 |
 
-With C1, C2 and C3 halved (18, 4 and 2 units to 9, 2 and 1, on a copy of the schematic that is not committed), the same bench gives boost_step_mv of -0.0015, -0.021, -0.00005, -0.021 and -0.0001 mV at tt, slow, fast, slow_cold and fast_hot, and boost_step_1us_mv within 0.0002 mV of those. Node B's fall is faster there, because C1 is most of node B's load.
+With C1, C2 and C3 halved (18, 4 and 2 units to 9, 2 and 1, on a copy of the schematic that is not committed), the same bench gives boost_step_mv of -0.0015, -0.021, -0.00005, -0.021 and -0.0001 mV at tt, slow, fast, slow_cold and fast_hot, and boost_step_1us_mv within 0.0002 mV of those. Node B's fall is faster there, because C1 is most of node B's load. With R1 cut as well, `signoff sim benches/lpf.toml release --corner X` at slow_cold and fast_hot gave boost_step_mv -0.021 and -0.0001 mV, boost_step_1us_mv -0.021 and -0.0001 mV, and release_step_mv 0.139 and -0.0003 mV; the rows at tt, slow and fast are in the README's CI run.
 
 ### Acquisition without boost
 
@@ -60,17 +60,17 @@ After the code search the release lies within about 50 mV of the lock point (hal
 
 `signoff sim benches/lpf.toml pulse --corner slow_cold` on the circuits and bench of commit 9717e35 (schematic, detector, pump and oscillator behavioural), and the same bench with C1, C2 and C3 halved on the uncommitted copy:
 
-| figure | filter as built | C1, C2 and C3 halved |
-|---|---|---|
-| class-A limit, what M1 and the x15 mirror carry at rest (acq_limit_ua) | 17.79 µA | 17.79 µA |
-| current through R, largest mean over a reference cycle, vctrl pulled down and up (acq_ir_peak_down_ua, acq_ir_peak_up_ua) | 9.76, 11.63 µA | 8.05, 9.94 µA |
-| current through R, largest at any moment (acq_ir_max_down_ua, acq_ir_max_up_ua) | 28.0, 29.8 µA | 35.1, 39.3 µA |
-| node B's share with vctrl pulled down (acq_b_share_down_pct), M1 off at 100 % | 62.8 % | 57.5 % |
-| node B's share with vctrl pulled up (acq_b_share_up_pct), no limit that way | 102.4 % | 104.5 % |
-| node B's largest departure, down and up (acq_b_exc_down_mv, acq_b_exc_up_mv) | 35.8, 28.0 mV | 31.1, 28.3 mV |
-| vctrl at 18 µs, against lock points of 800 and 900 mV | 800.5, 899.4 mV | 800.4, 900.5 mV |
+| figure | filter as built | C1, C2 and C3 halved | halved, R1 cut to the plan's R |
+|---|---|---|---|
+| class-A limit, what M1 and the x15 mirror carry at rest (acq_limit_ua) | 17.79 µA | 17.79 µA | 17.79 µA |
+| current through R, largest mean over a reference cycle, vctrl pulled down and up (acq_ir_peak_down_ua, acq_ir_peak_up_ua) | 9.76, 11.63 µA | 8.05, 9.94 µA | 8.83, 10.74 µA |
+| current through R, largest at any moment (acq_ir_max_down_ua, acq_ir_max_up_ua) | 28.0, 29.8 µA | 35.1, 39.3 µA | 45.2, 48.9 µA |
+| node B's share with vctrl pulled down (acq_b_share_down_pct), M1 off at 100 % | 62.8 % | 57.5 % | 62.2 % |
+| node B's share with vctrl pulled up (acq_b_share_up_pct), no limit that way | 102.4 % | 104.5 % | 122.7 % |
+| node B's largest departure, down and up (acq_b_exc_down_mv, acq_b_exc_up_mv) | 35.8, 28.0 mV | 31.1, 28.3 mV | 35.1, 31.9 mV |
+| vctrl at 18 µs, against lock points of 800 and 900 mV | 800.5, 899.4 mV | 800.4, 900.5 mV | 800.4, 900.4 mV |
 
-The cycle means, 8.1 to 11.6 µA, agree with the 9 to 12 µA of the plan's estimate and stay under the limit, and M1 keeps at least 37 % of its rest current in the direction that can cut it off. The same run prints node B's share of the bench's 230 µA pulses, which are far over the limit: with boost low M1 is cut off (100 %) by the 1 µs pulse that pulls vctrl down and nearly so by the 10 ns one (97.6 %), and with boost high 99.999 % and 78.2 %. Halving the capacitors gives 100 % and 99.6 % with boost low.
+The last column is the same bench on the committed filter after R1 was cut so that R is the plan's 4 kΩ again (the note on the gain after halving C1), on the circuits of the commit that records these notes, run once at slow_cold. The cycle means, 8.1 to 11.6 µA, agree with the 9 to 12 µA of the plan's estimate and stay under the limit, and M1 keeps at least 37 % of its rest current in the direction that can cut it off. The same run prints node B's share of the bench's 230 µA pulses, which are far over the limit: with boost low M1 is cut off (100 %) by the 1 µs pulse that pulls vctrl down and nearly so by the 10 ns one (97.6 %), and with boost high 99.999 % and 78.2 %. Halving the capacitors gives 100 % and 99.6 % with boost low.
 
 Acquisition therefore needs no boost at slow_cold. The pulses' instantaneous current through R goes over the limit, but node B's capacitance takes those spikes and M1 stays on.
 
