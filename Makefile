@@ -208,10 +208,10 @@ synth: $(RTL) rtl/synth.ys
 	[ -n "$$latches" ] || { echo "no latch count in build/synth/latches.log"; exit 1; }; \
 	echo "latches = $$latches"; [ "$$latches" -eq 0 ]
 
-# pll_monitor is compiled alone, and with the wrapper that the transistor loop run's d_cosim loads.
-rtl-check: $(RTL) rtl/pll_monitor_tb.sv rtl/pll_ctrl_tb.sv rtl/pll_monitor_cosim.sv
+# pll_monitor is compiled alone, and with the replay that the loop bench feeds with its transistor run's edges.
+rtl-check: $(RTL) rtl/pll_monitor_tb.sv rtl/pll_ctrl_tb.sv rtl/pll_monitor_replay.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/pll_monitor_cosim.vvp rtl/pll_monitor.sv rtl/pll_monitor_cosim.sv
+	iverilog -g2012 -Wall -o build/rtl/pll_monitor_replay.vvp rtl/pll_monitor.sv rtl/pll_monitor_replay.sv
 	iverilog -g2012 -Wall -o build/rtl/pll_monitor_tb.vvp rtl/pll_monitor.sv rtl/pll_monitor_tb.sv
 	vvp -n build/rtl/pll_monitor_tb.vvp | tee build/rtl/pll_monitor_tb.log
 	@grep -q '^pll_monitor_tb: 0 failures$$' build/rtl/pll_monitor_tb.log

@@ -21,7 +21,7 @@ import params as block_params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PACKAGE = ROOT / "rtl/pll_ctrl_pkg.sv"
-MONITOR = [ROOT / "rtl/pll_monitor.sv", ROOT / "rtl/pll_monitor_cosim.sv"]
+MONITOR = [ROOT / "rtl/pll_monitor.sv", ROOT / "rtl/pll_monitor_replay.sv"]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BLOCKS = ["bias", "pfd", "cp", "lpf", "v2i", "ring", "outbuf", "mmd"]
 
@@ -50,7 +50,7 @@ TRANSISTOR_CYCLES = 32
 MONITOR_WINDOW = 32
 MONITOR_LAG = 2                 # reference cycles from a monitor's sample of mon to its use
 SETTLE_STEP = 1e-9
-SETTLE_PIECE = 1e-6
+SETTLE_PIECE = 0.25e-6           # the run is read this often, and stops at the first read after the rule holds
 SETTLE_LIMIT = 12e-6
 SETTLE_TOLERANCE = 2e-12
 SETTLE_HOLD = 2e-6
@@ -773,40 +773,30 @@ def state_at(wave, time):
     return {"vctrl": wave["v(xcore.vctrl)"][index], "vcp": wave["v(xcore.vcp)"][index], "a": wave["v(xcore.xlpf.a)"][index]}
 
 
-def monitor_deck(corner, start):
-    """The logic's monitor in Icarus through d_cosim, on the reference as the core sees it and on mon.
+def monitor_count(corner, wave, start):
+    """The logic's monitor in Icarus, fed afterwards with the reference and mon edges of the cycles run.
 
-    Its reset is released at 5 ns, and start is high across the one reference edge at start. The
-    netlist and the saved nodes are returned.
+    The monitor drives nothing in the loop, so its count on the run's own crossings of vdd / 2 is the count
+    that it would make inside the run. Ran inside through d_cosim, it cost 9 % of the run's time. Its reset
+    is released at 5 ns, and start is high across the one reference edge at start.
     """
-    vvp = corner.folder / "pll_monitor_cosim.vvp"
+    vvp = corner.folder / "pll_monitor_replay.vvp"
     vvp.unlink(missing_ok=True)
+    events = corner.folder / "monitor_events.txt"
+    events.write_text(measure.edge_events(wave["time"], [wave["v(ref)"], wave["v(mon)"]], corner.vdd / 2))
     try:
         result = subprocess.run(["iverilog", "-g2012", "-o", vvp.name, *map(str, MONITOR)], cwd=corner.folder,
                                 capture_output=True, text=True)
+        if result.returncode != 0 or not vvp.is_file():
+            raise RunError(f"iverilog failed on the monitor: {(result.stdout + result.stderr).strip()[:300]}")
+        result = subprocess.run(["vvp", "-n", vvp.name, f"+events={events.name}", f"+start_ns={start * 1e9:.6f}"],
+                                cwd=corner.folder, capture_output=True, text=True)
     except OSError as error:
-        raise RunError(f"cannot run iverilog: {error.strerror}") from None
-    if result.returncode != 0 or not vvp.is_file():
-        raise RunError(f"iverilog failed on the monitor: {(result.stdout + result.stderr).strip()[:300]}")
-    outputs = ["mon_done"] + [f"mon_count{bit}" for bit in reversed(range(12))]
-    threshold = corner.vdd / 2
-    netlist = f"""
-* SELF-TEST MONITOR
-vmonrst mon_rst_n 0 pwl(0 0 5n 0 5.1n {{vdd}})
-vmonstart mon_start 0 pwl(0 0 {start - 10e-9:.6e} 0 {start - 9.9e-9:.6e} {{vdd}} {start + 9.9e-9:.6e} {{vdd}} {start + 10e-9:.6e} 0)
-amonin [ref mon mon_rst_n mon_start] [mon_ref_d mon_mon_d mon_rst_d mon_start_d] monitor_in
-.model monitor_in adc_bridge(in_low = {threshold:.4f} in_high = {threshold:.4f} rise_delay = 1p fall_delay = 1p)
-amonitor [mon_ref_d mon_mon_d mon_rst_d mon_start_d] [{' '.join(name + '_d' for name in outputs)}] monitor_rtl
-.model monitor_rtl d_cosim simulation = "ivlng" sim_args = ["{vvp}"] delay = 1p
-amonout [{' '.join(name + '_d' for name in outputs)}] [{' '.join(outputs)}] monitor_out
-.model monitor_out dac_bridge(out_low = 0 out_high = {corner.vdd:.4f} t_rise = 50p t_fall = 50p)
-
-* ngspice cuts trtol from 7 to 1 as soon as an XSPICE instance is present, which doubles the time points
-* of this run and moves its stepping away from that of the fit runs. The monitor only reads edges tens
-* of nanoseconds apart, so trtol is put back to 7.
-.options xtrtol=7
-"""
-    return netlist, [f"v({name})" for name in outputs]
+        raise RunError(f"cannot run the monitor's replay: {error.strerror}") from None
+    (corner.folder / "monitor.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RunError(f"the monitor's replay failed: {(result.stdout + result.stderr).strip()[:300]}")
+    return measure.replayed_count(result.stdout)
 
 
 def cycles_run(corner, band, icp, state, fits, lag):
@@ -826,12 +816,11 @@ def cycles_run(corner, band, icp, state, fits, lag):
     reference_edge = compared - lag
     last = reference_edge + TRANSISTOR_CYCLES / FREF
     stop = last + (MONITOR_LAG + 0.5) / FREF
-    monitor, outputs = monitor_deck(corner, reference_edge + MONITOR_LAG / FREF)
     save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.vcp)", "v(xcore.xlpf.a)", "i(vsupply)", "v(xcore.clk)",
-            "v(mon)", "v(xcore.p3)", "v(xcore.n3)", *outputs]
+            "v(mon)", "v(xcore.p3)", "v(xcore.n3)"]
     delay = measure.reference_delay(reference_edge, latency, 1 / FREF)
     body = (circuit(band, icp, SEARCH_CODE, None, reference_edge - 5e-9, delay, transistor_start(corner, state),
-                    extra=monitor, stop=stop, comb=CYCLES_COMB)
+                    stop=stop, comb=CYCLES_COMB)
             + transient(stop, save, TRANSISTOR_STEP))
     wave = measure.read_wrdata(corner.run("cycles", body), save)
     reference, offsets = offsets_between(wave, corner.vdd, reference_edge, last + 0.5 / FREF)
@@ -849,7 +838,7 @@ def cycles_run(corner, band, icp, state, fits, lag):
     mon = measure.crossings(wave["time"], wave["v(mon)"], corner.vdd / 2)
     if np.count_nonzero((mon > 5.1e-9) & (mon < reference[0] - 2e-9)) < 3:
         raise RunError("mon gave fewer than three edges between the monitor's reset and its first sample")
-    count = measure.strobed_value(wave["time"], wave["v(mon_done)"], [wave[name] for name in outputs[1:]], corner.vdd)
+    count = monitor_count(corner, wave, reference_edge + MONITOR_LAG / FREF)
     return {"wave": wave, "reference": reference, "offsets": offsets, "counts": counts, "monitor": count,
             "resolution": resolution}
 

@@ -78,6 +78,9 @@ lfix2 fix vctrl2 1e6
 * more with gmin stepping in place of source stepping, or the other way round.
 * A second miss stops the run on an unknown vector.
 
+
+* Sparse 1.3, not KLU: with KLU the first operating point's source stepping failed at tt and
+* slow, and ngspice fell back to a transient operating point that had not ended after ten minutes.
 .control
 set num_threads=1
 set srcmode = 1
@@ -267,8 +270,10 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set ip = $&ip
     destroy all
 
-    * probe for the time step; the runs last 46 probe periods so that rise 40 comes
-    * even when the start is slow and 0.825 V runs slower than the probe
+    * probe for the time step; the runs last 31 probe periods so that rise 25 comes
+    * even when the start is slow and 0.825 V runs slower than the probe. Fifteen
+    * periods from rise 10 moved Kvco/f by at most 0.19 % against thirty (band 8 at
+    * fast), in two thirds of the time.
     tran 40p 50n 0 40p
     let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
     if bad gt 0
@@ -291,7 +296,7 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let tstep = 1/(50*fprobe)
     * The stop is rounded up to a whole 0.1 ns. At 46 periods exactly, band 0 at fast_hot
     * ended on a step of 5e-23 s, which ngspice reports as too small and signoff voids.
-    let tstop = 1e-10*ceil(46/fprobe/1e-10)
+    let tstop = 1e-10*ceil(31/fprobe/1e-10)
     set tstep = $&tstep
     set tstop = $&tstop
     destroy all
@@ -315,8 +320,8 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       end
     end
     meas tran t1 when v(p3)=v(n3) rise=10 > /dev/null
-    meas tran t2 when v(p3)=v(n3) rise=40 > /dev/null
-    let fdown = 30/(t2-t1)
+    meas tran t2 when v(p3)=v(n3) rise=25 > /dev/null
+    let fdown = 15/(t2-t1)
     set fdown = $&fdown
     destroy all
     alter vset dc = 0.875
@@ -337,8 +342,8 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       end
     end
     meas tran t1 when v(p3)=v(n3) rise=10 > /dev/null
-    meas tran t2 when v(p3)=v(n3) rise=40 > /dev/null
-    let fup = 30/(t2-t1)
+    meas tran t2 when v(p3)=v(n3) rise=25 > /dev/null
+    let fup = 15/(t2-t1)
     let kv = ln(fup/$fdown)/0.05
     set kv = $&kv
     destroy all

@@ -84,6 +84,9 @@ xlate3 late3 0 0 vtb vtb late_load3 sky130_fd_sc_hd__inv_1
 .option noopiter
 .options method=trap
 
+
+* The KLU solver gives the same solution as Sparse 1.3 in less time.
+.options klu
 .control
 set num_threads=1
 set wr_vecnames

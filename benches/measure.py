@@ -526,6 +526,35 @@ def preset_search(frequencies, ratio, reference=25e6, short=32, long=64):
     return code, visited
 
 
+def edge_events(time, signals, level):
+    """Lines 'time_ns level level ...' of logic signals: their levels at the first time point, then one line at
+    each crossing of level by any of them, with every signal's level from then on, in time order."""
+    time = np.asarray(time, dtype=float)
+    if not signals:
+        raise MeasureError("no signal to list")
+    levels = [int(np.asarray(value, dtype=float)[0] > level) for value in signals]
+    changes = []
+    for index, value in enumerate(signals):
+        for rising in (True, False):
+            changes += [(at, index, int(rising)) for at in crossings(time, value, level, rising)]
+    changes.sort()
+    lines = [f"{time[0] * 1e9:.6f} " + " ".join(map(str, levels))]
+    for at, index, high in changes:
+        levels[index] = high
+        lines.append(f"{at * 1e9:.6f} " + " ".join(map(str, levels)))
+    return "\n".join(lines) + "\n"
+
+
+def replayed_count(output):
+    """The count that the monitor's replay printed once, 2 ns after done rose."""
+    found = re.findall(r"^done_ns\s+\S+\s+count\s+(\d+)\s*$", output, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"the monitor's replay printed {len(found)} counts, not one")
+    if not re.search(r"^end_ns\s", output, re.M):
+        raise MeasureError("the monitor's replay did not reach the end of its events")
+    return int(found[0])
+
+
 def strobed_value(time, strobe, bits, vdd, settle=2e-9):
     """Number on a bus of logic levels, most significant bit first, read once after the strobe rises.
 

@@ -43,6 +43,9 @@ xcp vdd 0 up upb dn dnb 0 vdd 0 0 ib vcp cp
 xbrefl refr 0 0 vdd vdd refl sky130_fd_sc_hd__buf_2
 xlog refl late 0 0 vdd vdd lateq sky130_fd_sc_hd__dfxtp_1
 
+
+* The KLU solver gives the same solution as Sparse 1.3 in less time.
+.options klu
 .control
 set num_threads=1
 tran 20p 927n

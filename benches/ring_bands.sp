@@ -46,6 +46,9 @@ cwire_n n3 0 5f
 * A 10 fC kick on p0 starts the ring from its balanced operating point.
 ikick 0 p0 pwl(0 0 10p 200u 50p 200u 60p 0)
 
+
+* The KLU solver gives the same solution as Sparse 1.3 in less time.
+.options klu
 .control
 set num_threads=1
 op
@@ -62,6 +65,8 @@ set fprobe = $&fprobe
 destroy all
 
 setplot const
+* Each run lasts 22 periods of its guess less 15 %, and the figures are read over the ten
+* periods from rise 10, which give the frequency as closely as twenty did.
 let flo = vector(16)*0
 let fhi = vector(16)*0
 let cmlo = 9
@@ -100,15 +105,15 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       end
     end
     let tstep = 1/(guess*1.3*50)
-    let tstop = 32/(guess*0.85)
+    let tstop = 22/(guess*0.85)
     tran $&tstep $&tstop
     let t1 = 0
     let t2 = 0
     meas tran t1 when v(p3)=v(n3) rise=10 > /dev/null
-    meas tran t2 when v(p3)=v(n3) rise=30 > /dev/null
+    meas tran t2 when v(p3)=v(n3) rise=20 > /dev/null
     meas tran vmax max v(p3) from=t1 to=t2 > /dev/null
     meas tran vmin min v(p3) from=t1 to=t2 > /dev/null
-    let fr = 20/(t2-t1)
+    let fr = 10/(t2-t1)
     let cm = (vmax+vmin)/2
     let sw = vmax-vmin
     set fr = $&fr
@@ -176,14 +181,14 @@ foreach k 0 1 2
         let guess = fhi[idx]*1.12
       end
       let tstep = 1/(guess*1.3*50)
-      let tstop = 32/(guess*0.85)
+      let tstop = 22/(guess*0.85)
       tran $&tstep $&tstop
       let t1 = 0
       let t2 = 0
       meas tran t1 when v(p3)=v(n3) rise=10 > /dev/null
-      meas tran t2 when v(p3)=v(n3) rise=30 > /dev/null
+      meas tran t2 when v(p3)=v(n3) rise=20 > /dev/null
       meas tran iring avg i(vring) from=t1 to=t2 > /dev/null
-      let fr = 20/(t2-t1)
+      let fr = 10/(t2-t1)
       let pr = -iring*$vddv*1000
       set fr = $&fr
       set pr = $&pr

@@ -1,5 +1,6 @@
 import re
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 from unittest import mock
@@ -80,6 +81,41 @@ class BoostCycles(unittest.TestCase):
         with mock.patch.object(characterise, "PACKAGE", ROOT / "tests/cases/package_without_boost.sv"):
             with self.assertRaises(measure.MeasureError):
                 characterise.boost_cycles()
+
+
+def square(time, frequency, delay=0.0, vdd=1.8):
+    """A square wave with 20 ps edges, sampled at the given times."""
+    phase = ((time - delay) * frequency) % 1.0
+    ramp = 20e-12 * frequency
+    return vdd * np.clip(np.minimum(phase / ramp, (0.5 - phase) / ramp + 1), 0, 1) * (time >= delay)
+
+
+class MonitorReplay(unittest.TestCase):
+    def test_events_list_both_edges_in_order(self):
+        time = np.linspace(0, 100e-9, 100001)
+        text = measure.edge_events(time, [square(time, 25e6, 1e-9), square(time, 93.75e6, 3e-9)], 0.9)
+        rows = [line.split() for line in text.splitlines()]
+        times = [float(row[0]) for row in rows]
+        self.assertEqual(rows[0], ["0.000000", "0", "0"])
+        self.assertTrue(all(b >= a for a, b in zip(times, times[1:])))
+        self.assertEqual(len(rows) - 1, 5 + 19)   # ref: 3 rises and 2 falls; mon: 10 rises and 9 falls
+        self.assertAlmostEqual(times[1], 1.010, places=3)
+
+    def test_replayed_count(self):
+        self.assertEqual(measure.replayed_count("done_ns 1462.781 count 120\nend_ns 1479.768\n"), 120)
+        for bad in ("end_ns 1.0\n", "done_ns 1.0 count x\nend_ns 2.0\n", "done_ns 1.0 count 120\n",
+                    "done_ns 1.0 count 1\ndone_ns 2.0 count 2\nend_ns 3.0\n"):
+            with self.assertRaises(measure.MeasureError):
+                measure.replayed_count(bad)
+
+    def test_monitor_counts_4n_on_a_known_mon(self):
+        # mon at 750 MHz / 8 against a 25 MHz reference: 120 edges in 32 reference cycles, within one
+        time = np.linspace(0, 1.5e-6, 1500001)
+        wave = {"time": time, "v(ref)": square(time, 25e6, 2e-9), "v(mon)": square(time, 93.75e6, 7e-9)}
+        with tempfile.TemporaryDirectory() as folder:
+            corner = mock.Mock(folder=Path(folder), vdd=1.8)
+            count = characterise.monitor_count(corner, wave, 2e-9 + 4 / 25e6)
+        self.assertLessEqual(abs(count - 120), 1)
 
 
 if __name__ == "__main__":

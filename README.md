@@ -46,7 +46,7 @@ Every row of the specification that is not met, and every part not yet built, st
 | oscillator cycles per feedback cycle (count_min, count_max) | 30, 30 at every corner | N = 30 | loop, 32 transistor cycles; loop_count_min, loop_count_max | extracted ring, other blocks schematic |
 | correction of a 20 ps test step (correction_sign) | +1 at every corner | +1 | same; loop_correction | extracted ring, other blocks schematic |
 | largest distance of the cycles from the linear model (cycles_walk_ps) | 12.3 / 16.4 / 8.6 ps | at most 30 ps | same; loop_walk | extracted ring and model |
-| 32-cycle monitor count less 4N (monitor_error) | 0 (count 120) at every corner | -1 to 1 | same, pll_monitor in Icarus through d_cosim; monitor_count | extracted ring and RTL |
+| 32-cycle monitor count less 4N (monitor_error) | 0 (count 120) at every corner | -1 to 1 | same, pll_monitor in Icarus fed with the run's edges; monitor_count | extracted ring and RTL |
 | supply power at 750 MHz (power_mw) | 11.45 mW at tt | under 28 mW | same; power | extracted ring, other blocks schematic |
 | preset level error at code 8 (code8_error_mv) | -1.45 to -2.85 mV over the three corners | within ±30 mV | preset; preset_code8 | schematic |
 | preset level at code 0 and code 15 (plev0_mv, plev15_mv) | at most 471.0 mV; at least 1220.7 mV | at most 500 mV; at least 1200 mV | preset; preset_low, preset_high | schematic |
@@ -69,7 +69,7 @@ The loop bench (`benches/characterise.py loop`, the bench `loop` of `signoff/emp
 1. It finds the core's operating point at each preset code, finds the band that the band search keeps from short runs of the V2I, ring and output buffer at code 8's level, and reads that band's pump code from ICP_TABLE in `rtl/pll_ctrl_pkg.sv`.
 2. Two fit runs of the whole core, open loop with the preset low and the I_fix filter in place, 15 mV either side of the lock point's estimate and with the transistor run's time step and loads, give the line of ln f against vctrl. On that line and each code's measured level the bench repeats the logic's preset code search and keeps its code (start_code, start_error_mv).
 3. The settling run has bias, detector, pump, filter and V2I on transistors, and the ring, output buffer and divider as a model fitted to the two fit runs. It follows the logic's sequence from the kept code's own level: boost is high from the operating point and falls BOOST_SETTLE_CYCLES reference cycles before the release, a count read from `rtl/pll_ctrl_pkg.sv` as the pump table is, while the preset still holds the level. A package without that count stops the bench with an error. The run is longer than before by those cycles, and its compared edge comes that much later. The preset and the detector's enable are then released with the feedback 1 ns late. The run ends once the mean offset of every ten reference cycles has stayed within 2 ps of the ten before for 2 µs, and fails at 12 µs. It gives lock_wander_ps and phase_error_ps, and prints boost_step_mv, the move of vctrl from the operating point to the release.
-4. 32 reference cycles then run on transistors alone, from the settled state with a 20 ps test step. They give the count of oscillator cycles in each feedback cycle, the sign of the correction (each cycle's vctrl kick against its phase offset), the largest distance of the offsets from the linear model's response to the same step, and the power. pll_monitor runs unchanged in Icarus through ngspice's d_cosim on the buffered reference and mon, with a window of 32 cycles, and its count less 4N is monitor_error.
+4. 32 reference cycles then run on transistors alone, from the settled state with a 20 ps test step. They give the count of oscillator cycles in each feedback cycle, the sign of the correction (each cycle's vctrl kick against its phase offset), the largest distance of the offsets from the linear model's response to the same step, and the power. pll_monitor, unchanged, with a window of 32 cycles, is then run in Icarus on the buffered reference's and mon's crossings of vdd / 2 in that run (`rtl/pll_monitor_replay.sv`), and its count less 4N is monitor_error. It drives nothing in the loop; inside the run through ngspice's d_cosim it gave the same counts for 9 % more time.
 5. The linear loop, with the pump current and filter measured at the lock point and the fitted oscillator's gain, starts from the settling run's first offset with node A, vcp and vctrl at their levels in the run at the release, and its response is compared with the settling run's offsets edge by edge. The largest difference over the step's size is step_error_pct.
 
 The reference reaches the core through 50 Ω and a kit buffer, every block is loaded by its next stage, and clk_out drives 100 fF.

@@ -75,5 +75,5 @@ While enabled, self_monitor counts back-to-back windows of MON_WINDOW cycles (on
 
 - `make synth` reads the RTL with read_slang, synthesises pll_ctrl in Yosys and prints `latches = N`. It fails on any Yosys error, on a problem found by `check -assert` (a combinational loop among them), or on a latch.
 - `make rtl-check` runs two directed Icarus benches: pll_monitor against clean clocks (4N ± 1 over 32 cycles for N = 16, 23 and 30, and 256-cycle windows up to 200 MHz), and pll_ctrl around an idealised oscillator and loop, where each cold start must release within half a code step and one count of the lock point, and every release must come BOOST_SETTLE_CYCLES cycles after boost's fall, with boost never high without the preset. Neither replaces the self-checking bench around the fitted models.
-- The loop bench (`make lock`) runs pll_monitor unchanged inside its transistor run, through ngspice's d_cosim and Icarus. pll_monitor_cosim.sv puts it on one input vector (ref_clk, mon, rst_n, start) and one output vector (done, count) with the window tied to 32, because d_cosim takes one vector each way. `make rtl-check` compiles the two together.
+- The loop bench (`make lock`) feeds pll_monitor, unchanged, with the reference and mon edges of its transistor cycles run once that run has ended: pll_monitor_replay.sv reads them from a file with the window tied to 32, and prints the count 2 ns after done rises. The monitor drives nothing in the loop, so the count is the one it would make inside the run; run inside through ngspice's d_cosim, as it first was, it cost 9 % of the run's time and gave the same count at tt, slow and fast (120, on the runs of commit edbf450). `make rtl-check` compiles the two together.
 - The self-checking bench (`signoff sim signoff/empress.toml logic`) prints, for each cold start, the lock time and the start error (start_error_mv_cold_CORNER_N), which is the released code's level less the model's lock vctrl. A start error beyond 30 mV fails, unless no code lies that near or the counts of the two codes either side of the lock point add up to within two of a tie. `python3 benches/logic.py --sweep` repeats the nine cold starts with every band's frequency moved in 20 steps of 0.43 % and prints the worst start error of each.

@@ -42,3 +42,33 @@ The other 39 figures of the bench agree within 0.006 %. kvco_b15 is a slope betw
 `signoff run signoff/ring.toml -j 2` on commit a8358f9 ended SIGNOFF OPEN, with only the tool row ring_band_high open as before, in 51 CPU-seconds. DRC passed, LVS matched 131 devices and 15 ports, the extraction check took the merged netlist with 1087 fF of wiring, ring_band_high gave 977.7 / 769.2 / 1289.0 MHz at tt / slow / fast, and the layout fault was caught by LVS. `benches/extracted.py build/signoff/ring signoff/ring.toml ring ring tt slow fast` found the merged netlist simulated at every corner and the row met.
 
 `.ci/run` was not run on this commit, so the CI time on the merged netlist is not known yet. The first attempt's run (223 CPU-minutes) is still over the budget, and the pump bench's closed runs and the multiplier fault's model run remain the next items. The mismatch samples of the pump bench now draw one sample for each merged instance instead of one for each finger, with the same spread over the whole device, so their figures are expected to move a little; they were not run here.
+
+## Third attempt: the faster filter, KLU and a lighter loop bench
+
+With the merged extraction landed, the loop bench's finer timing (the note on the offset grid) cost far more: 2633, 2295 and 2984 CPU-seconds at tt, slow and fast with chgtol 0.1 fC in the settling run and points 5 ps apart in the fit and cycles runs. The changes since, each with its own note:
+
+- The settling run lists points 10 ps apart in place of chgtol 0.1 fC, and the fit and cycles runs' points are 10 ps apart instead of 5 (the note on the offset grid).
+- The halved filter (the note on the filter's zero) settles sooner, so the settling runs and the pump bench's closed runs are shorter.
+- Every run of the loop, pump and parameter scripts uses ngspice's KLU solver (a noise analysis apart, which ngspice 45 does not run with it).
+
+`.ci/run` on a clean clone of commit edbf450 (empty HOME, this machine's eight cores) ended SIGNOFF OPEN for both configurations, every failing row in `signoff/pending`, both faults caught, in 45.0 minutes of wall time and 13,173 CPU-seconds (219.5 CPU-minutes), still over the budget:
+
+| bench (CPU-seconds) | edbf450 |
+|---|---|
+| loop, tt / slow / fast | 1804 / 1671 / 1881 (probes 36 / 41 / 59, fit runs 145 / 132 / 180, settling 605 / 535 / 562, cycles 1017 / 963 / 1079) |
+| model, tt / slow / fast | 643 / 528 / 752 (block runs 452 / 347 / 556) |
+| pump, 23 runs | 86 to 129 a run, about 2330 in all |
+| gain, bands, pfd, release (wall time of each run folder, one thread each) | 1306, 729, 447, 486 |
+
+The loop bench at tt and fast was over its 30 CPU-minutes. In the cycles run 774 of 1044 s went to evaluating the devices, and the KLU solver had cut factoring and solving from about 200 to 118 s, so the rest is the circuit's own size.
+
+Tried and not kept: the pump bench's closed run with points 10 ps apart from 300 ps before to 400 ps after each reference edge in place of chgtol 0.1 fC (trtol at 7, as the bench keeps it). At tt its nominal run gave a static phase error of 0.91 ps against 7.49 ps, and the first mismatch samples -26.8 and -76.1 ps against -38.5 and -79.5 ps; they settled later (2.0 and 3.16 µs runs against 1.6 and 1.36 µs) and took longer. The pump's charge each cycle needs the charge tolerance there, so the bench was left as it was.
+
+Kept after that run:
+
+- The bands, pfd and release decks use KLU too. On the circuits of edbf450 they gave the same rows at tt, slow and fast to the printed digits, but band_high at tt (977.635 against 977.657 MHz, from rounding of the time step). The gain deck keeps Sparse 1.3: with KLU its first operating point's source stepping failed at tt and slow, and ngspice's fallback, a transient operating point, had not ended after ten minutes.
+- The monitor runs after the cycles run on its recorded edges instead of inside it through d_cosim (the note on the monitor's time step), 9 % of the cycles run.
+- The settling run is read every 0.25 µs instead of every 1 µs, so it stops sooner after its rule holds; the rule is the same.
+- The gain deck measures each band's frequency over 15 periods instead of 30, and the bands deck over 10 instead of 20. On the same circuits the bands deck moved the band rows by at most 0.02 % (band_overlap by at most 0.04 % of itself), and the gain deck moved Kvco/f by at most 0.19 % (band 8 at fast; ratio_max at fast 1.1501 against 1.1523, at tt 1.0152 against 1.0161, ratio_min at slow 0.7706 against 0.7702). Run alone, the gain deck took 246 to 277 s of wall time a corner against 424 to 451 s in the CI run.
+
+The CPU of the run on these is the README's CI run.

@@ -21,3 +21,7 @@ So the cost does not come from the edges that cross the bridge. A ring of five k
 `.options xtrtol=7` sets the trtol that ngspice uses beside XSPICE instances, so the cycles deck now carries it. Over the same 0.15 µs it took 5959 time points, and its feedback edges lay within 0.04 ps of those of the deck without the monitor. The monitor reads edges of ref and mon that lie at least 5 ns apart, so the coarser step cannot change its count.
 
 The behavioural run (`make loop-behavioural`, every block a bench model) is more sensitive to the step: its cycles_walk_ps was 20.8 ps with trtol at 1 and is 41.6 ps at 7, with the same count of 120. Its figures check the bench only and judge no row, so it was left at 7, the step of the transistor runs.
+
+## The monitor taken out of the run
+
+On the KLU solver, a 0.15 µs copy of the cycles deck at slow took 85.3 s with the monitor and its bridges and 77.8 s without them, the two run side by side, with the same time points. The monitor drives nothing in the loop, so it now runs after the cycles run, in Icarus, on the run's own crossings of vdd / 2 of the buffered reference and mon (`rtl/pll_monitor_replay.sv`). On the saved cycles runs of `.ci/run` on commit edbf450 it gave 120 at tt, slow and fast, the count that d_cosim had given inside the same runs. The cycles run no longer holds an XSPICE instance, so ngspice keeps its own trtol of 7 there, as in the fit runs.
