@@ -28,7 +28,8 @@ def lock(folder, output, label):
     bottom.axhline(0, color="grey", linewidth=0.5)
     bottom.set_ylabel("feedback lag (ps)")
     bottom.set_xlabel("time from the first compared edge (us)")
-    bottom.set_ylim(-200, 1100)
+    low, high = offsets[:, 1].min() * 1e12, offsets[:, 1].max() * 1e12
+    bottom.set_ylim(min(low, -100) * 1.05, max(high, 100) * 1.05)
     top.set_title(textwrap.fill(label, 90), fontsize=8)
     figure.tight_layout()
     figure.savefig(output)

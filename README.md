@@ -22,45 +22,49 @@ The pump's reference (iref) is a replica of the V2I's tail current, so the loop 
 
 ## Results
 
-Every row of the specification that is not met, and every part not yet built, stands with its reason in `signoff/pending`, which CI prints. The figures below come from transistors: the ring as extracted from its layout (Magic, capacitance only) and the other blocks as schematics, unless marked model. signoff's table calls every such run schematic, because only the ring is drawn. Each figure names the row that judges it. Unless a line names another run, every figure is from one `.ci/run` on a clean clone of commit 8c70719, read from signoff's `build/signoff/empress/spec/values.csv`, `build/signoff/ring/` and the benches' logs. That run ended SIGNOFF OPEN for both configurations with every failing row in `signoff/pending`, with all three planted faults caught, in 60 minutes of wall time and 278 CPU-minutes on this machine's eight cores, over the project's budget of 200 CPU-minutes (see `signoff/pending`, ci-cpu-budget).
+Every row of the specification that is not met, and every part not yet built, stands with its reason in `signoff/pending`, which CI prints. The figures below come from transistors: the ring as extracted from its layout (Magic, capacitance only) and the other blocks as schematics, unless marked model. signoff's table calls every such run schematic, because only the ring is drawn. Each figure names the row that judges it. Unless a line names another run, every figure is from one `.ci/run` on a clean clone of commit 44cda31 with an empty HOME, read from signoff's `build/signoff/empress/spec/values.csv`, `build/signoff/ring/` and the benches' logs. That run ended SIGNOFF OPEN for both configurations with every failing row in `signoff/pending` and all three planted faults caught, in 30.8 minutes of wall time and 9,727 CPU-seconds (162 CPU-minutes) on this machine's eight cores, within the project's 200 CPU-minutes (the CPU of each bench is under 'CI time' below).
 
 | figure | value at tt / slow / fast | limit | bench and row | kind |
 |---|---|---|---|---|
 | lowest frequency, band 0 (fmin) | 245.4 / 187.2 / 351.2 MHz | under 400 MHz | bands; band_low | extracted ring |
-| highest frequency, band 15 (fmax) | 977.6 / 769.3 / 1289.0 MHz | over 750 MHz | bands; band_high | extracted ring |
-| least band overlap | 15.68 / 10.21 / 17.56 % | at least 5 % | bands; band_overlap | extracted ring |
+| highest frequency, band 15 (fmax) | 977.7 / 769.3 / 1289.2 MHz | over 750 MHz | bands; band_high | extracted ring |
+| least band overlap | 15.67 / 10.21 / 17.56 % | at least 5 % | bands; band_overlap | extracted ring |
 | band 15 at vctrl 1.2 V through the V2I (fmax_mhz) | 977.7 / 769.2 / 1289.0 MHz | over 750 MHz | ring (`signoff/ring.toml`); ring_band_high, pending as a tool row, judged by `benches/extracted.py` | extracted ring, V2I and bias schematic |
 | the ring's area and wiring (ring.area_um2, ring.wiring_fF) | 22210 µm², 1087 fF | no row | `signoff/ring.toml`, lvs and pex; DRC no error, LVS 131 devices and 15 ports match | layout |
-| loop bandwidth over every band and ratio that the logic keeps (bw_min_mhz to bw_max_mhz) | 1.046 to 1.148 / 0.790 to 0.974 / 1.107 to 1.226 MHz | 0.7 to 1.4 MHz | model; bw_low, bw_high, bw_high_typical | model on parameters measured at the corner |
-| closed-loop peaking (peaking_db) | 0.87 / 0.89 / 1.00 dB | under 2 dB | model; peaking | model |
+| loop filter: MIM area of C1, C2 and C3 (units x W x L), and R at 1 MHz | 8,518 µm² (17,037 µm² before C1, C2 and C3 were halved); R 3.99 / 4.42 / 3.51 kΩ | no row | `doc/failures/lpf-filter-zero.md`; R from the gain bench (r_ohm) | schematic |
+| multiplied C1 at 10 kHz (ceff_10k_pf) | 209.7 / 235.5 / 185.4 pF | 160 to 260 pF | multiplier; multiplier_c_eff | schematic |
+| loop bandwidth over every band and ratio that the logic keeps (bw_min_mhz to bw_max_mhz) | 1.041 to 1.128 / 0.779 to 0.931 / 1.153 to 1.260 MHz | 0.7 to 1.4 MHz | model; bw_low, bw_high | model on parameters measured at the corner |
+| closed-loop peaking (peaking_db) | 1.46 / 1.53 / 1.63 dB | under 2 dB | model; peaking | model |
+| settling from ±50 mV to the end of the rule's hold, worst (band, N) kept (settle_bound_us) | 7.00 / 8.04 / 5.72 µs | at most 10 µs | model; settle_bound | model |
 | ratios 16 to 30 that lock and hold (ratios) | 15 / 15 / 15 | 15 | model; ratio_coverage | model and RTL |
-| cold start to the lock flag, worst of 27 starts (lock_time_us) | 24.02 / 25.34 / 24.02 µs | under 30 µs | model; cold_start | model and RTL |
-| integrated jitter at 750 MHz, 10 kHz to 12.5 MHz (jitter_ps) | 10.43 / 12.00 / 9.46 ps | under 15 ps; stretch 12 ps (met at slow by 0.002 ps) | model; jitter, jitter_stretch | model, estimate from `.noise` and the ring's impulse sensitivity |
-| reference spur at the table's lowest code, lock at 0.5 V (spur_dbc) | -106.1 / -110.3 / -98.3 dBc | under -35 dBc; stretch -40 dBc | pump; ref_spur, ref_spur_stretch | schematic, oscillator fitted to runs of the extracted ring |
-| static phase error over 20 mismatch samples at tt, lowest code (phase_error_ps) | -137.1 to +188.6 ps over the 20 samples | within ±250 ps, every sample | pump; phase_error_mismatch | schematic, oscillator fitted to runs of the extracted ring |
-| static phase error at the lowest code, no mismatch | 7.43 / 17.52 / -1.27 ps | no row | pump | schematic, oscillator fitted to runs of the extracted ring |
-| settling from the logic's start code (settle_us) | not settled / 6.76 / 6.60 µs, from codes 11 / 14 / 7 (+13.4 / -4.5 / -23.0 mV from the lock point); at tt the quiet stretch held 1.96 of 2 µs at the 12 µs limit (pending) | settled by 12 µs | loop, settling run | transistors, oscillator fitted to runs of the extracted ring |
-| lock wander, last 10 cycles (lock_wander_ps) | no figure / 1.14 / 0.74 ps | at most 30 ps | loop; lock_typical, lock_corners | transistors, oscillator fitted to runs of the extracted ring |
-| static phase error in lock (phase_error_ps) | no figure / -10.97 / 1.95 ps | within ±150 ps | loop; phase_error | transistors, oscillator fitted to runs of the extracted ring |
-| model against the settling run, from the same start (step_error_pct) | 9.87 / 6.19 / 8.56 % | at most 20 % | loop; model_agreement | model and transistors |
-| oscillator cycles per feedback cycle (count_min, count_max) | 30, 30 at every corner | N = 30 | loop, 32 transistor cycles; loop_count_min, loop_count_max | extracted ring, other blocks schematic |
-| correction of a 20 ps test step (correction_sign) | +1 at every corner | +1 | same; loop_correction | extracted ring, other blocks schematic |
-| largest distance of the cycles from the linear model (cycles_walk_ps) | 12.3 / 16.4 / 8.6 ps | at most 30 ps | same; loop_walk | extracted ring and model |
-| 32-cycle monitor count less 4N (monitor_error) | 0 (count 120) at every corner | -1 to 1 | same, pll_monitor in Icarus fed with the run's edges; monitor_count | extracted ring and RTL |
+| cold start to the lock flag, worst of 27 starts (lock_time_us) | 24.58 / 24.58 / 24.58 µs | under 30 µs | model; cold_start | model and RTL |
+| integrated jitter at 750 MHz, 10 kHz to 12.5 MHz (jitter_ps) | 9.42 / 9.98 / 8.52 ps | under 15 ps; stretch 12 ps | model; jitter, jitter_stretch | model, estimate from `.noise` and the ring's impulse sensitivity |
+| reference spur at the table's lowest code, lock at 0.5 V (spur_dbc) | -100.6 / -98.4 / -90.4 dBc | under -35 dBc; stretch -40 dBc | pump; ref_spur, ref_spur_stretch | schematic, oscillator fitted to runs of the extracted ring |
+| static phase error over 20 mismatch samples at tt, lowest code (phase_error_ps) | -139.4 to +191.7 ps over the 20 samples | within ±250 ps, every sample | pump; phase_error_mismatch | schematic, oscillator fitted to runs of the extracted ring |
+| static phase error at the lowest code, no mismatch | 7.49 / 18.41 / -1.52 ps | no row | pump | schematic, oscillator fitted to runs of the extracted ring |
+| boost's end, vctrl step at the release and 1 µs on (boost_step_mv, boost_step_1us_mv) | -0.0015 / -0.0206 / -0.0001 mV; -0.0015 / -0.0208 / -0.0001 mV | within ±5 mV | release; boost_step, boost_step_1us | schematic |
+| settling from the logic's start code (settle_us) | 4.40 / 3.84 / 3.16 µs, from codes 11 / 14 / 7 (+13.4 / -4.4 / -23.0 mV from the lock point) | settled by 12 µs | loop, settling run | transistors, oscillator fitted to runs of the extracted ring |
+| lock wander, last 10 cycles (lock_wander_ps) | 0.097 / 0.435 / 0.038 ps | at most 30 ps | loop; lock_typical, lock_corners | transistors, oscillator fitted to runs of the extracted ring |
+| static phase error in lock (phase_error_ps) | -6.10 / -19.22 / 0.09 ps | within ±150 ps | loop; phase_error | transistors, oscillator fitted to runs of the extracted ring |
+| offsets' resolution, settling run and cycles run (settle_resolution_ps, cycles_resolution_ps) | 0.083 / 0.043 / 0.184 ps; 0.141 / 1.084 / 0.129 ps | no row | loop | transistors |
+| model against the settling run, from the same start (step_error_pct) | 9.03 / 8.68 / 8.88 % | at most 20 % | loop; model_agreement | model and transistors |
+| oscillator cycles per feedback cycle (count_min, count_max) | 30, 30 / 30, 30 / 30, 30 | N = 30 | loop, 32 transistor cycles; loop_count_min, loop_count_max | extracted ring, other blocks schematic |
+| correction of a 20 ps test step (correction_sign) | +1 / +1 / +1 | +1 | same; loop_correction | extracted ring, other blocks schematic |
+| largest distance of the cycles from the linear model (cycles_walk_ps) | 15.1 / 24.5 / 7.8 ps | at most 30 ps | same; loop_walk | extracted ring and model |
+| 32-cycle monitor count less 4N (monitor_error) | 0 / 0 / 0 (count 120 / 120 / 120) | -1 to 1 | same, pll_monitor in Icarus fed with the run's edges; monitor_count | extracted ring and RTL |
 | supply power at 750 MHz (power_mw) | 11.45 mW at tt | under 28 mW | same; power | extracted ring, other blocks schematic |
-| preset level error at code 8 (code8_error_mv) | -1.45 to -2.85 mV over the three corners | within ±30 mV | preset; preset_code8 | schematic |
-| preset level at code 0 and code 15 (plev0_mv, plev15_mv) | at most 471.0 mV; at least 1220.7 mV | at most 500 mV; at least 1200 mV | preset; preset_low, preset_high | schematic |
-| loop gain at the preset over nominal, bands 0, 8, 15 (ratio_min to ratio_max) | 0.990 to 1.019 / 0.786 to 0.873 / 1.097 to 1.134 | 0.70 to 1.27 | gain; gain_ratio_min, gain_ratio_max | extracted ring, other blocks schematic |
+| preset level error at code 8 (code8_error_mv) | -1.61 / -1.45 / -2.85 mV | within ±30 mV | preset; preset_code8 | schematic |
+| preset level at code 0 and code 15 (plev0_mv, plev15_mv) | 449.2 / 426.9 / 471.0 mV; 1284.9 / 1220.7 / 1347.6 mV | at most 500 mV; at least 1200 mV | preset; preset_low, preset_high | schematic |
+| loop gain at the preset over nominal, bands 0, 8, 15 (ratio_min to ratio_max) | 0.987 to 1.015 / 0.771 to 0.856 / 1.115 to 1.150 | 0.70 to 1.27 | gain; gain_ratio_min, gain_ratio_max | extracted ring, other blocks schematic |
 | lowest Icp at vctrl 0.5 V (icp_low_min_ua) | 95.5 / 84.3 / 117.8 µA | at least 120 µA (not met, pending) | gain; icp_floor | extracted ring, other blocks schematic |
-| detector reset overlap (reset_ps) | 307.1 / 333.6 / 281.7 ps | plan: 250 to 400 ps | pfd | schematic |
-| late flag for a 3 ns lag, a 3 ns lead, a 5 ns lead; for a 1 ns lag or lead | 1, 1, 1; 0 at every corner | 1; 0 | pfd; late_lead, late_constant_lead, late_lag, late_quiet_lag, late_quiet_lead | schematic |
+| late flag for a 3 ns lag, a 3 ns lead, a 5 ns lead; for a 1 ns lag or lead | 1, 1, 1; 0 / 1, 1, 1; 0 / 1, 1, 1; 0 | 1; 0 | pfd; late_lead, late_constant_lead, late_lag, late_quiet_lag, late_quiet_lead | schematic |
 | up and dn with en low (en_low_up_max_mv, en_low_dn_max_mv) | under 0.06 mV at every corner | under 50 mV | pfd; pump_off_up, pump_off_dn | schematic |
 | logic bench (failures, cases, reset_unknowns) | 0, 24, 0 | 0, at least 5, 0 | logic; logic_failures, logic_cases, reset_unknowns | model and RTL |
 | latches in pll_ctrl | 0 | 0 | logic (Yosys with read_slang), and `make synth` | synthesis |
-| planted faults | lock_without_late fails logic_failures; multiplier_mirror_7 fails bw_high_typical; ring_switch_gate fails the ring's LVS | caught | faults of both configurations | RTL; schematic into the model; layout |
-| the crossings (slow_cold, fast_hot, slow_lowrc, fast_highrc) | 28 of 34 runs pass; the misses stand in `signoff/pending` under crossing-* | each bench's rows | `make crossings` on the circuits of commit 07f169f (`doc/crossings.md`) | schematic and model |
+| planted faults | lock_without_late fails logic_failures; multiplier_mirror_7 fails multiplier_c_eff; ring_switch_gate fails the ring's LVS | caught | faults of both configurations | RTL; schematic; layout |
+| the crossings (slow_cold, fast_hot, slow_lowrc, fast_highrc) | the block benches: 28 of 34 runs pass on the circuits of commit 07f169f; the model on the halved filter meets every row at both temperature crossings but the peaking at fast_hot (2.20 dB) | each bench's rows | `make crossings` and `make model-crossings` (`doc/crossings.md`); the misses stand in `signoff/pending` under crossing-* | schematic and model |
 
-The jitter figure is an estimate from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent in transient, so no transient run gives random jitter. `doc/jitter-budget.md` gives the method and each source's share, and the phase noise by source at 750 MHz is in `doc/phase_noise_tt.png` (`make noise`, tt). The cold start of the real-number run at N = 30 is in `doc/cold_start_tt.png` (the model bench at tt).
+The jitter figure is an estimate from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent in transient, so no transient run gives random jitter. `doc/jitter-budget.md` gives the method and each source's share, and the phase noise by source at 750 MHz is in `doc/phase_noise_tt.png` (the model bench at tt in the CI run above; `make noise` draws the same budget alone). The cold start of the real-number run at N = 30 is in `doc/cold_start_tt.png`, and the settling run at tt in `doc/lock_tt.png`, both from the same CI run.
 
 ## The lock run
 
@@ -78,11 +82,9 @@ Every reference and feedback edge is timed where its own waveform crosses vdd / 
 
 The figures that show a claim are judged by rows, and `make lock` fails on a missed one: lock_wander_ps by lock_typical (tt) and lock_corners, phase_error_ps by phase_error, monitor_error by monitor_count, power_mw by power, count_min and count_max by loop_count_min and loop_count_max (N), correction_sign by loop_correction (+1), cycles_walk_ps by loop_walk (at most 30 ps), and step_error_pct by model_agreement (at most 20 %). The start figures, the fit and the CPU of each part are printed for the record.
 
-In `.ci/run` on a clean clone of commit 8c70719, with the other benches of the configuration running beside it, the bench took 1802, 1607 and 1894 CPU-seconds at tt, slow and fast on the extracted ring (999, 953 and 1141 on the schematic with wire loads before), against 30 CPU-minutes a corner, so fast is over it; the 32 transistor cycles alone took 990 to 1156 CPU-seconds.
+In the CI run above the bench took 1058, 980 and 1095 CPU-seconds at tt, slow and fast, against 30 CPU-minutes a corner: the probes 40 / 42 / 55, the fit runs 133 / 128 / 134, the settling run with its two check runs 318 / 298 / 299 and the 32 transistor cycles 567 / 513 / 607. The settling runs settled at 4.40, 3.84 and 3.16 µs and ended at 6.44, 5.92 and 5.20 µs.
 
-With the timing above (commit 10c5169) and BOOST_SETTLE_CYCLES = 4 written into a working copy of the package, which holds no such count yet, the bench was run at tt on the extracted ring through `signoff sim signoff/empress.toml loop --corner tt`, beside other simulations on this machine. The settling run started from code 11, 13.4 mV above the lock point, and settled at 6.36 µs with lock_wander_ps 0.29 and phase_error_ps -1.90, and settle_resolution_ps was 0.109 (8.36 ps for the old bench's settling run from the same fit runs, which did not settle within 12 µs). The linear loop missed the run by 73 % of the step, because the run follows the logic's boost (the loop note on boost ending before the release). signoff stopped the bench at its 60-minute limit during the transistor cycles, which were then run alone by the bench's own cycles code from the same settled state and fit runs: count 30 in every cycle, correction +1, cycles_walk_ps 18.5, monitor_error 0, power 11.45 mW and cycles_resolution_ps 0.081. Read from the runs' wall time at one full core, the probes took 104 CPU-seconds, the fit runs 362, the settling run with its two check runs 1656 for 9.2 µs, 2.5 times the old settling run's cost a microsecond, and the cycles 1782, where the listed points cost 27 % more Newton iterations. That is about 3900 CPU-seconds at tt on a loaded machine, well over the 30 CPU-minutes a corner.
-
-`make lock-shift` starts the settling run from the codes either side of the kept one. At tt neither settles within 12 µs (code 11, 40.2 mV above the lock point, and code 9, 59.6 mV below, on the first cut's tail path), while the logic's search can release up to about 38 mV away, so that item stands in `signoff/pending`.
+`make -j 6 lock-shift` starts the settling run from the codes either side of the kept one at tt, slow and fast (`doc/lock-shift.md`). All six settle, within 3.1 to 6.5 µs, and meet the lock rows, from starts 29 to 126 mV from the lock point. The linear model misses four of them by more than model_agreement's 20 % of the 1 ns step, from starts of 52 mV and more, and that stands in `signoff/pending` (lock-shift-model-agreement).
 
 ## The model and pump benches
 
@@ -90,7 +92,7 @@ The model bench (`benches/characterise.py model`, the bench `model`) measures ev
 
 The pump bench (`benches/pump.py`, the bench `pump`) closes the detector, pump and filter on transistors, with the bias and V2I that give the pump its reference, through an oscillator model whose gain is fitted to two ring runs at that corner. It runs at the lowest code that the table emits there (the band that the logic keeps at N = 16), with the lock at 0.5 V, where that code's current is lowest. Each run starts from its own filter's equilibrium and ends when the ten-cycle mean offset has stayed within 2 ps of the ten before for 1.1 times the loop's slowest time constant. signoff runs it once at each corner and 20 times at tt with fixed mismatch seeds. `doc/pump-bench.md` gives the method.
 
-The planted circuit fault `tests/faults/multiplier_mirror_7.patch` draws the multiplier's x15 mirror with 7 units. The bench `multiplier` (`benches/lpf_ac.sp`) measures the multiplier's effective capacitance, which falls from 209.7 to 105.6 pF at tt and leaves the row multiplier_c_eff (160 to 260 pF). The model bench also sees it, with a bandwidth of 1.856 MHz at tt on the patched copy (`doc/model-bench.md`).
+The planted circuit fault `tests/faults/multiplier_mirror_7.patch` draws the multiplier's x15 mirror with 7 units. The bench `multiplier` (`benches/lpf_ac.sp`) measures the multiplier's effective capacitance, which falls from 209.7 to 105.6 pF at tt and leaves the row multiplier_c_eff (160 to 260 pF). The model bench also saw it, with a bandwidth of 1.856 MHz at tt on a patched copy of commit 85b8e56, before R was cut (`doc/model-bench.md`), so a row of the model moves too.
 
 ## The logic and the models
 
@@ -154,6 +156,21 @@ Other targets:
 | `make crossings`, `make crossings-blocks` | each leaf block's shortest judging bench at slow_cold, fast_hot, slow_lowrc and fast_highrc, then the model bench at slow_cold and fast_hot (`doc/crossings.md`), outside CI |
 | `make model-crossings` | the model's cold starts and bandwidth on the committed slow_cold and fast_hot parameter files, with no block runs |
 | `make tuning`, `make plots` | the tuning curves, and the PNGs in doc/, which `doc/plots.py` generates from the runs that their titles name |
+
+## CI time
+
+`.ci/run` on a clean clone of commit 44cda31 (empty HOME, this machine's eight cores) took 30.8 minutes of wall time and 9,727 CPU-seconds (162 CPU-minutes, `/usr/bin/time` over the whole run, the package installs included). By bench:
+
+| bench | CPU-seconds at tt / slow / fast | how it was read |
+|---|---|---|
+| loop | 1058 / 980 / 1095 | the bench's own cpu_s |
+| model | 696 / 616 / 798, of which the block runs 536 / 442 / 633 | cpu_s, params_cpu_s |
+| pump | 139 / 171 / 103, and 2198 for all 23 runs with the 20 mismatch samples | cpu_s of each run |
+| gain, bands, pfd, release, preset, multiplier | 556, 640, 317, 250, 59, 34 for the three corners together | the wall time of each run's folder, one ngspice thread a run |
+| logic | 212, once | the same |
+| faults | 164 s of wall time for the two of `signoff/empress.toml`, 3 s for the ring's | signoff's summary |
+
+This machine's speed moves from run to run: the transistor cycles run at tt took 1044 s in the run of commit edbf450 and 566 s in this one with the same 286,000 Newton iterations, and that whole run took 13,173 CPU-seconds (219.5 CPU-minutes) on benches that have since lost about a tenth of their work (`doc/failures/ci-time-extracted-ring.md`). Scaled from that run's own bench times by the work removed since (the monitor's 9 % of each cycles run, the settling runs' shorter ends, a third of the gain deck's transients and half of the bands deck's measured periods), an estimate and not a run, a machine as slow as that run's would take about 12,000 CPU-seconds (200 CPU-minutes) for the whole and about 1720 CPU-seconds for the loop bench at fast, against its 30 CPU-minutes.
 
 ## Sign-off
 

@@ -56,6 +56,8 @@ The row jitter (15 ps) and its stretch (12 ps) are met at all three corners, the
 
 On the schematic ring with wire loads and the first filter (C1 420 pF multiplied), the same command gave 10.99, 14.95 and 10.52 ps, with the ring at 8.69, 10.88 and 8.35 ps and the multiplier at 3.04, 4.28 and 3.03 ps. That run differs in the ring as well as in the filter. The model bench below compares the two filters on the same extracted ring.
 
+The plot below is the model bench's noise.csv at tt in the README's CI run (commit 44cda31), with R cut to the plan's 4 kΩ.
+
 ![phase noise by source at tt](phase_noise_tt.png)
 
 The model bench calls the same budget at every corner with that corner's freshly measured parameters and its own linear loop, which adds the multiplier's fitted impedance. With the halved filter, `signoff sim signoff/empress.toml model --corner X` on commit 85b8e56 gave 9.32, 10.76 and 8.42 ps at tt, slow and fast (model, estimate), within 0.8 ps of the figures above, against 10.43, 12.00 and 9.46 ps with the first filter in `.ci/run` on a clean clone of commit 8c70719.
@@ -66,3 +68,5 @@ The model bench calls the same budget at every corner with that corner's freshly
 - the supply and substrate;
 - the p0 and n0 noise of a device that reaches the held nodes of other stages (the gates' noise currents), and the internal tail node's filtering at the harmonics, since the held ring is read at 10 kHz;
 - the loop model's filter is the corner's fitted ideal network, not the multiplier's measured impedance (the model bench passes its own loop).
+
+The explicit R was later cut so that R is the plan's 4 kΩ at tt again (failure note 'Loop filter: halving C1 raised R and put the gain over its window at fast'). The figures above are from before that change; the README's CI run gives the figures after it.

@@ -66,7 +66,7 @@ From `signoff sim signoff/empress.toml model --corner X`, on the circuits before
 
 Every run locked and held, with no failed check, at all three corners. The CPU was measured with other simulations sharing the machine. At fast the parameter runs alone take 649 s, so the bench is about 90 s over its share there, and the cold starts and the linear loop take 87 to 103 s at every corner.
 
-`doc/cold_start_tt.png` shows the power-up start at N = 30, tt, from the `lock.csv` of the run on commit 85b8e56 below.
+`doc/cold_start_tt.png` shows the power-up start at N = 30, tt, from the `lock.csv` of the model bench in the README's CI run (commit 44cda31).
 
 With the tail path at ten times its current (`doc/failures/ring-tail-noise.md`), `.ci/run` on a clean clone of commit 07f169f gave, on the same rows:
 
@@ -126,3 +126,5 @@ The fault is tried on the row multiplier_c_eff, so that its run is the short .ac
 | with the fault | 105.60 | 118.51 | 93.39 | |
 
 The fault still moves the model's rows. The parameter script fits the impedance with the drawn ratio of 15, so on the patched copy it gives C1 6.60 pF and R_mult 2.83 kΩ at tt, against 13.1 pF and 2.01 kΩ, and the multiplier's impedance is carried over as measured. The model bench on that copy at tt (`signoff sim signoff/empress.toml model --corner tt`, commit 85b8e56 with the patch) printed bw_min_mhz 1.704, bw_max_mhz 1.856 and peaking_db 1.468, so bw_high fails, and settle_bound_us 6.08. With the first filter the same fault gave 1.734 MHz.
+
+The explicit R was later cut so that R is the plan's 4 kΩ at tt again (failure note 'Loop filter: halving C1 raised R and put the gain over its window at fast'). The figures above are from before that change; the README's CI run gives the figures after it.

@@ -113,3 +113,5 @@ Mismatch samples at tt:
 Every sample settled. The offsets run from -139.5 to +191.0 ps (mean -7.5 ps, standard deviation 93.6 ps), so phase_error_mismatch is met, with 59 ps to spare at seed 19. The multiplier's offset is M gm1 ΔVT over Icp, and gm1 did not change with C1, so the spread is close to the first build's. Mismatch brings the spur up to -52.2 dBc (seed 19), 17 dB inside ref_spur. The samples took 203 to 309 CPU-seconds, 5160 s for the row, while other simulations shared the machine.
 
 The run at slow also ran 20 samples, since `signoff sim` runs a row's samples at the corner that it is given. They are not judged by the row, which holds at tt, but they gave -128.2 to +195.2 ps (standard deviation 92.8 ps) and every sample settled.
+
+The explicit R was later cut so that R is the plan's 4 kΩ at tt again (failure note 'Loop filter: halving C1 raised R and put the gain over its window at fast'). The figures above are from before that change; the README's CI run gives the figures after it.

@@ -72,3 +72,7 @@ Kept after that run:
 - The gain deck measures each band's frequency over 15 periods instead of 30, and the bands deck over 10 instead of 20. On the same circuits the bands deck moved the band rows by at most 0.02 % (band_overlap by at most 0.04 % of itself), and the gain deck moved Kvco/f by at most 0.19 % (band 8 at fast; ratio_max at fast 1.1501 against 1.1523, at tt 1.0152 against 1.0161, ratio_min at slow 0.7706 against 0.7702). Run alone, the gain deck took 246 to 277 s of wall time a corner against 424 to 451 s in the CI run.
 
 The CPU of the run on these is the README's CI run.
+
+## Result
+
+`.ci/run` on a clean clone of commit 44cda31 (empty HOME, eight cores) ended SIGNOFF OPEN for both configurations, every failing row in `signoff/pending`, all three faults caught, in 30.8 minutes of wall time and 9,727 CPU-seconds (162 CPU-minutes). The loop bench took 1058, 980 and 1095 CPU-seconds at tt, slow and fast (cycles 567, 513 and 607). The same cycles run at tt took 566 s with 286,290 Newton iterations against 1044 s with 287,067 in the run of edbf450, so most of the drop is this machine's own speed, which moved by about 1.8 times between the two runs; the README's section on CI time gives the estimate for a machine as slow as the earlier run's, about 200 CPU-minutes. ci-cpu-budget left `signoff/pending`.
