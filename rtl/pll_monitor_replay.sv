@@ -1,7 +1,4 @@
-// The self-test monitor with a 32-cycle window, fed with the reference and mon edges of a transistor run.
-// The monitor drives nothing in the analog loop, so feeding it the run's own crossings of vdd / 2 afterwards
-// gives the count that the same RTL would make inside the run. Reset is released at 5 ns, and start is high
-// from 10 ns before start_ns to 10 ns after it, as the loop bench's cycles run had them.
+// The self-test monitor with a 32-cycle window, fed with the edges of a finished transistor run.
 `timescale 1ns/1fs
 
 module pll_monitor_replay;
@@ -44,7 +41,7 @@ module pll_monitor_replay;
       begin #5 rst_n = 1'b1; end
       begin #(start_ns - 10.0) start = 1'b1; #20 start = 1'b0; end
     join_none
-    // each line: time in ns, then the levels of ref and mon from that time on
+    // EVENTS: time in ns, then the levels of ref and mon from then on
     while (!$feof(fd)) begin
       fields = $fscanf(fd, "%f %d %d\n", at, ref_level, mon_level);
       if (fields != 3)
@@ -60,7 +57,7 @@ module pll_monitor_replay;
     $finish;
   end
 
-  // read 2 ns after done rises, as the deck's strobe was read
+  // COUNT, 2 ns after done
   always @(posedge done) begin
     #2 $display("done_ns %0.3f count %0d", $realtime, count);
   end
