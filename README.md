@@ -170,7 +170,7 @@ Other targets:
 | logic | 212, once | the same |
 | faults | 164 s of wall time for the two of `signoff/empress.toml`, 3 s for the ring's | signoff's summary |
 
-This machine's speed moves from run to run: the transistor cycles run at tt took 1044 s in the run of commit edbf450 and 566 s in this one with the same 286,000 Newton iterations, and that whole run took 13,173 CPU-seconds (219.5 CPU-minutes) on benches that have since lost about a tenth of their work (`doc/failures/ci-time-extracted-ring.md`). Scaled from that run's own bench times by the work removed since (the monitor's 9 % of each cycles run, the settling runs' shorter ends, a third of the gain deck's transients and half of the bands deck's measured periods), an estimate and not a run, a machine as slow as that run's would take about 12,000 CPU-seconds (200 CPU-minutes) for the whole and about 1720 CPU-seconds for the loop bench at fast, against its 30 CPU-minutes.
+`.ci/run` on a clean clone of commit b841635, where only the documents, plots and `signoff/pending` had changed, ended the same way in 27.4 minutes and 8,390 CPU-seconds (140 CPU-minutes). This machine's speed moves from run to run: the transistor cycles run at tt took 1044 s in the run of commit edbf450 and 566 s in this one with the same 286,000 Newton iterations, and that whole run took 13,173 CPU-seconds (219.5 CPU-minutes) on benches that have since lost about a tenth of their work (`doc/failures/ci-time-extracted-ring.md`). Scaled from that run's own bench times by the work removed since (the monitor's 9 % of each cycles run, the settling runs' shorter ends, a third of the gain deck's transients and half of the bands deck's measured periods), an estimate and not a run, a machine as slow as that run's would take about 12,000 CPU-seconds (200 CPU-minutes) for the whole and about 1720 CPU-seconds for the loop bench at fast, against its 30 CPU-minutes.
 
 ## Sign-off
 
