@@ -362,9 +362,11 @@ again. The numbering continues. Findings 37 to 40 are changes to the fixes of 25
        after in the fit and cycles runs, which take in the divider's last stages. Every edge is timed where its
        waveform crosses vdd / 2, by interpolation. From a locked start the settling run's offsets moved from edge
        to edge within 0.05 ps of a run at chgtol 0.01 fC (``doc/failures/loop-offset-grid.md``).
-     - The loop bench prints settle_resolution_ps and cycles_resolution_ps, the spread over the judged edges of
-       the reference's latency and of the feedback's delay after the edge that clocks it. Unit tests time edges
-       on known waveforms (``tests/test_loop_bench.py``, ``tests/test_measure.py``).
+     - Rows settle_resolution (project, at most 0.1 ps) and cycles_resolution (project, at most 3 ps, a tenth
+       of loop_walk) on the loop bench's settle_resolution_ps and cycles_resolution_ps, the spread over the
+       judged edges of the reference's latency and of the feedback's delay after the edge that clocks it. The
+       settling run gives 0.083, 0.043 and 0.184 ps at tt, slow and fast, so the row is missed at fast and
+       pending. Unit tests time edges on known waveforms (``tests/test_loop_bench.py``, ``tests/test_measure.py``).
    * - 27
      - The release bound is half a code step plus one count of the 64-cycle window, about 50 mV at N = 16, not
        the 38 mV of a sampled sweep, and the shifted starts ran at tt alone.

@@ -46,7 +46,7 @@ Every row of the specification that is not met, and every part not yet built, st
 | settling from the logic's start code (settle_us) | 4.40 / 3.84 / 3.16 µs, from codes 11 / 14 / 7 (+13.4 / -4.4 / -23.0 mV from the lock point) | settled by 12 µs | loop, settling run | transistors, oscillator fitted to runs of the extracted ring |
 | lock wander, last 10 cycles (lock_wander_ps) | 0.097 / 0.435 / 0.038 ps | at most 30 ps | loop; lock_typical, lock_corners | transistors, oscillator fitted to runs of the extracted ring |
 | static phase error in lock (phase_error_ps) | -6.10 / -19.22 / 0.09 ps | within ±150 ps | loop; phase_error | transistors, oscillator fitted to runs of the extracted ring |
-| offsets' resolution, settling run and cycles run (settle_resolution_ps, cycles_resolution_ps) | 0.083 / 0.043 / 0.184 ps; 0.141 / 1.084 / 0.129 ps | no row | loop | transistors |
+| offsets' resolution, settling run and cycles run (settle_resolution_ps, cycles_resolution_ps) | 0.083 / 0.043 / 0.184 ps; 0.141 / 1.084 / 0.129 ps | at most 0.1 ps (missed at fast, pending); at most 3 ps | loop; settle_resolution, cycles_resolution | transistors |
 | model against the settling run, from the same start (step_error_pct) | 9.03 / 8.68 / 8.88 % | at most 20 % | loop; model_agreement | model and transistors |
 | oscillator cycles per feedback cycle (count_min, count_max) | 30, 30 / 30, 30 / 30, 30 | N = 30 | loop, 32 transistor cycles; loop_count_min, loop_count_max | extracted ring, other blocks schematic |
 | correction of a 20 ps test step (correction_sign) | +1 / +1 / +1 | +1 | same; loop_correction | extracted ring, other blocks schematic |

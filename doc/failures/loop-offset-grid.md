@@ -82,3 +82,15 @@ The three corners at once on this machine, beside other simulations (commit of t
 | fast | 137 | 322 | 505 | 1059 | 2023 | 0.045 | 0.094 |
 
 Every row of the loop bench was met at the three corners. At slow the cycles run's resolution is 1.07 ps, the spread of the feedback's delay after the ring's crossing with points 10 ps apart, against the 30 ps of loop_walk; the settling run, which carries the 2 ps rule, resolves to under 0.1 ps at every corner. The bench was still over its 30 CPU-minutes, and most of each transistor run was the devices' evaluation (643 of 944 s in the cycles run at slow), with 200 s in the factoring and solving of the matrix. ngspice's KLU solver in place of Sparse 1.3 took a 0.15 µs copy of that cycles deck from 88 to 68 s, with every edge within 0.000001 ps and vctrl within 5 pV, so every run of the loop, pump and parameter scripts now uses KLU (ngspice 45 has no noise analysis with it, so the jitter budget's noise runs keep Sparse). The figures with KLU are the README's CI run.
+
+## The resolution as a row
+
+settle_resolution_ps is judged by the project row settle_resolution (at most 0.1 ps, so that a ten-cycle mean is resolved well inside the settling rule's 2 ps) and cycles_resolution_ps by cycles_resolution (at most 3 ps, a tenth of loop_walk's 30 ps). Attempts at the settling run's 0.1 ps:
+
+| attempt | settling run's timing | settle_resolution_ps at tt / slow / fast | run |
+|---|---|---|---|
+| 1 | chgtol 0.1 fC, listed reference corners | 0.109 at tt | `signoff sim signoff/empress.toml loop --corner tt`, commit 10c5169 |
+| 2 | points 10 ps apart from each rising edge to 400 ps after it, read every 1 µs | 0.084 / 0.102 / 0.049 | `.ci/run`, commit edbf450 |
+| 3 | the same points, read every 0.25 µs | 0.083 / 0.043 / 0.184 | `.ci/run`, commits 44cda31 and b841635 |
+
+Between the second and the third only the reading of the run changed: the run is paused and resumed four times as often, and the fast run's spread grew from 0.049 to 0.184 ps. Why the pauses move the reference's latency was not run apart. The row is missed at fast and stands in `signoff/pending`. cycles_resolution is met at the three corners (0.141, 1.084 and 0.129 ps in the same runs).
