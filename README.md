@@ -146,7 +146,7 @@ Other targets:
 | `make layout` | the ring's layout in build/layout, its extraction by signoff, and the merged netlist that every bench simulates (build/layout/ring_merged.spice) |
 | `make layout-gds`, `make layout-plot`, `make floorplan` | the ring's GDS alone, its plot in doc/, and one stage with its bank extracted alone |
 | `make bench-BLOCK-BENCH CORNER=tt` | a block bench listed in `benches/BLOCK.toml` |
-| `make lock-shift` | the lock run started from the preset codes either side of the one that the search keeps |
+| `make -j 6 lock-shift` | the settling run started from the preset codes either side of the one that the search keeps, at tt, slow and fast (`doc/lock-shift.md`) |
 | `make loop-behavioural` | the loop bench on the behavioural block models in `benches/models/`, which checks the bench and judges no row |
 | `make params CORNER=X` | the models' parameter file for one corner, from block runs |
 | `make synth` | Yosys (read_slang) synthesis of pll_ctrl, failing on a latch |
