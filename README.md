@@ -22,7 +22,7 @@ The pump's reference (iref) is a replica of the V2I's tail current, so the loop 
 
 ## Results
 
-Every row of the specification that is not met, and every part not yet built, stands with its reason in `signoff/pending`, which CI prints. The figures below come from transistors: the ring as extracted from its layout (Magic, capacitance only) and the other blocks as schematics, unless marked model. signoff's table calls every such run schematic, because only the ring is drawn. Each figure names the row that judges it. Unless a line names another run, every figure is from one `.ci/run` on a clean clone of commit 44cda31 with an empty HOME, read from signoff's `build/signoff/empress/spec/values.csv`, `build/signoff/ring/` and the benches' logs. That run ended SIGNOFF OPEN for both configurations with every failing row in `signoff/pending` and all three planted faults caught, in 30.8 minutes of wall time and 9,727 CPU-seconds (162 CPU-minutes) on this machine's eight cores, within the project's 200 CPU-minutes (the CPU of each bench is under 'CI time' below).
+Every row of the specification that is not met, and every part not yet built, stands with its reason in `signoff/pending`, which CI prints. The figures below come from transistors: the ring as extracted from its layout (Magic, capacitance only) and the other blocks as schematics, unless marked model. signoff's table calls every such run schematic, because only the ring is drawn. Each figure names the row that judges it. Unless a line names another run, every figure is from one `.ci/run` on a clean clone of commit 44cda31 with an empty HOME, read from signoff's `build/signoff/empress/spec/values.csv`, `build/signoff/ring/` and the benches' logs. That run ended SIGNOFF OPEN for both configurations with every failing row in `signoff/pending` and all three planted faults caught, in 30.8 minutes of wall time and 9,727 CPU-seconds (162 CPU-minutes) on this machine's eight cores. A later run of the same circuits and benches took 216 CPU-minutes, over the project's 200, because this machine's speed moves from run to run (under 'CI time' below, and ci-cpu-budget in `signoff/pending`).
 
 | figure | value at tt / slow / fast | limit | bench and row | kind |
 |---|---|---|---|---|
@@ -170,7 +170,7 @@ Other targets:
 | logic | 212, once | the same |
 | faults | 164 s of wall time for the two of `signoff/empress.toml`, 3 s for the ring's | signoff's summary |
 
-`.ci/run` on a clean clone of commit b841635, where only the documents, plots and `signoff/pending` had changed, ended the same way in 27.4 minutes and 8,390 CPU-seconds (140 CPU-minutes). This machine's speed moves from run to run: the transistor cycles run at tt took 1044 s in the run of commit edbf450 and 566 s in this one with the same 286,000 Newton iterations, and that whole run took 13,173 CPU-seconds (219.5 CPU-minutes) on benches that have since lost about a tenth of their work (`doc/failures/ci-time-extracted-ring.md`). Scaled from that run's own bench times by the work removed since (the monitor's 9 % of each cycles run, the settling runs' shorter ends, a third of the gain deck's transients and half of the bands deck's measured periods), an estimate and not a run, a machine as slow as that run's would take about 12,000 CPU-seconds (200 CPU-minutes) for the whole and about 1720 CPU-seconds for the loop bench at fast, against its 30 CPU-minutes.
+`.ci/run` on a clean clone of commit b841635, where only the documents, plots and `signoff/pending` had changed, ended the same way in 27.4 minutes and 8,390 CPU-seconds (140 CPU-minutes). This machine's speed moves from run to run. `.ci/run` on a clean clone of commit 32d38f0, which adds only the two resolution rows, ended the same way (settle_resolution missed at fast and pending) but took 46.5 minutes and 12,957 CPU-seconds (216 CPU-minutes), with the loop bench at 1924, 1803 and 2016 CPU-seconds at tt, slow and fast, over its 30 CPU-minutes. Its cycles run at tt took 1117 s for the same 286,000 Newton iterations that took 566 s in the run of 44cda31. The budget is therefore met only when the machine runs fast, and stands in `signoff/pending` (ci-cpu-budget, `doc/failures/ci-time-extracted-ring.md`).
 
 ## Sign-off
 
