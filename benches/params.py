@@ -812,22 +812,15 @@ quit
 
 
 def lpf_preset(corner):
+    """Preset level of every code, the driver's output resistance about each level, and its far source and sink.
+
+    The levels and the driver run in separate decks. Every operating point solves each circuit of its
+    deck, and only the levels need the V2I and the ring as their load.
+    """
     check = v2i_tally(v2i_missed("xv2i_lev", "ib_v2i_lev"))
     lines = [V2I_TALLY_START]
     for code in range(16):
-        lines += [set_code("plev", code, corner.vdd), "op", check,
-                  f"let level_{code} = v(vctrl_lev)", f"print level_{code}",
-                  "let force = v(vctrl_lev) - 0.01", "set force_low = $&force",
-                  "let force = v(vctrl_lev) + 0.01", "set force_high = $&force",
-                  "let force = v(vctrl_lev) - 0.6", "set far_low = $&force",
-                  "let force = v(vctrl_lev) + 0.6", "set far_high = $&force",
-                  "alter vfd dc = $force_low", "op", "let current = i(vfd)", "set current_low = $&current",
-                  "alter vfd dc = $force_high", "op", f"let rout_{code} = 0.02/($current_low - i(vfd))",
-                  f"print rout_{code}"]
-        if code == 8:
-            lines += ["alter vfd dc = $far_low", "op", "let source_a = i(vfd)", "print source_a",
-                      "alter vfd dc = $far_high", "op", "let sink_a = -i(vfd)", "print sink_a"]
-    sweep = "\n".join(lines)
+        lines += [set_code("plev", code, corner.vdd), "op", check, f"let level_{code} = v(vctrl_lev)", f"print level_{code}"]
     body = f"""
 {SUPPLY}
 {LEVELS}
@@ -838,25 +831,50 @@ def lpf_preset(corner):
 {lpf_instance(corner, "_lev", "vcp_lev", "vctrl_lev", preset="high", v2i=True)}
 vtie_cp_lev vcp_lev vctrl_lev 0
 vtie_a_lev xlpf_lev.a vctrl_lev 0
-{lpf_instance(corner, "_drv", "vcp_drv", "vctrl_drv", preset="high")}
-vfd vctrl_drv 0 0.85
-vtie_cp_drv vcp_drv vctrl_drv 0
-vtie_a_drv xlpf_drv.a vctrl_drv 0
 .control
 option numdgt=12
 set numdgt=12
-{sweep}
+{chr(10).join(lines)}
 {V2I_TALLY_END}
 quit
 .endc
 """
     output = corner.run("lpf_preset", body, v2i=[("xv2i_lev", "ib_v2i_lev")])
-    names = [f"{what}_{code}" for code in range(16) for what in ("level", "rout")] + ["source_a", "sink_a"]
-    values = printed(output, names)
+    values = printed(output, [f"level_{code}" for code in range(16)])
+    levels = [values[f"level_{code}"] for code in range(16)]
+    preset_levels_rise(levels, corner.vdd)
+
+    # DRIVER ABOUT EACH LEVEL
+    lines = []
+    for code, level in enumerate(levels):
+        lines += [set_code("plev", code, corner.vdd),
+                  f"alter vfd dc = {level - 0.01:.9f}", "op", "let current = i(vfd)", "set current_low = $&current",
+                  f"alter vfd dc = {level + 0.01:.9f}", "op", f"let rout_{code} = 0.02/($current_low - i(vfd))",
+                  f"print rout_{code}"]
+        if code == 8:
+            lines += [f"alter vfd dc = {level - 0.6:.9f}", "op", "let source_a = i(vfd)", "print source_a",
+                      f"alter vfd dc = {level + 0.6:.9f}", "op", "let sink_a = -i(vfd)", "print sink_a"]
+    body = f"""
+{SUPPLY}
+{LEVELS}
+{code_sources("plev", 8)}
+{lpf_instance(corner, "_drv", "vcp_drv", "vctrl_drv", preset="high")}
+vfd vctrl_drv 0 0.85
+vtie_cp_drv vcp_drv vctrl_drv 0
+vtie_a_drv xlpf_drv.a vctrl_drv 0
+{XHIGH_PO_START}
+.control
+option numdgt=12
+set numdgt=12
+{chr(10).join(lines)}
+quit
+.endc
+"""
+    names = [f"rout_{code}" for code in range(16)] + ["source_a", "sink_a"]
+    values.update(printed(corner.run("lpf_driver", body), names))
     for name in names:
-        if name.startswith(("rout", "source", "sink")) and values[name] <= 0:
-            raise measure.MeasureError(f"lpf_preset gives {name} = {values[name]:.4e}")
-    preset_levels_rise([values[f"level_{code}"] for code in range(16)], corner.vdd)
+        if values[name] <= 0:
+            raise measure.MeasureError(f"lpf_driver gives {name} = {values[name]:.4e}")
     return values
 
 

@@ -3,6 +3,7 @@ import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
@@ -277,6 +278,52 @@ class V2iStart(unittest.TestCase):
         self.assertIn("(v(xv2i_c3.tune_src)[0]) lt 0.05", expression)
         self.assertIn("(v(xv2i_c3.tune_src)[0]) gt 1.2", expression)
         self.assertIn("abs((v(xv2i_c3.ibf)[0]) - (v(ib_v2i_c3)[0])) gt 0.01", expression)
+
+
+class PresetDecks(unittest.TestCase):
+    """lpf_preset with a stand-in for ngspice: the levels' deck first, then the driver's deck forced about them."""
+
+    LEVELS = [0.45 + 0.056 * code for code in range(16)]
+
+    def preset(self, levels, routs):
+        corner = params.Corner.__new__(params.Corner)
+        corner.vdd = 1.8
+        corner.decks = []
+
+        def run(name, body, mmd=False, v2i=()):
+            corner.decks.append((name, body, v2i))
+            if name == "lpf_preset":
+                return "".join(f"level_{code} = {level:.9f}\n" for code, level in enumerate(levels))
+            return "".join(f"rout_{code} = {rout}\n" for code, rout in enumerate(routs)) + "source_a = 4e-4\nsink_a = 3.9e-4\n"
+
+        corner.run = run
+        with mock.patch.object(params, "lpf_instance", lambda *arguments, **keywords: "* filter"):
+            return params.lpf_preset(corner), corner.decks
+
+    def test_driver_forced_about_each_level(self):
+        values, decks = self.preset(self.LEVELS, [1500.0 + code for code in range(16)])
+        self.assertEqual([name for name, _, _ in decks], ["lpf_preset", "lpf_driver"])
+        self.assertEqual(decks[0][2], [("xv2i_lev", "ib_v2i_lev")])
+        self.assertEqual(decks[1][2], ())
+        driver = decks[1][1]
+        self.assertIn("alter vfd dc = 0.608000000\nop", driver)      # code 3: 0.618 V less 10 mV
+        self.assertIn("alter vfd dc = 0.628000000\nop", driver)
+        self.assertIn("alter vfd dc = 0.298000000\nop\nlet source_a", driver)   # code 8: 0.898 V less 0.6 V
+        self.assertIn("alter vfd dc = 1.498000000\nop\nlet sink_a", driver)
+        self.assertLess(driver.index("dc = 0.608"), driver.index("dc = 0.628"))
+        self.assertNotIn("xv2i", driver)
+        self.assertEqual(driver.count("\nop\n"), 2 * 16 + 2)
+        self.assertEqual(values["rout_3"], 1503.0)
+        self.assertEqual(values["level_15"], self.LEVELS[15])
+
+    def test_bad_levels_stop_before_the_driver(self):
+        levels = self.LEVELS[:8] + [self.LEVELS[6]] + self.LEVELS[9:]
+        with self.assertRaises(measure.MeasureError):
+            self.preset(levels, [1500.0] * 16)
+
+    def test_driver_that_does_not_sink(self):
+        with self.assertRaisesRegex(measure.MeasureError, "rout_4"):
+            self.preset(self.LEVELS, [1500.0] * 4 + [-20.0] + [1500.0] * 11)
 
 
 class Files(unittest.TestCase):
