@@ -1209,9 +1209,53 @@ def settle_end(model, start, run=SETTLE_BOUND_RUN):
     run ends before the rule is met.
     """
     edges = np.arange(round(run * FREF) + 1) / FREF
-    offsets = model.phase_step(0.0, edges, start=start)
+    offsets = edge_lags(model, start, edges)
     quiet = measure.settling(edges, offsets, SETTLE_TOLERANCE, SETTLE_HOLD, CYCLES_JUDGED)
     return None if quiet is None else quiet + SETTLE_HOLD
+
+
+def euler_matrix(model, step):
+    """One explicit Euler step of the loop with the multiplier, as Loop.multiplier_step takes it.
+
+    The state is C1's node, vcp, vctrl, node B's move from rest, and the phase in radians.
+    """
+    multiplier = model.multiplier
+    main = np.array([-1.0, 1.0, 0.0, -1.0, 0.0]) / model.r
+    outer = np.array([0.0, 1.0, -1.0, 0.0, 0.0]) / model.r3
+    unit = np.eye(5)
+    matrix = np.empty((5, 5))
+    matrix[0] = unit[0] + step * (main - multiplier.m * multiplier.gm * unit[3]) / multiplier.c1
+    matrix[1] = unit[1] + step * (model.icp / (2 * math.pi) * unit[4] - main - outer) / model.c2
+    matrix[2] = unit[2] + step * outer / model.c3
+    matrix[3] = unit[3] + step * (main - (multiplier.m + 1) * multiplier.gm * unit[3]) / multiplier.cb
+    # the phase moves with vctrl after this step's update
+    matrix[4] = unit[4] - step * model.kvco / model.ratio * matrix[2]
+    return matrix
+
+
+def edge_lags(model, start, edges, step=2e-10):
+    """The feedback lag at each reference edge after a release with no phase error, as model.phase_step gives it.
+
+    The model's Euler steps are linear in its state, so for a loop with the multiplier the state is
+    carried from one edge to the next by the step's matrix raised to the steps between edges. That
+    takes milliseconds where stepping through 20 us in Python takes a third of a second. Any other
+    model, or edges that are not whole steps apart, goes through phase_step itself.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not isinstance(model, Loop) or model.multiplier is None or edges.size < 2 or edges[0] != 0:
+        return model.phase_step(0.0, edges, start=start)
+    spacing = np.diff(edges)
+    count = round(spacing[0] / step)
+    if count < 1 or np.any(np.abs(spacing / step - count) > 1e-6):
+        return model.phase_step(0.0, edges, start=start)
+    carry = np.linalg.matrix_power(euler_matrix(model, step), count)
+    state = np.zeros(5)
+    state[:3] = start
+    phases = np.empty(edges.size)
+    for k in range(edges.size):
+        phases[k] = state[4]
+        state = carry @ state
+    return phases / (2 * math.pi * FREF)
 
 
 def settle_bound(rows):

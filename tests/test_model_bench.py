@@ -304,6 +304,53 @@ class SettleBound(unittest.TestCase):
             characterise.settle_bound(self.rows(float("nan"), 7.5e-6))
 
 
+class EdgeLags(unittest.TestCase):
+    """The Euler matrix carried from edge to edge against the model's own stepping."""
+
+    LOOP = dict(icp=140e-6, r=1330.0, c2=3.06e-12, r3=6000.0, c3=1.3e-12, kvco_per_v=0.33, f=750e6, ratio=30)
+
+    def loop(self, **changes):
+        values = {**self.LOOP, **changes}
+        return Loop(**values, multiplier=Multiplier(13.1e-12, 31e-6, 4.6e-12, 15))
+
+    def test_same_as_the_model(self):
+        edges = np.arange(76) / 25e6
+        for start in (0.05, -0.05, [0.04, 0.0, -0.02]):
+            model = self.loop()
+            stepped = model.phase_step(0.0, edges, start=start)
+            carried = characterise.edge_lags(model, start, edges)
+            self.assertGreater(np.max(np.abs(stepped)), 1e-12)
+            np.testing.assert_allclose(carried, stepped, rtol=0, atol=1e-9 * np.max(np.abs(stepped)))
+
+    def test_start_sign_and_loop_gain(self):
+        edges = np.arange(51) / 25e6
+        above = characterise.edge_lags(self.loop(), 0.05, edges)
+        below = characterise.edge_lags(self.loop(), -0.05, edges)
+        np.testing.assert_allclose(above, -below, rtol=1e-12, atol=0)
+        # a start above the lock level runs fast, so the feedback leads
+        self.assertLess(above[10], 0)
+        doubled = characterise.edge_lags(self.loop(icp=280e-6), 0.05, edges)
+        self.assertGreater(np.max(np.abs(doubled - above)), 0.1 * np.max(np.abs(above)))
+
+    def test_one_step_by_hand(self):
+        # from vctrl 1 V alone: C3 gives 1/R3 through R3 and the phase falls with Kvco/N
+        model = self.loop()
+        matrix = characterise.euler_matrix(model, 2e-10)
+        after = matrix @ np.array([0.0, 0.0, 1.0, 0.0, 0.0])
+        vctrl = 1 - 2e-10 / (model.r3 * model.c3)
+        self.assertAlmostEqual(after[2], vctrl, places=15)
+        self.assertAlmostEqual(after[1], 2e-10 / (model.r3 * model.c2), places=15)
+        self.assertAlmostEqual(after[4] / (-2e-10 * model.kvco / model.ratio * vctrl), 1, places=12)
+
+    def test_other_models_and_edges_go_through_phase_step(self):
+        self.assertAlmostEqual(characterise.edge_lags(Decay(1e-6), 0.05, np.array([0.0, 1e-6]))[0], 0.05e-9, delta=1e-24)
+        edges = np.arange(11) * 41.3e-9
+        model = self.loop()
+        np.testing.assert_array_equal(characterise.edge_lags(model, 0.05, edges), model.phase_step(0.0, edges, start=0.05))
+        with self.assertRaises(ValueError):
+            characterise.edge_lags(model, [0.05, 0.0], np.arange(11) / 25e6)
+
+
 class JitterBudget(unittest.TestCase):
     def test_missing_module_fails(self):
         with mock.patch.dict(sys.modules, {"noise": None}):
