@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -31,8 +32,9 @@ ESTIMATE = ("jitter is a model estimate: ngspice has no periodic noise analysis 
 # KICKED TRANSIENT
 STEPS_PER_CYCLE = 200
 KICK_START = 60e-9              # the ring's period has settled within 0.02 ps by then
-PERIOD_RUN = 50e-9              # the period run, measured from PERIOD_FROM
+PERIOD_RUN = 50e-9              # the period is measured from PERIOD_FROM to here, before the kicks
 PERIOD_FROM = 35e-9
+PERIOD_LIMIT = 1.1              # longest period of the ring at the lock level, over the target's
 KICK_SPACING = 4                # cycles from one kick to the next
 PHASES = 16                     # phases of the kicks, spread evenly over the cycle
 CHECKS = 4                      # phases kicked again with twice the charge, for linearity
@@ -263,8 +265,8 @@ def plan_loop(params, band, vctrl, gain, itail):
 
 # RING: IMPULSE SENSITIVITY FROM CHARGE KICKS
 
-def kick_schedule(period):
-    """(time, charge) of every kick, planned on the ring's own period.
+def kick_plan():
+    """(cycles after KICK_START, charge) of every kick.
 
     Each phase gets a positive and a negative kick, and every fourth phase the same pair again at twice
     the charge right after it.
@@ -275,27 +277,108 @@ def kick_schedule(period):
         plan += [(share, KICK_CHARGE), (share, -KICK_CHARGE)]
         if k % (PHASES // CHECKS) == 0:
             plan += [(share, 2 * KICK_CHARGE), (share, -2 * KICK_CHARGE)]
-    return [(KICK_START + (slot * KICK_SPACING + share) * period, charge) for slot, (share, charge) in enumerate(plan)]
+    return [(slot * KICK_SPACING + share, charge) for slot, (share, charge) in enumerate(plan)]
 
 
-def kick_source(schedule):
-    """A current into p0 of Gaussian kicks, each carrying its charge.
+def kick_schedule(period):
+    """(time, charge) of every kick, planned on the ring's own period."""
+    return [(KICK_START + cycles * period, charge) for cycles, charge in kick_plan()]
+
+
+def kick_source():
+    """A current into p0 of Gaussian kicks, each carrying its charge, timed by v(kick_period), the period in ns.
 
     An expression of time is used because it sets no breakpoints, so that the steps around a kick stay
     like the rest of the cycle's. Whatever the kick still does that does not change sign with its
     charge cancels between the two kicks of a pair.
     """
     scale = 1 / (math.sqrt(2 * math.pi) * KICK_WIDTH)
-    terms = [f"{charge * scale:+.6e}*exp(-0.5*((time-{centre:.6e})/{KICK_WIDTH:.3e})^2)" for centre, charge in schedule]
+    terms = [f"{charge * scale:+.6e}*exp(-0.5*((time-{KICK_START:.6e}-{cycles:.6f}e-9*v(kick_period))/{KICK_WIDTH:.3e})^2)"
+             for cycles, charge in kick_plan()]
     return "bkick vss p0 i = 0\n" + "\n".join(f"+ {term}" for term in terms)
 
 
-def ring_run(corner, band, vctrl, name, schedule, stop):
-    """The V2I, ring and output buffer at the lock level, kicked on p0 as scheduled; the saved waveforms."""
+def ring_period(wave):
+    """The ring's mean period from its p0 - n0 edges after PERIOD_FROM, up to PERIOD_RUN."""
+    if wave["time"][-1] < PERIOD_RUN:
+        raise measure.MeasureError(f"the run paused at {wave['time'][-1]:.4e} s, before {PERIOD_RUN:.4e} s")
+    edges = measure.crossings(wave["time"], wave["v(p0)"] - wave["v(n0)"], 0.0)
+    edges = edges[(edges > PERIOD_FROM) & (edges <= PERIOD_RUN)]
+    if edges.size < 4:
+        raise measure.MeasureError("the ring gave too few edges before the kicks")
+    return float(np.mean(np.diff(edges)))
+
+
+def cut_at(wave, stop):
+    """The waveforms up to stop, with the last point interpolated at stop, as a run that ended there holds them."""
+    time = wave["time"]
+    if not time[0] < stop <= time[-1]:
+        raise measure.MeasureError(f"the run does not reach {stop:.4e} s")
+    inside = time < stop
+    return {name: np.append(values[inside], np.interp(stop, time, values)) for name, values in wave.items()}
+
+
+class Session:
+    """One ngspice run driven through its pipe, so that a transient can pause, be read and go on."""
+
+    DONE = "@@@done"
+    FAILED = re.compile(r"\berror\b|timestep too small|aborted", re.I)
+
+    def __init__(self, corner, name, body):
+        self.name = name
+        self.logfile = corner.folder / f"{name}.log"
+        self.log = []
+        deck = corner.deck(name, body)
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=corner.folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.process.stdout.close()
+        self.logfile.write_text("".join(self.log))
+
+    def command(self, text):
+        """Send one command and wait for its answer; an error in it fails the run."""
+        self.process.stdin.write(f"{text}\necho {self.DONE}\n")
+        self.process.stdin.flush()
+        answer = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.extend(answer)
+                raise RunError(f"ngspice stopped during '{text}' in {self.name}; see {self.logfile}")
+            if line.rstrip().endswith(self.DONE) and "echo" not in line:
+                break
+            answer.append(line)
+        self.log.extend(answer)
+        # the prompt that echoes each command is not an answer
+        failed = [line for line in answer if self.FAILED.search(line) and "->" not in line]
+        if failed:
+            raise RunError(f"ngspice failed on {self.name}: {failed[:3]}; see {self.logfile}")
+        return "".join(answer)
+
+
+def kick_run(corner, band, vctrl):
+    """The V2I, ring and output buffer at the lock level, kicked on p0; the saved waveforms and the kicks' schedule.
+
+    The run pauses at PERIOD_RUN, where the ring's period at 200 steps a cycle is read from its edges,
+    sets the kicks' timing to that period and goes on to the end of the last kick's spacing. Up to the
+    pause every kick's centre is 10 ns or more away, where its Gaussian is exactly zero.
+    """
     step = 1 / (TARGET * STEPS_PER_CYCLE)
-    data = corner.data(name)
-    data.unlink(missing_ok=True)
+    data = corner.data("kicks")
     nodes = [f"v({node})" for node in RING_NODES] + ["v(itail_ring)", "v(xring.tail0)"]
+    span = kick_plan()[-1][0] + KICK_SPACING
     body = f"""
 {blocks.SUPPLY}
 vcontrol vsource 0 {vctrl:.5f}
@@ -305,37 +388,45 @@ rsource vsource vctrl 6k
 {corner.instance("xout", "outbuf", {"vdd": "vdd", "vss": "vss", "p": "p3", "n": "n3", "clk_out": "clk_out", "clk": "clk", "mon": "mon"})}
 cload clk_out 0 100f
 xmonload mon 0 0 vdd vdd mon_load sky130_fd_sc_hd__inv_1
-{kick_source(schedule)}
+vkick_period kick_period 0 {1e9 / TARGET:.6f}
+{kick_source()}
 .ic v(p0)={corner.vdd - 0.1:.3f} v(n0)={corner.vdd - 0.6:.3f}
 .options method=trap
 .save {' '.join(nodes)} {blocks.v2i_saves("xv2i", "ib_v2i")}
-.control
-set wr_vecnames
-set wr_singlescale
-option numdgt=12
-tran {step:.4e} {stop:.5e} 0 {step:.4e}
-let last = length(time) - 1
-let v2i_bad = {blocks.v2i_missed("xv2i", "ib_v2i", "{}[0]")} + {blocks.v2i_missed("xv2i", "ib_v2i", "{}[last]")}
-print v2i_bad
-wrdata {data} {' '.join(nodes)}
-quit
-.endc
 """
-    corner.run(name, body, v2i=V2I)
-    if not data.is_file():
-        raise RunError(f"{name} wrote no data")
-    return measure.read_wrdata(data, nodes)
+    nodesets = ".nodeset " + " ".join(f"v(xv2i.{node})={level}" for node, level in blocks.V2I_NODESETS)
+    missed = f"{blocks.v2i_missed('xv2i', 'ib_v2i', '{}[0]')} + {blocks.v2i_missed('xv2i', 'ib_v2i', '{}[last]')}"
+    for attempt, start in enumerate(blocks.V2I_STARTS):
+        with Session(corner, "kicks", body + start.format(nodesets=nodesets)) as run:
+            for setting in ("set wr_vecnames", "set wr_singlescale", "option numdgt=12"):
+                run.command(setting)
 
+            # PERIOD BEFORE THE KICKS
+            run.command(f"stop when time > {PERIOD_RUN:.4e}")
+            run.command(f"tran {step:.4e} {KICK_START + span * PERIOD_LIMIT / TARGET:.5e} 0 {step:.4e}")
+            data.unlink(missing_ok=True)
+            run.command(f"wrdata {data} v(p0) v(n0)")
+            period_ns = f"{ring_period(measure.read_wrdata(data, ['v(p0)', 'v(n0)'])) * 1e9:.12f}"
+            period = float(period_ns) * 1e-9
+            if period > PERIOD_LIMIT / TARGET:
+                raise measure.MeasureError(f"the ring runs at {1e-6 / period:.1f} MHz at the lock level")
 
-def kick_run(corner, band, vctrl):
-    """A short run that finds the ring's period at 200 steps a cycle, then the kicked run planned on it."""
-    wave = ring_run(corner, band, vctrl, "period", [], PERIOD_RUN)
-    edges = measure.crossings(wave["time"], wave["v(p0)"] - wave["v(n0)"], 0.0)
-    edges = edges[edges > PERIOD_FROM]
-    if edges.size < 4:
-        raise measure.MeasureError("the period run gave too few edges")
-    schedule = kick_schedule(float(np.mean(np.diff(edges))))
-    return ring_run(corner, band, vctrl, "kicks", schedule, schedule[-1][0] + KICK_SPACING / TARGET), schedule
+            # KICKS
+            stop = KICK_START + span * period
+            run.command(f"alter vkick_period dc = {period_ns}")
+            run.command("delete all")
+            run.command(f"stop when time > {stop:.6e}")
+            run.command("resume")
+            run.command("let last = length(time) - 1")
+            run.command(f"let v2i_bad = {missed}")
+            if blocks.printed(run.command("print v2i_bad"), ["v2i_bad"])["v2i_bad"] == 0:
+                data.unlink(missing_ok=True)
+                run.command(f"wrdata {data} {' '.join(nodes)}")
+                if not data.is_file():
+                    raise RunError("kicks wrote no data")
+                return cut_at(measure.read_wrdata(data, nodes), stop), kick_schedule(period)
+        (corner.folder / "kicks.log").rename(corner.folder / f"kicks_start{attempt}.log")
+    raise RunError(f"kicks: the V2I sits off its true operating point from every start; see {corner.folder}")
 
 
 def segment_offsets(edges, centres, settle, start, guard=0.0):

@@ -400,7 +400,8 @@ class Corner:
             (self.folder / f"{name}.log").rename(self.folder / f"{name}_start{attempt}.log")
         raise RunError(f"{name}: the V2I sits off its true operating point from every start; see {self.folder}")
 
-    def simulate(self, name, body, mmd):
+    def deck(self, name, body, mmd=False):
+        """Write one deck around the leaf netlists and the kit's drivers; return its path."""
         deck = self.folder / f"{name}.sp"
         lines = [f"* empress-tick parameters: {name}", f".include {self.header}", f".include {self.netlist}", *self.drivers]
         # KLU solves as Sparse 1.3 does, faster, but ngspice 45 has no noise analysis with it
@@ -409,6 +410,10 @@ class Corner:
         if mmd:
             lines.append(f".include {ROOT}/spice/mmd.sp")
         deck.write_text("\n".join(lines) + "\n" + body + "\n.end\n")
+        return deck
+
+    def simulate(self, name, body, mmd):
+        deck = self.deck(name, body, mmd)
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         output = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(output)

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 import tempfile
 import unittest
@@ -165,6 +166,112 @@ class KickedEdges(unittest.TestCase):
         charges = np.concatenate((np.full(8, 1e-15), [2e-15]))
         with self.assertRaises(measure.MeasureError):
             noise.linearity(phases, np.ones(9), charges)
+
+
+class KickPlan(unittest.TestCase):
+    def test_schedule_on_the_period(self):
+        schedule = noise.kick_schedule(1.4e-9)
+        self.assertEqual(len(schedule), 2 * noise.PHASES + 2 * noise.CHECKS)
+        times = np.array([time for time, _ in schedule])
+        charges = np.array([charge for _, charge in schedule])
+        self.assertAlmostEqual(times[0], noise.KICK_START + 0.5 / noise.PHASES * 1.4e-9, delta=1e-18)
+        self.assertTrue(np.all(np.diff(times) > 3.9 * 1.4e-9))
+        np.testing.assert_allclose(charges[0::2], -charges[1::2])
+        self.assertEqual(np.count_nonzero(np.abs(charges) == 2 * noise.KICK_CHARGE), 2 * noise.CHECKS)
+
+    def test_source_follows_the_period_node(self):
+        # each term's centre, with v(kick_period) put in, must be the schedule's time
+        period = 1.3271
+        text = noise.kick_source()
+        terms = re.findall(r"^\+ ([-+][0-9.e+-]+)\*exp\(-0\.5\*\(\(time-([0-9.e+-]+)-([0-9.]+)e-9\*v\(kick_period\)\)/([0-9.e+-]+)\)\^2\)$",
+                           text, re.M)
+        schedule = noise.kick_schedule(period * 1e-9)
+        self.assertEqual(len(terms), len(schedule))
+        for (scale, start, cycles, width), (time, charge) in zip(terms, schedule):
+            self.assertAlmostEqual(float(start) + float(cycles) * 1e-9 * period, time, delta=1e-15)
+            self.assertAlmostEqual(float(scale) * math.sqrt(2 * math.pi) * float(width) / charge, 1, places=5)
+        self.assertTrue(text.startswith("bkick vss p0 i = 0\n"))
+
+
+def ring_wave(period, stop=52e-9, early=None, points=20000):
+    """p0 and n0 of a ring at period from 30 ns on, and at early before it."""
+    time = np.linspace(0, stop, points)
+    phase = np.where(time < 30e-9, time / (early or period), 30e-9 / (early or period) + (time - 30e-9) / period)
+    swing = 0.5 * np.sin(2 * np.pi * phase)
+    return {"time": time, "v(p0)": 0.9 + swing, "v(n0)": 0.9 - swing}
+
+
+class RingPeriod(unittest.TestCase):
+    def test_known_period_after_the_start(self):
+        wave = ring_wave(1.3333e-9, early=1.2e-9)
+        self.assertAlmostEqual(noise.ring_period(wave) / 1.3333e-9, 1, places=5)
+
+    def test_edges_after_the_pause_are_not_used(self):
+        wave = ring_wave(1.3333e-9, stop=60e-9)
+        wave["v(p0)"] = np.where(wave["time"] > 50e-9, 0.9 - (wave["v(p0)"] - 0.9), wave["v(p0)"])
+        self.assertAlmostEqual(noise.ring_period(wave) / 1.3333e-9, 1, places=5)
+
+    def test_too_few_edges(self):
+        with self.assertRaises(measure.MeasureError):
+            noise.ring_period(ring_wave(6e-9))
+        with self.assertRaises(measure.MeasureError):
+            noise.ring_period(ring_wave(1.3e-9, stop=40e-9))
+
+
+class CutAt(unittest.TestCase):
+    def test_last_point_at_the_stop(self):
+        wave = {"time": np.array([0.0, 1.0, 2.0, 3.0]), "v(p0)": np.array([0.0, 2.0, 4.0, 10.0])}
+        cut = noise.cut_at(wave, 2.5)
+        np.testing.assert_array_equal(cut["time"], [0.0, 1.0, 2.0, 2.5])
+        np.testing.assert_array_equal(cut["v(p0)"], [0.0, 2.0, 4.0, 7.0])
+        np.testing.assert_array_equal(noise.cut_at(wave, 3.0)["v(p0)"], wave["v(p0)"])
+
+    def test_stop_outside_the_run(self):
+        wave = {"time": np.array([0.0, 1.0, 2.0]), "v(p0)": np.zeros(3)}
+        for stop in (2.5, 0.0, -1.0):
+            with self.assertRaises(measure.MeasureError):
+                noise.cut_at(wave, stop)
+
+
+class PipedSession(unittest.TestCase):
+    """A pause, a source changed at it and the run going on, in ngspice through its pipe."""
+
+    class Folder:
+        def __init__(self, folder):
+            self.folder = Path(folder)
+
+        def deck(self, name, body):
+            path = self.folder / f"{name}.sp"
+            path.write_text(f"* session test\n{body}\n.end\n")
+            return path
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.corner = self.Folder(folder.name)
+
+    def test_source_changed_at_the_pause(self):
+        # RC of 1 us charged from 1 V, then discharged from the pause at 1 us: 1 - 1/e, then that times 1/e at 2 us
+        data = self.corner.folder / "rc.data"
+        with noise.Session(self.corner, "rc", "vin in 0 dc 1\nr1 in out 1k\nc1 out 0 1n\n.ic v(out)=0") as run:
+            run.command("set wr_singlescale")
+            run.command("stop when time > 1e-6")
+            run.command("tran 5e-9 3e-6 0 5e-9 uic")
+            run.command("alter vin dc = 0")
+            run.command("delete all")
+            run.command("stop when time > 2e-6")
+            run.command("resume")
+            run.command(f"wrdata {data} v(out)")
+        table = np.loadtxt(data)
+        self.assertLess(table[-1, 0], 2.02e-6)
+        self.assertAlmostEqual(np.interp(1e-6, table[:, 0], table[:, 1]), 1 - math.exp(-1), delta=2e-3)
+        self.assertAlmostEqual(np.interp(2e-6, table[:, 0], table[:, 1]), (1 - math.exp(-1)) * math.exp(-1), delta=2e-3)
+        self.assertTrue((self.corner.folder / "rc.log").is_file())
+
+    def test_error_fails_the_run(self):
+        with noise.Session(self.corner, "rc", "vin in 0 dc 1\nr1 in 0 1k") as run:
+            with self.assertRaises(noise.RunError):
+                run.command("setplot nothing")
 
 
 class LoopShaping(unittest.TestCase):
