@@ -412,10 +412,10 @@ vkick_period kick_period 0 {1e9 / TARGET:.6f}
                 raise measure.MeasureError(f"the ring runs at {1e-6 / period:.1f} MHz at the lock level")
 
             # KICKS
-            stop = KICK_START + span * period
+            stop = float(f"{KICK_START + span * period:.9e}")
             run.command(f"alter vkick_period dc = {period_ns}")
             run.command("delete all")
-            run.command(f"stop when time > {stop:.6e}")
+            run.command(f"stop when time > {stop:.9e}")
             run.command("resume")
             run.command("let last = length(time) - 1")
             run.command(f"let v2i_bad = {missed}")
