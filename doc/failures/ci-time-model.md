@@ -71,7 +71,7 @@ The bench on the code of commit 6ac8708 (`signoff sim signoff/empress.toml model
 | runs_unlocked | 0 | 0 | 0 | 0 | 0 | 0 |
 | jitter_ps | 9.41873 | 9.41749 | 9.98157 | 9.97304 | 8.51707 | 8.52569 |
 
-Commit ceb6761 then gave the kicked run's end to ngspice with nine digits in place of seven, and the jitter budget alone at tt (`python3 benches/noise.py` on the parameter file of build/new2_tt) printed the same as before to every digit.
+Commit ceb6761 then gave the kicked run's end to ngspice with nine digits in place of seven, and the jitter budget alone at tt (`python3 benches/noise.py` on the parameter file of build/new2_tt) printed the same as before to every digit. The whole bench at tt on commit 9d57d5f (build/final_tt) printed the same figures and tables as build/new2_tt.
 
 Of the 194 parameters, 18 changed, all of them from the preset decks, and the largest change is 0.010 % (preset_rout_11 at tt). The committed parameter files under tests/cases were not remade, because no figure moved.
 
