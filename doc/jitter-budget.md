@@ -22,7 +22,7 @@ The kit models the xhigh_po body as a resistor whose value depends on its voltag
 
 ## The ring
 
-The kick run has the V2I, ring and output buffer on transistors at the lock level, in the kept band, with the buffer loaded by 100 fF and mon by a kit inverter (trap, 200 steps a cycle). A 50 ns run first measures the period, and the kicks are planned on it from 60 ns, where the period has settled within 0.02 ps. Each of 16 phases gets a 1 fC kick into p0 and then a −1 fC kick, 4 cycles apart, and every fourth phase is kicked again at ±2 fC: 40 kicks in all. The kicks are Gaussian current pulses (σ 10 ps) written as an expression of time, because a PWL source would add breakpoints at every kick. The edges of p0 − n0 are fitted with one period and one offset between kicks, leaving out 1.5 cycles after each kick and any edge within 40 ps before one, which the kick's leading part has already moved. Each pair's phase shift per charge is half the difference of its two shifts. That cancels whatever does not change sign with the charge, which is 0.05 to 0.22 mrad a kick against 2 to 7 mrad/fC of sensitivity.
+The kick run has the V2I, ring and output buffer on transistors at the lock level, in the kept band, with the buffer loaded by 100 fF and mon by a kit inverter (trap, 200 steps a cycle). The run pauses at 50 ns, where the period is read from its own edges, and the kicks are planned on that period from 60 ns, where it has settled within 0.02 ps. Each of 16 phases gets a 1 fC kick into p0 and then a −1 fC kick, 4 cycles apart, and every fourth phase is kicked again at ±2 fC: 40 kicks in all. The kicks are Gaussian current pulses (σ 10 ps) written as an expression of time, because a PWL source would add breakpoints at every kick. The edges of p0 − n0 are fitted with one period and one offset between kicks, leaving out 1.5 cycles after each kick and any edge within 40 ps before one, which the kick's leading part has already moved. Each pair's phase shift per charge is half the difference of its two shifts. That cancels whatever does not change sign with the charge, which is 0.05 to 0.22 mrad a kick against 2 to 7 mrad/fC of sensitivity.
 
 The device noise comes from the ring alone with its eight nodes and itail held at their levels at 16 points of an unkicked cycle. At each point `.noise` gives every device's current into the sources that hold p0 and n0 at 10 kHz, split into its white part and its flicker coefficient. The node n0 has p0's sensitivity half a cycle later. Following the impulse sensitivity model of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee, the sections on the impulse response model for excess phase and on cyclostationary noise sources), each device's effective sensitivity is Γ_p(x) a_p(x) ± Γ_n(x) a_n(x), where a is the square root of its density into that node at phase x. The sign is + for the tails, whose current leaves both nodes alike, and − for the pair and the bank switches. The white part is weighted by the mean square of the effective sensitivity, the flicker part by the square of its mean, and the four stages add alike.
 
