@@ -5,8 +5,6 @@ vsupply vdd 0 {vdd}
 ven_in en_in 0 {vdd}
 xbuf_en en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 xbias vdd 0 en ib_lpf ib_v2i bias
-xbias_r vdd 0 en ib_lpf_r ib_spare bias
-xd_spare ib_spare ib_spare 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xbuf_high vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_1
 xbuf_low 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_1
 
@@ -43,22 +41,20 @@ xcp vdd 0 high low low high icp3 icp2 icp1 icp0 iref vcp cp
 vcp vcp 0 0.85
 
 * FILTER
-* The series R is the explicit resistor plus the multiplier's R_mult. In the
-* first copy node A is driven and vcp follows it, so no signal flows in R and
-* the real part at A is R_mult. In the second vcp is held, and the difference of
-* the two admittances at A is the explicit R.
+* The series R is the explicit resistor plus the multiplier's R_mult, from one
+* copy in two .ac runs. In the first node A is driven and vcp follows it, so no
+* signal flows in R and the real part at A is R_mult. In the second the follower's
+* gain is zero, so the 1 F capacitor holds vcp, and the difference of the two
+* admittances at A is the explicit R. A second copy of the filter in place of
+* the zero gain doubled the cost of every transient time point.
 xlpf1 vdd 0 vcp1 ib_lpf low low high low low low vctrl1 lpf
 vhold1 hold1 0 0.85
 lhold1 hold1 vcp1 1e6
 ecopy1 copy1 0 xlpf1.a 0 1
 ccopy1 copy1 vcp1 1
 iac1 0 xlpf1.a dc 0 ac 1
-xlpf2 vdd 0 vcp2 ib_lpf_r low low high low low low vctrl2 lpf
-vhold2 vcp2 0 0.85
-iac2 0 xlpf2.a dc 0 ac 1
 vfix fix 0 0.85
 lfix1 fix vctrl1 1e6
-lfix2 fix vctrl2 1e6
 
 * BANDS
 * Each set bit of band_mask runs that band, every band by default.
@@ -84,6 +80,7 @@ lfix2 fix vctrl2 1e6
 .control
 set num_threads=1
 set srcmode = 1
+save v(vdd) v(p3) v(n3) v(ib_v2i) v(xv2i.tune_src) v(xv2i.ibf) i(vcp) v(xlpf1.a)
 op
 let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
 if bad gt 0
@@ -112,19 +109,24 @@ let nominal = 150e-6*4000*0.31
 * R AT 1 MHZ
 ac lin 1 1meg 1meg
 let rmult = real(v(xlpf1.a))
-let rexp = 1/real(1/v(xlpf2.a) - 1/v(xlpf1.a))
-let rtot = rmult + rexp
+let gfollow = real(1/v(xlpf1.a))
 set rmult = $&rmult
+set gfollow = $&gfollow
+destroy all
+alter ecopy1 gain = 0
+ac lin 1 1meg 1meg
+let rexp = 1/(real(1/v(xlpf1.a)) - $gfollow)
+let rtot = $rmult + rexp
 set rexp = $&rexp
 set rtot = $&rtot
 destroy all
+alter ecopy1 gain = 1
 
 * The holding inductors are cut to 1 uH once R is read, because at 1 MH they make
 * the transient's matrix too stiff for the short steps after the ring's kick (band 0
-* at fast_hot stopped at 0.1 ps). Only the filter copies hang on them.
+* at fast_hot stopped at 0.1 ps). Only the filter copy hangs on them.
 alter lhold1 = 1e-6
 alter lfix1 = 1e-6
-alter lfix2 = 1e-6
 
 * ICP AT CODE 7 AT THE PRESET
 setplot const
@@ -177,6 +179,7 @@ let icp_low = vector(nrun)*0
 let icp_top = vector(nrun)*0
 let codes = vector(nrun)*0
 let n = 0
+set probe_stop = 50n
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   setplot const
   let on = floor(mask/2^$b) - 2*floor(mask/2^($b+1))
@@ -270,11 +273,13 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set ip = $&ip
     destroy all
 
-    * probe for the time step; the runs last 31 probe periods so that rise 25 comes
-    * even when the start is slow and 0.825 V runs slower than the probe. Fifteen
-    * periods from rise 10 moved Kvco/f by at most 0.19 % against thirty (band 8 at
-    * fast), in two thirds of the time.
-    tran 40p 50n 0 40p
+    * probe for the time step; the runs last 28 probe periods so that rise 25 comes
+    * even when the start is slow and 0.825 V runs slower than the probe (it came
+    * by 25.3 periods). Fifteen periods from rise 10 moved Kvco/f by at most 0.19 %
+    * against thirty (band 8 at fast), in two thirds of the time. The probe itself
+    * lasts 50 ns in the first band and 12 periods of the band below in the others,
+    * which run faster.
+    tran 40p $probe_stop 0 40p
     let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
     if bad gt 0
       if $srcmode eq 1
@@ -284,7 +289,7 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         option gminsteps=0
         set srcmode = 1
       end
-      tran 40p 50n 0 40p
+      tran 40p $probe_stop 0 40p
       let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
       if bad gt 0
         print v2i_false_operating_point
@@ -293,10 +298,12 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran tp1 when v(p3)=v(n3) rise=3 > /dev/null
     meas tran tp2 when v(p3)=v(n3) rise=8 > /dev/null
     let fprobe = 5/(tp2-tp1)
+    let pstop = min(50e-9, 1e-10*ceil(12/fprobe/1e-10))
+    set probe_stop = $&pstop
     let tstep = 1/(50*fprobe)
     * The stop is rounded up to a whole 0.1 ns. At 46 periods exactly, band 0 at fast_hot
     * ended on a step of 5e-23 s, which ngspice reports as too small and signoff voids.
-    let tstop = 1e-10*ceil(31/fprobe/1e-10)
+    let tstop = 1e-10*ceil(28/fprobe/1e-10)
     set tstep = $&tstep
     set tstop = $&tstop
     destroy all
