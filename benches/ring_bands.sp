@@ -54,6 +54,7 @@ set num_threads=1
 op
 let vddv = v(vdd)
 set vddv = $&vddv
+save v(p3) v(n3) i(vring)
 
 * PROBE BAND 0 FOR THE FIRST TIME STEP
 alter vset dc = 0.5
@@ -65,8 +66,6 @@ set fprobe = $&fprobe
 destroy all
 
 setplot const
-* Each run lasts 22 periods of its guess less 15 %, and the figures are read over the ten
-* periods from rise 10, which give the frequency as closely as twenty did.
 let flo = vector(16)*0
 let fhi = vector(16)*0
 let cmlo = 9
@@ -75,10 +74,16 @@ let swmin = 9
 let guess = $fprobe
 
 * RUNS
-* Each run steps at 1/50 of a period 30 % shorter than the guess and lasts
-* 32 periods 15 % longer, so the guess may be off by that much either way.
-* The guess is the probe, then the previous band's top times 0.88, then
-* the band's bottom times 1.27.
+* Each run steps at 1/50 of the period of a frequency 13 % above the guess, so the
+* guess may be that much low. The guess is the probe, then the previous band's top
+* times 0.88, then the band's bottom times 1.27; it has been up to 12 % high and up
+* to 5 % low. The figures are read over the ten periods from rise 10, which give the
+* frequency as closely as twenty did.
+* A run lasts 20.5 periods of a closer estimate less a margin. A band's bottom is
+* estimated with the period a straight line in the band through the two bands below
+* (within 4 %), and its top with the band below's ratio of top to bottom (within
+* 0.6 %). A run that ends before rise 20 is run again 15 % longer on the same steps,
+* and one with fewer than 50 steps a measured cycle voids the bench.
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach vc 0.5 1.2
     setplot const
@@ -96,30 +101,71 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alter vband1 dc = $&v1
     alter vband0 dc = $&v0
     alter vset dc = $vc
+    let bprev = max(bv-1, 0)
+    let bprev2 = max(bv-2, 0)
     if $vc gt 1
       let guess = flo[$b]*1.27
+      if $b gt 0
+        let expect = flo[$b]*fhi[bprev]/flo[bprev]
+        let margin = 0.01
+      else
+        let expect = flo[0]*1.3
+        let margin = 0.03
+      end
     else
       if $b gt 0
-        let bprev = bv-1
         let guess = fhi[bprev]*0.88
       end
+      let expect = guess
+      let margin = 0.02
+      if $b eq 1
+        let expect = flo[0]*1.05
+      end
+      if $b gt 1
+        let expect = 1/(2/flo[bprev] - 1/flo[bprev2])
+      end
     end
-    let tstep = 1/(guess*1.3*50)
-    let tstop = 22/(guess*0.85)
-    tran $&tstep $&tstop
-    let t1 = 0
-    let t2 = 0
-    meas tran t1 when v(p3)=v(n3) rise=10 > /dev/null
-    meas tran t2 when v(p3)=v(n3) rise=20 > /dev/null
-    meas tran vmax max v(p3) from=t1 to=t2 > /dev/null
-    meas tran vmin min v(p3) from=t1 to=t2 > /dev/null
-    let fr = 10/(t2-t1)
-    let cm = (vmax+vmin)/2
-    let sw = vmax-vmin
-    set fr = $&fr
-    set cm = $&cm
-    set sw = $&sw
-    setplot const
+    let tstep = 1/(guess*1.13*50)
+    let tstop = 20.5/(expect*(1-margin))
+    let runs = 0
+    let done = 0
+    while done eq 0
+      tran $&tstep $&tstop
+      let d = v(p3)-v(n3)
+      let np = length(d)
+      let rises = mean((d[0,np-2] lt 0)*(d[1,np-1] ge 0))*(np-1)
+      set rises = $&rises
+      if $rises ge 20
+        meas tran t1 when v(p3)=v(n3) rise=10 > /dev/null
+        meas tran t2 when v(p3)=v(n3) rise=20 > /dev/null
+        meas tran vmax max v(p3) from=t1 to=t2 > /dev/null
+        meas tran vmin min v(p3) from=t1 to=t2 > /dev/null
+        let fr = 10/(t2-t1)
+        let cm = (vmax+vmin)/2
+        let sw = vmax-vmin
+        set fr = $&fr
+        set cm = $&cm
+        set sw = $&sw
+      end
+      setplot const
+      let runs = runs + 1
+      if $rises ge 20
+        let done = 1
+      else
+        if runs ge 4
+          echo "band $b at $vc V: no rise 20 in four runs"
+          let void = band_run_short
+          let done = 1
+        else
+          let tstop = tstop*1.15
+          destroy all
+        end
+      end
+    end
+    if tstep*$fr*50 gt 1
+      echo "band $b at $vc V: fewer than 50 steps a cycle"
+      let void = band_run_coarse
+    end
     if $vc gt 1
       let fhi[$b] = $fr
     else
@@ -142,6 +188,9 @@ end
 * The three runs of a band share one time step, so that the step does not
 * enter the gain. The ring current follows vctrl alone, so the power of
 * band 8 at the preset is that of every band there.
+* The runs' lengths take log f as a straight line in vctrl through the band's
+* bottom and top for 0.8 V, and through the 0.8 V run for 0.85 and 0.9 V. The
+* clamp is taken 15 % above the top.
 setplot const
 let kv = vector(3)*0
 let bandk = vector(3)
@@ -176,23 +225,59 @@ foreach k 0 1 2
     if skip eq 0
       alter vset dc = $&vcv
       let idx = bv
+      let slope = ln(fhi[idx]/flo[idx])/0.7
       let guess = flo[idx]*1.13
       if $vc gt 5
         let guess = fhi[idx]*1.12
+        let expect = fhi[idx]*1.15
+        let margin = 0.05
+      else
+        if $vc eq 0.8
+          let expect = flo[idx]*exp(0.3*slope)
+          let margin = 0.04
+        else
+          let expect = fdown*exp(($vc - 0.8)*slope)
+          let margin = 0.02
+        end
       end
-      let tstep = 1/(guess*1.3*50)
-      let tstop = 22/(guess*0.85)
-      tran $&tstep $&tstop
-      let t1 = 0
-      let t2 = 0
-      meas tran t1 when v(p3)=v(n3) rise=10 > /dev/null
-      meas tran t2 when v(p3)=v(n3) rise=20 > /dev/null
-      meas tran iring avg i(vring) from=t1 to=t2 > /dev/null
-      let fr = 10/(t2-t1)
-      let pr = -iring*$vddv*1000
-      set fr = $&fr
-      set pr = $&pr
-      setplot const
+      let tstep = 1/(guess*1.13*50)
+      let tstop = 20.5/(expect*(1-margin))
+      let runs = 0
+      let done = 0
+      while done eq 0
+        tran $&tstep $&tstop
+        let d = v(p3)-v(n3)
+        let np = length(d)
+        let rises = mean((d[0,np-2] lt 0)*(d[1,np-1] ge 0))*(np-1)
+        set rises = $&rises
+        if $rises ge 20
+          meas tran t1 when v(p3)=v(n3) rise=10 > /dev/null
+          meas tran t2 when v(p3)=v(n3) rise=20 > /dev/null
+          meas tran iring avg i(vring) from=t1 to=t2 > /dev/null
+          let fr = 10/(t2-t1)
+          let pr = -iring*$vddv*1000
+          set fr = $&fr
+          set pr = $&pr
+        end
+        setplot const
+        let runs = runs + 1
+        if $rises ge 20
+          let done = 1
+        else
+          if runs ge 4
+            echo "band $&bv at $&vcv V: no rise 20 in four runs"
+            let void = gain_run_short
+            let done = 1
+          else
+            let tstop = tstop*1.15
+            destroy all
+          end
+        end
+      end
+      if tstep*$fr*50 gt 1
+        echo "band $&bv at $&vcv V: fewer than 50 steps a cycle"
+        let void = gain_run_coarse
+      end
       if $vc eq 0.8
         let fdown = $fr
       end
