@@ -46,9 +46,15 @@ xlog refl late 0 0 vdd vdd lateq sky130_fd_sc_hd__dfxtp_1
 
 * The KLU solver gives the same solution as Sparse 1.3 in less time.
 .options klu
+
+* The edges set the steps through trtol = 1, and between them the step may grow to
+* 300 ps. Against a run held at 5 ps this kept every width and skew within 3.3 ps
+* (20 ps steps with the default trtol: within 2.9 ps), in a sixth of the time points.
+.options trtol=1
 .control
 set num_threads=1
-tran 20p 927n
+save v(vdd) v(ref) v(en) v(up) v(dn) v(upb) v(dnb) v(late) v(lateq) v(xpfd.rstb)
+tran 20p 927n 0 300p
 let h = v(vdd)[0]/2
 * measures print to /dev/null, so only the echo lines at the end are figures
 
