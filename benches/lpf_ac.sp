@@ -79,37 +79,47 @@ rv2i4 s4 0 20k
 .control
 set num_threads=1
 
+* Each .ac run solves the operating point again, so the decade points share one
+* run and 3 MHz has the other.
+save v(xdut1.a) v(xdut2.a) v(xdut3.b) v(vcp4) v(ideal)
+ac lin 1 3meg 3meg
+let w = 2*pi*real(frequency)
+let z1 = v(xdut1.a)
+let cs = -1/(w*imag(z1))*1e12
+let rs = real(z1)
+set cs_3meg = $&cs
+set rs_3meg = $&rs
+
 * multiplier as a series R and C, at each frequency
-foreach freq 10k 100k 1meg 3meg 10meg
-  ac lin 1 $freq $freq
-  let w = 2*pi*real(frequency)
-  let z1 = v(xdut1.a)
-  let cs = -1/(w*imag(z1))*1e12
-  let rs = real(z1)
-  set cs_$freq = $&cs
-  set rs_$freq = $&rs
+ac dec 1 10k 10meg
+let w = 2*pi*real(frequency)
+let z1 = v(xdut1.a)
+let cs = -1/(w*imag(z1))*1e12
+let rs = real(z1)
+foreach k 0 1 2 3
+  let csk = cs[$k]
+  let rsk = rs[$k]
+  set cs_$k = $&csk
+  set rs_$k = $&rsk
 end
 
 * explicit R from the two admittances at A, node B's admittance, and the whole filter
-ac lin 1 100k 100k
-let w = 2*pi*real(frequency)
-let gr = real(1/v(xdut2.a) - 1/v(xdut1.a))
-let yb = 1/v(xdut3.b)
+let gr = real(1/v(xdut2.a)[1] - 1/v(xdut1.a)[1])
+let yb = 1/v(xdut3.b)[1]
 let gb = real(yb)
-let cb = imag(yb)/w
+let cb = imag(yb)/w[1]
 set gr = $&gr
 set gb = $&gb
 set cb = $&cb
-ac lin 1 1meg 1meg
-let zerr = abs(v(vcp4) - v(ideal))/abs(v(ideal))*100
+let zerr = abs(v(vcp4)[2] - v(ideal)[2])/abs(v(ideal)[2])*100
 
-let ceff_10k_pf = $cs_10k
-let ceff_100k_pf = $cs_100k
-let ceff_1m_pf = $cs_1meg
+let ceff_10k_pf = $cs_0
+let ceff_100k_pf = $cs_1
+let ceff_1m_pf = $cs_2
 let ceff_3m_pf = $cs_3meg
-let ceff_10m_pf = $cs_10meg
-let rmult_100k_ohm = $rs_100k
-let rmult_1m_ohm = $rs_1meg
+let ceff_10m_pf = $cs_3
+let rmult_100k_ohm = $rs_1
+let rmult_1m_ohm = $rs_2
 let rexp_ohm = 1/$gr
 let rtot_1m_ohm = rexp_ohm + rmult_1m_ohm
 * C1 is the low-frequency capacitance over M + 1 = 16
