@@ -53,8 +53,10 @@ set num_threads=1
 
 * PROBE
 * A short coarse run gives the period, so that the measuring run steps at
-* 1/50 of a period 30 % shorter and lasts 40 periods 15 % longer.
-tran 20p 40n
+* 1/50 of a period 30 % shorter and lasts 34 periods. Rise 8 of the probe comes
+* within 20 ns down to 450 MHz, and the probe, from the same band and vctrl, has
+* been within 0.2 % of the measured frequency.
+tran 20p 20n
 meas tran tp1 when v(p3)=v(n3) rise=5
 meas tran tp2 when v(p3)=v(n3) rise=8
 let fprobe = 3/(tp2-tp1)
@@ -67,7 +69,7 @@ let guess = $fprobe
 * Rises 10 to 20 and 20 to 30 must agree within 0.2 %, or the ring has not
 * settled and the run has no figure.
 let tstep = 1/(guess*1.3*50)
-let tstop = 40/(guess*0.85)
+let tstop = 34/guess
 tran $&tstep $&tstop
 meas tran t1 when v(p3)=v(n3) rise=10
 meas tran t2 when v(p3)=v(n3) rise=20
