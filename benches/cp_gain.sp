@@ -179,6 +179,8 @@ let icp_low = vector(nrun)*0
 let icp_top = vector(nrun)*0
 let codes = vector(nrun)*0
 let n = 0
+let fprev = 0
+let bprev = 0
 set probe_stop = 50n
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   setplot const
@@ -276,9 +278,14 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     * probe for the time step; the runs last 28 probe periods so that rise 25 comes
     * even when the start is slow and 0.825 V runs slower than the probe (it came
     * by 25.3 periods). Fifteen periods from rise 10 moved Kvco/f by at most 0.19 %
-    * against thirty (band 8 at fast), in two thirds of the time. The probe itself
-    * lasts 50 ns in the first band and 12 periods of the band below in the others,
-    * which run faster.
+    * against thirty (band 8 at fast), in two thirds of the time.
+    * The first band's probe lasts 50 ns. A later band's lasts 10.5 periods of the
+    * band run before, taken 4 % faster a band (the band plan steps 5 to 11 %), and
+    * runs again for 50 ns if that holds no eighth rise.
+    if fprev gt 0
+      let pstop = min(50e-9, 1e-10*ceil(10.5/(fprev*1.04^(bv - bprev))/1e-10))
+      set probe_stop = $&pstop
+    end
     tran 40p $probe_stop 0 40p
     let bad = (vecmin(v(xv2i.tune_src)) lt 0.05) + (vecmax(v(xv2i.tune_src)) gt 1.2) + (vecmax(abs(v(xv2i.ibf) - v(ib_v2i))) gt 0.01)
     if bad gt 0
@@ -295,11 +302,17 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         print v2i_false_operating_point
       end
     end
+    let d = v(p3)-v(n3)
+    let np = length(d)
+    let rises = mean((d[0,np-2] lt 0)*(d[1,np-1] ge 0))*(np-1)
+    if rises lt 9
+      destroy all
+      tran 40p 50n 0 40p
+    end
     meas tran tp1 when v(p3)=v(n3) rise=3 > /dev/null
     meas tran tp2 when v(p3)=v(n3) rise=8 > /dev/null
     let fprobe = 5/(tp2-tp1)
-    let pstop = min(50e-9, 1e-10*ceil(12/fprobe/1e-10))
-    set probe_stop = $&pstop
+    set fprobe = $&fprobe
     let tstep = 1/(50*fprobe)
     * The stop is rounded up to a whole 0.1 ns. At 46 periods exactly, band 0 at fast_hot
     * ended on a step of 5e-23 s, which ngspice reports as too small and signoff voids.
@@ -357,6 +370,8 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alter vset dc = 0.85
 
     setplot const
+    let fprev = $fprobe
+    let bprev = bv
     let kvco[$&n] = $kv
     let icp[$&n] = $ip
     let icp_low[$&n] = $il

@@ -83,10 +83,21 @@ class Gain(unittest.TestCase):
                 self.assertClose(found["ratio_min"], rows[low][3], name="lowest ratio")
                 self.assertClose(found["ratio_max"], rows[high][3], name="highest ratio")
 
-    def test_band_slower_than_the_band_run_before_fails(self):
-        # the probe of band 8 lasts 12 periods of band 0, which here hold no eighth rise of band 8
+    def test_short_probe_runs_again(self):
+        # with every band at one frequency the later probes, cut for bands 4 % faster each, miss
+        # their eighth rise and run again for 50 ns
+        output = run(top=1.0)
+        self.assertNotRegex(output, r"(?m)^Error")
+        found = figures(output)
+        for band in (8, 15):
+            self.assertClose(found[f"kvco_b{band:02d}"], SLOPE, name=f"Kvco/f of band {band}")
+        probes = len(re.findall(r"(?m)^No\. of Data Rows : \d+$", output))
+        self.assertEqual(probes, 22 + 2)
+
+    def test_band_far_slower_than_the_band_run_before_fails(self):
+        # band 15 at 0.3 of band 0 has no eighth rise in the 50 ns probe either
         output = run(top=0.3)
-        self.assertRegex(output, r"(?m)^Error")
+        self.assertRegex(output, r"(?m)^Error: measure +tp2")
 
 
 if __name__ == "__main__":
