@@ -58,7 +58,7 @@ save v(p3) v(n3) i(vring)
 
 * PROBE BAND 0 FOR THE FIRST TIME STEP
 alter vset dc = 0.5
-tran 20p 60n
+tran 40p 60n 0 40p
 meas tran tp1 when v(p3)=v(n3) rise=5 > /dev/null
 meas tran tp2 when v(p3)=v(n3) rise=8 > /dev/null
 let fprobe = 3/(tp2-tp1)
