@@ -77,12 +77,13 @@ let guess = $fprobe
 * Each run steps at 1/50 of the period of a frequency 13 % above the guess, so the
 * guess may be that much low. The guess is the probe, then the previous band's top
 * times 0.88, then the band's bottom times 1.27; it has been up to 12 % high and up
-* to 5 % low. The figures are read over the ten periods from rise 10, which give the
-* frequency as closely as twenty did.
-* A run lasts 20.5 periods of a closer estimate less a margin. A band's bottom is
+* to 5 % low. The figures are read over the ten periods from rise 5. The ring's
+* period is within 0.2 % of its final value from the fourth cycle on, and against
+* rise 10 to 20 the bands moved by 0.01 to 0.04 % (tt, 200 steps a cycle).
+* A run lasts 15.5 periods of a closer estimate less a margin. A band's bottom is
 * estimated with the period a straight line in the band through the two bands below
 * (within 4 %), and its top with the band below's ratio of top to bottom (within
-* 0.6 %). A run that ends before rise 20 is run again 15 % longer on the same steps,
+* 0.6 %). A run that ends before rise 15 is run again 15 % longer on the same steps,
 * and one with fewer than 50 steps a measured cycle voids the bench.
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach vc 0.5 1.2
@@ -126,7 +127,7 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       end
     end
     let tstep = 1/(guess*1.13*50)
-    let tstop = 20.5/(expect*(1-margin))
+    let tstop = 15.5/(expect*(1-margin))
     let runs = 0
     let done = 0
     while done eq 0
@@ -135,9 +136,9 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let np = length(d)
       let rises = mean((d[0,np-2] lt 0)*(d[1,np-1] ge 0))*(np-1)
       set rises = $&rises
-      if $rises ge 20
-        meas tran t1 when v(p3)=v(n3) rise=10 > /dev/null
-        meas tran t2 when v(p3)=v(n3) rise=20 > /dev/null
+      if $rises ge 15
+        meas tran t1 when v(p3)=v(n3) rise=5 > /dev/null
+        meas tran t2 when v(p3)=v(n3) rise=15 > /dev/null
         meas tran vmax max v(p3) from=t1 to=t2 > /dev/null
         meas tran vmin min v(p3) from=t1 to=t2 > /dev/null
         let fr = 10/(t2-t1)
@@ -149,11 +150,11 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       end
       setplot const
       let runs = runs + 1
-      if $rises ge 20
+      if $rises ge 15
         let done = 1
       else
         if runs ge 4
-          echo "band $b at $vc V: no rise 20 in four runs"
+          echo "band $b at $vc V: no rise 15 in four runs"
           let void = band_run_short
           let done = 1
         else
@@ -188,9 +189,10 @@ end
 * The three runs of a band share one time step, so that the step does not
 * enter the gain. The ring current follows vctrl alone, so the power of
 * band 8 at the preset is that of every band there.
-* The runs' lengths take log f as a straight line in vctrl through the band's
-* bottom and top for 0.8 V, and through the 0.8 V run for 0.85 and 0.9 V. The
-* clamp is taken 15 % above the top.
+* These runs are read from rise 10 to 20 as before, because from rise 5 the gain
+* moved by up to 0.4 % (slow). Their lengths take log f as a straight line in vctrl
+* through the band's bottom and top for 0.8 V, and through the 0.8 V run for 0.85
+* and 0.9 V. The clamp is taken 15 % above the top.
 setplot const
 let kv = vector(3)*0
 let bandk = vector(3)

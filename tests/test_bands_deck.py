@@ -116,7 +116,7 @@ class Bands(unittest.TestCase):
         gains = geometric()
         gains[3] = 0
         output = run(gains)
-        self.assertIn("band 3 at 0.5 V: no rise 20 in four runs", output)
+        self.assertIn("band 3 at 0.5 V: no rise 15 in four runs", output)
         self.assertRegex(output, r"(?m)^Error: .*band_run_short")
 
 
