@@ -94,7 +94,8 @@ set wr_singlescale
 option numdgt=9
 
 * The reference's edges set the steps. Between them a largest step of 5 ns in place
-* of 1 ns moved no figure by more than 1 uV at tt, in 31 % fewer Newton iterations.
+* of 1 ns moved the boost figures by at most 0.04 uV and the release's own by at most
+* 10 uV (the peak at fast), in 31 % fewer Newton iterations (tt).
 save v(preset1) v(vctrl1) v(vcp1) v(vctrl2) i(vcharge) v(boost3) v(vctrl3) v(xdut3.b) v(vcp3) v(xdut1.a) v(xdut1.b) v(xdut3.a)
 tran 0.1n $&t_stop 0 5n
 wrdata release.data v(preset1) v(vctrl1) v(vcp1) v(vctrl2) i(vcharge) v(boost3) v(vctrl3) v(xdut3.b) v(vcp3) v(xdut1.a) v(xdut1.b) v(xdut3.a)
