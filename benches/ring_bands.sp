@@ -79,7 +79,7 @@ let guess = $fprobe
 * times 0.88, then the band's bottom times 1.27; it has been up to 12 % high and up
 * to 5 % low. The figures are read over the ten periods from rise 5. The ring's
 * period is within 0.2 % of its final value from the fourth cycle on, and against
-* rise 10 to 20 the bands moved by 0.01 to 0.04 % (tt, 200 steps a cycle).
+* rise 10 to 20 the bands moved by 0.01 to 0.05 % (tt, 200 steps a cycle).
 * A run lasts 15.5 periods of a closer estimate less a margin. A band's bottom is
 * estimated with the period a straight line in the band through the two bands below
 * (within 4 %), and its top with the band below's ratio of top to bottom (within
