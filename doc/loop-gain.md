@@ -24,7 +24,7 @@ The codes were chosen from scratch runs of the same three measurements at the fi
 
 ## Gain at the preset
 
-`make bench-cp-gain CORNER=X` (benches/cp_gain.sp) measures, in one run at one corner, R as the explicit resistor plus R_mult from the filter's impedance at 1 MHz, Icp from the pump on the V2I's iref at the band's code with up held on into 0.85 V, and Kvco/f of the V2I and ring, loaded by the output buffer, from two transients at 0.825 and 0.875 V (trap, 50 steps a cycle, 30 cycles measured after 10). It prints these for each band that it runs, the gain Icp · R · Kvco/f and its ratio to the nominal.
+`make bench-cp-gain CORNER=X` (benches/cp_gain.sp) measures, in one run at one corner, R as the explicit resistor plus R_mult from the filter's impedance at 1 MHz, Icp from the pump on the V2I's iref at the band's code with up held on into 0.85 V, and Kvco/f of the V2I and ring, loaded by the output buffer, from two transients at 0.825 and 0.875 V (trap, 50 steps a cycle, 15 cycles measured from the tenth rise). It prints these for each band that it runs, the gain Icp · R · Kvco/f and its ratio to the nominal.
 
 | corner | R (Ω) | Icp at icp 7 (µA) | ratio, lowest (band) | ratio, highest (band) |
 |---|---|---|---|---|
