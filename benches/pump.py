@@ -26,10 +26,16 @@ RATIO = 16                      # the lowest ratio keeps the lowest band, so the
 LOCK_VCTRL = 0.5                # the window's low end, where Icp is lowest at a code
 TARGET = FREF * RATIO
 GAIN_SPAN = 20e-3               # ring runs either side of the lock level
+# The ring's frequency still rises by about 0.1 % from 10 to 60 ns after its start, but both ring runs rise
+# alike, so the gain over 10 to 30 ns is within 0.25 % of the gain over 20 to 60 ns.
+RING_RUN = 30e-9
+RING_SETTLED = 10e-9
 CYCLES_JUDGED = 10
 STEP = 4e-9                     # largest time step of the closed run
-COMPARED_AFTER = 20e-9          # the first feedback edge after this is the first one compared
-PIECE = 0.2e-6
+COMPARED_AFTER = 10e-9          # the first feedback edge after this is the first one compared, near 41 ns
+# Each piece of the closed run ends this long after the reference edge that it is run for, so that the
+# edge's feedback, up to 250 ps late, lies inside it.
+MARGIN = 3e-9
 LIMIT = 8e-6
 TOLERANCE = 2e-12
 # The settling rule must hold for longer than the loop's slowest time constant at the run's own pump
@@ -40,7 +46,6 @@ HOLD_FACTOR = 1.1
 # time points of the transistor blocks. trtol goes back to 7, and chgtol comes down from 10 fC to 0.1 fC
 # in its place, because the static offset rests on the pump's net charge each cycle (0.1 fC a picosecond
 # at 95 uA). With trtol at 7 and the default chgtol, a mismatch sample at tt was 26 ps off after 3 us.
-# ways of finding the operating point: (options, whether the V2I's node sets are given)
 OPTIONS = ".options xtrtol=7 chgtol=1e-16"
 
 
@@ -85,6 +90,17 @@ def spur_dbc(kvco_hz_per_v, amplitude, fref=FREF):
     return 20 * math.log10(kvco_hz_per_v * amplitude / (2 * fref))
 
 
+def solver_counts(text, name):
+    """Newton iterations and time points, the rejected ones included, from ngspice's rusage listing."""
+    counts = {}
+    for key, label in (("iterations", "Total iterations"), ("timepoints", "Transient timepoints")):
+        found = re.findall(rf"\b{label} = (\S+)", text)
+        if len(found) != 1 or not found[0].isdigit():
+            raise RunError(f"the {name} run printed no single count of '{label}'")
+        counts[key] = int(found[0])
+    return counts
+
+
 def slowest_time_constant(loop):
     """Longest time constant among the closed loop's poles (linear model, s)."""
     # 1 + G = 0 with G = Icp/(2 pi) Z(s) Kvco/(N s) and Z = (1 + s R C1) / Y(s)
@@ -98,6 +114,32 @@ def slowest_time_constant(loop):
     if roots.size == 0 or np.any(roots.real >= 0):
         raise measure.MeasureError("the linear loop has a pole that does not decay")
     return float(np.max(-1 / roots.real))
+
+
+def edges_needed(times, offsets, hold, period=1 / FREF, tolerance=TOLERANCE, cycles=CYCLES_JUDGED):
+    """Fewest compared edges with which the settling rule could hold, from the offsets so far.
+
+    The rule first compares two ten-cycle means at edge 2 cycles - 1, and its quiet stretch must last
+    hold. A stretch that is quiet up to the last edge needs hold from its own first edge, and a loud last
+    edge puts the earliest stretch at the next edge, so a run that goes on to this count never passes
+    the edge at which the rule first holds.
+    """
+    times = np.asarray(times, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if times.shape != offsets.shape or times.ndim != 1:
+        raise measure.MeasureError("one time is needed for each offset")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(offsets))):
+        raise measure.MeasureError("an edge time or offset is not a number")
+    if not (hold > 0 and period > 0):
+        raise measure.MeasureError(f"a hold of {hold:.3e} s over a period of {period:.3e} s gives no stretch")
+    span = math.ceil(hold / period - 1e-6)
+    start = 2 * cycles - 1
+    if times.size >= 2 * cycles:
+        means = np.convolve(offsets, np.ones(cycles) / cycles, mode="valid")
+        quiet = np.abs(means[cycles:] - means[:-cycles]) <= tolerance
+        loud = np.nonzero(~quiet)[0]
+        start = times.size if not quiet[-1] else start + (loud[-1] + 1 if loud.size else 0)
+    return start + span + 1
 
 
 def lock_figures(reference, offsets, hold, tolerance=TOLERANCE, cycles=CYCLES_JUDGED):
@@ -276,29 +318,33 @@ def closed_run(corner, band, icp, plev, oscillator, hold, pump_current):
     compared = characterise.first_edge(feedback, "check", COMPARED_AFTER)
     latency = characterise.first_edge(measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2), "check")
 
-    # closed on the compared edge, in pieces, the first as long as the settling rule needs at the least
-    enable = compared - offset - 5e-9
-    delay = measure.reference_delay(compared - offset, latency, 1 / FREF)
+    # Closed on the compared edge, in pieces. Each piece runs to the edge at which the settling rule could
+    # first hold, so the run stops at that edge or at the limit.
+    first = compared - offset
+    delay = measure.reference_delay(first, latency, 1 / FREF)
     end = compared + LIMIT
-    body = (with_reference(characterise.circuit(band, icp, plev, None, enable, delay, start, ring=False, extra=extra),
-                           delay, end + 1 / FREF)
+    body = (with_reference(characterise.circuit(band, icp, plev, None, first - 5e-9, delay, start, ring=False,
+                                                extra=extra), delay, end + 1 / FREF)
             + f".save {' '.join(probes)}\n")
     with characterise.PipedRun(corner, "closed", body, oscillator) as piped:
         for command in ("set wr_vecnames", "set wr_singlescale", "option numdgt=12"):
             piped.command(command)
-        pause = min(compared + (2 * CYCLES_JUDGED + 1) / FREF + hold, end)
+        pause = min(first + (edges_needed([], [], hold) - 1) / FREF + MARGIN, end)
         piped.advance(pause, f"tran {STEP / 20:.4e} {end + 1 / FREF:.6e} 0 {STEP:.4e}")
         while True:
             wave = measure.read_wrdata(piped.write(probes), probes)
             characterise.v2i_checked({"tune_src": wave["v(xcore.xv2i.tune_src)"][0]}, LOCK_VCTRL, "closed")
-            reference, offsets = characterise.offsets_between(wave, corner.vdd, compared, pause - 1 / FREF)
+            reference, offsets = characterise.offsets_between(wave, corner.vdd, compared, pause - MARGIN / 2)
             figures = lock_figures(reference, offsets, hold)
             if figures["settled"] or pause >= end:
                 break
-            pause = min(pause + PIECE, end)
+            needed = max(edges_needed(reference, offsets, hold), reference.size + 1)
+            pause = min(first + (needed - 1) / FREF + MARGIN, end)
             piped.advance(pause)
+        counts = solver_counts("".join(piped.command("rusage all")), "closed")
     figures.update({"start_offset_ps": offset * 1e12, "held_need_na": held["hold_need"] * 1e9,
-                    "held_node_a_mv": held["hold_a"] * 1e3, **figures_start})
+                    "held_node_a_mv": held["hold_a"] * 1e3, **figures_start,
+                    "closed_iterations": counts["iterations"], "closed_timepoints": counts["timepoints"]})
     return wave, reference, offsets, figures
 
 
@@ -329,8 +375,8 @@ def pump(corner, name):
     spent("logic")
 
     # RING GAIN AT THE LOCK LEVEL, THIS CORNER
-    low = characterise.ring_frequency(corner, band, LOCK_VCTRL - GAIN_SPAN, "ring_low")
-    high = characterise.ring_frequency(corner, band, LOCK_VCTRL + GAIN_SPAN, "ring_high")
+    low = characterise.ring_frequency(corner, band, LOCK_VCTRL - GAIN_SPAN, "ring_low", RING_RUN, RING_SETTLED)
+    high = characterise.ring_frequency(corner, band, LOCK_VCTRL + GAIN_SPAN, "ring_high", RING_RUN, RING_SETTLED)
     gain = math.log(high / low) / (2 * GAIN_SPAN)
     if not gain > 0:
         raise RunError(f"band {band} runs at {low / 1e6:.2f} and {high / 1e6:.2f} MHz: no positive gain")
