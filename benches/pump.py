@@ -26,10 +26,6 @@ RATIO = 16                      # the lowest ratio keeps the lowest band, so the
 LOCK_VCTRL = 0.5                # the window's low end, where Icp is lowest at a code
 TARGET = FREF * RATIO
 GAIN_SPAN = 20e-3               # ring runs either side of the lock level
-# The ring's frequency still rises by about 0.1 % from 10 to 60 ns after its start, but both ring runs rise
-# alike, so the gain over 10 to 30 ns is within 0.25 % of the gain over 20 to 60 ns.
-RING_RUN = 30e-9
-RING_SETTLED = 10e-9
 CYCLES_JUDGED = 10
 STEP = 4e-9                     # largest time step of the closed run
 COMPARED_AFTER = 10e-9          # the first feedback edge after this is the first one compared, near 41 ns
@@ -375,8 +371,8 @@ def pump(corner, name):
     spent("logic")
 
     # RING GAIN AT THE LOCK LEVEL, THIS CORNER
-    low = characterise.ring_frequency(corner, band, LOCK_VCTRL - GAIN_SPAN, "ring_low", RING_RUN, RING_SETTLED)
-    high = characterise.ring_frequency(corner, band, LOCK_VCTRL + GAIN_SPAN, "ring_high", RING_RUN, RING_SETTLED)
+    low = characterise.ring_frequency(corner, band, LOCK_VCTRL - GAIN_SPAN, "ring_low")
+    high = characterise.ring_frequency(corner, band, LOCK_VCTRL + GAIN_SPAN, "ring_high")
     gain = math.log(high / low) / (2 * GAIN_SPAN)
     if not gain > 0:
         raise RunError(f"band {band} runs at {low / 1e6:.2f} and {high / 1e6:.2f} MHz: no positive gain")
