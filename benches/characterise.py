@@ -378,7 +378,7 @@ TRANSISTOR_STEP = 1 / (TARGET * STEPS_PER_CYCLE)
 
 # OSCILLATOR PROBES
 
-def ring_frequency(corner, band, vctrl, name, run=60e-9, settled=20e-9):
+def ring_frequency(corner, band, vctrl, name):
     """Frequency of the V2I and ring, loaded by the output buffer, at one band and control voltage.
 
     A transistor V2I is started from each of V2I_STARTS in turn until its source lies in the window, and
@@ -391,18 +391,15 @@ def ring_frequency(corner, band, vctrl, name, run=60e-9, settled=20e-9):
     for attempt, (way, nodes) in enumerate(starts):
         nodeset = v2i_nodeset("xv2i.", vctrl) if nodes else ""
         try:
-            return ring_run(corner, band, vctrl, name, f"{nodeset}\n{way}", probe, run, settled)
+            return ring_run(corner, band, vctrl, name, f"{nodeset}\n{way}", probe)
         except FalsePoint as error:
             if attempt == len(starts) - 1:
                 raise
             print(f"{name}: V2I start {attempt + 1} of {len(starts)} missed: {error}; the next start is tried")
 
 
-def ring_run(corner, band, vctrl, name, start, probe, run=60e-9, settled=20e-9):
-    """One run of ring_frequency from one V2I start; a probe on tune_src is checked against the window.
-
-    The frequency is taken over the edges from settled to the run's end.
-    """
+def ring_run(corner, band, vctrl, name, start, probe):
+    """One run of ring_frequency from one V2I start; a probe on tune_src is checked against the window."""
     body = f"""
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
@@ -424,7 +421,7 @@ cload clk_out 0 100f
 set wr_vecnames
 set wr_singlescale
 option numdgt=12
-tran 20p {run * 1e9:g}n 0 20p
+tran 20p 60n 0 20p
 let diff = v(p3) - v(n3)
 wrdata {{data}} diff {probe}
 rusage all
@@ -436,7 +433,7 @@ quit
     if probe:
         v2i_checked({"tune_src": float(wave[probe][0])}, vctrl, name)
     edges = measure.crossings(wave["time"], wave["diff"], 0.0)
-    return measure.frequency(edges, settled, run)
+    return measure.frequency(edges, 20e-9, 60e-9)
 
 
 # PRESET, PUMP AND FILTER
