@@ -29,9 +29,7 @@ GAIN_SPAN = 20e-3               # ring runs either side of the lock level
 CYCLES_JUDGED = 10
 STEP = 4e-9                     # largest time step of the closed run
 COMPARED_AFTER = 10e-9          # the first feedback edge after this is the first one compared, near 41 ns
-# Each piece of the closed run ends this long after the reference edge that it is run for, so that the
-# edge's feedback, up to 250 ps late, lies inside it.
-MARGIN = 3e-9
+PIECE = 0.2e-6
 LIMIT = 8e-6
 TOLERANCE = 2e-12
 # The settling rule must hold for longer than the loop's slowest time constant at the run's own pump
@@ -110,32 +108,6 @@ def slowest_time_constant(loop):
     if roots.size == 0 or np.any(roots.real >= 0):
         raise measure.MeasureError("the linear loop has a pole that does not decay")
     return float(np.max(-1 / roots.real))
-
-
-def edges_needed(times, offsets, hold, period=1 / FREF, tolerance=TOLERANCE, cycles=CYCLES_JUDGED):
-    """Fewest compared edges with which the settling rule could hold, from the offsets so far.
-
-    The rule first compares two ten-cycle means at edge 2 cycles - 1, and its quiet stretch must last
-    hold. A stretch that is quiet up to the last edge needs hold from its own first edge, and a loud last
-    edge puts the earliest stretch at the next edge, so a run that goes on to this count never passes
-    the edge at which the rule first holds.
-    """
-    times = np.asarray(times, dtype=float)
-    offsets = np.asarray(offsets, dtype=float)
-    if times.shape != offsets.shape or times.ndim != 1:
-        raise measure.MeasureError("one time is needed for each offset")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(offsets))):
-        raise measure.MeasureError("an edge time or offset is not a number")
-    if not (hold > 0 and period > 0):
-        raise measure.MeasureError(f"a hold of {hold:.3e} s over a period of {period:.3e} s gives no stretch")
-    span = math.ceil(hold / period - 1e-6)
-    start = 2 * cycles - 1
-    if times.size >= 2 * cycles:
-        means = np.convolve(offsets, np.ones(cycles) / cycles, mode="valid")
-        quiet = np.abs(means[cycles:] - means[:-cycles]) <= tolerance
-        loud = np.nonzero(~quiet)[0]
-        start = times.size if not quiet[-1] else start + (loud[-1] + 1 if loud.size else 0)
-    return start + span + 1
 
 
 def lock_figures(reference, offsets, hold, tolerance=TOLERANCE, cycles=CYCLES_JUDGED):
@@ -314,28 +286,26 @@ def closed_run(corner, band, icp, plev, oscillator, hold, pump_current):
     compared = characterise.first_edge(feedback, "check", COMPARED_AFTER)
     latency = characterise.first_edge(measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2), "check")
 
-    # Closed on the compared edge, in pieces. Each piece runs to the edge at which the settling rule could
-    # first hold, so the run stops at that edge or at the limit.
-    first = compared - offset
-    delay = measure.reference_delay(first, latency, 1 / FREF)
+    # closed on the compared edge, in pieces, the first as long as the settling rule needs at the least
+    enable = compared - offset - 5e-9
+    delay = measure.reference_delay(compared - offset, latency, 1 / FREF)
     end = compared + LIMIT
-    body = (with_reference(characterise.circuit(band, icp, plev, None, first - 5e-9, delay, start, ring=False,
-                                                extra=extra), delay, end + 1 / FREF)
+    body = (with_reference(characterise.circuit(band, icp, plev, None, enable, delay, start, ring=False, extra=extra),
+                           delay, end + 1 / FREF)
             + f".save {' '.join(probes)}\n")
     with characterise.PipedRun(corner, "closed", body, oscillator) as piped:
         for command in ("set wr_vecnames", "set wr_singlescale", "option numdgt=12"):
             piped.command(command)
-        pause = min(first + (edges_needed([], [], hold) - 1) / FREF + MARGIN, end)
+        pause = min(compared + (2 * CYCLES_JUDGED + 1) / FREF + hold, end)
         piped.advance(pause, f"tran {STEP / 20:.4e} {end + 1 / FREF:.6e} 0 {STEP:.4e}")
         while True:
             wave = measure.read_wrdata(piped.write(probes), probes)
             characterise.v2i_checked({"tune_src": wave["v(xcore.xv2i.tune_src)"][0]}, LOCK_VCTRL, "closed")
-            reference, offsets = characterise.offsets_between(wave, corner.vdd, compared, pause - MARGIN / 2)
+            reference, offsets = characterise.offsets_between(wave, corner.vdd, compared, pause - 1 / FREF)
             figures = lock_figures(reference, offsets, hold)
             if figures["settled"] or pause >= end:
                 break
-            needed = max(edges_needed(reference, offsets, hold), reference.size + 1)
-            pause = min(first + (needed - 1) / FREF + MARGIN, end)
+            pause = min(pause + PIECE, end)
             piped.advance(pause)
         counts = solver_counts("".join(piped.command("rusage all")), "closed")
     figures.update({"start_offset_ps": offset * 1e12, "held_need_na": held["hold_need"] * 1e9,

@@ -148,60 +148,6 @@ class LockFigures(unittest.TestCase):
             pump.lock_figures(times, offsets, hold=1.56e-6)
 
 
-class EdgesNeeded(unittest.TestCase):
-    HOLD = 0.5e-6               # 12.5 cycles, so a quiet stretch must cover 13
-
-    def settled(self, times, offsets, count):
-        return measure.settling(times[:count], offsets[:count], 2e-12, self.HOLD, 10) is not None
-
-    def test_a_fresh_run_needs_twenty_cycles_and_the_hold(self):
-        times = PERIOD * np.arange(60)
-        offsets = np.full(times.size, -40e-12)
-        self.assertEqual(pump.edges_needed([], [], self.HOLD), 33)
-        self.assertFalse(self.settled(times, offsets, 32))
-        self.assertTrue(self.settled(times, offsets, 33))
-
-    def test_a_hold_of_whole_cycles(self):
-        self.assertEqual(pump.edges_needed([], [], 13 * PERIOD), 33)
-        self.assertEqual(pump.edges_needed([], [], 13 * PERIOD + 1e-12), 34)
-
-    def test_a_loud_last_edge_moves_the_stretch_past_it(self):
-        times = PERIOD * np.arange(30)
-        offsets = np.where(np.arange(30) < 25, 0.0, 30e-12)
-        self.assertEqual(pump.edges_needed(times, offsets, self.HOLD), 44)
-
-    def test_a_quiet_end_counts_from_its_first_edge(self):
-        # a step at edge 25 stays in the means until edge 44, so the stretch starts there
-        times = PERIOD * np.arange(50)
-        offsets = np.where(np.arange(50) < 25, 0.0, 30e-12)
-        self.assertEqual(pump.edges_needed(times, offsets, self.HOLD), 58)
-
-    def test_the_pieces_stop_exactly_where_the_rule_first_holds(self):
-        # A step up at edge 25 and a smaller one down at edge 50, inside the first quiet stretch: the run
-        # never passes the first edge at which the settling rule holds, and reaches it.
-        times = PERIOD * np.arange(200)
-        offsets = np.where(np.arange(200) < 25, 0.0, 30e-12) - np.where(np.arange(200) < 50, 0.0, 5e-12)
-        first = next(count for count in range(1, 201) if self.settled(times, offsets, count))
-        count = pump.edges_needed([], [], self.HOLD)
-        reads = 1
-        while not self.settled(times, offsets, count):
-            count = max(pump.edges_needed(times[:count], offsets[:count], self.HOLD), count + 1)
-            reads += 1
-        self.assertEqual(count, first)
-        self.assertEqual(first, 79)
-        self.assertLess(reads, 6)
-
-    def test_refuses_garbled_input(self):
-        times = PERIOD * np.arange(30)
-        offsets = np.zeros(30)
-        with self.assertRaises(measure.MeasureError):
-            pump.edges_needed(times[:-1], offsets, self.HOLD)
-        with self.assertRaises(measure.MeasureError):
-            pump.edges_needed(times, np.where(np.arange(30) == 4, np.nan, 0.0), self.HOLD)
-        with self.assertRaises(measure.MeasureError):
-            pump.edges_needed(times, offsets, 0.0)
-
-
 class SolverCounts(unittest.TestCase):
     LISTING = (ROOT / "tests/cases/pump_rusage.txt").read_text()
 
