@@ -28,7 +28,7 @@ TARGET = FREF * RATIO
 GAIN_SPAN = 20e-3               # ring runs either side of the lock level
 CYCLES_JUDGED = 10
 STEP = 4e-9                     # largest time step of the closed run
-COMPARED_AFTER = 20e-9          # the first feedback edge after this is the first one compared
+COMPARED_AFTER = 10e-9          # the first feedback edge after this is the first one compared, near 41 ns
 PIECE = 0.2e-6
 LIMIT = 8e-6
 TOLERANCE = 2e-12
@@ -40,7 +40,6 @@ HOLD_FACTOR = 1.1
 # time points of the transistor blocks. trtol goes back to 7, and chgtol comes down from 10 fC to 0.1 fC
 # in its place, because the static offset rests on the pump's net charge each cycle (0.1 fC a picosecond
 # at 95 uA). With trtol at 7 and the default chgtol, a mismatch sample at tt was 26 ps off after 3 us.
-# ways of finding the operating point: (options, whether the V2I's node sets are given)
 OPTIONS = ".options xtrtol=7 chgtol=1e-16"
 
 
@@ -83,6 +82,17 @@ def spur_dbc(kvco_hz_per_v, amplitude, fref=FREF):
         if not (math.isfinite(number) and number > 0):
             raise measure.MeasureError(f"a {name} of {number} gives no sideband")
     return 20 * math.log10(kvco_hz_per_v * amplitude / (2 * fref))
+
+
+def solver_counts(text, name):
+    """Newton iterations and time points, the rejected ones included, from ngspice's rusage listing."""
+    counts = {}
+    for key, label in (("iterations", "Total iterations"), ("timepoints", "Transient timepoints")):
+        found = re.findall(rf"\b{label} = (\S+)", text)
+        if len(found) != 1 or not found[0].isdigit():
+            raise RunError(f"the {name} run printed no single count of '{label}'")
+        counts[key] = int(found[0])
+    return counts
 
 
 def slowest_time_constant(loop):
@@ -297,8 +307,10 @@ def closed_run(corner, band, icp, plev, oscillator, hold, pump_current):
                 break
             pause = min(pause + PIECE, end)
             piped.advance(pause)
+        counts = solver_counts("".join(piped.command("rusage all")), "closed")
     figures.update({"start_offset_ps": offset * 1e12, "held_need_na": held["hold_need"] * 1e9,
-                    "held_node_a_mv": held["hold_a"] * 1e3, **figures_start})
+                    "held_node_a_mv": held["hold_a"] * 1e3, **figures_start,
+                    "closed_iterations": counts["iterations"], "closed_timepoints": counts["timepoints"]})
     return wave, reference, offsets, figures
 
 

@@ -148,6 +148,21 @@ class LockFigures(unittest.TestCase):
             pump.lock_figures(times, offsets, hold=1.56e-6)
 
 
+class SolverCounts(unittest.TestCase):
+    LISTING = (ROOT / "tests/cases/pump_rusage.txt").read_text()
+
+    def test_iterations_and_time_points(self):
+        self.assertEqual(pump.solver_counts(self.LISTING, "closed"), {"iterations": 34046, "timepoints": 9152})
+
+    def test_a_missing_doubled_or_garbled_count_fails(self):
+        for broken in (self.LISTING.replace("Total iterations", "Total steps"),
+                       self.LISTING + "Transient timepoints = 12\n",
+                       self.LISTING.replace("Transient timepoints = 9152", "Transient timepoints = 9.1e3"),
+                       ""):
+            with self.assertRaises(RunError):
+                pump.solver_counts(broken, "closed")
+
+
 COLD_START = """figure lock_us_pump_tt_16 = 19.4200
 figure start_error_mv_pump_tt_16 = -14.4297
 case pump_tt_16: released from code 8, -14.4 mV from the lock point; nearest code 8, 14.4 mV
