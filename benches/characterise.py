@@ -47,6 +47,7 @@ OSCILLATOR_OUTPUT = "xcore.xosc.fb_d"   # the behavioural divider's output event
 TEST_STEP = 20e-12
 CYCLES_JUDGED = 10
 TRANSISTOR_CYCLES = 32
+KICK_AFTER = 15e-9              # a kick is read this long after its edge, so the cycles run goes on that long
 MONITOR_WINDOW = 32
 MONITOR_LAG = 2                 # reference cycles from a monitor's sample of mon to its use
 SETTLE_STEP = 1e-9
@@ -779,11 +780,16 @@ def monitor_count(corner, wave, start):
     The monitor drives nothing in the loop, so its count on the run's own crossings of vdd / 2 is the count
     that it would make inside the run. Ran inside through d_cosim, it cost 9 % of the run's time. Its reset
     is released at 5 ns, and start is high across the one reference edge at start.
+
+    The count is fixed by the sample that the monitor takes on its window's last reference edge. The run
+    ends soon after that edge, so the MONITOR_LAG edges that carry the count through the synchroniser are
+    listed from the reference's period, with mon held.
     """
     vvp = corner.folder / "pll_monitor_replay.vvp"
     vvp.unlink(missing_ok=True)
     events = corner.folder / "monitor_events.txt"
-    events.write_text(measure.edge_events(wave["time"], [wave["v(ref)"], wave["v(mon)"]], corner.vdd / 2))
+    listed = measure.edge_events(wave["time"], [wave["v(ref)"], wave["v(mon)"]], corner.vdd / 2)
+    events.write_text(measure.clock_carried(listed, 1 / FREF, MONITOR_LAG))
     try:
         result = subprocess.run(["iverilog", "-g2012", "-o", vvp.name, *map(str, MONITOR)], cwd=corner.folder,
                                 capture_output=True, text=True)
@@ -803,8 +809,8 @@ def cycles_run(corner, band, icp, state, fits, lag):
     """Transistor cycles from the settled filter state, closed on the feedback edge that the fit runs place.
 
     The logic's monitor counts mon over the judged cycles. Its samples lag the reference by two
-    cycles, so its start is taken two edges after the first judged one, and the run goes on for the
-    two cycles after the last one until the count is out.
+    cycles, so its start is taken two edges after the first judged one. The run ends once the last
+    judged edge's kick is in.
     """
     indices = {compared_edge(fit["feedback"], f"fit{number}")[0] for number, fit in enumerate(fits, 1)}
     if len(indices) != 1:
@@ -815,7 +821,7 @@ def cycles_run(corner, band, icp, state, fits, lag):
 
     reference_edge = compared - lag
     last = reference_edge + TRANSISTOR_CYCLES / FREF
-    stop = last + (MONITOR_LAG + 0.5) / FREF
+    stop = last + KICK_AFTER + 1e-9
     save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.vcp)", "v(xcore.xlpf.a)", "i(vsupply)", "v(xcore.clk)",
             "v(mon)", "v(xcore.p3)", "v(xcore.n3)"]
     delay = measure.reference_delay(reference_edge, latency, 1 / FREF)
@@ -973,7 +979,7 @@ def loop(corner, shift=0, settle_only=False):
     wave, reference, offsets = cycles["wave"], cycles["reference"], cycles["offsets"]
     (corner.folder / "cycles.csv").write_text("".join(f"{t:.6e},{o:.6e}\n" for t, o in zip(reference, offsets)))
     predicted = mean + model.phase_step(offsets[0] - mean, reference - reference[0])
-    kicks = measure.kicks(wave["time"], wave["v(xcore.vctrl)"], reference)
+    kicks = measure.kicks(wave["time"], wave["v(xcore.vctrl)"], reference, after=KICK_AFTER)
     figures.update({
         "cycles_step_ps": (offsets[0] - mean) * 1e12, "cycles_last_error_ps": offsets[-1] * 1e12,
         "cycles_walk_ps": measure.walk(offsets, predicted) * 1e12,

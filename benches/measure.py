@@ -545,6 +545,55 @@ def edge_events(time, signals, level):
     return "\n".join(lines) + "\n"
 
 
+def clock_carried(text, period, rises, column=0):
+    """Lines of edge_events carried on by more cycles of one clock, with every other signal held.
+
+    The clock's new edges follow its last rising edge by whole periods, each high for as long as its last
+    whole pulse was: the pending fall first if the clock ends high, then the given number of rising edges,
+    each with its fall. An edge that would not come after the last listed line is refused.
+    """
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        try:
+            at = float(fields[0])
+            levels = [int(field) for field in fields[1:]]
+        except (ValueError, IndexError):
+            raise MeasureError(f"the event line {line!r} is not a time and levels") from None
+        if not levels or any(level not in (0, 1) for level in levels) or not math.isfinite(at):
+            raise MeasureError(f"the event line {line!r} is not a time and levels")
+        if rows and (len(levels) != len(rows[-1][1]) or at < rows[-1][0]):
+            raise MeasureError(f"the event line {line!r} does not follow the line before it")
+        rows.append((at, levels))
+    if not rows or not 0 <= column < len(rows[0][1]):
+        raise MeasureError(f"no events, or no signal in column {column}")
+    if not (period > 0 and int(rises) == rises and rises > 0):
+        raise MeasureError(f"{rises} cycles of a {period} s period cannot be added")
+
+    # last rise and its high time, in ns
+    last, high = None, None
+    for (at, levels), (_, before) in zip(rows[1:], rows):
+        if levels[column] > before[column]:
+            last = at
+        elif levels[column] < before[column] and last is not None:
+            high = at - last
+    step = period * 1e9
+    if last is None or high is None or not 0 < high < step:
+        raise MeasureError("the listed events hold no rise and whole high pulse of the clock within a period")
+
+    added = [] if rows[-1][1][column] == 0 else [(last + high, 0)]
+    for cycle in range(1, rises + 1):
+        added += [(last + cycle * step, 1), (last + cycle * step + high, 0)]
+    if added[0][0] <= rows[-1][0]:
+        raise MeasureError(f"the clock's next edge at {added[0][0]:.3f} ns does not come after the last listed line")
+    levels = list(rows[-1][1])
+    lines = []
+    for at, level in added:
+        levels[column] = level
+        lines.append(f"{at:.6f} " + " ".join(map(str, levels)))
+    return text.rstrip("\n") + "\n" + "\n".join(lines) + "\n"
+
+
 def replayed_count(output):
     """The count that the monitor's replay printed once, 2 ns after done rose."""
     found = re.findall(r"^done_ns\s+\S+\s+count\s+(\d+)\s*$", output, re.M)

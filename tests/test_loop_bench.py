@@ -101,6 +101,32 @@ class MonitorReplay(unittest.TestCase):
         self.assertEqual(len(rows) - 1, 5 + 19)   # ref: 3 rises and 2 falls; mon: 10 rises and 9 falls
         self.assertAlmostEqual(times[1], 1.010, places=3)
 
+    def test_clock_carried_on_from_its_last_rise(self):
+        # ref (25 MHz, high 20 ns) ends high after its rise at 41 ns; mon is held at its last level
+        listed = "0.000000 0 0\n1.000000 1 0\n3.000000 1 1\n21.000000 0 1\n25.000000 0 0\n41.000000 1 0\n45.000000 1 1\n"
+        rows = [line.split() for line in measure.clock_carried(listed, 40e-9, 2).splitlines()]
+        self.assertEqual(rows[:7], [line.split() for line in listed.splitlines()])
+        self.assertEqual(rows[7:], [["61.000000", "0", "1"], ["81.000000", "1", "1"], ["101.000000", "0", "1"],
+                                    ["121.000000", "1", "1"], ["141.000000", "0", "1"]])
+
+    def test_clock_carried_from_low_and_in_another_column(self):
+        listed = "0.000000 0 0\n2.000000 0 1\n5.000000 1 1\n10.000000 1 0\n12.000000 1 1\n19.000000 0 1\n"
+        rows = [line.split() for line in measure.clock_carried(listed, 10e-9, 1, column=1).splitlines()]
+        # the second column's last whole pulse is 2 to 10 ns, and it ends high after its rise at 12 ns
+        self.assertEqual(rows[6:], [["20.000000", "0", "0"], ["22.000000", "0", "1"], ["30.000000", "0", "0"]])
+
+    def test_clock_carried_refuses(self):
+        good = "0.000000 0 0\n1.000000 1 0\n21.000000 0 0\n41.000000 1 0\n"
+        for text, period, rises in (("", 40e-9, 2), ("0.0 0 0\n1.0 0 0\n", 40e-9, 2),          # no clock edge
+                                    ("0.0 0 0\n1.0 1 0\n", 40e-9, 2),                        # no whole pulse
+                                    ("0.0 0 0\n1.0 1 0\n0.5 0 0\n", 40e-9, 1),              # time going back
+                                    ("0.0 0 0\n1.0 2 0\n", 40e-9, 1), ("0.0 0 0\nx 1 0\n", 40e-9, 1),
+                                    ("0.0 0 0\n1.0 1\n", 40e-9, 1),
+                                    (good, 0.0, 2), (good, 40e-9, 0), (good, 15e-9, 1),        # pulse longer than the period
+                                    (good + "70.000000 1 1\n", 40e-9, 1)):                  # a line after the next edge
+            with self.assertRaises(measure.MeasureError, msg=repr((text, period, rises))):
+                measure.clock_carried(text, period, rises)
+
     def test_replayed_count(self):
         self.assertEqual(measure.replayed_count("done_ns 1462.781 count 120\nend_ns 1479.768\n"), 120)
         for bad in ("end_ns 1.0\n", "done_ns 1.0 count x\nend_ns 2.0\n", "done_ns 1.0 count 120\n",
