@@ -41,6 +41,9 @@ DIVIDER_RELEASE = 20e-9
 # The divider's first edge comes N clock edges after its release, near 61 ns, so the loop is closed on
 # the second, near 101 ns, and the time that picks it lies 20 ns from either.
 FIRST_COMPARED = 80e-9
+# The settling run's divider is the oscillator model, which runs from the start and has no reset, so its
+# compared edge is the first one this long after boost's cycles begin.
+SETTLE_COMPARED = 10e-9
 PHASE_ERROR = 1e-9
 RELEASE_AHEAD = 5e-9            # the release comes this long before the first compared reference edge
 OSCILLATOR_OUTPUT = "xcore.xosc.fb_d"   # the behavioural divider's output event, which fb's ramp follows
@@ -51,7 +54,6 @@ KICK_AFTER = 15e-9              # a kick is read this long after its edge, so th
 MONITOR_WINDOW = 32
 MONITOR_LAG = 2                 # reference cycles from a monitor's sample of mon to its use
 SETTLE_STEP = 1e-9
-SETTLE_PIECE = 0.25e-6           # the run is read this often, and stops at the first read after the rule holds
 SETTLE_LIMIT = 12e-6
 SETTLE_TOLERANCE = 2e-12
 SETTLE_HOLD = 2e-6
@@ -61,7 +63,8 @@ PLAN_FILTER = {"r": 4e3, "c1": 210e-12, "c2": 3e-12, "r3": 6e3, "c3": 1.1e-12}
 # corner moved the buffered edge by up to 3.3 ps. Listed points of the reference 10 ps apart, from each
 # rising edge's start to 400 ps after it, hold the step short over the buffer, the detector and its reset
 # in every cycle alike: from a locked start the offsets then moved from edge to edge within 0.05 ps of a
-# run at chgtol 0.01 fC, for 1.6 times the Newton iterations, where chgtol 0.1 fC took 2.5 times.
+# run at chgtol 0.01 fC, for 1.6 times the Newton iterations, where chgtol 0.1 fC took 2.5 times. No edge
+# before the release is judged, so the settling run lists them from the release on.
 SETTLE_COMB = (0.0, 400e-12, 10e-12)
 # In the whole core the comb also spans the divider's last stages, which carry the ring's crossing to the
 # feedback edge about 520 ps later, so it runs from 400 ps before each rising edge's start to 350 ps
@@ -233,11 +236,11 @@ class PipedRun:
             raise RunError(f"ngspice failed on {self.name}: {failed[:3]}; see {self.logfile}")
         return answer
 
-    def advance(self, until, tran=None):
-        """Run the transient on to a time: start it with tran, or resume it."""
+    def advance(self, until, start=None):
+        """Run the transient on to a time: begin it with the command start, or resume it."""
         self.command("delete all")
         self.command(f"stop when time > {until:.6e}")
-        self.command(tran if tran else "resume")
+        self.command(start if start else "resume")
 
     def write(self, vectors):
         """Every saved point so far, as a wrdata file."""
@@ -269,19 +272,21 @@ def edge(rising, at):
     return f"pwl(0 {low} {at - 50e-12:.9e} {low} {at + 50e-12:.9e} {high})"
 
 
-def reference_source(delay, stop, comb=None):
+def reference_source(delay, stop, comb=None, comb_after=0.0):
     """The 25 MHz reference as a PWL source that lists both corners of every edge, and its rising edges' starts.
 
     The first rising edge starts at delay and the list runs past stop. Each listed corner is a breakpoint,
     so every edge has a time point at its start and at its end. comb, (first, last, spacing) from each
     rising edge's start, lists further points on the waveform as it is, which bound the time step there;
-    first may be negative, down to the previous falling edge's end.
+    first may be negative, down to the previous falling edge's end. Only the rising edges that start at
+    or after comb_after get the comb.
     """
     fall = 0.5 / FREF
     if not 0 <= delay < 1 / FREF or not stop > delay:
         raise RunError(f"a reference from {delay:.4e} s to {stop:.4e} s cannot be listed")
     starts = delay + np.arange(math.floor((stop - delay) * FREF) + 1) / FREF
-    shape = np.array([[0.0, 0.0], [REFERENCE_EDGE, 1.0], [fall, 1.0], [fall + REFERENCE_EDGE, 0.0]])
+    corners = np.array([[0.0, 0.0], [REFERENCE_EDGE, 1.0], [fall, 1.0], [fall + REFERENCE_EDGE, 0.0]])
+    shape = corners
     if comb is not None:
         first, last, spacing = comb
         if not fall + REFERENCE_EDGE - 1 / FREF < first < last < fall or not spacing > 0:
@@ -293,22 +298,23 @@ def reference_source(delay, stop, comb=None):
         shape = shape[np.argsort(shape[:, 0])]
     points = ["0 0"] if delay > 0 else []
     for start in starts:
-        listed = shape[start + shape[:, 0] > (0 if delay > 0 else -1e-15)]
+        listed = shape if start >= comb_after else corners
+        listed = listed[start + listed[:, 0] > (0 if delay > 0 else -1e-15)]
         points.append(" ".join(f"{start + at:.12e} " + ("{vdd}" if level == 1 else "0" if level == 0 else f"{{{level:.9f}*vdd}}")
                                for at, level in listed))
     return "vref refsource 0 pwl(" + "\n+ ".join(points) + ")", starts
 
 
 def circuit(band, icp, plev, release, pfd_on, ref_delay, start=None, ring=True, extra="", stop=None, boost_end=None,
-            divider=DIVIDER_RELEASE, comb=None):
+            divider=DIVIDER_RELEASE, comb=None, comb_after=0.0):
     """The bench around pll_core: supply, reference through 50 Ohm and a kit buffer, logic levels, loads.
 
     The preset is high from the start until release (none: low throughout), the detector is enabled at
     pfd_on (none: never), and boost is high from the start until boost_end (none: low throughout). The
     divider leaves its reset at divider. start holds node voltages for .ic, to which a kick that starts
     the ring is added when the ring is on transistors. extra is placed beside the loads. With stop the
-    reference is listed up to that time; without it, it is a pulse source, for an operating point or for
-    a bench that lists its own.
+    reference is listed up to that time, with the comb from comb_after on; without it, it is a pulse
+    source, for an operating point or for a bench that lists its own.
     """
     preset = edge(False, release) if release is not None else "dc 0"
     enable = edge(True, pfd_on) if pfd_on is not None else "dc 0"
@@ -316,7 +322,7 @@ def circuit(band, icp, plev, release, pfd_on, ref_delay, start=None, ring=True, 
     if stop is None:
         reference = f"vref refsource 0 pulse(0 {{vdd}} {ref_delay:.6e} {REFERENCE_EDGE:.0e} {REFERENCE_EDGE:.0e} 19.8n 40n)"
     else:
-        reference = reference_source(ref_delay, stop, comb)[0]
+        reference = reference_source(ref_delay, stop, comb, comb_after)[0]
     initial = ""
     if start is not None:
         kick = " v(xcore.p0)={vdd - 0.1} v(xcore.n0)={vdd - 0.6}" if ring else ""
@@ -699,37 +705,37 @@ def settling_run(corner, band, icp, code, level, fit, boost):
     save = ["v(ref)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.vcp)", "v(xcore.xlpf.a)"]
     start = v2i_start(corner, level) or None
 
-    # The run is longer than one without boost by the boost's reference cycles, and the divider's
-    # release and the compared edge come that much later, so that boost falls where the release was.
+    # boost's cycles, then the compared edge
     lead = boost / FREF
-    after = FIRST_COMPARED + lead
+    after = SETTLE_COMPARED + lead
     ahead = PHASE_ERROR + RELEASE_AHEAD
 
-    # Feedback edges with the preset held. Boost's fall moves vctrl, and the preset takes it back over some
-    # hundreds of nanoseconds, so the compared edge depends on when boost falls. A first check with boost
-    # ending near its place gives that place, and a second check with boost ending exactly there gives the edge.
-    length = after + 2 / FREF
-
-    def check(name, boost_end):
-        deck = (circuit(band, icp, code, 1.0, None, 0.0, start, ring=False, stop=length,
-                        boost_end=boost_end, divider=DIVIDER_RELEASE + lead)
-                + transient(length, save, SETTLE_STEP))
-        wave = measure.read_wrdata(corner.run(name, deck, fit), save)
-        feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
-        latency = first_edge(measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2), name)
-        return compared_edge(feedback, name, after)[1], latency
-
-    placed, _ = check("settle_place", after - ahead - lead)
-    boost_end = placed - ahead - lead
-    compared, latency = check("settle_check", boost_end)
+    # Feedback edges with the preset held, from a check run with boost ending near its place. Boost's fall
+    # moves vctrl, and the preset takes it back over some hundreds of nanoseconds, but a fall 38 ns later
+    # moved the compared edge by 1 ps at most, so the settling run takes the check's edge as it is.
+    length = after + 1.25 / FREF
+    name = "settle_check"
+    deck = (circuit(band, icp, code, 1.0, None, 0.0, start, ring=False, stop=length,
+                    boost_end=after - ahead - lead, divider=after - ahead)
+            + transient(length, save, SETTLE_STEP))
+    wave = measure.read_wrdata(corner.run(name, deck, fit), save)
+    feedback = measure.crossings(wave["time"], wave["v(xcore.fb)"], corner.vdd / 2)
+    latency = first_edge(measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2), name)
+    compared = compared_edge(feedback, name, after)[1]
+    boost_end = compared - ahead - lead
 
     # released and closed at the compared edge, in pieces
     reference_edge = compared - PHASE_ERROR
     release = boost_end + lead
     delay = measure.reference_delay(reference_edge, latency, 1 / FREF)
     stop = reference_edge + SETTLE_LIMIT + 1 / FREF
+    # ngspice keeps breakpoints at least 1e-10 of the longest step apart when a run starts, but 5e-5 of it
+    # (0.05 ps) once the run is resumed, and then drops a listed point of the reference that a time point
+    # came within 0.05 ps of, which moved that edge by up to 0.16 ps. The run is therefore started by its
+    # own .tran line, whose options hold through every resume, with minbreak at its starting value.
     body = (circuit(band, icp, code, release, release, delay, start, ring=False, stop=stop, comb=SETTLE_COMB,
-                    boost_end=boost_end, divider=DIVIDER_RELEASE + lead)
+                    comb_after=release, boost_end=boost_end, divider=release)
+            + f".tran {SETTLE_STEP / 20:.4e} {stop:.6e} 0 {SETTLE_STEP:.4e}\n.options minbreak={1e-10 * SETTLE_STEP:.1e}\n"
             + f".save {' '.join(save)}\n")
     sources = reference_source(delay, stop)[1]
     events = corner.folder / "settle_events.txt"
@@ -737,16 +743,24 @@ def settling_run(corner, band, icp, code, level, fit, boost):
     with PipedRun(corner, "settle", body, fit) as piped:
         for command in ("set wr_vecnames", "set wr_singlescale", "option numdgt=12"):
             piped.command(command)
-        pause = reference_edge
-        settled = None
-        while settled is None and pause < reference_edge + SETTLE_LIMIT:
-            first = pause == reference_edge
-            pause = min(pause + SETTLE_PIECE, reference_edge + SETTLE_LIMIT)
-            piped.advance(pause, f"tran {SETTLE_STEP / 20:.4e} {stop:.6e} 0 {SETTLE_STEP:.4e}" if first else None)
+
+        # The run is read once the edge at which the rule could first hold, from the offsets so far, is in,
+        # so that it stops within a cycle or two of the rule holding. A pause moved the edge that it fell on
+        # by about 0.04 ps, so every pause lies halfway between edges.
+        last = reference_edge + SETTLE_LIMIT + 0.5 / FREF
+        earliest = reference_edge + (2 * CYCLES_JUDGED - 1) / FREF + SETTLE_HOLD
+        settled, begin, pause = None, "run", reference_edge
+        while settled is None and pause < last:
+            pause = min(max(earliest + 1.5 / FREF, pause + 1 / FREF), last)
+            piped.advance(pause, begin)
+            begin = None
             wave = measure.read_wrdata(piped.write(save), save)
             reference, offsets = offsets_between(wave, corner.vdd, reference_edge, pause - 1 / FREF)
             settled = measure.settling(reference, offsets, SETTLE_TOLERANCE, SETTLE_HOLD, CYCLES_JUDGED)
+            earliest = measure.settle_earliest(reference, offsets, 1 / FREF, SETTLE_TOLERANCE, SETTLE_HOLD,
+                                               CYCLES_JUDGED)
         piped.command(f"eprint {OSCILLATOR_OUTPUT} > {events.name}")
+        piped.command("rusage all")
     try:
         listing = events.read_text()
     except OSError as error:

@@ -208,12 +208,11 @@ def event_edges(text, node):
     return times[rising]
 
 
-def settling(times, offsets, tolerance=2e-12, hold=2e-6, cycles=10):
-    """Time from the first edge at which the offsets settled, or None while they have not.
+def quiet_start(times, offsets, tolerance, cycles):
+    """Index, among the edges that settling judges, at which the last quiet stretch begins.
 
-    For each edge the mean offset of the last cycles is compared with the mean of the cycles before them.
-    The offsets have settled once that difference has stayed within tolerance at every edge for hold,
-    up to the last edge, and the answer is the time of the first edge of that quiet stretch.
+    settling judges each edge from the one that completes the first two means of cycles on. The index
+    is one past the last edge when that edge is loud, and None while there are too few edges.
     """
     times = np.asarray(times, dtype=float)
     offsets = np.asarray(offsets, dtype=float)
@@ -225,17 +224,44 @@ def settling(times, offsets, tolerance=2e-12, hold=2e-6, cycles=10):
         raise MeasureError("the edge times do not increase")
     if times.size < 2 * cycles:
         return None
-
     means = np.convolve(offsets, np.ones(cycles) / cycles, mode="valid")
     quiet = np.abs(means[cycles:] - means[:-cycles]) <= tolerance
-    judged = times[2 * cycles - 1:]
-    if not quiet[-1]:
-        return None
     loud = np.nonzero(~quiet)[0]
-    first = loud[-1] + 1 if loud.size else 0
-    if judged[-1] - judged[first] < hold:
+    return int(loud[-1]) + 1 if loud.size else 0
+
+
+def settling(times, offsets, tolerance=2e-12, hold=2e-6, cycles=10):
+    """Time from the first edge at which the offsets settled, or None while they have not.
+
+    For each edge the mean offset of the last cycles is compared with the mean of the cycles before them.
+    The offsets have settled once that difference has stayed within tolerance at every edge for hold,
+    up to the last edge, and the answer is the time of the first edge of that quiet stretch.
+    """
+    first = quiet_start(times, offsets, tolerance, cycles)
+    judged = np.asarray(times, dtype=float)[2 * cycles - 1:]
+    if first is None or first == judged.size or judged[-1] - judged[first] < hold:
         return None
     return float(judged[first] - times[0])
+
+
+def settle_earliest(times, offsets, period, tolerance=2e-12, hold=2e-6, cycles=10):
+    """Earliest time of a last edge at which settling can give an answer, from the edges so far.
+
+    No quiet stretch can begin before the one that has begun, or after the next edge when the last edge
+    is loud, and it must then last for hold. The edges come one period apart.
+    """
+    if not period > 0:
+        raise MeasureError(f"a period of {period} s cannot space the edges")
+    times = np.asarray(times, dtype=float)
+    first = quiet_start(times, offsets, tolerance, cycles)
+    if first is None:
+        if times.size == 0:
+            raise MeasureError("no edges to start from")
+        start = times[0] + (2 * cycles - 1) * period
+    else:
+        judged = times[2 * cycles - 1:]
+        start = judged[first] if first < judged.size else judged[-1] + period
+    return float(start + hold)
 
 
 def walk(offsets, predicted):

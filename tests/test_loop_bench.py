@@ -18,7 +18,8 @@ import measure  # noqa: E402
 def listed_points(line):
     """(time, value) pairs of a PWL source line, with {vdd} read as 1.8."""
     body = re.fullmatch(r"vref refsource 0 pwl\((.*)\)", line.replace("\n+ ", " "), re.S)
-    fields = body.group(1).replace("{vdd}", "1.8").split()
+    text = re.sub(r"\{([0-9.]+)\*vdd\}", lambda share: repr(float(share.group(1)) * 1.8), body.group(1))
+    fields = text.replace("{vdd}", "1.8").split()
     return np.array(fields, dtype=float).reshape(-1, 2)
 
 
@@ -47,6 +48,19 @@ class ReferenceSource(unittest.TestCase):
         for delay, stop in ((-1e-12, 1e-6), (40e-9, 1e-6), (1e-9, 0.5e-9)):
             with self.assertRaises(characterise.RunError):
                 characterise.reference_source(delay, stop)
+
+    def test_comb_from_a_time_on(self):
+        # points 10 ps apart from each rising edge's start to 400 ps after it, on the edges from 85 ns on
+        line, starts = characterise.reference_source(5e-9, 200e-9, (0.0, 400e-12, 10e-12), comb_after=85e-9)
+        points = listed_points(line)
+        self.assertTrue(np.all(np.diff(points[:, 0]) > 0))
+        for start in starts:
+            near = points[(points[:, 0] > start - 1e-15) & (points[:, 0] < start + 1e-9)]
+            self.assertEqual(len(near), 41 if start >= 85e-9 else 2, msg=start)
+        combed = points[(points[:, 0] > starts[2] + 95e-12) & (points[:, 0] < starts[2] + 105e-12)]
+        self.assertTrue(np.allclose(combed, [[starts[2] + 100e-12, 0.9]], rtol=0, atol=1e-12))
+        self.assertEqual(len(listed_points(characterise.reference_source(5e-9, 200e-9, (0.0, 400e-12, 10e-12))[0])),
+                         1 + 5 * 4 + 5 * 39)
 
 
 class BenchLevels(unittest.TestCase):

@@ -590,6 +590,35 @@ class Settling(unittest.TestCase):
         self.assertIsNone(measure.settling(self.TIMES, drift))
         self.assertIsNotNone(measure.settling(self.TIMES, drift, tolerance=3.1e-12))
 
+    def test_earliest_answer_from_a_quiet_stretch(self):
+        # quiet from 5.69 us on, so with the edges to 6 us the rule can first hold with an edge at 7.69 us
+        offsets = 1e-9 * np.exp(-self.TIMES / 1e-6)
+        settled = measure.settling(self.TIMES, offsets)
+        earliest = measure.settle_earliest(self.TIMES[:151], offsets[:151], PERIOD)
+        self.assertAlmostEqual(earliest, settled + 2e-6, delta=1e-15)
+        edge = int(round(earliest / PERIOD))
+        self.assertIsNone(measure.settling(self.TIMES[:edge], offsets[:edge]))
+        self.assertIsNotNone(measure.settling(self.TIMES[:edge + 1], offsets[:edge + 1]))
+        self.assertAlmostEqual(measure.settle_earliest(self.TIMES[:151], offsets[:151], PERIOD, hold=1e-6),
+                               settled + 1e-6, delta=1e-15)
+
+    def test_earliest_answer_after_a_loud_edge(self):
+        # at 3.96 us the offsets still move, so no stretch can begin before the next edge
+        offsets = 1e-9 * np.exp(-self.TIMES / 1e-6)
+        self.assertAlmostEqual(measure.settle_earliest(self.TIMES[:100], offsets[:100], PERIOD),
+                               100 * PERIOD + 2e-6, delta=1e-15)
+        # with fewer than twenty edges, the first comparison comes at the twentieth
+        self.assertAlmostEqual(measure.settle_earliest(self.TIMES[:5] + 1e-6, offsets[:5], PERIOD),
+                               1e-6 + 19 * PERIOD + 2e-6, delta=1e-15)
+
+    def test_earliest_answer_refuses(self):
+        offsets = 1e-9 * np.exp(-self.TIMES / 1e-6)
+        for times, values, period in ((self.TIMES, offsets, 0.0), (self.TIMES[:0], offsets[:0], PERIOD),
+                                      (self.TIMES, np.full(300, np.nan), PERIOD), (self.TIMES[::-1], offsets, PERIOD),
+                                      (self.TIMES[:10], offsets[:11], PERIOD)):
+            with self.assertRaises(measure.MeasureError):
+                measure.settle_earliest(times, values, period)
+
     def test_refuses_garbled_input(self):
         with self.assertRaises(measure.MeasureError):
             measure.settling(self.TIMES[:10], np.zeros(11))
