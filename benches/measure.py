@@ -208,12 +208,11 @@ def event_edges(text, node):
     return times[rising]
 
 
-def settling(times, offsets, tolerance=2e-12, hold=2e-6, cycles=10):
-    """Time from the first edge at which the offsets settled, or None while they have not.
+def quiet_start(times, offsets, tolerance, cycles):
+    """Index, among the edges that settling judges, at which the last quiet stretch begins.
 
-    For each edge the mean offset of the last cycles is compared with the mean of the cycles before them.
-    The offsets have settled once that difference has stayed within tolerance at every edge for hold,
-    up to the last edge, and the answer is the time of the first edge of that quiet stretch.
+    settling judges each edge from the one that completes the first two means of cycles on. The index
+    is one past the last edge when that edge is loud, and None while there are too few edges.
     """
     times = np.asarray(times, dtype=float)
     offsets = np.asarray(offsets, dtype=float)
@@ -225,17 +224,44 @@ def settling(times, offsets, tolerance=2e-12, hold=2e-6, cycles=10):
         raise MeasureError("the edge times do not increase")
     if times.size < 2 * cycles:
         return None
-
     means = np.convolve(offsets, np.ones(cycles) / cycles, mode="valid")
     quiet = np.abs(means[cycles:] - means[:-cycles]) <= tolerance
-    judged = times[2 * cycles - 1:]
-    if not quiet[-1]:
-        return None
     loud = np.nonzero(~quiet)[0]
-    first = loud[-1] + 1 if loud.size else 0
-    if judged[-1] - judged[first] < hold:
+    return int(loud[-1]) + 1 if loud.size else 0
+
+
+def settling(times, offsets, tolerance=2e-12, hold=2e-6, cycles=10):
+    """Time from the first edge at which the offsets settled, or None while they have not.
+
+    For each edge the mean offset of the last cycles is compared with the mean of the cycles before them.
+    The offsets have settled once that difference has stayed within tolerance at every edge for hold,
+    up to the last edge, and the answer is the time of the first edge of that quiet stretch.
+    """
+    first = quiet_start(times, offsets, tolerance, cycles)
+    judged = np.asarray(times, dtype=float)[2 * cycles - 1:]
+    if first is None or first == judged.size or judged[-1] - judged[first] < hold:
         return None
     return float(judged[first] - times[0])
+
+
+def settle_earliest(times, offsets, period, tolerance=2e-12, hold=2e-6, cycles=10):
+    """Earliest time of a last edge at which settling can give an answer, from the edges so far.
+
+    No quiet stretch can begin before the one that has begun, or after the next edge when the last edge
+    is loud, and it must then last for hold. The edges come one period apart.
+    """
+    if not period > 0:
+        raise MeasureError(f"a period of {period} s cannot space the edges")
+    times = np.asarray(times, dtype=float)
+    first = quiet_start(times, offsets, tolerance, cycles)
+    if first is None:
+        if times.size == 0:
+            raise MeasureError("no edges to start from")
+        start = times[0] + (2 * cycles - 1) * period
+    else:
+        judged = times[2 * cycles - 1:]
+        start = judged[first] if first < judged.size else judged[-1] + period
+    return float(start + hold)
 
 
 def walk(offsets, predicted):
@@ -543,6 +569,55 @@ def edge_events(time, signals, level):
         levels[index] = high
         lines.append(f"{at * 1e9:.6f} " + " ".join(map(str, levels)))
     return "\n".join(lines) + "\n"
+
+
+def clock_carried(text, period, rises, column=0):
+    """Lines of edge_events carried on by more cycles of one clock, with every other signal held.
+
+    The clock's new edges follow its last rising edge by whole periods, each high for as long as its last
+    whole pulse was: the pending fall first if the clock ends high, then the given number of rising edges,
+    each with its fall. An edge that would not come after the last listed line is refused.
+    """
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        try:
+            at = float(fields[0])
+            levels = [int(field) for field in fields[1:]]
+        except (ValueError, IndexError):
+            raise MeasureError(f"the event line {line!r} is not a time and levels") from None
+        if not levels or any(level not in (0, 1) for level in levels) or not math.isfinite(at):
+            raise MeasureError(f"the event line {line!r} is not a time and levels")
+        if rows and (len(levels) != len(rows[-1][1]) or at < rows[-1][0]):
+            raise MeasureError(f"the event line {line!r} does not follow the line before it")
+        rows.append((at, levels))
+    if not rows or not 0 <= column < len(rows[0][1]):
+        raise MeasureError(f"no events, or no signal in column {column}")
+    if not (period > 0 and int(rises) == rises and rises > 0):
+        raise MeasureError(f"{rises} cycles of a {period} s period cannot be added")
+
+    # last rise and its high time, in ns
+    last, high = None, None
+    for (at, levels), (_, before) in zip(rows[1:], rows):
+        if levels[column] > before[column]:
+            last = at
+        elif levels[column] < before[column] and last is not None:
+            high = at - last
+    step = period * 1e9
+    if last is None or high is None or not 0 < high < step:
+        raise MeasureError("the listed events hold no rise and whole high pulse of the clock within a period")
+
+    added = [] if rows[-1][1][column] == 0 else [(last + high, 0)]
+    for cycle in range(1, rises + 1):
+        added += [(last + cycle * step, 1), (last + cycle * step + high, 0)]
+    if added[0][0] <= rows[-1][0]:
+        raise MeasureError(f"the clock's next edge at {added[0][0]:.3f} ns does not come after the last listed line")
+    levels = list(rows[-1][1])
+    lines = []
+    for at, level in added:
+        levels[column] = level
+        lines.append(f"{at:.6f} " + " ".join(map(str, levels)))
+    return text.rstrip("\n") + "\n" + "\n".join(lines) + "\n"
 
 
 def replayed_count(output):

@@ -18,7 +18,8 @@ import measure  # noqa: E402
 def listed_points(line):
     """(time, value) pairs of a PWL source line, with {vdd} read as 1.8."""
     body = re.fullmatch(r"vref refsource 0 pwl\((.*)\)", line.replace("\n+ ", " "), re.S)
-    fields = body.group(1).replace("{vdd}", "1.8").split()
+    text = re.sub(r"\{([0-9.]+)\*vdd\}", lambda share: repr(float(share.group(1)) * 1.8), body.group(1))
+    fields = text.replace("{vdd}", "1.8").split()
     return np.array(fields, dtype=float).reshape(-1, 2)
 
 
@@ -47,6 +48,19 @@ class ReferenceSource(unittest.TestCase):
         for delay, stop in ((-1e-12, 1e-6), (40e-9, 1e-6), (1e-9, 0.5e-9)):
             with self.assertRaises(characterise.RunError):
                 characterise.reference_source(delay, stop)
+
+    def test_comb_from_a_time_on(self):
+        # points 10 ps apart from each rising edge's start to 400 ps after it, on the edges from 85 ns on
+        line, starts = characterise.reference_source(5e-9, 200e-9, (0.0, 400e-12, 10e-12), comb_after=85e-9)
+        points = listed_points(line)
+        self.assertTrue(np.all(np.diff(points[:, 0]) > 0))
+        for start in starts:
+            near = points[(points[:, 0] > start - 1e-15) & (points[:, 0] < start + 1e-9)]
+            self.assertEqual(len(near), 41 if start >= 85e-9 else 2, msg=start)
+        combed = points[(points[:, 0] > starts[2] + 95e-12) & (points[:, 0] < starts[2] + 105e-12)]
+        self.assertTrue(np.allclose(combed, [[starts[2] + 100e-12, 0.9]], rtol=0, atol=1e-12))
+        self.assertEqual(len(listed_points(characterise.reference_source(5e-9, 200e-9, (0.0, 400e-12, 10e-12))[0])),
+                         1 + 5 * 4 + 5 * 39)
 
 
 class BenchLevels(unittest.TestCase):
@@ -100,6 +114,32 @@ class MonitorReplay(unittest.TestCase):
         self.assertTrue(all(b >= a for a, b in zip(times, times[1:])))
         self.assertEqual(len(rows) - 1, 5 + 19)   # ref: 3 rises and 2 falls; mon: 10 rises and 9 falls
         self.assertAlmostEqual(times[1], 1.010, places=3)
+
+    def test_clock_carried_on_from_its_last_rise(self):
+        # ref (25 MHz, high 20 ns) ends high after its rise at 41 ns; mon is held at its last level
+        listed = "0.000000 0 0\n1.000000 1 0\n3.000000 1 1\n21.000000 0 1\n25.000000 0 0\n41.000000 1 0\n45.000000 1 1\n"
+        rows = [line.split() for line in measure.clock_carried(listed, 40e-9, 2).splitlines()]
+        self.assertEqual(rows[:7], [line.split() for line in listed.splitlines()])
+        self.assertEqual(rows[7:], [["61.000000", "0", "1"], ["81.000000", "1", "1"], ["101.000000", "0", "1"],
+                                    ["121.000000", "1", "1"], ["141.000000", "0", "1"]])
+
+    def test_clock_carried_from_low_and_in_another_column(self):
+        listed = "0.000000 0 0\n2.000000 0 1\n5.000000 1 1\n10.000000 1 0\n12.000000 1 1\n19.000000 0 1\n"
+        rows = [line.split() for line in measure.clock_carried(listed, 10e-9, 1, column=1).splitlines()]
+        # the second column's last whole pulse is 2 to 10 ns, and it ends high after its rise at 12 ns
+        self.assertEqual(rows[6:], [["20.000000", "0", "0"], ["22.000000", "0", "1"], ["30.000000", "0", "0"]])
+
+    def test_clock_carried_refuses(self):
+        good = "0.000000 0 0\n1.000000 1 0\n21.000000 0 0\n41.000000 1 0\n"
+        for text, period, rises in (("", 40e-9, 2), ("0.0 0 0\n1.0 0 0\n", 40e-9, 2),          # no clock edge
+                                    ("0.0 0 0\n1.0 1 0\n", 40e-9, 2),                        # no whole pulse
+                                    ("0.0 0 0\n1.0 1 0\n0.5 0 0\n", 40e-9, 1),              # time going back
+                                    ("0.0 0 0\n1.0 2 0\n", 40e-9, 1), ("0.0 0 0\nx 1 0\n", 40e-9, 1),
+                                    ("0.0 0 0\n1.0 1\n", 40e-9, 1),
+                                    (good, 0.0, 2), (good, 40e-9, 0), (good, 15e-9, 1),        # pulse longer than the period
+                                    (good + "70.000000 1 1\n", 40e-9, 1)):                  # a line after the next edge
+            with self.assertRaises(measure.MeasureError, msg=repr((text, period, rises))):
+                measure.clock_carried(text, period, rises)
 
     def test_replayed_count(self):
         self.assertEqual(measure.replayed_count("done_ns 1462.781 count 120\nend_ns 1479.768\n"), 120)
