@@ -76,3 +76,7 @@ The CPU of the run on these is the README's CI run.
 ## Result
 
 `.ci/run` on a clean clone of commit 44cda31 (empty HOME, eight cores) ended SIGNOFF OPEN for both configurations, every failing row in `signoff/pending`, all three faults caught, in 30.8 minutes of wall time and 9,727 CPU-seconds (162 CPU-minutes). The loop bench took 1058, 980 and 1095 CPU-seconds at tt, slow and fast (cycles 567, 513 and 607). The same cycles run at tt took 566 s with 286,290 Newton iterations against 1044 s with 287,067 in the run of edbf450, so most of the drop is this machine's own speed, which moved by about 1.8 times between the two runs; the README's section on CI time gives the estimate for a machine as slow as the earlier run's, about 200 CPU-minutes. A run on commit b841635 (documents only after 44cda31) took 27.4 minutes and 8,390 CPU-seconds. A run on commit 32d38f0 (two rows added, no circuit or bench change) took 46.5 minutes and 12,957 CPU-seconds (216 CPU-minutes), with the loop bench at 1924, 1803 and 2016 CPU-seconds (cycles 1117, 1066 and 1224). Its cycles run at tt took 1117 s for the Newton iterations that took 566 s before. The budget is met only in the machine's fast phase, so ci-cpu-budget stays in `signoff/pending`. The next levers are the loop's cycles and fit runs (most of their time is the devices' evaluation) and the pump bench's 23 closed runs.
+
+## Fourth attempt: the benches' own work
+
+The deck benches, the model bench, the pump bench and the loop bench were each cut where their figures stayed within tight tolerances (doc/failures/ci-time-decks.md, ci-time-model.md, ci-time-pump.md and ci-time-loop.md). `.ci/run` on a clean clone of commit 864843a ended SIGNOFF OPEN for both configurations, both faults caught, in 46.3 minutes and 11,943 CPU-seconds (199 CPU-minutes), with other simulations sharing the machine. The pump bench could not be cut without moving its figures, so the budget stays in `signoff/pending`.
