@@ -1,9 +1,9 @@
 import math
 import re
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
+
+import deck_run
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/ring_bands.sp"
@@ -28,20 +28,10 @@ def run(gains, slope=SLOPE):
     params = " ".join(f"g{band}={gain:.9g}" for band, gain in enumerate(gains))
     deck = (f"bands deck on a model ring\n.include {MODEL}\n.param f0={F0} slope={slope} {params}\n"
             f"{control()}.end\n")
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "bands.sp"
-        path.write_text(deck)
-        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
-    return done.stdout + done.stderr
+    return deck_run.simulate("bands", deck)
 
 
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            found[match[1]] = float(match[2])
-    return found
+figures = deck_run.figures
 
 
 def runs(output):

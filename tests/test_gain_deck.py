@@ -1,9 +1,9 @@
 import math
 import re
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
+
+import deck_run
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/cp_gain.sp"
@@ -25,20 +25,10 @@ def run(mask=33025, top=3.0, tilt=0.0):
     body = body.replace(".param band_mask = 65535", f".param band_mask = {mask}")
     deck = (f"gain deck on model cells\n.include {CELLS}\n"
             f".param vdd=1.8 f0=280e6 top={top} slope={SLOPE} tilt={tilt} rexp={REXP} rmult={RMULT}\n{body}\n")
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "gain.sp"
-        path.write_text(deck)
-        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
-    return done.stdout + done.stderr
+    return deck_run.simulate("gain", deck)
 
 
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            found[match[1]] = float(match[2])
-    return found
+figures = deck_run.figures
 
 
 def expected(bands, tilt=0.0):

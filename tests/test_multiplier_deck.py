@@ -1,10 +1,9 @@
 import cmath
 import math
-import re
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
+
+import deck_run
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/lpf_ac.sp"
@@ -18,20 +17,10 @@ def run(values):
     lines = DECK.read_text().split("\n")
     params = " ".join(f"{name}={value:.9g}" for name, value in values.items())
     deck = f"multiplier deck on model cells\n.include {CELLS}\n.param vdd=1.8 {params}\n" + "\n".join(lines[1:]) + "\n"
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "multiplier.sp"
-        path.write_text(deck)
-        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
-    return done.stdout + done.stderr
+    return deck_run.simulate("multiplier", deck)
 
 
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            found[match[1]] = float(match[2])
-    return found
+figures = deck_run.figures
 
 
 def expected(values):
