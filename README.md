@@ -39,7 +39,7 @@ Every row of the specification that is not met, and every part not yet built, st
 | ratios 16 to 30 that lock and hold (ratios) | 15 / 15 / 15 | 15 | model; ratio_coverage | model and RTL |
 | cold start to the lock flag, worst of 27 starts (lock_time_us) | 24.58 / 24.58 / 24.58 µs | under 30 µs | model; cold_start | model and RTL |
 | integrated jitter at 750 MHz, 10 kHz to 12.5 MHz (jitter_ps) | 9.42 / 9.98 / 8.52 ps | under 15 ps; stretch 12 ps | model; jitter, jitter_stretch | model, estimate from `.noise` and the ring's impulse sensitivity |
-| reference spur at the table's lowest code, lock at 0.5 V (spur_dbc) | -100.6 / -98.4 / -90.4 dBc | under -35 dBc; stretch -40 dBc | pump; ref_spur, ref_spur_stretch | schematic, oscillator fitted to runs of the extracted ring |
+| reference spur, nominal, at N = 16 and the table's lowest code, lock at 0.5 V (spur_dbc); the same point over 20 mismatch samples at tt | -100.6 / -98.4 / -90.4 dBc; -76.0 to -52.8 dBc over the 20 samples | under -35 dBc; stretch -40 dBc | pump; ref_spur, ref_spur_stretch | schematic, oscillator fitted to runs of the extracted ring |
 | static phase error over 20 mismatch samples at tt, lowest code (phase_error_ps) | -139.4 to +191.7 ps over the 20 samples | within ±250 ps, every sample | pump; phase_error_mismatch | schematic, oscillator fitted to runs of the extracted ring |
 | static phase error at the lowest code, no mismatch | 7.49 / 18.41 / -1.52 ps | no row | pump | schematic, oscillator fitted to runs of the extracted ring |
 | boost's end, vctrl step at the release and 1 µs on (boost_step_mv, boost_step_1us_mv) | -0.0015 / -0.0206 / -0.0001 mV; -0.0015 / -0.0208 / -0.0001 mV | within ±5 mV | release; boost_step, boost_step_1us | schematic |
@@ -62,7 +62,9 @@ Every row of the specification that is not met, and every part not yet built, st
 | logic bench (failures, cases, reset_unknowns) | 0, 24, 0 | 0, at least 5, 0 | logic; logic_failures, logic_cases, reset_unknowns | model and RTL |
 | latches in pll_ctrl | 0 | 0 | logic (Yosys with read_slang), and `make synth` | synthesis |
 | planted faults | lock_without_late fails logic_failures; multiplier_mirror_7 fails multiplier_c_eff; ring_switch_gate fails the ring's LVS | caught | faults of both configurations | RTL; schematic; layout |
-| the crossings (slow_cold, fast_hot, slow_lowrc, fast_highrc) | the block benches: 28 of 34 runs pass on the circuits of commit 07f169f; the model on the halved filter meets every row at both temperature crossings but the peaking at fast_hot (2.20 dB) | each bench's rows | `make crossings` and `make model-crossings` (`doc/crossings.md`); the misses stand in `signoff/pending` under crossing-* | schematic and model |
+| the crossings (slow_cold, fast_hot, slow_lowrc, fast_highrc) | the block benches: 28 of 34 runs pass on the circuits of commit 07f169f; the model on the halved filter meets every row at both temperature crossings but the peaking at fast_hot (2.20 dB); on the present circuits the loop bandwidth misses its window at slow_lowrc (under 0.7 MHz, with peaking over 2 dB) and at fast_highrc (over 1.4 MHz) | each bench's rows | `make crossings` and `make model-crossings` (`doc/crossings.md`); the misses stand in `signoff/pending` under crossing-* | schematic and model |
+
+The reference spur in the table is the pump bench's figure at its own point (N = 16, the table's lowest code, lock at 0.5 V). At higher ratios, codes and lock levels the spur is higher, more so with mismatch, and the pump bench does not measure it there.
 
 The jitter figure is an estimate from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent in transient, so no transient run gives random jitter. `doc/jitter-budget.md` gives the method and each source's share, and the phase noise by source at 750 MHz is in `doc/phase_noise_tt.png` (the model bench at tt in the CI run above; `make noise` draws the same budget alone). The cold start of the real-number run at N = 30 is in `doc/cold_start_tt.png`, and the settling run at tt in `doc/lock_tt.png`, both from the same CI run.
 

@@ -2,6 +2,8 @@
 
 The pump bench (`benches/pump.py`, the bench `pump` of `signoff/empress.toml`) closes the detector, pump and filter through the ring's gain at one corner, and gives the reference spur (ref_spur, ref_spur_stretch) and the static phase error over mismatch (phase_error_mismatch). It runs where the offset is largest: at the lowest pump current that the table can emit at that corner, at the window's low end.
 
+Its spur is the reference spur at that point only (N = 16, the table's lowest code, lock at 0.5 V). At higher ratios, codes and lock levels the spur is higher, more so with mismatch, and the bench does not measure it there.
+
 ## Operating point
 
 - The band is the one that the logic keeps at N = 16, the lowest ratio and so the lowest band and code. The bench takes it from the logic's cold start around the block models (`vvp` of `model/logic_tb.sv` on `tests/cases/params_CORNER.txt`, a few seconds), and its code from ICP_TABLE in `rtl/pll_ctrl_pkg.sv`. A code that differs from the table's fails the run.
