@@ -39,7 +39,7 @@ Every row of the specification that is not met, and every part not yet built, st
 | ratios 16 to 30 that lock and hold (ratios) | 15 / 15 / 15 | 15 | model; ratio_coverage | model and RTL |
 | cold start to the lock flag, worst of 27 starts (lock_time_us) | 24.58 / 24.58 / 24.58 µs | under 30 µs | model; cold_start | model and RTL |
 | integrated jitter at 750 MHz, 10 kHz to 12.5 MHz (jitter_ps) | 9.42 / 9.98 / 8.52 ps | under 15 ps; stretch 12 ps | model; jitter, jitter_stretch | model, estimate from `.noise` and the ring's impulse sensitivity |
-| reference spur, nominal, at N = 16 and the table's lowest code, lock at 0.5 V (spur_dbc); the same point over 20 mismatch samples at tt | -100.6 / -98.4 / -90.4 dBc; -76.0 to -52.8 dBc over the 20 samples | under -35 dBc; stretch -40 dBc | pump; ref_spur, ref_spur_stretch | schematic, oscillator fitted to runs of the extracted ring |
+| reference spur, nominal, at N = 16 and the table's lowest code, lock at 0.5 V (spur_dbc); the same point over 20 mismatch samples at tt | -100.6 / -98.4 / -90.4 dBc; -76.0 to -52.8 dBc over the 20 samples | under -35 dBc; stretch -40 dBc | pump; ref_spur, ref_spur_stretch judge the nominal runs only, and no row judges the samples' spur | schematic, oscillator fitted to runs of the extracted ring |
 | static phase error over 20 mismatch samples at tt, lowest code (phase_error_ps) | -139.4 to +191.7 ps over the 20 samples | within ±250 ps, every sample | pump; phase_error_mismatch | schematic, oscillator fitted to runs of the extracted ring |
 | static phase error at the lowest code, no mismatch | 7.49 / 18.41 / -1.52 ps | no row | pump | schematic, oscillator fitted to runs of the extracted ring |
 | boost's end, vctrl step at the release and 1 µs on (boost_step_mv, boost_step_1us_mv) | -0.0015 / -0.0206 / -0.0001 mV; -0.0015 / -0.0208 / -0.0001 mV | within ±5 mV | release; boost_step, boost_step_1us | schematic |

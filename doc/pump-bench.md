@@ -2,7 +2,7 @@
 
 The pump bench (`benches/pump.py`, the bench `pump` of `signoff/empress.toml`) closes the detector, pump and filter through the ring's gain at one corner, and gives the reference spur (ref_spur, ref_spur_stretch) and the static phase error over mismatch (phase_error_mismatch). It runs where the offset is largest: at the lowest pump current that the table can emit at that corner, at the window's low end.
 
-Its spur is the reference spur at that point only (N = 16, the table's lowest code, lock at 0.5 V). At higher ratios, codes and lock levels the spur is higher, more so with mismatch, and the bench does not measure it there.
+Its spur is the reference spur at that point only (N = 16, the table's lowest code, lock at 0.5 V). At higher ratios, codes and lock levels the spur is higher, more so with mismatch, and the bench does not measure it there. ref_spur and its stretch judge the nominal runs only, and no row judges the spur of the mismatch samples.
 
 ## Operating point
 
